@@ -1,0 +1,33 @@
+* ------------------------------------------------------------------------------
+* bias.sp        Operating point of the bias generator
+* ------------------------------------------------------------------------------
+
+.include ../cells/bias.spice
+
+* ---------------------------------------------------------------- supplies
+vdd    vdd    0      {vdd}
+vref   vrefs  0      0.5
+rref   vrefs  vref   1k
+
+* ---------------------------------------------------------------- device
+xdut   vdd 0 vref nbias ncas pbias vocm ready vr vr bias
+
+* ---------------------------------------------------------------- loads
+* Unit loads standing in for the blocks that mirror each bias line.
+xln    dn nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vln    vdd dn 0
+xlp    dp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vlp    dp 0 0
+
+.nodeset v(xdut.pg)=0.25 v(vr)=0.5 v(xdut.cs)=1.3 v(nbias)=0.97 v(pbias)=0.1
+.control
+set num_threads=1
+op
+let iu = v(xdut.vr)/25.6k
+print v(xdut.rd) v(xdut.rdb) v(vr) v(nbias) v(ncas) v(pbias) v(vocm) v(ready) v(xdut.pg) v(xdut.cs)
+print i(vln) i(vlp)
+let idd = -i(vdd)
+print idd
+echo "iu_ua = $&iu"
+.endc
+.end

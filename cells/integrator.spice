@@ -1,0 +1,38 @@
+* ------------------------------------------------------------------------------
+* integrator.spice        Active-RC first integrator of the modulator
+* ------------------------------------------------------------------------------
+
+.include ota.spice
+
+.subckt integrator vdd vss vinp vinn outp outn vgp vgn vocm pbias
+
+* ---------------------------------------------------------------- input resistors
+* Rin is five 1.6 kohm units in series; Rref in the bias block is sixteen of the
+* same unit, so the code gain rests on a count of identical resistors.
+XRP1  vinp  rp1   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+XRP2  rp1   rp2   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+XRP3  rp2   rp3   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+XRP4  rp3   rp4   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+XRP5  rp4   vgp   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+
+XRN1  vinn  rn1   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+XRN2  rn1   rn2   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+XRN3  rn2   rn3   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+XRN4  rn3   rn4   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+XRN5  rn4   vgn   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+
+* ---------------------------------------------------------------- feedback capacitors
+* Crossed so that outp rises with vinp.
+XCFP  vgp   outn  sky130_fd_pr__cap_mim_m3_1  w=38.58  l=38.58
+XCFN  vgn   outp  sky130_fd_pr__cap_mim_m3_1  w=38.58  l=38.58
+
+* ---------------------------------------------------------------- amplifier
+XOTA  vdd   vss   vgp   vgn   outp  outn  vocm  pbias  ota
+
+* ---------------------------------------------------------------- wire estimates
+CWGP  vgp   vss   20f   $ wire estimate
+CWGN  vgn   vss   20f   $ wire estimate
+CWOP  outp  vss   20f   $ wire estimate
+CWON  outn  vss   20f   $ wire estimate
+
+.ends integrator

@@ -1,0 +1,69 @@
+* ------------------------------------------------------------------------------
+* range_lock.spice        Replica-code range lock driving vlock
+* ------------------------------------------------------------------------------
+.subckt range_lock vdd vss clk ready nbias r0 r1 r2 r3 vlock
+
+* ---------------------------------------------------------------- replica code
+* The replica samples come from vco_core. A full code (all four bits) means
+* the replica advanced four transitions in the clock.
+Xhold0  clk    r0     vss vss vdd vdd p0     sky130_fd_sc_hd__dfxtp_1
+Xhold1  clk    r1     vss vss vdd vdd p1     sky130_fd_sc_hd__dfxtp_1
+Xhold2  clk    r2     vss vss vdd vdd p2     sky130_fd_sc_hd__dfxtp_1
+Xhold3  clk    r3     vss vss vdd vdd p3     sky130_fd_sc_hd__dfxtp_1
+Xdiff0  r0     p0     vss vss vdd vdd c0     sky130_fd_sc_hd__xor2_1
+Xdiff1  r1     p1     vss vss vdd vdd c1     sky130_fd_sc_hd__xor2_1
+Xdiff2  r2     p2     vss vss vdd vdd c2     sky130_fd_sc_hd__xor2_1
+Xdiff3  r3     p3     vss vss vdd vdd c3     sky130_fd_sc_hd__xor2_1
+Xfull   c0 c1 c2 c3 vss vss vdd vdd full     sky130_fd_sc_hd__and4_1
+Xfullb  full   vss vss vdd vdd fullb         sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------- pump window
+* One pulse a clock, opened by the falling clk when the code is settled and
+* closed by the delayed clk, so a stopped clock moves no charge.
+Xclkb   clk    vss vss vdd vdd clkb          sky130_fd_sc_hd__clkinv_1
+Xdly1   clk    vss vss vdd vdd clkd1         sky130_fd_sc_hd__dlygate4sd3_1
+Xdly2   clkd1  vss vss vdd vdd clkd2         sky130_fd_sc_hd__dlygate4sd3_1
+Xwin    clkb   clkd2  vss vss vdd vdd window sky130_fd_sc_hd__and2_1
+
+* ---------------------------------------------------------------- start hold
+* vlock is held at zero until ready and sixteen clocks have passed. The alias
+* detector restarts the count, so a runaway lock is discharged and starts again.
+Xrst    ready  aliasb vss vss vdd vdd rstb   sky130_fd_sc_hd__and2_1
+Xcnt0   clk    b0b    rstb vss vss vdd vdd b0 sky130_fd_sc_hd__dfrtp_1
+Xcnt0b  b0     vss vss vdd vdd b0b           sky130_fd_sc_hd__inv_1
+Xcnt1   b0b    b1b    rstb vss vss vdd vdd b1 sky130_fd_sc_hd__dfrtp_1
+Xcnt1b  b1     vss vss vdd vdd b1b           sky130_fd_sc_hd__inv_1
+Xcnt2   b1b    b2b    rstb vss vss vdd vdd b2 sky130_fd_sc_hd__dfrtp_1
+Xcnt2b  b2     vss vss vdd vdd b2b           sky130_fd_sc_hd__inv_1
+Xcnt3   b2b    b3b    rstb vss vss vdd vdd b3 sky130_fd_sc_hd__dfrtp_1
+Xcnt3b  b3     vss vss vdd vdd b3b           sky130_fd_sc_hd__inv_1
+Xrun    b3b    vdd    rstb vss vss vdd vdd run sky130_fd_sc_hd__dfrtp_1
+Xrunb   run    vss vss vdd vdd runb          sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------- pump control
+Xdnon   window full   run  vss vss vdd vdd dnon sky130_fd_sc_hd__and3_1
+Xupon   window fullb  run  vss vss vdd vdd upb  sky130_fd_sc_hd__nand3_1
+
+* ---------------------------------------------------------------- pump
+* A full code pulls one unit, any other code pushes seven, so the replica
+* settles where seven clocks in eight are full (mean code 3.875, 31 MHz). The
+* ratio enters the lock point only through p(full), which makes it forgiving.
+XMd1    idn    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.5  L=6    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ down unit, Iu/12
+XMd2    vlock  dnon   idn    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ down switch, small for low injection
+XMr1    pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.5  L=6    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ up reference, Iu/12
+XMr2    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, low VSD so the source reaches 1.4 V
+XMu1    iup    pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=14   L=1    nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ up source, seven units
+XMu2    vlock  upb    iup    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ up switch
+XMh     vlock  hold   vss    vss  sky130_fd_pr__nfet_01v8   W=1    L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold discharge
+Xholdn  runb   vss vss vdd vdd hold          sky130_fd_sc_hd__buf_1
+XCl     vlock  vss    sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, about 6 mV a seven-unit step
+
+* ---------------------------------------------------------------- alias detector
+* A lock point never lies above the detector's threshold, so vlock there means
+* the replica ran past half the clock and the pump is running away.
+Xalias  vlock  vss vss vdd vdd aliasb        sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------- wiring
+Cwv     vlock  vss    30f   $ wire estimate, to both dividers
+Cwi     window vss    5f    $ wire estimate
+.ends range_lock

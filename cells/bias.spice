@@ -37,7 +37,8 @@ XRz    cz     vr     vss sky130_fd_pr__res_high_po w=1 l=10 $ moves the Miller z
 
 * ---------------------------------------------------------------- unit outputs
 XM7    nbias  pg     vdd    vdd   sky130_fd_pr__pfet_01v8        W=8     L=2          nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Iu copy
-XM8    nbias  nbias  vss    vss   sky130_fd_pr__nfet_01v8        W=2     L=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nbias unit diode
+XM8    nd8    nbias  vss    vss   sky130_fd_pr__nfet_01v8        W=2     L=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nbias unit, its VDS held near the DAC source's
+XM8k   nbias  nbias  nd8    vss   sky130_fd_pr__nfet_01v8_lvt    W=40    L=0.5  nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide lvt diode on top drops XM8's drain to about 0.5 V, so the DAC copies at its own VDS
 XM9    ncas   pg     vdd    vdd   sky130_fd_pr__pfet_01v8        W=8     L=2          nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Iu copy
 XM10   ncas   ncas   vss    vss   sky130_fd_pr__nfet_01v8        W=0.5   L=2    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ncas diode, a quarter of the unit
 XM11   nsk    pg     vdd    vdd   sky130_fd_pr__pfet_01v8        W=8     L=2          nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Iu copy

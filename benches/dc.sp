@@ -1,0 +1,79 @@
+* ------------------------------------------------------------------------------
+* dc.sp        Whole-circuit DC transfer, codes and supply power
+* ------------------------------------------------------------------------------
+
+.include ../cells/adc.spice
+
+* ---------------------------------------------------------------- conditions
+.param vin    = 0.25
+.param vcm    = 0.9
+.param vrefv  = 0.5
+.param period = 15.625n
+.param tpre   = 0.5u
+.csparam vin_cs    = {vin}
+.csparam vdd_cs    = {vdd}
+.csparam vref_cs   = {vrefv}
+.csparam t0_cs     = {tpre + 0.5n}
+.csparam period_cs = {period}
+.csparam tstart_cs = {tpre + 0.5n + 32*period}
+.csparam tend_cs   = {tpre + 0.5n + 160*period}
+
+* ---------------------------------------------------------------- supplies and reference
+vdd    vdd    0      {vdd}
+vrefs  vrefs  0      {vrefv}
+rrefs  vrefs  vref   1k
+
+* ---------------------------------------------------------------- input, 100 ohm a side
+vinp   vinps  0      {vcm + vin/2}
+rinp   vinps  vinp   100
+vinn   vinns  0      {vcm - vin/2}
+rinn   vinns  vinn   100
+
+* ---------------------------------------------------------------- clock, 50 ohm and 100 ps edges
+vclk   clks   0      pulse(0 {vdd} 0.5n 100p 100p {period/2 - 100p} {period})
+rclk   clks   clk    50
+
+* ---------------------------------------------------------------- test pins, parked
+vtm    tms    0      0
+rtm    tms    tm_sel 1k
+vta    tas    0      0.55
+rta    tas    ta     1k
+vtb    tbs    0      0.55
+rtb    tbs    tb     1k
+
+* ---------------------------------------------------------------- device
+xdut   vdd 0 vinp vinn vref clk tm_sel ta tb code0 code1 code2 code3 adc
+
+* ---------------------------------------------------------------- slow nodes
+* Bias, span and lock start near their settled values, with the start hold
+* already released, so the run needs only a short pre-roll.
+.ic v(xdut.vr)=0.497 v(xdut.nbias)=0.967 v(xdut.ncas)=1.44 v(xdut.pbias)=0.268
++ v(xdut.vocm)=0.548 v(xdut.xbias.pg)=0.403 v(xdut.xbias.cs)=1.10
++ v(xdut.xspan.vx)=0.403 v(xdut.xspan.rtop)=0.402 v(xdut.ptail)=0.794
++ v(xdut.vgp)=0.584 v(xdut.vgn)=0.584 v(xdut.outp)=0.55 v(xdut.outn)=0.55
++ v(xdut.vlock)=0.8
++ v(xdut.xlock.xrun.a_1108_47#)={vdd} v(xdut.xlock.xrun.a_1283_21#)=0
++ v(xdut.xlock.xrun.a_543_47#)={vdd} v(xdut.xlock.xrun.a_761_289#)=0
+
+.control
+set num_threads=1
+tran 0.25n $&tend_cs
+meas tran idd avg i(vdd) from=$&tstart_cs to=$&tend_cs
+let power_w = -idd*$&vdd_cs
+let power_mw = power_w*1000
+print power_mw
+meas tran vlock_end find v(xdut.vlock) at=$&tend_cs
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(xdut.xdac.xunit0.q) v(xdut.xdac.xunit1.q) v(xdut.xdac.xunit2.q) v(xdut.xdac.xunit3.q)
+echo "vin $&vin_cs" > dc.txt
+echo "vdd $&vdd_cs" >> dc.txt
+echo "t0 $&t0_cs" >> dc.txt
+echo "period $&period_cs" >> dc.txt
+echo "vref $&vref_cs" >> dc.txt
+echo "rin 8000" >> dc.txt
+echo "rs 100" >> dc.txt
+echo "rref 25600" >> dc.txt
+.endc
+.end

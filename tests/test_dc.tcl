@@ -1,0 +1,118 @@
+# ------------------------------------------------------------------------------
+# test_dc.tcl        Code decoding and triangular mean of dc_post
+# ------------------------------------------------------------------------------
+
+# ---------------------------------------------------------------- fixtures
+set dc_period 15.625e-9
+set dc_t0     [expr {3 * $dc_period}]
+
+# Window codes are 2 unless listed; clocks before the window read 0 and
+# clocks after it read 4, so a shifted or wider window shows in the mean.
+proc dc_codes {changes {clocks 200}} {
+    set codes {}
+    for {set i 0} {$i < $clocks} {incr i} {
+        if {$i < 32} {
+            lappend codes 0
+        } elseif {$i >= 160} {
+            lappend codes 4
+        } else {
+            lappend codes 2
+        }
+    }
+    foreach {index code} $changes {
+        lset codes [expr {32 + $index}] $code
+    }
+    return $codes
+}
+
+# Bits are rotated from clock to clock so that every latch column carries
+# ones. Each clock holds its level from 5 % to 95 % of the period.
+proc dc_case {name codes vin {extra {}} {low 0.0} {high 1.8}} {
+    set folder [case_folder dc_$name]
+    set vdd    1.8
+    set rows   [list {0 0 0 0 0}]
+    set i 0
+    foreach code $codes {
+        set levels {}
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend levels [expr {(($bit - $i) % 4 + 4) % 4 < $code ? $high : $low}]
+        }
+        foreach fraction {0.05 0.95} {
+            lappend rows [list [expr {$::dc_t0 + ($i + $fraction) * $::dc_period}] {*}$levels]
+        }
+        incr i
+    }
+    write_wave [file join $folder codes.txt] {time v(d0) v(d1) v(d2) v(d3)} $rows
+    write_values [file join $folder dc.txt] [dict merge [dict create \
+        vin $vin vdd $vdd t0 $::dc_t0 period $::dc_period \
+        vref 0.5 rin 100e3 rs 5e3 rref 320e3] $extra]
+    return $folder
+}
+
+proc alternating {even odd} {
+    set changes {}
+    for {set i 0} {$i < 128} {incr i} {
+        lappend changes $i [expr {$i % 2 ? $odd : $even}]
+    }
+    return $changes
+}
+
+# ---------------------------------------------------------------- weights
+# Window weights run 1, 2 .. 64, 64 .. 1 and sum to 4160.
+check_near dc_weight_first  {figure [run_post dc_post.tcl [dc_case first  [dc_codes {0 4}]   0]] code_mean} [expr {2 + 2.0 / 4160}]  1e-6
+check_near dc_weight_middle {figure [run_post dc_post.tcl [dc_case middle [dc_codes {64 4}]  0]] code_mean} [expr {2 + 128.0 / 4160}] 1e-6
+check_near dc_weight_last   {figure [run_post dc_post.tcl [dc_case last   [dc_codes {127 4}] 0]] code_mean} [expr {2 + 2.0 / 4160}]  1e-6
+check_near dc_skip_before   {figure [run_post dc_post.tcl [dc_case before [dc_codes {-1 4}]  0]] code_mean} 2.0 1e-9
+check_near dc_skip_after    {figure [run_post dc_post.tcl [dc_case after  [dc_codes {128 0}] 0]] code_mean} 2.0 1e-9
+
+# ---------------------------------------------------------------- error at both signs
+# Scale 2 Vref (Rin + Rs) / Rref is 0.328125 V a code, so a mean of 2.5 at
+# +0.15 V reads 14.0625 mV high and a mean of 1.5 at -0.15 V as much low.
+set positive [run_post dc_post.tcl [dc_case positive [dc_codes [alternating 3 2]] 0.15]]
+set negative [run_post dc_post.tcl [dc_case negative [dc_codes [alternating 1 2]] -0.15]]
+
+check_near dc_positive_mean   {figure $positive code_mean}        2.5      1e-9
+check_near dc_positive_signed {figure $positive error_signed_mv}  14.0625  1e-4
+check_near dc_positive_error  {figure $positive error_mv}         14.0625  1e-4
+check_near dc_negative_mean   {figure $negative code_mean}        1.5      1e-9
+check_near dc_negative_signed {figure $negative error_signed_mv} -14.0625  1e-4
+check_near dc_negative_error  {figure $negative error_mv}         14.0625  1e-4
+
+set exact [run_post dc_post.tcl [dc_case exact [dc_codes [alternating 3 2]] 0.1640625]]
+check_near dc_exact_error {figure $exact error_mv} 0.0 1e-6
+
+# ---------------------------------------------------------------- bit threshold
+# Latch levels of 0.8 V and 1.0 V sit 0.1 V either side of vdd/2.
+set marginal [run_post dc_post.tcl [dc_case marginal [dc_codes [alternating 3 2]] 0.15 {} 0.8 1.0]]
+check_near dc_marginal_levels {figure $marginal code_mean} 2.5 1e-9
+
+# ---------------------------------------------------------------- record length
+set ended_short [dc_case short [lrange [dc_codes {}] 0 158] 0]
+set ended_full  [dc_case full  [lrange [dc_codes {}] 0 159] 0]
+check_refusal dc_short_record {run_post dc_post.tcl $ended_short} "dc_post: codes.txt: 159 clocks recorded, 160 needed"
+check_near  dc_full_record  {figure [run_post dc_post.tcl $ended_full] code_mean} 2.0 1e-9
+
+# ---------------------------------------------------------------- broken inputs
+set broken [dc_case broken [dc_codes {}] 0]
+
+file copy -force [file join $cases non_numeric.txt] [file join $broken codes.txt]
+check_refusal dc_non_numeric {run_post dc_post.tcl $broken} "dc_post: *codes.txt line 3*not a number"
+
+file copy -force [file join $cases truncated.txt] [file join $broken codes.txt]
+check_refusal dc_truncated {run_post dc_post.tcl $broken} "dc_post: *codes.txt: truncated*"
+
+file copy -force [file join $cases empty.txt] [file join $broken codes.txt]
+check_refusal dc_empty {run_post dc_post.tcl $broken} "dc_post: *codes.txt: file is empty"
+
+file delete [file join $broken codes.txt]
+check_refusal dc_missing {run_post dc_post.tcl $broken} "dc_post: *codes.txt: file is missing"
+
+file copy -force [file join $cases values_missing.txt] [file join $broken dc.txt]
+check_refusal dc_no_rref {run_post dc_post.tcl $broken} "dc_post: *dc.txt: no value for rref"
+
+set three_bits [dc_case three_bits [dc_codes {}] 0]
+write_wave [file join $three_bits codes.txt] {time v(d0) v(d1) v(d2)} {{0 0 0 0} {1e-6 0 0 0}}
+check_refusal dc_three_bits {run_post dc_post.tcl $three_bits} "dc_post: *4 columns*5 expected"
+
+unset -nocomplain ::env(SIGNOFF_DIR)
+check_refusal dc_no_folder {run_post dc_post.tcl ""} "dc_post: environment variable SIGNOFF_DIR is not set"

@@ -49,14 +49,18 @@ xdut   vdd 0 vinp vinn vref clk tm_sel ta tb code0 code1 code2 code3 adc
 * already released, so the run needs only a short pre-roll.
 .ic v(xdut.vr)=0.497 v(xdut.nbias)=0.967 v(xdut.ncas)=1.44 v(xdut.pbias)=0.268
 + v(xdut.vocm)=0.548 v(xdut.xbias.pg)=0.403 v(xdut.xbias.cs)=1.10
-+ v(xdut.xspan.vx)=0.403 v(xdut.xspan.rtop)=0.402 v(xdut.ptail)=0.794
++ v(xdut.xspan.vx)=0.403 v(xdut.srep)=0.402 v(xdut.ptail)=0.794
 + v(xdut.vgp)=0.584 v(xdut.vgn)=0.584 v(xdut.outp)=0.55 v(xdut.outn)=0.55
-+ v(xdut.vlock)=0.8
++ v(xdut.vlock)=0.836
 + v(xdut.xlock.xrun.a_1108_47#)={vdd} v(xdut.xlock.xrun.a_1283_21#)=0
-+ v(xdut.xlock.xrun.a_543_47#)={vdd} v(xdut.xlock.xrun.a_761_289#)=0
++ v(xdut.xlock.xrun.a_543_47#)=0 v(xdut.xlock.xrun.a_761_289#)={vdd}
+
+.options klu bypass=1 reltol=3e-3
 
 .control
 set num_threads=1
+save v(xdut.xdac.xunit0.q) v(xdut.xdac.xunit1.q) v(xdut.xdac.xunit2.q) v(xdut.xdac.xunit3.q)
++ v(xdut.vlock) v(xdut.outp) v(xdut.outn) vdd#branch
 tran 0.25n $&tend_cs
 meas tran idd avg i(vdd) from=$&tstart_cs to=$&tend_cs
 let power_w = -idd*$&vdd_cs

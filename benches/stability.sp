@@ -4,6 +4,8 @@ Loop gain of the integrator loops
 * ------------------------------------------------------------------------------
 
 .include ../cells/integrator.spice
+.include ../cells/bias.spice
+.include ../cells/span_ref.spice
 
 * ---------------------------------------------------------------- supplies and bias stand-in
 VDD      vdd      0      {vdd}
@@ -114,5 +116,74 @@ echo "ugf_cm_mhz = $&ugf_cm_mhz"
 .endc
 
 * ---------------------------------------------------------------- bias loops
+* The V/R loop of the bias block and the span servo are opened at their sense
+* inputs with the same probe, one loop at a time.
+VREFB    vrefs_b  0      0.5
+RREFB    vrefs_b  vref_b 1k
+XBIAS    vdd 0 vref_b nbias_b ncas_b pbias_b vocm_b ready_b vr_b vfb_b bias
+VBPROBE  vr_b     vfb_b  dc 0 ac 0
+IBPROBE  0        vfb_b  dc 0 ac 0
+
+* The span servo's switched capacitor is replaced in the small-signal run by
+* its mean resistance T/Csc (20.5 kohm); the clock is parked low, so Csc
+* itself is disconnected.
+VCLKS    clk_s    0      0
+XSPAN    vdd 0 clk_s pbias ptail_s rtop_s rsense_s span_ref
+RSC      xspan.vx 0      20.5k
+VSPROBE  rtop_s   rsense_s dc 0 ac 0
+ISPROBE  0        rsense_s dc 0 ac 0
+XTAILS   tl_s     ptail_s vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XRTAILS  tl_s     0       0   sky130_fd_pr__res_high_po W=1 L=40
+
+.nodeset v(xbias.pg)=0.40 v(vr_b)=0.5 v(xbias.cs)=1.1 v(nbias_b)=0.98 v(pbias_b)=0.27
+
+.control
+set num_threads=1
+alter vprobep acmag=0
+alter vproben acmag=0
+alter iprobep acmag=0
+alter iproben acmag=0
+alter vocmac acmag=0
+
+* ---------------------------------------------------------------- bias V/R loop
+alter vbprobe acmag=1
+ac dec 40 10 10g
+let tvb = -v(vr_b)/v(vfb_b)
+set plot_vb = $curplot
+alter vbprobe acmag=0
+alter ibprobe acmag=1
+ac dec 40 10 10g
+let tib = -i(vbprobe)/(1 + i(vbprobe))
+let tbias = ({$plot_vb}.tvb * tib - 1)/({$plot_vb}.tvb + tib + 2)
+let tbias_db    = db(tbias)
+let tbias_phase = 180/pi*cph(tbias)
+meas ac ugf_bias when tbias_db=0 fall=1
+meas ac phase_bias find tbias_phase at=ugf_bias
+let pm_vr_deg = 180 + phase_bias
+let ugf_vr_mhz = ugf_bias/1e6
+set plot_b2 = $curplot
+alter ibprobe acmag=0
+
+* ---------------------------------------------------------------- span servo loop
+alter vsprobe acmag=1
+ac dec 40 10 10g
+let tvs = -v(rtop_s)/v(rsense_s)
+set plot_vs = $curplot
+alter vsprobe acmag=0
+alter isprobe acmag=1
+ac dec 40 10 10g
+let tis = -i(vsprobe)/(1 + i(vsprobe))
+let tspan = ({$plot_vs}.tvs * tis - 1)/({$plot_vs}.tvs + tis + 2)
+let tspan_db    = db(tspan)
+let tspan_phase = 180/pi*cph(tspan)
+meas ac ugf_span when tspan_db=0 fall=1
+meas ac phase_span find tspan_phase at=ugf_span
+let pm_span_deg = 180 + phase_span
+let pm_vr_deg = {$plot_b2}.pm_vr_deg
+let ugf_vr_mhz = {$plot_b2}.ugf_vr_mhz
+let pm_bias_deg = 0.5*(pm_vr_deg + pm_span_deg - abs(pm_vr_deg - pm_span_deg))
+let ugf_span_mhz = ugf_span/1e6
+print pm_vr_deg ugf_vr_mhz pm_span_deg ugf_span_mhz pm_bias_deg
+.endc
 
 .end

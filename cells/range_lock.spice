@@ -59,9 +59,12 @@ Xholdn  runb   vss vss vdd vdd hold          sky130_fd_sc_hd__buf_1
 XCl     vlock  vss    sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, about 6 mV a seven-unit step
 
 * ---------------------------------------------------------------- alias detector
-* A lock point never lies above the detector's threshold, so vlock there means
-* the replica ran past half the clock and the pump is running away.
-Xalias  vlock  vss vss vdd vdd aliasb        sky130_fd_sc_hd__inv_1
+* Lock points lie below 1.4 V, so vlock one threshold above the inverter's
+* trip point (about 1.5 V) means the replica ran past half the clock and the
+* pump is running away.
+XMa1    vdd    vlock  vsh    vss  sky130_fd_pr__nfet_01v8   W=1    L=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, shifts vlock down one VGS
+XMa2    vsh    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.5  L=6    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ follower load, Iu/12
+Xalias  vsh    vss vss vdd vdd aliasb        sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- wiring
 Cwv     vlock  vss    30f   $ wire estimate, to both dividers

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * span_ref.spice        Switched-capacitor span reference for the V-to-I
 * ------------------------------------------------------------------------------
-.subckt span_ref vdd vss clk pbias ptail
+.subckt span_ref vdd vss clk pbias ptail rtop rsense
 
 * ---------------------------------------------------------------- clock phases
 * Two phases that never overlap, so Csc never shorts vx to ground.
@@ -18,8 +18,9 @@ XCsc    top    vss    sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5 $ 0.76 pF, sets v
 XCf     vx     vss    sky130_fd_pr__cap_mim_m3_1 w=45   l=45   $ 4 pF smooths the step Csc takes each clock
 
 * ---------------------------------------------------------------- servo amplifier
-* Drives the tail mirror until the replica's Itail Rdeg equals vx.
-XM1     og     rtop   cs     cs   sky130_fd_pr__pfet_01v8_lvt W=10  L=1    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input, lvt for the 0.4 V inputs
+* Drives the tail mirror until the replica's Itail Rdeg equals vx. rtop and
+* rsense are joined by the level above, and the stability bench opens them.
+XM1     og     rsense cs     cs   sky130_fd_pr__pfet_01v8_lvt W=10  L=1    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input, lvt for the 0.4 V inputs
 XM2     d2     vx     cs     cs   sky130_fd_pr__pfet_01v8_lvt W=10  L=1    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input, matched to XM1
 XM3     d2     d2     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2   L=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load diode
 XM4     og     d2     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2   L=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load mirror

@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------------
+# Makefile        Build, simulate and sign off the telemetry ADC
+# ------------------------------------------------------------------------------
+
+CONFIG   := signoff/adc.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM      := signoff sim $(CONFIG)
+TONE     ?= 101k
+AMP      ?= -3
+VVP      := build/tm_ctrl.vvp
+
+.PHONY: all test unit signoff typical corners testmode core model-sndr \
+        review review-dr1 review-dr3 review-dr4 review-dr5 review-dr6 \
+        review-dr7 review-dr9 review-dr2 clean
+
+all: test
+
+# ---------------------------------------------------------------- generated logic
+# Icarus image of the test-mode controller, read by the testmode deck's d_cosim.
+$(VVP): rtl/tm_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s tm_ctrl_cosim -o $@ $<
+
+# ---------------------------------------------------------------- CI
+test: unit signoff
+
+unit:
+	tclsh tests/run.tcl
+
+signoff: $(VVP)
+	@for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "==== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+# ---------------------------------------------------------------- user runs
+typical: $(VVP)
+	$(SIM) dc --corner tt
+
+corners: $(VVP)
+	$(SIM) dc stability noise startup
+
+testmode: $(VVP)
+	$(SIM) testmode --corner tt
+
+core:
+	@echo "make core: the drawn vco_core and its configuration signoff/core.toml are not built yet (stage 2)" >&2
+	@exit 1
+
+model-sndr:
+	@echo "make model-sndr TONE=$(TONE) AMP=$(AMP): the real-number model model/adc_model.sv is not built yet (stage 3)" >&2
+	@exit 1
+
+# ---------------------------------------------------------------- design review runs
+# Each writes its figures under build/signoff/adc.sim.BENCH; the results are
+# recorded in doc/design_review.rst.
+review: review-dr1 review-dr2 review-dr3 review-dr4 review-dr5 review-dr6 review-dr7 review-dr9
+
+review-dr1:
+	$(SIM) headroom --corner ss_cold,ss_hot
+
+review-dr2:
+	$(SIM) vco_curve --corner tt
+
+review-dr3:
+	$(SIM) dac_charge --corner tt,ss_cold
+
+review-dr4:
+	$(SIM) dac_unit --corner tt,ss_hot,ff_cold
+
+review-dr5:
+	$(SIM) ota_loop --corner tt,ss_cold
+
+review-dr6: $(VVP)
+	$(SIM) startup --corner tt --at tclk=2u
+	$(SIM) startup --corner tt --at tgap=0.5u
+
+review-dr7:
+	$(SIM) saff --corner tt,ss_cold
+
+review-dr9: $(VVP)
+	$(SIM) dc --corner tt --at vin=-0.48,0.48
+
+clean:
+	rm -rf build

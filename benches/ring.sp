@@ -1,0 +1,75 @@
+* ------------------------------------------------------------------------------
+* ring.sp        Main ring frequency at both control extremes
+* ------------------------------------------------------------------------------
+
+.include ../cells/bias.spice
+.include ../cells/clock_delay.spice
+.include ../cells/span_ref.spice
+.include ../cells/vco_core.spice
+.include ../cells/range_lock.spice
+
+* ---------------------------------------------------------------- conditions
+* The gates sit at +0.5 V differential for the first microsecond and at
+* -0.5 V for the second, well past full steering both ways.
+.param period = 15.625n
+.param vswing = 0.25
+
+* ---------------------------------------------------------------- supplies and reference
+vdd    vdd    0      {vdd}
+vrefs  vrefs  0      0.5
+rrefs  vrefs  vref   1k
+
+* ---------------------------------------------------------------- clock, 50 ohm and 100 ps edges
+vclk   clks   0      pulse(0 {vdd} 0.5n 100p 100p {period/2 - 100p} {period})
+rclk   clks   clk    50
+
+* ---------------------------------------------------------------- V-to-I gates through 100 ohm
+vinp   vinps  0      pwl(0 {0.55 + vswing} 1u {0.55 + vswing} 1.01u {0.55 - vswing})
+rinp   vinps  vinp   100
+vinn   vinns  0      pwl(0 {0.55 - vswing} 1u {0.55 - vswing} 1.01u {0.55 + vswing})
+rinn   vinns  vinn   100
+vtm    tm_sel 0      0
+
+* ---------------------------------------------------------------- device
+xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
+xclock vdd 0 clk clk_buf clk_d clock_delay
+xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
+xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
+xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
+
+* ---------------------------------------------------------------- slow nodes
+.ic v(vr)=0.497 v(nbias)=0.982 v(ncas)=1.44 v(pbias)=0.268 v(vocm)=0.548
++ v(xbias.pg)=0.403 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
++ v(ptail)=0.794 v(vlock)=0.836
++ v(xlock.xrun.a_1108_47#)={vdd} v(xlock.xrun.a_1283_21#)=0
++ v(xlock.xrun.a_543_47#)=0 v(xlock.xrun.a_761_289#)={vdd}
+
+.options klu bypass=1 reltol=3e-3
+
+.control
+set num_threads=1
+save v(xvco.mp0) v(xvco.mn0) v(xvco.rp0) v(xvco.rn0) v(vlock)
+tran 0.25n 2u
+let main = v(xvco.mp0) - v(xvco.mn0)
+let replica = v(xvco.rp0) - v(xvco.rn0)
+meas tran th1 when main=0 rise=1 from=0.6u
+meas tran th9 when main=0 rise=9 from=0.6u
+let tl1 = 0
+let tl3 = 1
+meas tran tl1 when main=0 rise=1 from=1.6u
+meas tran tl3 when main=0 rise=3 from=1.6u
+meas tran tr1 when replica=0 rise=1 from=0.6u
+meas tran tr9 when replica=0 rise=9 from=0.6u
+let fhigh_mhz = 8/(th9 - th1)/1e6
+let flow_mhz = 2/(tl3 - tl1)/1e6
+let freplica_mhz = 8/(tr9 - tr1)/1e6
+let fmax_mhz = 0.5*(fhigh_mhz + flow_mhz + abs(fhigh_mhz - flow_mhz))
+meas tran vlock_mid find v(vlock) at=0.99u
+print fhigh_mhz flow_mhz freplica_mhz fmax_mhz
+meas tran vlock_0 find v(vlock) at=0.05u
+meas tran vlock_3 find v(vlock) at=0.3u
+meas tran m_max max main from=0.5u to=1u
+meas tran m_min min main from=0.5u to=1u
+meas tran r_max max replica from=0.5u to=1u
+.endc
+.end

@@ -12,7 +12,6 @@
 .param rin    = 8000
 .param rs     = 100
 .param rref   = 25600
-.param vin    = 0
 
 * ---------------------------------------------------------------- supplies and reference
 vdd    vdd    0      {vdd}
@@ -26,7 +25,9 @@ rinp   vcps   vinp   {rs}
 evn    vinns  0      vsweep 0 -0.5
 vcn    vcns   vinns  {vcm}
 rinn   vcns   vinn   {rs}
-vsweep vsweep 0      {vin}
+* A bench servo moves the input until the outputs balance, so one operating
+* point gives the offset.
+eservo vsweep 0      outp outn -1000
 
 * ---------------------------------------------------------------- device
 * Two units steer to each side, so a balanced input is the offset.
@@ -36,17 +37,16 @@ xdac   vdd 0 vdd vdd vdd 0 0 vgp vgn nbias ncas dac
 cload1 outp 0 80f
 cload2 outn 0 80f
 
-.nodeset v(xbias.pg)=0.40 v(vr)=0.5 v(xbias.cs)=1.1 v(nbias)=0.97 v(pbias)=0.27
+.nodeset v(xbias.pg)=0.40 v(vr)=0.5 v(xbias.cs)=1.1 v(nbias)=0.98 v(pbias)=0.27 v(outp)=0.55 v(outn)=0.55
 
 .control
 set num_threads=1
-dc vsweep -30m 30m 0.1m
-let vout = v(outp) - v(outn)
-meas dc offset_v when vout=0
-meas dc itot find i(vcp) when vout=0
-meas dc itotn find i(vcn) when vout=0
-meas dc vgpb find v(vgp) when vout=0
-meas dc vinpb find v(vinp) when vout=0
+op
+let offset_v = v(vsweep)
+let itot = i(vcp)
+let itotn = i(vcn)
+let vgpb = v(vgp)
+let vinpb = v(vinp)
 let iu = -(itot + itotn)/4
 let rin_act = (vinpb - vgpb)/(-itot)
 let gain_err = 0.5*(8000 + 100)/(25600*iu*(rin_act + 100)) - 1
@@ -54,7 +54,5 @@ let error_mv = 1000*abs(offset_v) + 250*abs(gain_err)
 let offset_mv = 1000*offset_v
 let iu_ua = iu*1e6
 print offset_mv gain_err iu_ua rin_act error_mv
-op
-print v(xdac.xunit0.mid) v(xdac.xunit0.cs) v(xbias.nd8) v(nbias) v(vr) v(vgp)
 .endc
 .end

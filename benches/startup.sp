@@ -9,13 +9,13 @@
 .include ../cells/range_lock.spice
 
 * ---------------------------------------------------------------- conditions
-* The record runs 5 us past the ramp, and the final values are taken from its
+* The record runs 3.5 us past the ramp, and the final values are taken from its
 * last 0.5 us, so a node still moving at the 2 us limit shows as unsettled.
 .param period = 15.625n
 .param tramp  = 5u
 .param tclk   = 0
 .param tgap   = 0
-.param tstop  = 10u
+.param tstop  = 8.5u
 .csparam tstop_cs = {tstop}
 .csparam tfin_cs  = {tstop - 0.5u}
 

@@ -1,0 +1,70 @@
+saff bench: clock-to-q, hold through reset, offset
+* ------------------------------------------------------------------------------
+* saff.sp          Sense-amplifier flip-flop timing and offset bench
+* ------------------------------------------------------------------------------
+
+.include ../cells/saff.spice
+
+.param period = 15.625n
+.param vcm    = 0.30
+
+* ---------------------------------------------------------------- supplies and clock
+vdd   vdd   0   {vdd}
+vclk  clk0  0   PULSE(0 {vdd} 0.5n 100p 100p 7.7n 15.625n)
+rclk  clk0  clk 50
+
+* ---------------------------------------------------------------- differential input
+* Eight clocks of +-30 mV toggling in the low phase time clock-to-q, then a
+* 16 mV ramp over 64 clocks finds the trip point.
+vcm   cm    0   {vcm}
+vd    d     0   PWL(0 -30m 12.7n -30m 12.8n 30m 28.3n 30m 28.4n -30m 43.9n -30m 44.0n 30m
++               59.6n 30m 59.7n -30m 75.2n -30m 75.3n 30m 90.8n 30m 90.9n -30m
++               106.5n -30m 106.6n 30m 122.1n 30m 122.2n -30m 130n -30m 131n -8m 1131n 8m)
+ep    ip0   cm  d   0   0.5
+en    in0   cm  d   0   -0.5
+rinp  ip0   inp 100
+rinn  in0   inn 100
+
+* ---------------------------------------------------------------- device under test
+xdut  vdd 0 clk inp inn q qb saff
+
+* ---------------------------------------------------------------- next-stage load
+xffq  clk q  0 0 vdd vdd sq  sky130_fd_sc_hd__dfxtp_1
+xffb  clk qb 0 0 vdd vdd sqb sky130_fd_sc_hd__dfxtp_1
+xxq   q  sq  0 0 vdd vdd xq  sky130_fd_sc_hd__xor2_1
+xxb   qb sqb 0 0 vdd vdd xqb sky130_fd_sc_hd__xor2_1
+
+.ic v(q)=0 v(qb)={vdd}
+
+.control
+set num_threads=1
+save vdd clk q qb d inp inn xdut.sa xdut.sb
+tran 10p 1140n
+
+* ---------------------------------------------------------------- clock to q
+meas tran vsup AVG v(vdd) FROM=1n TO=2n
+let vhalf = vsup/2
+meas tran cq_rise TRIG v(clk) VAL=$&vhalf RISE=4 TARG v(q) VAL=$&vhalf RISE=2
+meas tran cq_fall TRIG v(clk) VAL=$&vhalf RISE=5 TARG v(q) VAL=$&vhalf FALL=2
+let saff_clk_q_rise_ps = cq_rise*1e12
+let saff_clk_q_fall_ps = cq_fall*1e12
+echo "saff_clk_q_rise_ps = $&saff_clk_q_rise_ps"
+echo "saff_clk_q_fall_ps = $&saff_clk_q_fall_ps"
+
+* ---------------------------------------------------------------- trip point
+meas tran ttrip WHEN v(q)=$&vhalf RISE=1 FROM=135n
+meas tran vtrip FIND v(d) AT=$&ttrip
+let saff_offset_mv = vtrip*1e3
+echo "saff_offset_mv = $&saff_offset_mv"
+
+* ---------------------------------------------------------------- hold and exclusion
+* q must stay high through every reset phase after the trip, and q and qb
+* must never be high together.
+let both = (v(q) + v(qb) - abs(v(q) - v(qb)))/2
+meas tran both_max MAX both FROM=2n
+let qfrom = ttrip + 1n
+meas tran q_low MIN v(q) FROM=$&qfrom TO=1140n
+echo "saff_both_high_v = $&both_max"
+echo "saff_q_held_min_v = $&q_low"
+.endc
+.end

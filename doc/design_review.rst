@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+no part in it. Each finding below gives the failing case they showed, its
+severity, the fix taken into the plan, and the test or run that covers it.
+The result column gives what that run showed on the first-cut schematics of
+stage 1, with the run that made it. A second reading of the plan added the
+cases R1 to R4.
+
+1. Findings of the first review
+-------------------------------
+
+The table lists the findings, DR1 to DR10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 16 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result (stage 1)
+   * - DR1
+     - pfet_01v8 reaches a threshold of 1.17 V at ss, -40 C, so no input pair
+       of the OTA, bias OTA or V-to-I saturates from 1.7 V.
+     - blocking
+     - Every PMOS input pair is pfet_01v8_lvt in its own well; headroom is
+       summed from the gate with the -40 C thresholds.
+     - Operating point at ss_cold and ss_hot printing the least VDS - VDSAT
+       in ota, bias and vtoi (``make review-dr1``, bench headroom).
+     - See section 3.
+   * - DR2
+     - a = 16 Kv Iu T^2/Cfb moves by 0.74 to 1.37 over the kit's R and C
+       corners, and the lock-set tail moves Kv further.
+     - blocking
+     - span_ref sets the V-to-I span with a switched-capacitor resistor; the
+       range lock acts on a divider ahead of the ring, never on the tail.
+     - Tuning curve, Kv, a and INL at tt (``make review-dr2``, bench
+       vco_curve); a and SNDR at every corner come with the model.
+     - Kv 26.2 MHz/V, so a = 0.67 with Cfb = 3.0 pF (budget 0.8 to 1.05);
+       INL 0.70 % over codes 0.9 to 3.1 (budget 0.5 %). Both missed; the
+       model's corner sweep is not built yet.
+   * - DR3
+     - XOR outputs driving the DAC directly give a code-dependent run width,
+       up to -45 dBc of HD2.
+     - blocking
+     - Each DAC unit has a driver latch on clk_d with complementary,
+       crossing-matched outputs.
+     - phase_decode plus dac transient at tt and ss_cold (``make
+       review-dr3``, bench dac_charge).
+     - See section 3.
+   * - DR4
+     - A switch pair driven against a fixed level leaks 1.4 % at ss_hot.
+     - blocking
+     - Complementary drive from the driver latch; common source held in
+       both states.
+     - dac_unit run at tt, ss_hot and ff_cold (``make review-dr4``, bench
+       dac_unit).
+     - See section 3.
+   * - DR5
+     - The delay budget left out the OTA pole (1 + Cp/Cfb)/wu.
+     - serious
+     - OTA loaded bandwidth at least 250 MHz; clk-to-DAC delay plus the OTA
+       pole at most 2.5 ns.
+     - Integrator pole printed by ota_loop at tt and ss_cold (``make
+       review-dr5``); the differential loop's crossover is printed by the
+       stability bench.
+     - Step-response pole 0.79 ns at tt, 0.71 ns at ss_cold, 1.04 ns at
+       ss_hot; loop crossover 268 MHz at tt. The pole plus the clk-to-DAC
+       delay is in section 3.
+   * - DR6
+     - The replica aliases above 32 MHz and its pump then rails for good,
+       after a late clock, a clock gap, or a start from a DC operating point.
+     - blocking
+     - Pump charge once a clock from a pulse, start hold of sixteen clocks
+       after ready, alias detector that restarts the hold; transients start
+       from a ramp or an .ic with the hold released.
+     - startup bench at tt with the clock 2 us late and with a 0.5 us gap
+       (``make review-dr6``); ring and dc benches from their .ic.
+     - See section 3.
+   * - DR7
+     - A PMOS StrongARM with a NAND latch gives q = qb = 1 in reset.
+     - blocking, trivial fix
+     - NOR SR latch.
+     - saff bench with real clock edges at tt and ss_cold (``make
+       review-dr7``).
+     - q held through reset (least high level 1.707 V at tt, 1.663 V at
+       ss_cold), q and qb never both high (largest of the two lows 0.30 V);
+       clock-to-q 633 ps at tt and 1024 ps at ss_cold.
+   * - DR8
+     - A 16-clock mean of replica codes moves in steps of 1/16 and fails a
+       lock well inside the window.
+     - serious
+     - Settling is judged on the lock's control node against its own final
+       value.
+     - Known-answer tests of the settle measure in tests/test_startup.tcl
+       (locks at 3.82 and 3.74 settle, a ramp reports its end); startup at
+       every corner.
+     - Tests pass; startup results in section 3.
+   * - DR9
+     - Code 4 needs exactly 32 MHz, so +0.48 V railed the integrator.
+     - serious
+     - Rref = 3.2 Rin, so +-0.5 V spans codes 0.42 to 3.58.
+     - dc at +-0.48 V at tt (``make review-dr9``).
+     - See section 3.
+   * - DR10
+     - The CPU budget left out the long ring transients and the fault runs.
+     - serious
+     - Transients start from an .ic of the slow nodes; faults aim at short
+       rows; stage 1 measures the rates.
+     - CPU time of each bench, in README section 6.
+     - Whole circuit 2.8 CPU-minutes a simulated microsecond, three times
+       the plan's 1.3 (README section 6).
+
+2. Cases of the second review
+-----------------------------
+
+These cases came from a second reading of the plan and the specification.
+Nothing was simulated for them before this stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - R1
+     - The controller starts count B 16 clocks after level changes, whether
+       or not the tester has moved its source; a source 1 us late reads Kv
+       19 % low.
+     - serious
+     - tm_ctrl waits for a synchronised tester_ready at each level, and for
+       it to fall and rise again at level B, before its 16 settling clocks.
+     - The testmode bench's tester answers about 1 us after each level
+       change; the controller's smoke deck (benches/tm_smoke.sp) answers
+       about 3 us late and checks the counts.
+   * - R2
+     - No bench holds the main ring's ceiling to 30.4 to 31.8 MHz under
+       main-to-replica mismatch.
+     - serious
+     - Not built yet: a short fixed-seed mismatch run of the main and
+       replica paths at full steering comes with stage 2 (listed in
+       signoff/pending).
+     - Stage 2.
+   * - R3
+     - The start-up run ended 2 us after the ramp and took its final values
+       from its own last point, so it could not fail.
+     - serious
+     - The startup bench runs 3.5 us past the ramp and takes its final values
+       from the last 0.5 us; a quantity outside 1 % of them at the end fails
+       the measure.
+     - startup bench.
+   * - R4
+     - The replica path was in both range_lock and vco_core, and the drawn
+       one drove nothing.
+     - serious
+     - The only replica is in vco_core, which brings out its four samples
+       r[3:0]; range_lock takes them as inputs.
+     - ring and dc benches run the replica of vco_core.
+
+3. Review runs of stage 1
+-------------------------
+
+The figures below come from the first-cut schematics.

@@ -1,0 +1,127 @@
+# Current-telemetry ADC
+
+This IP digitises the current-sense amplifier's output of a multiphase buck
+PMIC on SKY130 (sky130A). It is a second-order continuous-time delta-sigma
+modulator: an active-RC integrator followed by a ring-oscillator VCO whose
+sampled phase is the second integrator and the quantizer. The clock is
+64 MHz, the band 1 MHz and the target 66 dB SNDR. Full scale is +-0.5 V
+differential about 0.9 V.
+
+The design rests on residue suppression. The VCO's tuning-curve
+nonlinearity reaches the output divided by the first integrator's gain at
+the signal frequency, a/(2 pi f T), which is 39 dB at 101 kHz and 30 dB at
+303 kHz for a = 0.9. The tuning curve measured on the schematic (bench
+vco_curve, tt) bends by 0.70 % of span over codes 0.9 to 3.1, and the
+integrator is what keeps that bend out of the codes.
+
+Only `signoff`'s verdict signs the design off: the last line of
+`signoff run` must read SIGNOFF PASS. Stage 1 ends with SIGNOFF OPEN, with
+every unmet row and every part not built yet in signoff/pending.
+
+## 1. Design
+
+The modulator converts by current balance at the integrator's virtual
+grounds. Each XOR of a new ring sample with the previous one drives one
+unit of the feedback DAC, which sinks Iu from vgp when its bit is high and
+from vgn when it is low, so the code k (0 to 4) obeys
+
+    k = 2 + Vd / (2 Iu (Rin + Rs)),   Iu = Vref / Rref,   Rref = 3.2 Rin
+
+and the gain is a resistor ratio. The block diagram follows.
+
+```
+          100R   Rin (8k)                Cfb (3 pF)
+  vinp ---/\/\---/\/\---+ vgp    +--------||--------+
+  vinn ---/\/\---/\/\---+ vgn    |                  |
+                        +------ ota ----------------+--> vtoi --> divider --> ring --> 4 saff --> s[3:0]
+                        |                              ^ ptail     ^ vlock               |
+                        |                           span_ref    range_lock <-- r[3:0] <-- replica path
+                        |                                                                v
+                        +<==== dac: 4 dac_unit, driver latch on clk_d <==== code[3:0] == phase_decode
+      vref --> bias (Rref = 3.2 Rin) --> nbias ncas pbias vocm ready       clk --> clock_delay --> clk_buf, clk_d
+```
+
+The blocks are one subcircuit a file in cells/. The leaves are listed in
+signoff/adc.toml, and the levels above them (integrator, dac, vco_core,
+phase_decode, clock_delay, adc) are included by the benches.
+
+The table below lists the blocks and their ports.
+
+| Block | Contents | Ports |
+|---|---|---|
+| bias | V/R loop (lvt OTA, pass device, Rref of 16 units), unit outputs, start-up trickle, ready detector | vdd vss vref nbias ncas pbias vocm ready vr vfb |
+| ota | Two-stage Miller OTA, lvt input pair of 150 um2 a device, resistive common-mode sensing | vdd vss inp inn outp outn vocm pbias |
+| integrator | ota, Rin of 5 units a side, Cfb 3.0 pF a side | vdd vss vinp vinn outp outn vgp vgn vocm pbias |
+| dac_unit | Clocked driver latch, matched switch drivers, switch pair, cascode, unit source | vdd vss clk_d sel ioutp ioutn nbias ncas |
+| dac | Four separate dac_unit | vdd vss clk_d sel0..sel3 ioutp ioutn nbias ncas |
+| span_ref | Switched-capacitor resistor carrying Iu, servo onto a replica tail and Rdeg | vdd vss clk pbias ptail rtop rsense |
+| vtoi | Degenerated lvt pair, Rdeg in res_high_po, test gates under tm_sel | vdd vss inp inn ta tb tm_sel ptail iout |
+| divider | lvt steering pair, ratio beta set by vlock | iin iring idump vlock vdd vss |
+| ring | Four pseudo-differential lvt stages, cross-coupled halves | vring vss p0..p3 n0..n3 |
+| saff | PMOS StrongARM with a NOR SR latch | vdd vss clk inp inn q qb |
+| vco_core | Main and replica paths (vtoi, divider, ring, four saff each) | vdd vss clk inp inn ta tb tm_sel ptail vlock s0..s3 r0..r3 |
+| range_lock | Replica code decode, pulse-gated pump, 4 pF loop capacitor, start hold, alias detector | vdd vss clk ready nbias r0..r3 vlock |
+| phase_decode | Four dfxtp_1 holding the previous sample, four xor2_1 | vdd vss clk s0..s3 code0..code3 |
+| clock_delay | Kit clock buffer and the clk_d delay line | vdd vss clk clk_buf clk_d |
+| adc | Top level | vdd vss vinp vinn vref clk tm_sel ta tb code0..code3 |
+| tm_ctrl | Test-mode controller, SystemVerilog (rtl/tm_ctrl.sv) | clk rst_n test_en tester_ready code[3:0] tm_sel level sdo done |
+
+Some ports differ from the plan. bias brings out vr and vfb and span_ref
+brings out rtop and rsense, which the top level joins, so that the
+stability bench can open those loops. span_ref takes pbias, because its
+switched-capacitor node is fed from a PMOS source. range_lock takes nbias
+and the replica samples r[3:0] from vco_core, which holds the only replica
+path (case R4 of the design review). divider adds vdd and vss. tm_ctrl adds
+tester_ready, which the tester raises once its source has settled at each
+level (case R1).
+
+## 2. Results
+
+Each figure below names the run that made it; `signoff sim signoff/adc.toml
+BENCH --corner C` repeats it. Every figure comes from the schematic with
+estimated wire loads; no block is drawn or extracted yet, and the model does
+not exist yet. The table gives the rows of the specification.
+
+RESULTS_TABLE
+
+## 3. Using the project
+
+Two commands set everything up on a fresh machine that has the kit under
+PDK_ROOT and the tools of this machine kind:
+
+| Command | What it does |
+|---|---|
+| `make typical` | The whole circuit at tt, printing the mean codes at +-0.25 V and their error against the resistor-ratio ideal |
+| `make test` | What CI runs: the measurement tests, then `signoff run` on each configuration in signoff/ |
+| `make corners` | The dc, stability, noise and startup benches at every corner |
+| `make testmode` | The test-mode bench at tt: tm_ctrl in d_cosim counting the VCO at two tester levels |
+| `make core` | Stage 2; it exits non-zero, naming the missing drawn vco_core |
+| `make model-sndr TONE=101k AMP=-3` | Stage 3; it exits non-zero, naming the missing model |
+| `make review` | The design-review runs of doc/design_review.rst |
+
+The project needs `signoff`, the sign-off command installed on this machine
+kind (/usr/local/bin/signoff), together with ngspice 45 with XSPICE and
+d_cosim, Icarus Verilog, tclsh 8.6 with tcllib, and the sky130A kit. The
+measurement code (code decoding and the triangular-weighted mean, the settle
+time, the test-mode count decoding and Kv) is Tcl in tools/, with its tests
+in tests/.
+
+## 4. Test mode
+
+When test_en rises, tm_ctrl asserts tm_sel, which switches the V-to-I gates
+from the integrator to the tester pins ta and tb. It then counts the VCO's
+transitions over 256 clocks at each of two tester levels and shifts the two
+11-bit counts out on sdo, count A first, MSB first. The tester raises
+tester_ready once its source has settled at the level that `level` asks
+for, and the controller waits for it, so a slow fixture costs time and not
+accuracy. The tester computes Kv = (B - A) fclk / (8 x 256 x (VB - VA)).
+
+## 5. Simulation cost
+
+SIM_COST
+
+## 6. Open items
+
+signoff/pending lists every row that is not met at every corner, with its
+best figure, and every part of the specification not built yet. CI prints
+it after `signoff run`.

@@ -7,7 +7,6 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM      := signoff sim $(CONFIG)
 TONE     ?= 101k
 AMP      ?= -3
-VVP      := build/tm_ctrl.vvp
 
 .PHONY: all test unit signoff typical corners testmode core model-sndr \
         review review-dr1 review-dr3 review-dr4 review-dr5 review-dr6 \
@@ -15,34 +14,28 @@ VVP      := build/tm_ctrl.vvp
 
 all: test
 
-# ---------------------------------------------------------------- generated logic
-# Icarus image of the test-mode controller, read by the testmode deck's d_cosim.
-$(VVP): rtl/tm_ctrl.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -s tm_ctrl_cosim -o $@ $<
-
 # ---------------------------------------------------------------- CI
 test: unit signoff
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: $(VVP)
+signoff:
 	@for config in $(CONFIGS); do \
 	  echo "==== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 	@echo "==== open items (signoff/pending)"
-	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+	@sed -e '/^#/d' -e '/^[[:space:]]*$$/d' signoff/pending
 
 # ---------------------------------------------------------------- user runs
-typical: $(VVP)
+typical:
 	$(SIM) dc --corner tt
 
-corners: $(VVP)
+corners:
 	$(SIM) dc stability noise startup
 
-testmode: $(VVP)
+testmode:
 	$(SIM) testmode --corner tt
 
 core:
@@ -73,14 +66,14 @@ review-dr4:
 review-dr5:
 	$(SIM) ota_loop --corner tt,ss_cold
 
-review-dr6: $(VVP)
+review-dr6:
 	$(SIM) startup --corner tt --at tclk=2u
 	$(SIM) startup --corner tt --at tgap=0.5u
 
 review-dr7:
 	$(SIM) saff --corner tt,ss_cold
 
-review-dr9: $(VVP)
+review-dr9:
 	$(SIM) dc --corner tt --at vin=-0.48,0.48
 
 clean:

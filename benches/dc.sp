@@ -52,10 +52,9 @@ xdut   vdd 0 vinp vinn vref clk tm_sel ta tb code0 code1 code2 code3 adc
 + v(xdut.xspan.vx)=0.403 v(xdut.srep)=0.402 v(xdut.ptail)=0.794
 + v(xdut.vgp)=0.584 v(xdut.vgn)=0.584 v(xdut.outp)=0.55 v(xdut.outn)=0.55
 + v(xdut.vlock)=0.836
-+ v(xdut.xlock.xrun.a_1108_47#)={vdd} v(xdut.xlock.xrun.a_1283_21#)=0
-+ v(xdut.xlock.xrun.a_543_47#)=0 v(xdut.xlock.xrun.a_761_289#)={vdd}
++ v(xdut.xlock.vh)={vdd}
 
-.options klu bypass=1 reltol=3e-3
+.options klu bypass=1 reltol=3e-3 trtol=20
 
 .control
 set num_threads=1

@@ -45,6 +45,8 @@ xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
 xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
 xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
 
+.options klu bypass=1 reltol=3e-3 trtol=20
+
 .control
 set num_threads=1
 save v(vdd) v(vr) v(srep) v(vlock) v(ready)

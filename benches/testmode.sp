@@ -76,10 +76,9 @@ adac   [ddone dsdo dlevel dsel] [done sdo level tm_sel] to_volts
 .ic v(vr)=0.497 v(nbias)=0.982 v(ncas)=1.44 v(pbias)=0.268 v(vocm)=0.548
 + v(xbias.pg)=0.403 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
 + v(ptail)=0.794 v(vlock)=0.836
-+ v(xlock.xrun.a_1108_47#)={vdd} v(xlock.xrun.a_1283_21#)=0
-+ v(xlock.xrun.a_543_47#)=0 v(xlock.xrun.a_761_289#)={vdd}
++ v(xlock.vh)={vdd}
 
-.options klu bypass=1 reltol=3e-3
+.options klu bypass=1 reltol=3e-3 trtol=20
 
 .control
 set num_threads=1

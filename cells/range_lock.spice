@@ -26,19 +26,17 @@ Xdly2   clkd1  vss vss vdd vdd clkd2         sky130_fd_sc_hd__dlygate4sd3_1
 Xwin    clkb   clkd2  vss vss vdd vdd window sky130_fd_sc_hd__and2_1
 
 * ---------------------------------------------------------------- start hold
-* vlock is held at zero until ready and sixteen clocks have passed. The alias
-* detector restarts the count, so a runaway lock is discharged and starts again.
-Xrst    ready  aliasb vss vss vdd vdd rstb   sky130_fd_sc_hd__and2_1
-Xcnt0   clk    b0b    rstb vss vss vdd vdd b0 sky130_fd_sc_hd__dfrtp_1
-Xcnt0b  b0     vss vss vdd vdd b0b           sky130_fd_sc_hd__inv_1
-Xcnt1   b0b    b1b    rstb vss vss vdd vdd b1 sky130_fd_sc_hd__dfrtp_1
-Xcnt1b  b1     vss vss vdd vdd b1b           sky130_fd_sc_hd__inv_1
-Xcnt2   b1b    b2b    rstb vss vss vdd vdd b2 sky130_fd_sc_hd__dfrtp_1
-Xcnt2b  b2     vss vss vdd vdd b2b           sky130_fd_sc_hd__inv_1
-Xcnt3   b2b    b3b    rstb vss vss vdd vdd b3 sky130_fd_sc_hd__dfrtp_1
-Xcnt3b  b3     vss vss vdd vdd b3b           sky130_fd_sc_hd__inv_1
-Xrun    b3b    vdd    rstb vss vss vdd vdd run sky130_fd_sc_hd__dfrtp_1
-Xrunb   run    vss vss vdd vdd runb          sky130_fd_sc_hd__inv_1
+* vlock is held at zero until ready, and then for about sixteen clocks while
+* each pump window adds one step to vh. The alias detector empties vh, so a
+* runaway lock is discharged and starts again.
+Xrst    ready  aliasb vss vss vdd vdd rst    sky130_fd_sc_hd__nand2_1
+Xwinb   window vss vss vdd vdd windowb       sky130_fd_sc_hd__inv_1
+XMt1    ht     pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ timer source, Iu/12
+XMt2    vh     windowb ht    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer switch, one step a window
+XMt3    vh     rst    vss    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer reset
+XCt     vh     vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about 1/16 of the trip level a step
+Xrunb   vh     vss vss vdd vdd runb          sky130_fd_sc_hd__inv_1
+Xrun    runb   vss vss vdd vdd run           sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- pump control
 Xdnon   window full   run  vss vss vdd vdd dnon sky130_fd_sc_hd__and3_1

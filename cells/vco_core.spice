@@ -30,24 +30,32 @@ xsr2  vdd vss clk rp2 rn2 r2 rb2 saff
 xsr3  vdd vss clk rp3 rn3 r3 rb3 saff
 
 * ---------------------------------------------------------------- complement loads
-* Each qb drives an XOR input and an inverter standing in for the flip-flop D
-* input that q drives downstream, so the latch stays loaded alike on both sides.
-xlm0  sb0 vss vss vss vdd vdd lxm0 sky130_fd_sc_hd__xor2_1
-xlm1  sb1 vss vss vss vdd vdd lxm1 sky130_fd_sc_hd__xor2_1
-xlm2  sb2 vss vss vss vdd vdd lxm2 sky130_fd_sc_hd__xor2_1
-xlm3  sb3 vss vss vss vdd vdd lxm3 sky130_fd_sc_hd__xor2_1
-xim0  sb0 vss vss vdd vdd lim0 sky130_fd_sc_hd__inv_1
-xim1  sb1 vss vss vdd vdd lim1 sky130_fd_sc_hd__inv_1
-xim2  sb2 vss vss vdd vdd lim2 sky130_fd_sc_hd__inv_1
-xim3  sb3 vss vss vdd vdd lim3 sky130_fd_sc_hd__inv_1
-xlr0  rb0 vss vss vss vdd vdd lxr0 sky130_fd_sc_hd__xor2_1
-xlr1  rb1 vss vss vss vdd vdd lxr1 sky130_fd_sc_hd__xor2_1
-xlr2  rb2 vss vss vss vdd vdd lxr2 sky130_fd_sc_hd__xor2_1
-xlr3  rb3 vss vss vss vdd vdd lxr3 sky130_fd_sc_hd__xor2_1
-xir0  rb0 vss vss vdd vdd lir0 sky130_fd_sc_hd__inv_1
-xir1  rb1 vss vss vdd vdd lir1 sky130_fd_sc_hd__inv_1
-xir2  rb2 vss vss vdd vdd lir2 sky130_fd_sc_hd__inv_1
-xir3  rb3 vss vss vdd vdd lir3 sky130_fd_sc_hd__inv_1
+* q drives a flip-flop D and an XOR input (6.1 fF); three inverter inputs
+* (6.9 fF) give each qb nearly the same load, so the latch stays symmetric.
+xlm00  sb0 vss vss vdd vdd lm00 sky130_fd_sc_hd__inv_1
+xlm01  sb0 vss vss vdd vdd lm01 sky130_fd_sc_hd__inv_1
+xlm02  sb0 vss vss vdd vdd lm02 sky130_fd_sc_hd__inv_1
+xlm10  sb1 vss vss vdd vdd lm10 sky130_fd_sc_hd__inv_1
+xlm11  sb1 vss vss vdd vdd lm11 sky130_fd_sc_hd__inv_1
+xlm12  sb1 vss vss vdd vdd lm12 sky130_fd_sc_hd__inv_1
+xlm20  sb2 vss vss vdd vdd lm20 sky130_fd_sc_hd__inv_1
+xlm21  sb2 vss vss vdd vdd lm21 sky130_fd_sc_hd__inv_1
+xlm22  sb2 vss vss vdd vdd lm22 sky130_fd_sc_hd__inv_1
+xlm30  sb3 vss vss vdd vdd lm30 sky130_fd_sc_hd__inv_1
+xlm31  sb3 vss vss vdd vdd lm31 sky130_fd_sc_hd__inv_1
+xlm32  sb3 vss vss vdd vdd lm32 sky130_fd_sc_hd__inv_1
+xlr00  rb0 vss vss vdd vdd lr00 sky130_fd_sc_hd__inv_1
+xlr01  rb0 vss vss vdd vdd lr01 sky130_fd_sc_hd__inv_1
+xlr02  rb0 vss vss vdd vdd lr02 sky130_fd_sc_hd__inv_1
+xlr10  rb1 vss vss vdd vdd lr10 sky130_fd_sc_hd__inv_1
+xlr11  rb1 vss vss vdd vdd lr11 sky130_fd_sc_hd__inv_1
+xlr12  rb1 vss vss vdd vdd lr12 sky130_fd_sc_hd__inv_1
+xlr20  rb2 vss vss vdd vdd lr20 sky130_fd_sc_hd__inv_1
+xlr21  rb2 vss vss vdd vdd lr21 sky130_fd_sc_hd__inv_1
+xlr22  rb2 vss vss vdd vdd lr22 sky130_fd_sc_hd__inv_1
+xlr30  rb3 vss vss vdd vdd lr30 sky130_fd_sc_hd__inv_1
+xlr31  rb3 vss vss vdd vdd lr31 sky130_fd_sc_hd__inv_1
+xlr32  rb3 vss vss vdd vdd lr32 sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- wires
 cwm   vmain vss 10f   $ wire estimate

@@ -168,3 +168,44 @@ Nothing was simulated for them before this stage.
 -------------------------
 
 The figures below come from the first-cut schematics.
+
+3.1 DR1, headroom
+   Bench headroom (``make review-dr1``), operating point with the integrator
+   at mid-code and the V-to-I on its outputs. The least VDS - VDSAT was:
+
+   ============ ======== ========= ========
+   Corner       ota (mV) bias (mV) vtoi (mV)
+   ============ ======== ========= ========
+   tt             322       21       480
+   ss_cold        248       46       669
+   ss_hot         236     -127         9
+   ============ ======== ========= ========
+
+   The ota and vtoi hold at both slow corners. One bias device leaves
+   saturation at ss_hot and the V-to-I keeps only 9 mV there; both are
+   stage-2 items, and DR1 stays open for the bias block until then.
+
+3.2 DR3, code-dependent DAC charge
+   Bench dac_charge (``make review-dr3``): 0.0085 fC a run at tt and
+   0.077 fC at ss_cold, against 0.1 fC; clk to DAC current 1.35 ns at tt and
+   1.58 ns at ss_cold. The same bench gave 0.0069 fC at ff_hot and 0.012 fC at
+   ff_cold.
+
+3.3 DR4, off-side leakage
+   Bench dac_unit (``make review-dr4``): the off switch carries 3.1e-6 % of
+   Iu at tt, 2.4e-4 % at ss_hot and 3.3e-6 % at ff_cold, against 0.1 %. The
+   common source sits at the same voltage in both states to 0.01 mV (576.78
+   mV at tt, 571.63 mV at ss_hot).
+
+3.4 DR5, loop delay
+   The ota_loop bench reads the integrator pole from a DAC step: 0.79 ns at
+   tt and 0.71 ns at ss_cold (1.04 ns at ss_hot). With the clk-to-DAC delay
+   of dac_charge this gives 2.14 ns at tt and 2.29 ns at ss_cold against
+   2.5 ns. ss_hot was not run in dac_charge, so its sum is not known; with the
+   ss_cold delay it would be about 2.6 ns.
+
+3.5 DR6, late clock and clock gap
+   DR6_RESULT
+
+3.6 DR9, input near full scale
+   DR9_RESULT

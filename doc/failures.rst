@@ -54,16 +54,97 @@ and the fix. Figures name the bench and corner that showed them.
    within the clock; the samplers hold their outputs for a whole clock. Fix:
    the bench samples its stand-in phases with flip-flops, as the saffs do.
 
-3. Benches
+3. Integrator
+-------------
+
+3.1 Output common mode 17 mV off vocm
+   Cause: the common-mode diode (W=2.5) and the loads (W=10) had different
+   narrow-width thresholds. Fix: loads fingered at the diode's width.
+
+3.2 DC gain of 55 dB
+   Cause: the input pair had L=0.5 and only 0.28 V of VDS. Fix: lvt output
+   stage, pair L=1 and 200 kohm sense resistors; 65.7 dB at tt (ota_loop).
+
+3.3 Common-mode pair out of saturation at ff_hot
+   Cause: the lvt pfet threshold falls to about 0.12 V there, which pulled
+   the pair below standard-VT diodes. Fix: lvt diodes and loads.
+
+3.4 Differential margin of 31 to 47 degrees at ss_cold
+   Cause: a large nulling resistor put its zero past the output pole as gm2
+   rose at cold. Fix: Rz about 2 kohm and Cc 0.40 pF; 59.6 degrees at
+   ss_cold (stability).
+
+3.5 Split load
+   A fixed high-overdrive load with a small controlled part, tried for
+   noise, turned the second stage off at tt because narrow-width mismatch
+   made the fixed part exceed the pair current. Reverted.
+
+4. VCO core
+-----------
+
+4.1 Timestep too small at a clock fall
+   ngspice stopped at a breakpoint of a PULSE clock with a 1 ns delay. Fix:
+   the benches start their clocks at 0.5 ns.
+
+4.2 V-to-I output at 0.96 V at lock
+   Cause: the divider's ring-side gate came from an lvt diode at 0.41 to
+   0.45 V. Fix: a resistor string at about vdd/6 and a wider, longer
+   divider pair.
+
+4.3 Tuning-curve INL of 1.88 %
+   Cause: the samplers pulled the ring into step near 16 and 24 MHz, and the
+   divider's ring-side device sat at the edge of saturation. Fix: sampler
+   input pair from W=2 to W=1, divider W=120 L=1, ring-side gate 0.30 V;
+   0.70 % at tt (vco_curve), still above the 0.5 % budget.
+
+4.4 Curved ring
+   The first ring (drive 2/1 with 60 fF per node) bent by about 0.5 % on its
+   own. Fix: drive 12/6 with a 3/1.5 latch, about 0.08 % with an ideal
+   current feed.
+
+4.5 No model for pfet_01v8 at L=40
+   Fix: L=20.
+
+4.6 Divider follower load at W=0.42 L=20
+   The same binning artefact as 1.2 sat in the divider's follower load.
+   Fix: W=0.5 L=15.
+
+5. DAC and clock
+----------------
+
+5.1 Sampler stand-ins after clk_d
+   The first charge bench gave -0.59 fC at tt because its fixed s edges came
+   after clk_d. Fix: kit flip-flops on clk_buf stand in for the saffs, and
+   the delay line was lengthened.
+
+5.2 Run charge of 0.146 fC at ss_hot
+   Cause: the two write stacks were driven unequally, sel directly and selb
+   through an inverter. Fix: both data gates from matched inverters, and
+   W=4 switches; at most 0.022 fC now (dac_unit).
+
+5.3 Narrow switches
+   W=0.5 switches doubled the run charge to 0.285 fC, because the common
+   source moves more while both conduct. W=4 kept.
+
+5.4 Charge figures moving with the time step
+   The default tolerances could not resolve 0.1 fC. The DAC decks set
+   reltol 1e-5 (unit) and 1e-4 (charge bench) with chgtol 1e-17.
+
+5.5 clk_d too close to the code at ss_cold
+   The charge bench gave -0.35 fC on two units at ss_cold with clk_d 0.1 ns
+   after the code settled, because the delay cells slow down less at cold
+   than the code path. Fix: a second dlygate4sd1_1; 0.077 fC now.
+
+6. Benches
 ----------
 
-3.1 Bias loop gain of -42 dB
+6.1 Bias loop gain of -42 dB
    The first bias-loop probe read -42 dB at DC with -180 degrees. Cause: the
    probe's voltage source and current injection were wired load side first.
    Fix: the probe follows the orientation checked on a loop of known gain
    (drive side on the positive terminal, current injected into the load side).
 
-3.2 Whole-circuit transient too slow
+6.2 Whole-circuit transient too slow
    A 0.2 us whole-circuit run took 124 CPU-seconds (10 CPU-minutes a
    simulated microsecond), eight times the plan's rate. Cause: about 2000
    time points a 0.2 us, each loading about a thousand BSIM4 devices, with

@@ -82,7 +82,41 @@ BENCH --corner C` repeats it. Every figure comes from the schematic with
 estimated wire loads; no block is drawn or extracted yet, and the model does
 not exist yet. The table gives the rows of the specification.
 
-RESULTS_TABLE
+The figures come from the CI run of `make test` (`signoff run
+signoff/adc.toml`) at the commit that carries this README, unless a row
+names another run. Each is from the schematic.
+
+| Row | Limit | Result | Worst corner | Bench | Status |
+|---|---|---|---|---|---|
+| function_tt | at most 10 mV | 0.15 mV at -0.25 V and at +0.25 V | tt | dc | met |
+| dc_transfer | at most 10 mV, every corner, core extracted | 0.15 (tt), 4.42 (ss_cold), 2.29 (ss_hot), 0.69 (ff_cold) mV; 354 mV at ff_hot, +0.25 V | ff_hot | dc | missed at ff_hot; schematic only |
+| dc_mismatch | at most 10 mV, 30 samples | 9.91 mV (sample 15); offset sigma 2.6 mV, gain error sigma 1.25 % | tt | offset | met |
+| noise | at most 50 uVrms, 1 kHz to 1 MHz | 76.5 (ff_hot) to 109.0 (ss_cold) uVrms, 94.9 at tt (.noise estimate at the operating point) | ss_cold | noise | missed |
+| power | at most 2.8 mW at tt | 1.47 mW | tt, +0.25 V | dc | met |
+| pm_integrator | at least 55 deg | 59.6 to 70.8 deg | ss_cold | stability | met |
+| pm_common_mode | at least 45 deg | 68.4 to 79.4 deg | ff_hot | stability | met |
+| pm_bias | at least 45 deg | 48.7 to 63.6 deg (bias V/R loop and span servo) | ss_cold | stability | met |
+| startup | at most 2 us | STARTUP_FIGS | | startup | STARTUP_STATUS |
+| ring_ceiling | at most 32 MHz | 26.8 (tt), 22.2 (ss_cold), 26.6 (ss_hot), 24.5 (ff_cold) MHz; 128 MHz at ff_hot, where the lock ran away | ff_hot | ring | missed at ff_hot |
+| testmode_kvco | at most 3 % | TESTMODE_FIGS | | testmode | TESTMODE_STATUS |
+| sndr, sndr_stretch, agreement | model rows | not built (stage 3) | | model | open |
+| logic and flow rows | controller rows | not built (stage 3) | | | open |
+
+Block figures from the review runs (doc/design_review.rst) are given in the
+next table.
+
+| Figure | Value | Run |
+|---|---|---|
+| Tuning-curve INL, codes 0.9 to 3.1 | 0.70 % of span (budget 0.5 %) | vco_curve, tt |
+| Kv and loop coefficient a | 26.2 MHz/V, a = 0.67 with Cfb = 3.0 pF (budget 0.8 to 1.05) | vco_curve, tt |
+| Residue suppression at 101 kHz | a/(2 pi f T) = 0.67/0.0099 = 67, 36.6 dB | from the two figures above |
+| Replica rate at lock | 30.2 MHz (tt), 28.7 (ss_hot), 22.8 (ss_cold), 30.5 (ff_cold) | ring |
+| OTA DC gain, loaded bandwidth | 65.7 dB, 347 MHz | ota_loop, tt |
+| Integrator pole from a DAC step | 0.79 ns | ota_loop, tt |
+| Code-dependent DAC charge | 0.0085 fC a run (0.077 at ss_cold) | dac_charge |
+| DAC off-side leakage | 2.4e-4 % at ss_hot | dac_unit |
+| clk to DAC current | 1.35 ns (1.58 at ss_cold) | dac_charge |
+| saff clock-to-q | 633 ps rise, 526 ps fall (1024 and 873 at ss_cold) | saff |
 
 ## 3. Using the project
 

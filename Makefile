@@ -8,7 +8,7 @@ SIM      := signoff sim $(CONFIG)
 TONE     ?= 101k
 AMP      ?= -3
 
-.PHONY: all test unit signoff typical corners testmode core model-sndr \
+.PHONY: all test unit signoff typical corners testmode tm-smoke core model-sndr \
         review review-dr1 review-dr3 review-dr4 review-dr5 review-dr6 \
         review-dr7 review-dr9 review-dr2 clean
 
@@ -38,6 +38,13 @@ corners:
 testmode:
 	$(SIM) testmode --corner tt
 
+# Controller alone in d_cosim against a tester that answers 3 us late
+tm-smoke:
+	@rm -rf build/tm_smoke && mkdir -p build/tm_smoke
+	sed "s|\$$ROOT|$(CURDIR)|g" benches/tm_smoke.sp > build/tm_smoke/tm_smoke.sp
+	cd build/tm_smoke && ngspice -b tm_smoke.sp > tm_smoke.log 2>&1
+	SIGNOFF_DIR=$(CURDIR)/build/tm_smoke SIGNOFF_VDD=1.8 tclsh tools/testmode_post.tcl
+
 core:
 	@echo "make core: the drawn vco_core and its configuration signoff/core.toml are not built yet (stage 2)" >&2
 	@exit 1
@@ -48,7 +55,7 @@ model-sndr:
 
 # ---------------------------------------------------------------- design review runs
 # Each writes its figures under build/signoff/adc.sim.BENCH; the results are
-# recorded in doc/design_review.rst.
+# recorded in the design review document.
 review: review-dr1 review-dr2 review-dr3 review-dr4 review-dr5 review-dr6 review-dr7 review-dr9
 
 review-dr1:

@@ -1,3 +1,4 @@
+Bias generator operating point
 * ------------------------------------------------------------------------------
 * bias.sp        Operating point of the bias generator
 * ------------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+Whole-circuit DC transfer
 * ------------------------------------------------------------------------------
 * dc.sp        Whole-circuit DC transfer, codes and supply power
 * ------------------------------------------------------------------------------

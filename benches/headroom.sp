@@ -1,3 +1,4 @@
+Saturation margins of ota, bias and vtoi
 * ------------------------------------------------------------------------------
 * headroom.sp        Least saturation margin in ota, bias and vtoi
 * ------------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+Range-lock pump drift
 * ------------------------------------------------------------------------------
 * lock_pump.sp        Range-lock pump drift against replica rate
 * ------------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+Input-referred noise estimate
 * ------------------------------------------------------------------------------
 * noise.sp        Input-referred noise estimate, DAC at mid-code
 * ------------------------------------------------------------------------------

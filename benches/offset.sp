@@ -1,3 +1,4 @@
+Offset and gain error at mid-code
 * ------------------------------------------------------------------------------
 * offset.sp        Offset and gain error with the DAC at mid-code
 * ------------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+Main ring ceiling
 * ------------------------------------------------------------------------------
 * ring.sp        Main ring frequency at both control extremes
 * ------------------------------------------------------------------------------

@@ -1,3 +1,4 @@
+Span reference
 * ------------------------------------------------------------------------------
 * span.sp        Span reference settling and its Itail Rdeg
 * ------------------------------------------------------------------------------

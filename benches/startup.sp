@@ -1,3 +1,4 @@
+Start-up on a supply ramp
 * ------------------------------------------------------------------------------
 * startup.sp        Bias, span and lock start-up on a supply ramp
 * ------------------------------------------------------------------------------
@@ -58,12 +59,14 @@ meas tran ibias_fin avg ibias from=$&tfin_cs to=$&tstop_cs
 meas tran ispan_fin avg ispan from=$&tfin_cs to=$&tstop_cs
 meas tran lock_fin  avg lock  from=$&tfin_cs to=$&tstop_cs
 meas tran ready_at  when v(ready)=0.9 rise=1
+echo "ibias $&ibias_fin" > startup_final.txt
+echo "ispan $&ispan_fin" >> startup_final.txt
+echo "lock $&lock_fin" >> startup_final.txt
+
+* linearize starts a new plot, so every figure above is written out first.
 linearize
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vdd) ibias ispan lock
-echo "ibias $&ibias_fin" > startup_final.txt
-echo "ispan $&ispan_fin" >> startup_final.txt
-echo "lock $&lock_fin" >> startup_final.txt
 .endc
 .end

@@ -1,3 +1,4 @@
+Test-mode VCO gain
 * ------------------------------------------------------------------------------
 * testmode.sp        Test-mode VCO gain against a direct measurement
 * ------------------------------------------------------------------------------
@@ -117,12 +118,14 @@ let fa_mhz = fa_direct/1e6
 let fb_mhz = fb_direct/1e6
 print fa_mhz fb_mhz
 
-linearize
-wrdata testmode.txt v(clk_buf) v(sdo) v(done)
 echo "va $&va_cs"               > testmode_levels.txt
 echo "vb $&vb_cs"              >> testmode_levels.txt
 echo "fclk 64e6"               >> testmode_levels.txt
 echo "fa_direct $&fa_direct"   >> testmode_levels.txt
 echo "fb_direct $&fb_direct"   >> testmode_levels.txt
+
+* linearize starts a new plot, so every figure above is written out first.
+linearize
+wrdata testmode.txt v(clk_buf) v(sdo) v(done)
 .endc
 .end

@@ -31,7 +31,7 @@ The table lists the findings, DR1 to DR10.
        summed from the gate with the -40 C thresholds.
      - Operating point at ss_cold and ss_hot printing the least VDS - VDSAT
        in ota, bias and vtoi (``make review-dr1``, bench headroom).
-     - See section 3.
+     - Section 3.1.
    * - DR2
      - a = 16 Kv Iu T^2/Cfb moves by 0.74 to 1.37 over the kit's R and C
        corners, and the lock-set tail moves Kv further.
@@ -51,7 +51,7 @@ The table lists the findings, DR1 to DR10.
        crossing-matched outputs.
      - phase_decode plus dac transient at tt and ss_cold (``make
        review-dr3``, bench dac_charge).
-     - See section 3.
+     - Section 3.2.
    * - DR4
      - A switch pair driven against a fixed level leaks 1.4 % at ss_hot.
      - blocking
@@ -59,7 +59,7 @@ The table lists the findings, DR1 to DR10.
        both states.
      - dac_unit run at tt, ss_hot and ff_cold (``make review-dr4``, bench
        dac_unit).
-     - See section 3.
+     - Section 3.3.
    * - DR5
      - The delay budget left out the OTA pole (1 + Cp/Cfb)/wu.
      - serious
@@ -80,7 +80,7 @@ The table lists the findings, DR1 to DR10.
        from a ramp or an .ic with the hold released.
      - startup bench at tt with the clock 2 us late and with a 0.5 us gap
        (``make review-dr6``); ring and dc benches from their .ic.
-     - See section 3.
+     - Section 3.5.
    * - DR7
      - A PMOS StrongARM with a NAND latch gives q = qb = 1 in reset.
      - blocking, trivial fix
@@ -99,21 +99,22 @@ The table lists the findings, DR1 to DR10.
      - Known-answer tests of the settle measure in tests/test_startup.tcl
        (locks at 3.82 and 3.74 settle, a ramp reports its end); startup at
        every corner.
-     - Tests pass; startup results in section 3.
+     - Tests pass (102 in all). The startup bench's settle measure still
+       reads ripple as unsettled, so startup is not yet measured (section 3.5).
    * - DR9
      - Code 4 needs exactly 32 MHz, so +0.48 V railed the integrator.
      - serious
      - Rref = 3.2 Rin, so +-0.5 V spans codes 0.42 to 3.58.
      - dc at +-0.48 V at tt (``make review-dr9``).
-     - See section 3.
+     - Section 3.6.
    * - DR10
      - The CPU budget left out the long ring transients and the fault runs.
      - serious
      - Transients start from an .ic of the slow nodes; faults aim at short
        rows; stage 1 measures the rates.
-     - CPU time of each bench, in README section 6.
-     - Whole circuit 2.8 CPU-minutes a simulated microsecond, three times
-       the plan's 1.3 (README section 6).
+     - CPU time of each bench, in README section 5.
+     - Whole circuit 2.5 CPU-minutes a simulated microsecond, twice the
+       plan's 1.3 (README section 5).
 
 2. Cases of the second review
 -----------------------------
@@ -205,7 +206,18 @@ The figures below come from the first-cut schematics.
    ss_cold delay it would be about 2.6 ns.
 
 3.5 DR6, late clock and clock gap
-   DR6_RESULT
+   Bench startup at tt (``make review-dr6``). The settle measure of the bench
+   fails on ripple (signoff/pending), so these runs were read from their
+   records. With the clock starting 2 us late the lock ends at 0.8667 V,
+   against 0.8663 V with the clock from the start, and enters 1 % of it at
+   7.9 us, against 7.8 us: the late clock neither aliases nor rails the
+   pump. With a 0.5 us clock gap at 6 us the lock ends the record at
+   0.837 V, still settling and nowhere near a rail. The same runs at ff_hot
+   were not made; there the dc and ring benches show the lock running away
+   from their tt start (case listed as corner_start).
 
 3.6 DR9, input near full scale
-   DR9_RESULT
+   Bench dc at tt with vin = -0.48 and +0.48 V (``make review-dr9``): mean
+   codes 0.488 and 3.524, errors 1.66 mV and 2.29 mV against the
+   resistor-ratio ideal, so the largest inputs convert without railing the
+   integrator. ss_cold and the recovery from a 0.6 V overload were not run.

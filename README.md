@@ -88,29 +88,29 @@ names another run. Each is from the schematic.
 
 | Row | Limit | Result | Worst corner | Bench | Status |
 |---|---|---|---|---|---|
-| function_tt | at most 10 mV | 0.15 mV at -0.25 V and at +0.25 V | tt | dc | met |
-| dc_transfer | at most 10 mV, every corner, core extracted | 0.15 (tt), 4.42 (ss_cold), 2.29 (ss_hot), 0.69 (ff_cold) mV; 354 mV at ff_hot, +0.25 V | ff_hot | dc | missed at ff_hot; schematic only |
+| function_tt | at most 10 mV | 1.89 mV at -0.25 V, 1.76 mV at +0.25 V | tt | dc | met |
+| dc_transfer | at most 10 mV, every corner, core extracted | 1.89 (tt), 4.87 (ss_hot), 1.68 (ff_cold) mV; 180 mV at ss_cold, -0.25 V; 358 mV at ff_hot, +0.25 V | ff_hot | dc | missed at ss_cold and ff_hot; schematic only |
 | dc_mismatch | at most 10 mV, 30 samples | 9.91 mV (sample 15); offset sigma 2.6 mV, gain error sigma 1.25 % | tt | offset | met |
 | noise | at most 50 uVrms, 1 kHz to 1 MHz | 76.5 (ff_hot) to 109.0 (ss_cold) uVrms, 94.9 at tt (.noise estimate at the operating point) | ss_cold | noise | missed |
 | power | at most 2.8 mW at tt | 1.47 mW | tt, +0.25 V | dc | met |
 | pm_integrator | at least 55 deg | 59.6 to 70.8 deg | ss_cold | stability | met |
 | pm_common_mode | at least 45 deg | 68.4 to 79.4 deg | ff_hot | stability | met |
 | pm_bias | at least 45 deg | 48.7 to 63.6 deg (bias V/R loop and span servo) | ss_cold | stability | met |
-| startup | at most 2 us | STARTUP_FIGS | | startup | STARTUP_STATUS |
-| ring_ceiling | at most 32 MHz | 26.8 (tt), 22.2 (ss_cold), 26.6 (ss_hot), 24.5 (ff_cold) MHz; 128 MHz at ff_hot, where the lock ran away | ff_hot | ring | missed at ff_hot |
+| startup | at most 2 us | not measured: the settle measure reads ripple as unsettled; read from the record, vlock enters 1 % of its final value 3.1 us after the supply reaches 1.7 V at tt, and does not settle by the end at ss_cold, ss_hot and ff_hot | | startup | missed |
+| ring_ceiling | at most 32 MHz | 26.9 (tt), 24.3 (ss_cold), 26.4 (ss_hot), 24.7 (ff_cold) MHz; 64 MHz at ff_hot, where the lock runs away from the bench's start | ff_hot | ring | missed at ff_hot |
 | testmode_kvco | at most 3 % | TESTMODE_FIGS | | testmode | TESTMODE_STATUS |
 | sndr, sndr_stretch, agreement | model rows | not built (stage 3) | | model | open |
 | logic and flow rows | controller rows | not built (stage 3) | | | open |
 
-Block figures from the review runs (doc/design_review.rst) are given in the
-next table.
+Block figures from the review runs (Design review, section 3) are given in
+the next table.
 
 | Figure | Value | Run |
 |---|---|---|
 | Tuning-curve INL, codes 0.9 to 3.1 | 0.70 % of span (budget 0.5 %) | vco_curve, tt |
 | Kv and loop coefficient a | 26.2 MHz/V, a = 0.67 with Cfb = 3.0 pF (budget 0.8 to 1.05) | vco_curve, tt |
 | Residue suppression at 101 kHz | a/(2 pi f T) = 0.67/0.0099 = 67, 36.6 dB | from the two figures above |
-| Replica rate at lock | 30.2 MHz (tt), 28.7 (ss_hot), 22.8 (ss_cold), 30.5 (ff_cold) | ring |
+| Replica rate | 30.4 MHz (tt), 24.9 (ss_cold), 28.6 (ss_hot), 30.2 (ff_cold), 74.7 (ff_hot, lock run away) against 31.0 | ring |
 | OTA DC gain, loaded bandwidth | 65.7 dB, 347 MHz | ota_loop, tt |
 | Integrator pole from a DAC step | 0.79 ns | ota_loop, tt |
 | Code-dependent DAC charge | 0.0085 fC a run (0.077 at ss_cold) | dac_charge |
@@ -131,7 +131,7 @@ PDK_ROOT and the tools of this machine kind:
 | `make testmode` | The test-mode bench at tt: tm_ctrl in d_cosim counting the VCO at two tester levels |
 | `make core` | Stage 2; it exits non-zero, naming the missing drawn vco_core |
 | `make model-sndr TONE=101k AMP=-3` | Stage 3; it exits non-zero, naming the missing model |
-| `make review` | The design-review runs of doc/design_review.rst |
+| `make review` | The runs that cover the design review's findings |
 
 The project needs `signoff`, the sign-off command installed on this machine
 kind (/usr/local/bin/signoff), together with ngspice 45 with XSPICE and
@@ -152,7 +152,26 @@ accuracy. The tester computes Kv = (B - A) fclk / (8 x 256 x (VB - VA)).
 
 ## 5. Simulation cost
 
-SIM_COST
+The whole-circuit transient is the costly part of every run. The rates
+below were measured on this machine kind (8 cores, one ngspice thread a run)
+with the decks' own settings (KLU, device bypass, reltol 3e-3, trtol 20,
+and only the figures' nodes saved). The table gives the CPU time of each
+bench at tt.
+
+| Bench | Simulated | CPU time at tt | Rate | Plan (Architecture, section 3.6) |
+|---|---|---|---|---|
+| dc (whole circuit) | 0.5 us pre-roll and 161 clocks, 3.0 us | 7.5 min | 2.5 CPU-min/us | 5 min, 1.3 CPU-min/us |
+| ring (core, lock, span, bias) | 2 us | 4.4 min | 2.2 CPU-min/us | 4 min |
+| startup (core, lock, span, bias) | 8.5 us from a supply ramp | about 9 min | 1.1 CPU-min/us | 3 min |
+| testmode (core, lock, decoder, controller) | 10 us | TESTMODE_CPU | | 5 min |
+| offset, one mismatch sample | one operating point | 2 s | | |
+| noise, stability | AC | under 10 s a corner | | |
+
+The first whole-circuit run, with SPARSE and every node saved, took 10
+CPU-minutes a simulated microsecond (Design failures, section 6.2). The whole CI
+run of `make test` took CI_TIME on 8 cores, against the plan's 150
+CPU-minutes. Cutting it further (fewer kit cells in the range lock and
+decoders, a shorter start-up record) is a stage-2 item.
 
 ## 6. Open items
 

@@ -19,11 +19,9 @@ module tm_ctrl (
     // ---------------------------------------------------------------- states
     typedef enum logic [2:0] {
         IDLE,
-        READY_A,
-        COUNT_A,
-        RELEASE_B,
-        READY_B,
-        COUNT_B,
+        WAIT_READY,
+        COUNT,
+        RELEASE,
         SHIFT
     } state_t;
 
@@ -95,46 +93,37 @@ module tm_ctrl (
                 IDLE: begin
                     tm_sel <= 1'b1;
                     level  <= 1'b0;
-                    state  <= READY_A;
+                    state  <= WAIT_READY;
                 end
 
-                READY_A: begin
+                WAIT_READY: begin
                     cycle <= '0;
                     if (ready)
-                        state <= COUNT_A;
+                        state <= COUNT;
                 end
 
-                COUNT_A: begin
+                // level selects the count: A while it is low, B once it is high.
+                COUNT: begin
                     cycle <= cycle + 9'd1;
-                    if (summing)
+                    if (summing && !level)
                         count_a <= count_a + COUNT_BITS'(ones);
-                    if (last_cycle) begin
-                        level <= 1'b1;
-                        state <= RELEASE_B;
-                    end
-                end
-
-                RELEASE_B: begin
-                    cycle <= '0;
-                    if (!ready)
-                        state <= READY_B;
-                end
-
-                READY_B: begin
-                    cycle <= '0;
-                    if (ready)
-                        state <= COUNT_B;
-                end
-
-                COUNT_B: begin
-                    cycle <= cycle + 9'd1;
-                    if (summing)
+                    if (summing && level)
                         count_b <= count_b + COUNT_BITS'(ones);
-                    if (last_cycle) begin
+                    if (last_cycle && !level) begin
+                        level <= 1'b1;
+                        state <= RELEASE;
+                    end
+                    if (last_cycle && level) begin
                         shift <= {count_a, count_b + COUNT_BITS'(ones)};
                         done  <= 1'b1;
                         state <= SHIFT;
                     end
+                end
+
+                RELEASE: begin
+                    cycle <= '0;
+                    if (!ready)
+                        state <= WAIT_READY;
                 end
 
                 SHIFT: begin

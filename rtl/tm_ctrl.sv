@@ -80,20 +80,20 @@ module tm_ctrl (
             level   <= 1'b0;
             done    <= 1'b0;
         end else if (!enabled) begin
-            state   <= IDLE;
-            cycle   <= '0;
-            count_a <= '0;
-            count_b <= '0;
-            shift   <= '0;
-            tm_sel  <= 1'b0;
-            level   <= 1'b0;
-            done    <= 1'b0;
+            state  <= IDLE;
+            shift  <= '0;
+            tm_sel <= 1'b0;
+            level  <= 1'b0;
+            done   <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
-                    tm_sel <= 1'b1;
-                    level  <= 1'b0;
-                    state  <= WAIT_READY;
+                    cycle   <= '0;
+                    count_a <= '0;
+                    count_b <= '0;
+                    tm_sel  <= 1'b1;
+                    level   <= 1'b0;
+                    state   <= WAIT_READY;
                 end
 
                 WAIT_READY: begin

@@ -82,9 +82,11 @@ BENCH --corner C` repeats it. Every figure comes from the schematic with
 estimated wire loads; no block is drawn or extracted yet, and the model does
 not exist yet. The table gives the rows of the specification.
 
-The figures come from the CI run of `make test` (`signoff run
-signoff/adc.toml`) at the commit that carries this README, unless a row
-names another run. Each is from the schematic.
+The dc, offset, noise, stability and ring (tt, ss_cold, ss_hot) figures
+come from a `make test` run on a clean clone of these cells and decks, and
+the startup, testmode and ring (ff_cold, ff_hot) figures from
+`signoff sim signoff/adc.toml BENCH` runs of the same files. Each is from
+the schematic.
 
 | Row | Limit | Result | Worst corner | Bench | Status |
 |---|---|---|---|---|---|
@@ -98,7 +100,7 @@ names another run. Each is from the schematic.
 | pm_bias | at least 45 deg | 48.7 to 63.6 deg (bias V/R loop and span servo) | ss_cold | stability | met |
 | startup | at most 2 us | not measured: the settle measure reads ripple as unsettled; read from the record, vlock enters 1 % of its final value 3.1 us after the supply reaches 1.7 V at tt, and does not settle by the end at ss_cold, ss_hot and ff_hot | | startup | missed |
 | ring_ceiling | at most 32 MHz | 26.9 (tt), 24.3 (ss_cold), 26.4 (ss_hot), 24.7 (ff_cold) MHz; 64 MHz at ff_hot, where the lock runs away from the bench's start | ff_hot | ring | missed at ff_hot |
-| testmode_kvco | at most 3 % | TESTMODE_FIGS | | testmode | TESTMODE_STATUS |
+| testmode_kvco | at most 3 % | 0.02 % (tt, counts 330 and 598, Kv 27.9 MHz/V), 1.06 % (ss_cold), 0.54 % (ss_hot); 109 % at ff_hot, where the lock runs away from the bench's start | ff_hot | testmode | missed at ff_hot; schematic only |
 | sndr, sndr_stretch, agreement | model rows | not built (stage 3) | | model | open |
 | logic and flow rows | controller rows | not built (stage 3) | | | open |
 
@@ -129,6 +131,7 @@ PDK_ROOT and the tools of this machine kind:
 | `make test` | What CI runs: the measurement tests, then `signoff run` on each configuration in signoff/ |
 | `make corners` | The dc, stability, noise and startup benches at every corner |
 | `make testmode` | The test-mode bench at tt: tm_ctrl in d_cosim counting the VCO at two tester levels |
+| `make tm-smoke` | tm_ctrl alone in d_cosim against a tester that answers about 3 us late; it decodes A = 512 and B = 768 |
 | `make core` | Stage 2; it exits non-zero, naming the missing drawn vco_core |
 | `make model-sndr TONE=101k AMP=-3` | Stage 3; it exits non-zero, naming the missing model |
 | `make review` | The runs that cover the design review's findings |
@@ -163,15 +166,19 @@ bench at tt.
 | dc (whole circuit) | 0.5 us pre-roll and 161 clocks, 3.0 us | 7.5 min | 2.5 CPU-min/us | 5 min, 1.3 CPU-min/us |
 | ring (core, lock, span, bias) | 2 us | 4.4 min | 2.2 CPU-min/us | 4 min |
 | startup (core, lock, span, bias) | 8.5 us from a supply ramp | about 9 min | 1.1 CPU-min/us | 3 min |
-| testmode (core, lock, decoder, controller) | 10 us | TESTMODE_CPU | | 5 min |
+| testmode (core, lock, decoder, controller) | 10 us | about 40 min | 4 CPU-min/us | 5 min |
 | offset, one mismatch sample | one operating point | 2 s | | |
 | noise, stability | AC | under 10 s a corner | | |
 
 The first whole-circuit run, with SPARSE and every node saved, took 10
-CPU-minutes a simulated microsecond (Design failures, section 6.2). The whole CI
-run of `make test` took CI_TIME on 8 cores, against the plan's 150
-CPU-minutes. Cutting it further (fewer kit cells in the range lock and
-decoders, a shorter start-up record) is a stage-2 item.
+CPU-minutes a simulated microsecond (Design failures, section 6.2). Summed
+over every corner, the runs of `make test` come to about 380 CPU-minutes
+(dc 100, startup 45, ring 25, testmode 190, the planted fault 16 and the
+small benches a few), against the plan's 150, so CI takes about an hour on
+8 cores and would not fit 120 minutes on 2. That total was added up from
+the benches' own runs; no uninterrupted `make test` of this commit was
+timed. Cutting it (fewer kit cells in the range lock and decoders, a
+shorter start-up record, a lighter test-mode run) is a stage-2 item.
 
 ## 6. Open items
 

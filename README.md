@@ -100,7 +100,7 @@ the schematic.
 | pm_bias | at least 45 deg | 48.7 to 63.6 deg (bias V/R loop and span servo) | ss_cold | stability | met |
 | startup | at most 2 us | not measured: the settle measure reads ripple as unsettled; read from the record, vlock enters 1 % of its final value 3.1 us after the supply reaches 1.7 V at tt, and does not settle by the end at ss_cold, ss_hot and ff_hot | | startup | missed |
 | ring_ceiling | at most 32 MHz | 26.9 (tt), 24.3 (ss_cold), 26.4 (ss_hot), 24.7 (ff_cold) MHz; 64 MHz at ff_hot, where the lock runs away from the bench's start | ff_hot | ring | missed at ff_hot |
-| testmode_kvco | at most 3 % | 0.02 % (tt, counts 330 and 598, Kv 27.9 MHz/V), 1.06 % (ss_cold), 0.54 % (ss_hot); 109 % at ff_hot, where the lock runs away from the bench's start | ff_hot | testmode | missed at ff_hot; schematic only |
+| testmode_kvco | at most 3 % | 0.02 % (tt, counts 330 and 598, Kv 27.9 MHz/V), 1.06 % (ss_cold), 0.54 % (ss_hot), 0.24 % (ff_cold); 109 % at ff_hot, where the lock runs away from the bench's start | ff_hot | testmode | missed at ff_hot; schematic only |
 | sndr, sndr_stretch, agreement | model rows | not built (stage 3) | | model | open |
 | logic and flow rows | controller rows | not built (stage 3) | | | open |
 

@@ -166,16 +166,17 @@ bench at tt.
 | dc (whole circuit) | 0.5 us pre-roll and 161 clocks, 3.0 us | 7.5 min | 2.5 CPU-min/us | 5 min, 1.3 CPU-min/us |
 | ring (core, lock, span, bias) | 2 us | 4.4 min | 2.2 CPU-min/us | 4 min |
 | startup (core, lock, span, bias) | 8.5 us from a supply ramp | about 9 min | 1.1 CPU-min/us | 3 min |
-| testmode (core, lock, decoder, controller) | 10 us | about 40 min | 4 CPU-min/us | 5 min |
+| testmode (core, lock, decoder, controller) | 10 us | about 40 min (48 at ff_cold) | 4 CPU-min/us | 5 min |
 | offset, one mismatch sample | one operating point | 2 s | | |
 | noise, stability | AC | under 10 s a corner | | |
 
 The first whole-circuit run, with SPARSE and every node saved, took 10
 CPU-minutes a simulated microsecond (Design failures, section 6.2). Summed
 over every corner, the runs of `make test` come to about 380 CPU-minutes
-(dc 100, startup 45, ring 25, testmode 190, the planted fault 16 and the
-small benches a few), against the plan's 150, so CI takes about an hour on
-8 cores and would not fit 120 minutes on 2. That total was added up from
+(dc 100, startup 45, ring 25, testmode 210, the planted fault 16 and the
+small benches a few), against the plan's 150, so CI takes an hour to an
+hour and a half on 8 cores, the test-mode runs being the long pole, and
+would not fit 120 minutes on 2. That total was added up from
 the benches' own runs; no uninterrupted `make test` of this commit was
 timed. Cutting it (fewer kit cells in the range lock and decoders, a
 shorter start-up record, a lighter test-mode run) is a stage-2 item.

@@ -66,7 +66,7 @@ meas tran idd avg i(vdd) from=$&tstart_cs to=$&tend_cs
 let power_w = -idd*$&vdd_cs
 let power_mw = power_w*1000
 print power_mw
-meas tran vlock_end find v(xdut.vlock) at=$&tstart_cs
+meas tran vlock_start find v(xdut.vlock) at=$&tstart_cs
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -27,7 +27,7 @@ rinn   vinns  vinn   100
 * The integrator at mid-code with the V-to-I on its outputs; 10 Gohm around
 * the integrator sets the operating point, as in the noise bench.
 xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
-xint   vdd 0 vinp vinn outp outn vgp vgn vocm pbias integrator
+xint   vdd 0 vinp vinn outp outn vgp vgn vocm pbias outp outn integrator
 xdac   vdd 0 vdd vdd vdd 0 0 vgp vgn nbias ncas dac
 rdcp   outn   vgp    10g
 rdcn   outp   vgn    10g

@@ -24,7 +24,7 @@ rinn   vinns  vinn   100
 
 * ---------------------------------------------------------------- device
 xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
-xint   vdd 0 vinp vinn outp outn vgp vgn vocm pbias integrator
+xint   vdd 0 vinp vinn outp outn vgp vgn vocm pbias outp outn integrator
 xdac   vdd 0 vdd vdd vdd 0 0 vgp vgn nbias ncas dac
 cload1 outp 0 80f
 cload2 outn 0 80f

@@ -33,7 +33,7 @@ eservo vsweep 0      outp outn -1000
 * ---------------------------------------------------------------- device
 * Two units steer to each side, so a balanced input is the offset.
 xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
-xint   vdd 0 vinp vinn outp outn vgp vgn vocm pbias integrator
+xint   vdd 0 vinp vinn outp outn vgp vgn vocm pbias outp outn integrator
 xdac   vdd 0 vdd vdd vdd 0 0 vgp vgn nbias ncas dac
 cload1 outp 0 80f
 cload2 outn 0 80f

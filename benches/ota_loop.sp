@@ -19,7 +19,7 @@ VINP     source_p 0      0.9
 VINN     source_n 0      0.9
 RSP      source_p vinp   100
 RSN      source_n vinn   100
-XDUT     vdd 0 vinp vinn outp outn vgp vgn vocm pbias integrator
+XDUT     vdd 0 vinp vinn outp outn vgp vgn vocm pbias outp outn integrator
 IDACP    vgp      0      pwl(0 39.06u 2n 39.06u 2.1n 19.53u)
 IDACN    vgn      0      pwl(0 39.06u 2n 39.06u 2.1n 58.59u)
 CDACP    vgp      0      100f

@@ -20,48 +20,17 @@ VINN     source_n 0      0.9
 RSP      source_p vinp   100
 RSN      source_n vinn   100
 
-* ---------------------------------------------------------------- common-mode loop
-* The real integrator in its loads. The AC source on vocm enters the loop at the
-* common-mode pair, opposite the sense node, so with G = vsense/vocm the loop
-* gain is G / (1 - G). This holds near crossover; at low frequency the pair's
-* tail admittance caps the reading near 40 dB.
-XDUT     vdd 0 vinp vinn outp outn vgp vgn vocm_ac pbias integrator
+* ---------------------------------------------------------------- integrator in its loads
+* The cell's feedback plates (fbp, fbn) are the load side of the
+* differential probe and its amplifier outputs the drive side, so the loop
+* is opened inside the real integrator.
+XDUT     vdd 0 vinp vinn drive_p drive_n vgp vgn vocm_ac pbias load_p load_n integrator
 IDACP    vgp      0      39.06u
 IDACN    vgn      0      39.06u
 CDACP    vgp      0      100f
 CDACN    vgn      0      100f
-CLOADP   outp     0      80f
-CLOADN   outn     0      80f
-
-* ---------------------------------------------------------------- differential loop
-* The integrator has no branch between its amplifier and Cfb, so the loop is
-* rebuilt here from the same devices as cells/integrator.spice, and broken at
-* the amplifier outputs. Keep the two in step.
-RLSP     source_p rinp   100
-RLSN     source_n rinn   100
-XRLP1    rinp     rlp1   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRLP2    rlp1     rlp2   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRLP3    rlp2     rlp3   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRLP4    rlp3     rlp4   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRLP5    rlp4     lvgp   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRLN1    rinn     rln1   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRLN2    rln1     rln2   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRLN3    rln2     rln3   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRLN4    rln3     rln4   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRLN5    rln4     lvgn   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XCLFP    lvgp     load_n    sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-XCLFN    lvgn     load_p    sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
-XLOTA    vdd 0 lvgp lvgn drive_p drive_n vocm pbias ota
-CWLGP    lvgp     0      20f
-CWLGN    lvgn     0      20f
-CWLOP    load_p   0      20f
-CWLON    load_n   0      20f
-ILDACP   lvgp     0      39.06u
-ILDACN   lvgn     0      39.06u
-CLDACP   lvgp     0      100f
-CLDACN   lvgn     0      100f
-CLLOADP  load_p   0      80f
-CLLOADN  load_n   0      80f
+CLOADP   drive_p  0      80f
+CLOADN   drive_n  0      80f
 
 * Tian's probe, differential: series voltage injection from drive to load side,
 * and current injection into the drive side, each run on its own.
@@ -69,6 +38,12 @@ VPROBEP  load_p   drive_p  dc 0 ac 1
 VPROBEN  load_n   drive_n  dc 0 ac 1 180
 IPROBEP  0        drive_p  dc 0 ac 0
 IPROBEN  drive_n  0        dc 0 ac 0
+
+* ---------------------------------------------------------------- common-mode loop
+* The AC source on vocm enters the loop at the common-mode pair, opposite the
+* sense node, so with G = vsense/vocm the loop gain is G / (1 - G). This holds
+* near crossover; at low frequency the pair's tail admittance caps the reading
+* near 40 dB. The differential probe sources are zero in this run.
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ xbias   vdd vss vref nbias ncas pbias vocm ready vr vr bias
 xclock  vdd vss clk clk_buf clk_d clock_delay
 
 * ---------------------------------------------------------------- first integrator
-xint    vdd vss vinp vinn outp outn vgp vgn vocm pbias integrator
+xint    vdd vss vinp vinn outp outn vgp vgn vocm pbias outp outn integrator
 
 * ---------------------------------------------------------------- quantizer
 xspan   vdd vss clk_buf pbias ptail srep srep span_ref

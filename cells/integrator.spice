@@ -4,7 +4,7 @@
 
 .include ota.spice
 
-.subckt integrator vdd vss vinp vinn outp outn vgp vgn vocm pbias
+.subckt integrator vdd vss vinp vinn outp outn vgp vgn vocm pbias fbp fbn
 
 * ---------------------------------------------------------------- input resistors
 * Rin is five 1.6 kohm units in series; Rref in the bias block is sixteen of the
@@ -22,9 +22,11 @@ XRN4  rn3   rn4   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
 XRN5  rn4   vgn   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
 
 * ---------------------------------------------------------------- feedback capacitors
-* Crossed so that outp rises with vinp.
-XCFP  vgp   outn  sky130_fd_pr__cap_mim_m3_1  w=38.58  l=38.58
-XCFN  vgn   outp  sky130_fd_pr__cap_mim_m3_1  w=38.58  l=38.58
+* Crossed so that outp rises with vinp. The far plates come out on fbp and
+* fbn, which the level above joins to outp and outn, so that the stability
+* bench can open the differential loop there.
+XCFP  vgp   fbn   sky130_fd_pr__cap_mim_m3_1  w=38.58  l=38.58
+XCFN  vgn   fbp   sky130_fd_pr__cap_mim_m3_1  w=38.58  l=38.58
 
 * ---------------------------------------------------------------- amplifier
 XOTA  vdd   vss   vgp   vgn   outp  outn  vocm  pbias  ota

@@ -39,8 +39,11 @@ rdcn   outp   vgn    10g
 
 .control
 set num_threads=1
-noise v(outp,outn) vinp dec 20 1k 1meg
+* One point a summary keeps each source's integrated noise in noise2,
+* which the post script sums by block.
+noise v(outp,outn) vinp dec 20 1k 1meg 1
 setplot noise2
+print all > noise_devices.txt
 let input_uvrms = inoise_total*1e6
 let output_uvrms = onoise_total*1e6
 echo "noise estimate from .noise at the operating point, DAC at mid-code"

@@ -402,3 +402,114 @@ proc measure::kv_figures {count_a count_b levels} {
     return [dict create kv_count $kv_count kv_direct $kv_direct \
         error_pct [expr {100.0 * abs($kv_count - $kv_direct) / abs($kv_direct)}]]
 }
+
+# ---------------------------------------------------------------- noise contributions
+# A .noise run with one point a summary leaves each source's integrated
+# input-referred noise in volts rms, written by "print all" from the noise2
+# plot. MOS sources read inoise_total.m.PATH and resistors inoise_total_PATH
+# (r.PATH inside a subcircuit); a further suffix names one mechanism of that
+# source, of which 1overf and _1overf are the flicker part.
+proc measure::read_noise {path} {
+    set mechanisms {1overf id igb igd igs rbdb rbpb rbpd rbps rbsb rd rg rs}
+    set total   {}
+    set sources [dict create]
+    set flicker [dict create]
+    set number  0
+    foreach line [read_lines $path] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) = (\S+)$} [string trim $line] -> name text]} {
+            error "$path line $number: expected 'name = value', found '$line'"
+        }
+        set value [number $text "$path line $number ($name)"]
+        if {$value < 0} {
+            error "$path line $number: $name is negative"
+        }
+
+        if {[string match onoise* $name]} {
+            continue
+        } elseif {$name eq "inoise_total"} {
+            if {$total ne ""} {
+                error "$path line $number: inoise_total given twice"
+            }
+            set total $value
+            continue
+        } elseif {[regexp {^inoise_total\.[a-z]\.(.+)\.([0-9a-z]+)$} $name -> device mechanism]
+                  && $mechanism in $mechanisms} {
+            if {$mechanism eq "1overf"} {
+                dict set flicker $device $value
+            }
+            continue
+        } elseif {[regexp {^inoise_total\.[a-z]\.(.+)$} $name -> device]} {
+        } elseif {[regexp {^inoise_total_(.+)_(1overf|thermal)$} $name -> device mechanism]} {
+            regsub {^r\.} $device {} device
+            if {$mechanism eq "1overf"} {
+                dict set flicker $device $value
+            }
+            continue
+        } elseif {[regexp {^inoise_total_(.+)$} $name -> device]} {
+            regsub {^r\.} $device {} device
+        } else {
+            error "$path line $number: '$name' is not an input noise vector"
+        }
+        if {[dict exists $sources $device]} {
+            error "$path line $number: $device given twice"
+        }
+        dict set sources $device $value
+    }
+
+    if {$total eq ""} {
+        error "$path: no inoise_total"
+    }
+    if {[dict size $sources] == 0} {
+        error "$path: no noise source (was the analysis run with one point a summary?)"
+    }
+    dict for {device value} $flicker {
+        if {![dict exists $sources $device]} {
+            error "$path: flicker part of $device, which has no total"
+        }
+    }
+
+    # The sources are uncorrelated, so their powers add up to the total.
+    set power 0.0
+    dict for {device value} $sources {
+        set power [expr {$power + $value * $value}]
+    }
+    if {abs(sqrt($power) - $total) > 1e-3 * $total} {
+        error [format "%s: the sources add up to %.6g V, inoise_total is %.6g V" \
+            $path [expr {sqrt($power)}] $total]
+    }
+    return [dict create total $total sources $sources flicker $flicker]
+}
+
+# Sums the noise power of each block. Patterns are tried in order on the
+# lower-case source path and the first match takes the source; a source
+# that no pattern takes is an error. Returns block {power flicker_power}.
+proc measure::noise_blocks {noise patterns} {
+    set blocks [dict create]
+    foreach {pattern block} $patterns {
+        dict set blocks $block {0.0 0.0}
+    }
+    dict for {device value} [dict get $noise sources] {
+        set block ""
+        foreach {pattern name} $patterns {
+            if {[string match $pattern [string tolower $device]]} {
+                set block $name
+                break
+            }
+        }
+        if {$block eq ""} {
+            error "noise source $device belongs to no block"
+        }
+        set part 0.0
+        if {[dict exists $noise flicker $device]} {
+            set part [dict get $noise flicker $device]
+        }
+        lassign [dict get $blocks $block] power flicker
+        dict set blocks $block [list [expr {$power + $value * $value}] \
+            [expr {$flicker + $part * $part}]]
+    }
+    return $blocks
+}

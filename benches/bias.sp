@@ -15,7 +15,7 @@ xdut   vdd 0 vref nbias ncas pbias vocm ready vr vr bias
 
 * ---------------------------------------------------------------- loads
 * Unit loads standing in for the blocks that mirror each bias line.
-xln    dn nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln    dn nbias 0 0 sky130_fd_pr__nfet_01v8 W=10.8 L=10.8 nf=1 ad=3.132 as=3.132 pd=22.18 ps=22.18
 vln    vdd dn 0
 xlp    dp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vlp    dp 0 0
@@ -24,11 +24,13 @@ vlp    dp 0 0
 .control
 set num_threads=1
 op
-let iu = v(xdut.vr)/25.6k
+let iu_ua = 1e6*v(vr)/25.6e3
 print v(xdut.rd) v(xdut.rdb) v(vr) v(nbias) v(ncas) v(pbias) v(vocm) v(ready) v(xdut.pg) v(xdut.cs)
 print i(vln) i(vlp)
+
+* Both loads draw from vdd, so their currents are taken out.
 let idd = -i(vdd)
-print idd
-echo "iu_ua = $&iu"
+let bias_power_mw = 1e3*(idd - i(vln) - i(vlp))*v(vdd)
+print idd iu_ua bias_power_mw
 .endc
 .end

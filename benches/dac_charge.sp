@@ -23,9 +23,9 @@ vss    vss    0      0
 
 * ---------------------------------------------------------------- bias stand-in
 ibn    vdda   nbias  {iu}
-XMbn   nbias  nbias  vss  vss  sky130_fd_pr__nfet_01v8  W=2    L=2  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMbn   nbias  nbias  vss  vss  sky130_fd_pr__nfet_01v8  W=10.8 L=10.8 nf=1 ad=3.132 as=3.132 pd=22.18 ps=22.18
 ibc    vdda   ncas   {iu}
-XMbc   ncas   ncas   vss  vss  sky130_fd_pr__nfet_01v8  W=0.5  L=2  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbc   ncas   ncas   vss  vss  sky130_fd_pr__nfet_01v8  W=0.85 L=2  nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
 
 * ---------------------------------------------------------------- virtual grounds
 vp     ioutp  0      {vvg}

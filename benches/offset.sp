@@ -55,5 +55,23 @@ let error_mv = 1000*abs(offset_v) + 250*abs(gain_err)
 let offset_mv = 1000*offset_v
 let iu_ua = iu*1e6
 print offset_mv gain_err iu_ua rin_act error_mv
+
+* ---------------------------------------------------------------- gain error by stage
+* vr against vref (V/R loop), the Iu copy against the pass device, and the
+* mean DAC unit against that copy.
+let vr_error_pct     = 100*(v(vr)/v(vref) - 1)
+let copy_error_pct   = 100*(@m.xbias.xm7.msky130_fd_pr__pfet_01v8[id]/@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[id] - 1)
+let unit_error_pct   = 100*(iu/abs(@m.xbias.xm7.msky130_fd_pr__pfet_01v8[id]) - 1)
+print vr_error_pct copy_error_pct unit_error_pct
+
+* ---------------------------------------------------------------- offset by source
+* The amplifier's own input difference at balance, the DAC's side
+* currents through the nominal resistance, and Rin's side difference.
+let rin_p_act       = (v(vinp) - v(vgp))/(-i(vcp))
+let rin_n_act       = (v(vinn) - v(vgn))/(-i(vcn))
+let ota_offset_mv   = 1000*(v(vgp) - v(vgn))
+let dac_offset_mv   = 1000*(i(vcn) - i(vcp))*(8000 + 100)
+let rin_offset_mv   = -500*(i(vcp) + i(vcn))*(rin_p_act - rin_n_act)
+print ota_offset_mv dac_offset_mv rin_offset_mv
 .endc
 .end

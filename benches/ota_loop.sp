@@ -41,16 +41,16 @@ XOLFP    copy_gp  ol_outn   sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 XOLFN    copy_gn  ol_outp   sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 RCSP     source_p copy_rp   100
 RCSN     source_n copy_rn   100
-XRCP1    copy_rp  copy_p1   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRCP2    copy_p1  copy_p2   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRCP3    copy_p2  copy_p3   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRCP4    copy_p3  copy_p4   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRCP5    copy_p4  copy_gp   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRCN1    copy_rn  copy_n1   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRCN2    copy_n1  copy_n2   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRCN3    copy_n2  copy_n3   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRCN4    copy_n3  copy_n4   0  sky130_fd_pr__res_high_po w=2 l=8.62
-XRCN5    copy_n4  copy_gn   0  sky130_fd_pr__res_high_po w=2 l=8.62
+XRCP1    copy_rp  copy_p1   0  sky130_fd_pr__res_high_po w=4 l=18.47
+XRCP2    copy_p1  copy_p2   0  sky130_fd_pr__res_high_po w=4 l=18.47
+XRCP3    copy_p2  copy_p3   0  sky130_fd_pr__res_high_po w=4 l=18.47
+XRCP4    copy_p3  copy_p4   0  sky130_fd_pr__res_high_po w=4 l=18.47
+XRCP5    copy_p4  copy_gp   0  sky130_fd_pr__res_high_po w=4 l=18.47
+XRCN1    copy_rn  copy_n1   0  sky130_fd_pr__res_high_po w=4 l=18.47
+XRCN2    copy_n1  copy_n2   0  sky130_fd_pr__res_high_po w=4 l=18.47
+XRCN3    copy_n2  copy_n3   0  sky130_fd_pr__res_high_po w=4 l=18.47
+XRCN4    copy_n3  copy_n4   0  sky130_fd_pr__res_high_po w=4 l=18.47
+XRCN5    copy_n4  copy_gn   0  sky130_fd_pr__res_high_po w=4 l=18.47
 ICDACP   copy_gp  0      39.06u
 ICDACN   copy_gn  0      39.06u
 CCDACP   copy_gp  0      120f

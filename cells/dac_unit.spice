@@ -46,8 +46,8 @@ XMd12  gn    b2    vss   vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15  nf=1 ad=0
 * ---------------------------------------------------------------- current path
 XMs1   ioutp gp    cs    vss  sky130_fd_pr__nfet_01v8  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ switch, wide so the common source moves little while both conduct
 XMs2   ioutn gn    cs    vss  sky130_fd_pr__nfet_01v8  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ switch, mirror of XMs1
-XMc    cs    ncas  mid   vss  sky130_fd_pr__nfet_01v8  W=2     L=0.5   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ cascode, in triode under ncas at a 0.55 V output
-XMu    mid   nbias vss   vss  sky130_fd_pr__nfet_01v8  W=2     L=2     nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit source, copy of the nbias diode
+XMc    cs    ncas  mid   vss  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ cascode in triode, lvt and short so ncas can sit low enough for the bias copy at ss_hot
+XMu    mid   nbias vss   vss  sky130_fd_pr__nfet_01v8  W=10.8  L=10.8  nf=1 ad=3.132  as=3.132  pd=22.18  ps=22.18  $ unit source, 117 um2 for flicker noise and matching
 
 * ---------------------------------------------------------------- wires
 Cwq    q     vss   0.5f $ wire estimate

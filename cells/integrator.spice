@@ -8,18 +8,19 @@
 
 * ---------------------------------------------------------------- input resistors
 * Rin is five 1.6 kohm units in series; Rref in the bias block is sixteen of the
-* same unit, so the code gain rests on a count of identical resistors.
-XRP1  vinp  rp1   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
-XRP2  rp1   rp2   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
-XRP3  rp2   rp3   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
-XRP4  rp3   rp4   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
-XRP5  rp4   vgp   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+* same unit, so the code gain rests on a count of identical resistors. The
+* units are 4 um wide for the offset and gain spread.
+XRP1  vinp  rp1   vss   sky130_fd_pr__res_high_po  w=4  l=18.47
+XRP2  rp1   rp2   vss   sky130_fd_pr__res_high_po  w=4  l=18.47
+XRP3  rp2   rp3   vss   sky130_fd_pr__res_high_po  w=4  l=18.47
+XRP4  rp3   rp4   vss   sky130_fd_pr__res_high_po  w=4  l=18.47
+XRP5  rp4   vgp   vss   sky130_fd_pr__res_high_po  w=4  l=18.47
 
-XRN1  vinn  rn1   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
-XRN2  rn1   rn2   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
-XRN3  rn2   rn3   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
-XRN4  rn3   rn4   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
-XRN5  rn4   vgn   vss   sky130_fd_pr__res_high_po  w=2  l=8.62
+XRN1  vinn  rn1   vss   sky130_fd_pr__res_high_po  w=4  l=18.47
+XRN2  rn1   rn2   vss   sky130_fd_pr__res_high_po  w=4  l=18.47
+XRN3  rn2   rn3   vss   sky130_fd_pr__res_high_po  w=4  l=18.47
+XRN4  rn3   rn4   vss   sky130_fd_pr__res_high_po  w=4  l=18.47
+XRN5  rn4   vgn   vss   sky130_fd_pr__res_high_po  w=4  l=18.47
 
 * ---------------------------------------------------------------- feedback capacitors
 * Crossed so that outp rises with vinp. The far plates come out on fbp and

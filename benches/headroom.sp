@@ -1,6 +1,6 @@
-Saturation margins of ota, bias and vtoi
+Saturation margins of ota, bias, vtoi and the DAC source
 * ------------------------------------------------------------------------------
-* headroom.sp        Least saturation margin in ota, bias and vtoi
+* headroom.sp        Saturation margins of ota, bias, vtoi and DAC
 * ------------------------------------------------------------------------------
 
 .include ../cells/bias.spice
@@ -42,6 +42,8 @@ vtm    tm_sel 0      0
 vclk   clk    0      0
 xspan  vdd 0 clk pbias ptail rtop rtop span_ref
 rsc    xspan.vx 0    20.5k
+
+* ---------------------------------------------------------------- V-to-I into a ring stand-in
 xvtoi  vdd 0 outp outn outp outn tm_sel ptail iout vtoi
 viout  iout   ring   0
 rring  ring   0      30k

@@ -38,6 +38,32 @@ and the fix. Figures name the bench and corner that showed them.
    diode stacked on the nbias unit holds its drain near 0.42 V; the gain error
    at tt is now 0.2 %.
 
+1.6 ncas copy out of saturation at ss_hot
+   The headroom bench read -127 mV on XM9 at ss_hot, with ncas at 1.48 V.
+   Widening only the ncas diode took the DAC source out of saturation
+   instead (-88 mV at ss_hot with W=1). Fix: an lvt cascode in the DAC unit
+   (W=2 L=0.15, still in triode) and the ncas diode at W=0.85.
+
+1.7 nbias unit out of saturation after its enlargement
+   With XM8 at W = L = 10.8 the headroom bench read -8 mV on it at ss_hot,
+   because the lvt diode above it held its drain at 0.41 V against the DAC
+   source's 0.51 V. Fix: the lvt diode XM8k at W=200.
+
+1.8 Resistor units of the wrong value
+   Rin, Rref and Rocm units redrawn at w=4 l=17.24 for matching gave 1.5 kohm
+   (offset bench, tt: Rin 7.5 kohm, Iu 20.7 uA), because the head resistance
+   of res_high_po scales as 1/w. Fix: l=18.47, back to 1.6 kohm a unit.
+
+1.9 V/R loop margin of 42 degrees at ff_cold
+   The larger pass device and input pair, taken for the gain spread, lowered
+   the V/R loop's margin (stability, ff_cold). Fix: Miller capacitor 28 x 28
+   and Rz at l=30; 57.9 degrees at ff_cold now.
+
+1.10 vocm 35 mV high
+   With the pass device at L=4 and its copies at L=2, channel-length
+   modulation made the copies differ and vocm read 0.585 V (bias, tt). Fix:
+   every copy of pg at L=4; vocm is 0.548 to 0.551 V over the corners.
+
 2. Range lock
 -------------
 
@@ -135,6 +161,19 @@ and the fix. Figures name the bench and corner that showed them.
    after the code settled, because the delay cells slow down less at cold
    than the code path. Fix: a second dlygate4sd1_1; 0.077 fC now.
 
+5.6 Input noise twice the limit
+   The noise bench read 94.9 uVrms at tt and 109 at ss_cold, 97 % of it the
+   flicker noise of the four DAC unit sources (nfet_01v8 W=2 L=2, 46.8 uVrms
+   each at tt). Fix: the unit sources and the nbias device that they copy at
+   W = L = 10.8, 29 times the gate area; 41.1 uVrms at tt and 48.4 at
+   ss_hot now (noise).
+
+5.7 Gain spread of the first cut
+   The offset bench's worst sample read 9.91 mV of 10 at tt (gain-error sigma
+   1.25 %), from the small DAC sources and the Iu copies. Fix: the enlarged
+   sources, the pass device and its copies at W=16 L=4, the V/R pair at
+   W=40 L=4 and wider resistor units; 6.90 mV worst of 30 samples now.
+
 6. Benches
 ----------
 
@@ -150,3 +189,13 @@ and the fix. Figures name the bench and corner that showed them.
    time points a 0.2 us, each loading about a thousand BSIM4 devices, with
    every node saved. Fix: KLU, device bypass, reltol of 3e-3 in the transient
    decks and saving only the figures' nodes, which gives 49 CPU-seconds.
+
+6.3 False V-to-I headroom at ss_hot
+   The headroom bench held ptail at its tt value of 0.79 V, which at ss_hot
+   drove 57 uA into the V-to-I tail where span_ref sets about 19 uA, and
+   read 9 mV of margin. Fix: the bench takes ptail from span_ref, with the
+   switched capacitor replaced by its T/Csc resistance.
+
+6.4 Bias bench broken
+   ngspice refused `v(xdut.vr)/25.6k` in the bias bench, and its power figure
+   included the bench's loads. Both were mended.

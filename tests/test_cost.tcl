@@ -1,0 +1,157 @@
+# ------------------------------------------------------------------------------
+# test_cost.tcl        CPU table of cost.tcl
+# ------------------------------------------------------------------------------
+
+source [file join $root tools cost.tcl]
+
+# ---------------------------------------------------------------- fixtures
+set cost_tran_deck "tran run\n.control\ntran 0.25n 1u\nprint cpu_seconds\n.endc\n.end\n"
+set cost_op_deck   "op run\n.control\nop\n.endc\n.end\n"
+
+proc cost_log {seconds {analysis transient}} {
+    set text "Circuit: * run at tt\n\n"
+    if {$analysis eq "transient"} {
+        append text "Initial Transient Solution\n--------------------------\n\n"
+    }
+    append text "vdd                1.8\n"
+    if {$seconds ne ""} {
+        append text "cpu_seconds = $seconds\n"
+    }
+    append text "Note: Simulation executed from .control section\n"
+    return $text
+}
+
+# Writes ROOT/adc/spec/BENCH/RUN/{run.sp,run.log} for each {bench run log deck}.
+proc cost_tree {name runs} {
+    set base [case_folder cost_$name]
+    foreach run $runs {
+        lassign $run bench corner log deck
+        set folder [file join $base adc spec $bench $corner]
+        write_file [file join $folder run.log] $log
+        if {$deck ne ""} {
+            write_file [file join $folder run.sp] $deck
+        }
+    }
+    return $base
+}
+
+proc cost_command {base} {
+    set errors [file join $::scratch cost_stderr.txt]
+    set status [catch {
+        exec [info nameofexecutable] [file join $::root tools cost.tcl] $base 2> $errors
+    } output]
+    if {$status} {
+        set output ""
+    }
+    set channel [open $errors r]
+    set message [string trim [read $channel]]
+    close $channel
+    return [dict create status $status output $output stderr $message]
+}
+
+proc cost_longest {base} {
+    return [dict get [cost::summary [cost::find_runs $base]] longest bench]
+}
+
+# ---------------------------------------------------------------- known answer
+set cost_known [cost_tree known [list \
+    [list dc tt_vin_0.25 [cost_log 252] $cost_tran_deck] \
+    [list testmode ss_cold [cost_log 4.8e+02] $cost_tran_deck] \
+    [list noise tt [cost_log "" op] $cost_op_deck]]]
+
+check_near cost_dc_minutes {
+    cost::read_run [file join $cost_known adc spec dc tt_vin_0.25 run.log]
+} 4.2 1e-9
+check_near cost_ngspice_exponent {
+    cost::read_run [file join $cost_known adc spec testmode ss_cold run.log]
+} 8.0 1e-9
+check_near cost_total {
+    dict get [cost::summary [cost::find_runs $cost_known]] total
+} 12.2 1e-9
+check_equal cost_untimed {
+    dict get [cost::summary [cost::find_runs $cost_known]] untimed
+} 1
+check_equal cost_names {
+    set names {}
+    foreach run [cost::find_runs $cost_known] {
+        lappend names [dict get $run tree]/[dict get $run bench]/[dict get $run run]
+    }
+    set names
+} {adc/spec/dc/tt_vin_0.25 adc/spec/noise/tt adc/spec/testmode/ss_cold}
+
+# ---------------------------------------------------------------- longest, both orders
+check_equal cost_longest_last {
+    cost_longest [cost_tree longest_last [list \
+        [list alpha tt [cost_log 100] $cost_tran_deck] \
+        [list beta tt [cost_log 700] $cost_tran_deck]]]
+} beta
+check_equal cost_longest_first {
+    cost_longest [cost_tree longest_first [list \
+        [list alpha tt [cost_log 700] $cost_tran_deck] \
+        [list beta tt [cost_log 100] $cost_tran_deck]]]
+} alpha
+
+# ---------------------------------------------------------------- table and command
+check_equal cost_command_known {
+    set result [cost_command $cost_known]
+    list [dict get $result status] \
+        [regexp -line {^adc/spec\s+testmode\s+ss_cold\s+8\.00$} [dict get $result output]] \
+        [regexp -line {^adc/spec\s+noise\s+tt\s+untimed\s+no transient$} [dict get $result output]] \
+        [regexp -line {^total of 2 timed runs\s+12\.20$} [dict get $result output]] \
+        [regexp -line {^longest: testmode ss_cold\s+8\.00$} [dict get $result output]]
+} {0 1 1 1 1}
+check_equal cost_over_budget {
+    set cost_folder [cost_tree over [list [list ring ff_hot [cost_log 781] $cost_tran_deck]]]
+    regexp -line {^\S+\s+ring\s+ff_hot\s+13\.02\s+over 12$} [cost::table [cost::find_runs $cost_folder]]
+} 1
+
+# ---------------------------------------------------------------- missing and garbled input
+check_error cost_missing_line {
+    cost::find_runs [cost_tree missing [list [list dc tt [cost_log ""] $cost_tran_deck]]]
+} {*transient run without a cpu_seconds line*}
+check_error cost_missing_line_deck_only {
+    cost::find_runs [cost_tree deck_only [list \
+        [list dc tt "Circuit: * run at tt\n" $cost_tran_deck]]]
+} {*transient run without a cpu_seconds line*}
+check_error cost_missing_root {
+    cost::find_runs [file join $scratch cost_nowhere]
+} {*no run folders*}
+check_error cost_empty_root {
+    cost::find_runs [case_folder cost_empty]
+} {*no run.log*}
+check_error cost_only_untimed {
+    cost::summary [cost::find_runs [cost_tree untimed [list \
+        [list noise tt [cost_log "" op] $cost_op_deck]]]]
+} {*no run carries a CPU time*}
+check_error cost_garbled_value {
+    cost::find_runs [cost_tree garbled [list [list dc tt [cost_log 1.2.3] $cost_tran_deck]]]
+} {*'1.2.3' is not a CPU time*}
+check_error cost_nan {
+    cost::find_runs [cost_tree nan [list [list dc tt [cost_log nan] $cost_tran_deck]]]
+} {*'nan' is not a CPU time*}
+check_error cost_negative {
+    cost::find_runs [cost_tree negative [list [list dc tt [cost_log -5] $cost_tran_deck]]]
+} {*'-5' is not a CPU time*}
+check_error cost_cut_line {
+    cost::find_runs [cost_tree cut [list [list dc tt [cost_log ""]cpu_seconds $cost_tran_deck]]]
+} {*garbled*}
+check_error cost_twice {
+    cost::find_runs [cost_tree twice [list \
+        [list dc tt "[cost_log 10][cost_log 20]" $cost_tran_deck]]]
+} {*printed 2 times*}
+check_equal cost_command_fails {
+    set result [cost_command [cost_tree command_missing [list \
+        [list dc tt [cost_log 60] $cost_tran_deck] \
+        [list testmode tt [cost_log ""] $cost_tran_deck]]]]
+    list [dict get $result status] [dict get $result output] \
+        [string match {*testmode*transient run without a cpu_seconds line*} [dict get $result stderr]]
+} {1 {} 1}
+
+# ---------------------------------------------------------------- recorded log
+check_near cost_recorded_log {
+    set cost_folder [case_folder cost_recorded]
+    set folder [file join $cost_folder adc spec testmode tt]
+    file mkdir $folder
+    file copy [file join $cases cost_testmode_log.txt] [file join $folder run.log]
+    dict get [lindex [cost::find_runs $cost_folder] 0] minutes
+} [expr {664.0 / 60}] 1e-9

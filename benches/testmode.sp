@@ -11,11 +11,13 @@ Test-mode VCO gain
 .include ../cells/phase_decode.spice
 
 * ---------------------------------------------------------------- conditions
+* done rises near 9.33 us, so the run ends about five clocks after the 22nd
+* serial bit.
 .param period = 15.625n
 .param edge   = 100p
 .param va     = -0.15
 .param vb     = 0.15
-.param tstop  = 10u
+.param tstop  = 9.75u
 .csparam tstop_cs = {tstop}
 .csparam va_cs    = {va}
 .csparam vb_cs    = {vb}
@@ -36,19 +38,27 @@ vone   one    0      {vdd}
 
 * ---------------------------------------------------------------- tester
 * The tester's differential source follows level through a 0.1 us time
-* constant and answers ready only once it has settled to 1 %, so level B is
-* reported about 0.5 us after it was asked for. Level A is applied before
-* test_en, so its ready waits only for tm_sel.
+* constant. Its ready answers from a settle timer, five time constants after
+* the last move of level (0.7 % of the step left), and 0.1 us after tm_sel,
+* so level B is reported about 0.5 us after it was asked for. The timer runs
+* in the event domain, so ready needs no step function of analog nodes.
 rlev   level  lslow  100k
 clev   lslow  0      1p
-rsel   tm_sel sslow  20k
-csel   sslow  0      1p
 bsrc   vsrc   0      v = {va} + ({vb} - {va})*v(lslow)/{vdd}
 bta    tas    0      v = 0.55 + 0.5*v(vsrc)
 btb    tbs    0      v = 0.55 - 0.5*v(vsrc)
 rta    tas    ta     100
 rtb    tbs    tb     100
-bready ready  0      v = {vdd}*u(v(sslow) - 0.99*{vdd})*u(0.01*{vdd} - abs(v(lslow) - {vdd}*u(v(level) - 0.5*{vdd})))
+
+asel   dsel   dsel_settled  sel_timer
+alev   dlevel dlevel_late   level_timer
+asame  [dlevel dlevel_late] dsame  same_level
+aready [dsel_settled dsame] dready both_settled
+
+.model sel_timer    d_buffer rise_delay = 100n fall_delay = 100p
+.model level_timer  d_buffer rise_delay = 500n fall_delay = 500n
+.model same_level   d_xnor   rise_delay = 100p fall_delay = 100p
+.model both_settled d_and    rise_delay = 100p fall_delay = 100p
 
 * ---------------------------------------------------------------- quantizer inputs, parked
 vinp   inp    0      0.55
@@ -65,7 +75,7 @@ xdec   vdd 0 clk_buf s0 s1 s2 s3 code0 code1 code2 code3 phase_decode
 * ---------------------------------------------------------------- controller in d_cosim
 * Vector order, leftmost node most significant:
 * in = {code[3:0], tester_ready, test_en, rst_n, clk}, out = {done, sdo, level, tm_sel}
-aadc   [code3 code2 code1 code0 ready ten rst_n clk_buf] [dc3 dc2 dc1 dc0 dready dten drst dclk] to_logic
+aadc   [code3 code2 code1 code0 ten rst_n clk_buf] [dc3 dc2 dc1 dc0 dten drst dclk] to_logic
 adut   [dc3 dc2 dc1 dc0 dready dten drst dclk] [ddone dsdo dlevel dsel] tm_ctrl
 adac   [ddone dsdo dlevel dsel] [done sdo level tm_sel] to_volts
 
@@ -98,8 +108,12 @@ if $model < 0
 end
 fclose $model
 
+* ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is
+* present, which doubles the time points; xtrtol keeps the deck's own value.
+* tmax is given, because the print step would otherwise cap the time step.
+set xtrtol=20
 save v(clk_buf) v(sdo) v(done) v(level) v(xvco.mp0) v(xvco.mn0)
-tran 0.25n $&tstop_cs
+tran 0.25n $&tstop_cs 0 1n
 
 * Direct rates over the two count windows. Count A ends where level rises,
 * count B where done rises, each 256 clocks long.
@@ -127,5 +141,9 @@ echo "fb_direct $&fb_direct"   >> testmode_levels.txt
 * linearize starts a new plot, so every figure above is written out first.
 linearize
 wrdata testmode.txt v(clk_buf) v(sdo) v(done)
+
+* CPU time of this ngspice process, which rusage does not give in this build
+let cpu_seconds = `ps --no-headers -o times -p $$`
+print cpu_seconds
 .endc
 .end

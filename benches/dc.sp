@@ -61,7 +61,8 @@ xdut   vdd 0 vinp vinn vref clk tm_sel ta tb code0 code1 code2 code3 adc
 set num_threads=1
 save v(xdut.xdac.xunit0.q) v(xdut.xdac.xunit1.q) v(xdut.xdac.xunit2.q) v(xdut.xdac.xunit3.q)
 + v(xdut.vlock) v(xdut.outp) v(xdut.outn) vdd#branch
-tran 0.25n $&tend_cs
+* tmax is given, because the print step would otherwise cap the time step.
+tran 0.25n $&tend_cs 0 1n
 meas tran idd avg i(vdd) from=$&tstart_cs to=$&tend_cs
 let power_w = -idd*$&vdd_cs
 let power_mw = power_w*1000
@@ -79,5 +80,9 @@ echo "vref $&vref_cs" >> dc.txt
 echo "rin 8000" >> dc.txt
 echo "rs 100" >> dc.txt
 echo "rref 25600" >> dc.txt
+
+* CPU time of this ngspice process, which rusage does not give in this build
+let cpu_seconds = `ps --no-headers -o times -p $$`
+print cpu_seconds
 .endc
 .end

@@ -62,6 +62,10 @@ echo "vb 0.15"        >> testmode_levels.txt
 echo "fclk 64e6"      >> testmode_levels.txt
 echo "fa_direct 16e6" >> testmode_levels.txt
 echo "fb_direct 24e6" >> testmode_levels.txt
+
+* CPU time of this ngspice process, which rusage does not give in this build
+let cpu_seconds = `ps --no-headers -o times -p $$`
+print cpu_seconds
 .endc
 
 .end

@@ -5,10 +5,11 @@
 CONFIG   := signoff/adc.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM      := signoff sim $(CONFIG)
+COST_DIR ?= build/signoff
 TONE     ?= 101k
 AMP      ?= -3
 
-.PHONY: all test unit signoff typical corners testmode tm-smoke core model-sndr \
+.PHONY: all test unit signoff cost typical corners testmode testmode-exit tm-smoke core model-sndr \
         review review-dr1 review-dr3 review-dr4 review-dr5 review-dr6 \
         review-dr7 review-dr9 review-dr2 clean
 
@@ -20,13 +21,23 @@ test: unit signoff
 unit:
 	tclsh tests/run.tcl
 
+# The CPU table is printed even after a failed run, so that CI's log always
+# holds the cost of what ran.
 signoff:
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	  echo "==== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || { status=1; break; }; \
+	done; \
+	echo "==== CPU time of the simulation runs (build/signoff)"; \
+	tclsh tools/cost.tcl build/signoff || status=1; \
+	if [ $$status -ne 0 ]; then exit $$status; fi
 	@echo "==== open items (signoff/pending)"
 	@sed -e '/^#/d' -e '/^[[:space:]]*$$/d' signoff/pending
+
+# CPU table of any run folder, for example COST_DIR=build/sim
+cost:
+	tclsh tools/cost.tcl $(COST_DIR)
 
 # ---------------------------------------------------------------- user runs
 typical:
@@ -44,6 +55,11 @@ tm-smoke:
 	sed "s|\$$ROOT|$(CURDIR)|g" benches/tm_smoke.sp > build/tm_smoke/tm_smoke.sp
 	cd build/tm_smoke && ngspice -b tm_smoke.sp > tm_smoke.log 2>&1
 	SIGNOFF_DIR=$(CURDIR)/build/tm_smoke SIGNOFF_VDD=1.8 tclsh tools/testmode_post.tcl
+
+# Whole circuit leaving test mode; the window opens 64 clocks after tm_sel falls
+testmode-exit:
+	$(SIM) tm_exit --corner tt --at vin=0.25
+	$(SIM) tm_exit --corner tt --at vin=-0.25
 
 core:
 	@echo "make core: the drawn vco_core and its configuration signoff/core.toml are not built yet (stage 2)" >&2

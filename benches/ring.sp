@@ -14,9 +14,9 @@ Main ring ceiling
 * lock. The main gates then sit where the replica's do (ring side at vss,
 * dump side at vdd) up to tswap, and the other way round after it.
 .param period = 15.625n
-.param tpre   = 1.4u
-.param tswap  = 2.2u
-.param tstop  = 2.6u
+.param tpre   = 2.4u
+.param tswap  = 3.2u
+.param tstop  = 3.6u
 .csparam tpre_cs  = {tpre}
 .csparam tswap_cs = {tswap}
 .csparam tstop_cs = {tstop}
@@ -68,7 +68,7 @@ xxm3   s3 fm3 0 0 vdd vdd km3 sky130_fd_sc_hd__xor2_1
 
 .control
 set num_threads=1
-save v(xvco.mp0) v(xvco.mn0) v(xvco.rp0) v(xvco.rn0) v(vlock) v(xlock.vdet) v(xlock.vh)
+save v(xvco.mp0) v(xvco.mn0) v(xvco.rp0) v(xvco.rn0) v(vlock) v(xlock.vdet) v(xlock.vh) v(xlock.full) v(xlock.c0) v(xlock.c1) v(xlock.c2) v(xlock.c3)
 save @m.xvco.xdr.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xvco.xdr.xmd.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xvco.xdm.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xvco.xdm.xmd.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.25n $&tstop_cs
@@ -107,6 +107,9 @@ meas tran imain_ua avg imr from=$&tpre_cs to=$&tswap_cs
 meas tran vlock_lock avg v(vlock) from=$&tpre_cs to=$&tswap_cs
 let iring_ua = iring_ua*1e6
 let imain_ua = imain_ua*1e6
+meas tran full_fraction avg v(xlock.full) from=$&tpre_cs to=$&tswap_cs
+meas tran c0_fraction avg v(xlock.c0) from=$&tpre_cs to=$&tswap_cs
+meas tran c1_fraction avg v(xlock.c1) from=$&tpre_cs to=$&tswap_cs
 meas tran vdet_max max v(xlock.vdet) from=$&tpre_cs to=$&tswap_cs
 wrdata ring_lock.txt v(vlock) v(xlock.vdet) v(xlock.vh)
 print fhigh_mhz flow_mhz freplica_mhz fmax_mhz main_to_replica_pct beta beta_m iring_ua imain_ua

@@ -46,8 +46,14 @@ Xupon   window fullb  run  vss vss vdd vdd upb  sky130_fd_sc_hd__nand3_1
 * A full code pulls one unit, any other code pushes seven, so the replica
 * settles where seven clocks in eight are full (mean code 3.875, 31 MHz). The
 * ratio enters the lock point only through p(full), which makes it forgiving.
+* The down unit is steered to vdd between windows. Left idle, it fell into
+* triode and its channel charge went into the first moment of every window,
+* which made the down step 1.04 mV against 3.42 mV up at tt and put the
+* replica at 30.1 MHz.
 XMd1    idn    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.5  L=6    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ down unit, Iu/12
 XMd2    vlock  dnon   idn    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ down switch, small for low injection
+XMd3    vdd    dnonb  idn    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit to vdd between windows
+Xdnonb  dnon   vss vss vdd vdd dnonb         sky130_fd_sc_hd__inv_1
 XMr1    pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.5  L=6    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ up reference, Iu/12
 XMr2    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, low VSD so the source reaches 1.4 V
 XMu1    iup    pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=14   L=1    nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ up source, seven units

@@ -59,30 +59,23 @@ save v(xvco.rp0) v(xvco.rn0) v(vlock) v(xlock.vdet) v(xlock.vh)
 tran 0.25n $&tstop_cs
 
 * ---------------------------------------------------------------- replica rate window by window
-* Each window's rate is whole cycles over their span, zero with fewer than
-* two rising crossings. The lock has entered once every later window lies
+* Each window's rate is four whole cycles over their span, zero when the
+* window holds fewer. The lock has entered once every later window lies
 * within 30.4 to 31.8 MHz.
 let replica = v(xvco.rp0) - v(xvco.rn0)
-let np = length(time)
-let t0 = time[0,np-2]
-let t1 = time[1,np-1]
-let v0 = replica[0,np-2]
-let v1 = replica[1,np-1]
-let rc = (v0 le 0) and (v1 gt 0)
-let rt = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
 let count = $&count_cs
 let rate = vector(count)
 let k = 0
 while k < count
   let ta = k*$&window_cs
   let tb = (k + 1)*$&window_cs
-  let w = rc and (t0 ge ta) and (t0 lt tb)
-  let n = mean(w)*length(w)
-  let first = vecmin(rt*w + (1 - w)*1)
-  let last = vecmax(rt*w)
-  let rate[k] = (n ge 2)*(n - 1)/(last - first + 2*(n lt 2))/1e6
+  let tw1 = 0
+  let tw5 = 0
+  meas tran tw1 when replica=0 rise=1 from=$&ta to=$&tb
+  meas tran tw5 when replica=0 rise=5 from=$&ta to=$&tb
+  let rate[k] = (tw5 gt tw1)*(tw1 gt 0)*4/(tw5 - tw1 + (tw5 le tw1))/1e6
   let rk = rate[k]
-  echo "window $&k rate_mhz = $&rk"
+  echo "window $&k rate $&rk MHz"
   let k = k + 1
 end
 let inside = (rate ge 30.4) and (rate le 31.8)

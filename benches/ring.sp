@@ -85,12 +85,15 @@ let fhigh_mhz = 16/(th17 - th1)/1e6
 let freplica_mhz = 16/(tr17 - tr1)/1e6
 let main_to_replica_pct = 100*(fhigh_mhz - freplica_mhz)/freplica_mhz
 
-* Ring side high: the main ring may stop, which reads as zero.
+* Ring side high: the main ring may stop, which reads as zero. A stopped
+* ring still crosses zero on clock feedthrough, so a swing under 0.2 V counts
+* as stopped.
 let tl1 = 0
 let tl3 = 1
 meas tran tl1 when main=0 rise=1 from=$&tlow_cs
 meas tran tl3 when main=0 rise=3 from=$&tlow_cs
-let flow_mhz = 2/(tl3 - tl1)/1e6
+meas tran swing_low pp main from=$&tlow_cs to=$&tstop_cs
+let flow_mhz = (swing_low gt 0.2)*2/(tl3 - tl1)/1e6
 let fmax_mhz = 0.5*(fhigh_mhz + flow_mhz + abs(fhigh_mhz - flow_mhz))
 
 * ---------------------------------------------------------------- divider split at lock

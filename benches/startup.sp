@@ -32,7 +32,9 @@ rrefs  vrefs  vref   1k
 * ---------------------------------------------------------------- clock, follows the supply
 * tclk delays the first edge and tgap stops the clock for that long at tgapat.
 vcku   cku    0      pulse(0 1 {tclk + 0.5n} 100p 100p {period/2 - 100p} {period})
-vgate  gate   0      pwl(0 1 {tgapat} 1 {tgapat + 1p} {tgap > 0 ? 0 : 1} {tgapat + tgap} {tgap > 0 ? 0 : 1} {tgapat + tgap + 1p} 1)
+* The gap's end is kept after its start even when tgap is zero, so the
+* waveform's times always increase.
+vgate  gate   0      pwl(0 1 {tgapat} 1 {tgapat + 1p} {tgap > 0 ? 0 : 1} {tgapat + max(tgap, 2p)} {tgap > 0 ? 0 : 1} {tgapat + max(tgap, 2p) + 1p} 1)
 bclk   clks   0      v = v(cku)*v(gate)*v(vdd)
 rclk   clks   clk    50
 

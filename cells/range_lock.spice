@@ -43,14 +43,15 @@ Xdnon   window full   run  vss vss vdd vdd dnon sky130_fd_sc_hd__and3_1
 Xupon   window fullb  run  vss vss vdd vdd upb  sky130_fd_sc_hd__nand3_1
 
 * ---------------------------------------------------------------- pump
-* A full code pulls one unit, any other code pushes seven, so the replica
-* settles where seven clocks in eight are full (mean code 3.875, 31 MHz). The
-* ratio enters the lock point only through p(full), which makes it forgiving.
+* A full code pulls a unit and a half, any other code pushes seven. The up
+* step also carries the charge stored on iup, so the measured steps settle
+* the replica near seven clocks in eight full (31 MHz), well clear of the
+* 32 MHz edge that one up step (about 0.6 MHz) must never cross.
 * The down unit is steered to vdd between windows. Left idle, it fell into
 * triode and its channel charge went into the first moment of every window,
 * which made the down step 1.04 mV against 3.42 mV up at tt and put the
 * replica at 30.1 MHz.
-XMd1    idn    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.5  L=6    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ down unit, Iu/12
+XMd1    idn    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.75 L=6    nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ down unit, Iu/8
 XMd2    vlock  dnon   idn    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ down switch, small for low injection
 XMd3    vdd    dnonb  idn    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit to vdd between windows
 Xdnonb  dnon   vss vss vdd vdd dnonb         sky130_fd_sc_hd__inv_1

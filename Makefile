@@ -11,7 +11,7 @@ AMP      ?= -3
 
 .PHONY: all test unit signoff cost typical corners testmode testmode-exit tm-smoke core model-sndr \
         review review-dr1 review-dr3 review-dr4 review-dr5 review-dr6 \
-        review-dr7 review-dr9 review-dr2 clean
+        review-dr7 review-dr9 review-dr2 crossed clean
 
 all: test
 
@@ -75,7 +75,7 @@ model-sndr:
 review: review-dr1 review-dr2 review-dr3 review-dr4 review-dr5 review-dr6 review-dr7 review-dr9
 
 review-dr1:
-	$(SIM) headroom --corner ss_cold,ss_hot
+	$(SIM) headroom
 
 review-dr2:
 	$(SIM) vco_curve --corner tt
@@ -98,6 +98,15 @@ review-dr7:
 
 review-dr9:
 	$(SIM) dc --corner tt --at vin=-0.48,0.48
+
+# Each block's shortest bench at the crossed corners of review/crossed.toml,
+# outside CI; the figures are read from build/crossed.
+CROSSED := ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc
+
+crossed:
+	@for bench in bias headroom ota_loop stability noise dac_unit span saff ring; do \
+	  signoff sim review/crossed.toml $$bench --corner $(CROSSED) --out build/crossed/$$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -49,7 +49,7 @@ xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
 .control
 set num_threads=1
 save v(xvco.mp0) v(xvco.mn0) v(xvco.rp0) v(xvco.rn0) v(vlock)
-tran 0.25n 2u
+tran 0.25n 2u 0 1n
 let main = v(xvco.mp0) - v(xvco.mn0)
 let replica = v(xvco.rp0) - v(xvco.rn0)
 meas tran th1 when main=0 rise=1 from=0.6u
@@ -71,5 +71,9 @@ meas tran vlock_3 find v(vlock) at=0.3u
 meas tran m_max max main from=0.5u to=1u
 meas tran m_min min main from=0.5u to=1u
 meas tran r_max max replica from=0.5u to=1u
+
+* CPU time of this ngspice process, which rusage does not give in this build
+let cpu_seconds = `ps --no-headers -o times -p $$`
+print cpu_seconds
 .endc
 .end

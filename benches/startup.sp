@@ -13,10 +13,11 @@ Start-up on a supply ramp
 * The record runs 3.5 us past the ramp, and the final values are taken from its
 * last 0.5 us, so a node still moving at the 2 us limit shows as unsettled.
 .param period = 15.625n
-.param tramp  = 5u
+.param tramp  = 1u
 .param tclk   = 0
 .param tgap   = 0
-.param tstop  = 8.5u
+.param tgapat = {tramp + 1u}
+.param tstop  = {tramp + 3.5u}
 .csparam tstop_cs = {tstop}
 .csparam tfin_cs  = {tstop - 0.5u}
 
@@ -26,9 +27,10 @@ vrefs  vrefs  0      pwl(0 0 {tramp} 0.5)
 rrefs  vrefs  vref   1k
 
 * ---------------------------------------------------------------- clock, follows the supply
-* tclk delays the first edge and tgap stops the clock for that long at 6 us.
+* tclk delays the first edge and tgap stops the clock for that long, 1 us
+* after the ramp. The gate's corner times stay increasing when tgap is zero.
 vcku   cku    0      pulse(0 1 {tclk + 0.5n} 100p 100p {period/2 - 100p} {period})
-vgate  gate   0      pwl(0 1 {6u} 1 {6u + 1p} {tgap > 0 ? 0 : 1} {6u + tgap} {tgap > 0 ? 0 : 1} {6u + tgap + 1p} 1)
+vgate  gate   0      pwl(0 1 {tgapat} 1 {tgapat + 1p} {tgap > 0 ? 0 : 1} {tgapat + max(tgap, 2p)} {tgap > 0 ? 0 : 1} {tgapat + max(tgap, 2p) + 1p} 1)
 bclk   clks   0      v = v(cku)*v(gate)*v(vdd)
 rclk   clks   clk    50
 
@@ -68,5 +70,9 @@ linearize
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vdd) ibias ispan lock
+
+* CPU time of this ngspice process, which rusage does not give in this build
+let cpu_seconds = `ps --no-headers -o times -p $$`
+print cpu_seconds
 .endc
 .end

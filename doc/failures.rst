@@ -80,6 +80,39 @@ and the fix. Figures name the bench and corner that showed them.
    within the clock; the samplers hold their outputs for a whole clock. Fix:
    the bench samples its stand-in phases with flip-flops, as the saffs do.
 
+2.3 Reworked lock ran away at tt
+   A reworked lock (a comparator on a replica phase clocking a two-bit
+   Johnson count, synchronised by two flip-flops and judged on a leaky
+   integrator that trips at 34.1 MHz, with vlock preset from a copy of the
+   divider pair at hold release) held the replica at 30.7 to 31.6 MHz at tt,
+   ss_cold, ss_hot and ff_cold on the stage-1 bias. Merged with the enlarged
+   nbias reference, whose W=0.5 L=6 copies carry about 20 % less current
+   (bias bench: 1.27 uA against 1.59 uA at tt), it ran away at tt: the
+   replica crossed 32 MHz, read as slow, and the pump drove vlock from 0.87 V
+   to 1.26 V while the detector's node reached only 0.55 V (ring, tt, 60.9
+   MHz). Widening the copies by 1.3 times did not stop it. Cause: the band
+   from 32 MHz to the 34.1 MHz trip aliases without tripping, one pump step
+   moves the replica about 0.6 MHz from a lock point near 31.5 MHz, and the
+   comparator does not follow the replica far above the trip. Not fixed: the
+   stage-1 lock was restored, and the reworked cells stay in the history.
+
+2.4 Replica ring stops at ff_hot
+   With the reworked lock the replica ring stopped oscillating at low
+   current at ff_hot, every node resting near a trip point of the 0.36 V
+   ring supply, and restarted only near 60 MHz, so the lock cycled through
+   runaway, trip and preset (lock-range review bench, ff_hot). Open.
+
+2.5 Down step smaller than intended
+   Between windows the idle down source fell into triode, and its channel
+   charge made the down step 1.04 mV against 3.42 mV up, so the replica
+   settled at 30.1 MHz (ring, tt). Fix in the reworked lock: the down unit is
+   steered to vdd between windows.
+
+2.6 Preset amplifier leaking into vlock
+   With its tail off, the preset pair still conducted from vlock into its
+   clamped mirror and held vlock at 0.43 V (ring, ff_hot). Fix in the
+   reworked lock: a transmission gate on its output.
+
 3. Integrator
 -------------
 
@@ -199,3 +232,16 @@ and the fix. Figures name the bench and corner that showed them.
 6.4 Bias bench broken
    ngspice refused `v(xdut.vr)/25.6k` in the bias bench, and its power figure
    included the bench's loads. Both were mended.
+
+6.5 trtol ignored in the test-mode run
+   The test-mode deck cost 32.5 CPU-minutes at tt. ngspice resets trtol to 1
+   for the whole circuit once any XSPICE device is present (log line
+   "Reducing trtol to 1 for xspice 'A' devices"), so the deck's trtol of 20
+   never took effect, and the 0.25 ns print step capped the time step. Fix:
+   `set xtrtol=20` and a 1 ns tmax; 11.8 CPU-minutes at tt (testmode). The
+   trapezoidal method and an xtrtol of 50 were also tried and gave wrong
+   counts (kvco_error_pct of 62.7 % and 442 %), so the deck stays on gear.
+
+6.6 ngspice's rusage reports wall time
+   In this build `rusage cputime` printed the wall time of the run under
+   load, so the decks read their own CPU time from ps (cpu_seconds).

@@ -20,7 +20,7 @@ vln    vdd dn 0
 xlp    dp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vlp    dp 0 0
 * one of the range lock's Iu/12 units on nbias
-xlk    dk nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlk    dk nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=6 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 vlk    vdd dk 0
 
 .nodeset v(xdut.pg)=0.25 v(vr)=0.5 v(xdut.cs)=1.3 v(nbias)=0.97 v(pbias)=0.1

@@ -48,8 +48,8 @@ xdut   vdd 0 vinp vinn vref clk tm_sel ta tb code0 code1 code2 code3 adc
 * ---------------------------------------------------------------- slow nodes
 * Bias, span and lock start near their settled values, with the start hold
 * already released, so the run needs only a short pre-roll.
-.ic v(xdut.vr)=0.497 v(xdut.nbias)=0.967 v(xdut.ncas)=1.44 v(xdut.pbias)=0.268
-+ v(xdut.vocm)=0.548 v(xdut.xbias.pg)=0.403 v(xdut.xbias.cs)=1.10
+.ic v(xdut.vr)=0.498 v(xdut.nbias)=0.933 v(xdut.ncas)=1.23 v(xdut.pbias)=0.261
++ v(xdut.vocm)=0.550 v(xdut.xbias.pg)=0.385 v(xdut.xbias.cs)=1.10
 + v(xdut.xspan.vx)=0.403 v(xdut.srep)=0.402 v(xdut.ptail)=0.794
 + v(xdut.vgp)=0.584 v(xdut.vgn)=0.584 v(xdut.outp)=0.55 v(xdut.outn)=0.55
 + v(xdut.vlock)=0.836

@@ -39,8 +39,8 @@ xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2
 xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
 
 * ---------------------------------------------------------------- slow nodes
-.ic v(vr)=0.497 v(nbias)=0.982 v(ncas)=1.44 v(pbias)=0.268 v(vocm)=0.548
-+ v(xbias.pg)=0.403 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
+.ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
++ v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
 + v(ptail)=0.794 v(vlock)=0.836
 + v(xlock.vh)={vdd}
 

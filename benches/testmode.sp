@@ -84,8 +84,8 @@ adac   [ddone dsdo dlevel dsel] [done sdo level tm_sel] to_volts
 .model tm_ctrl  d_cosim simulation = "ivlng" delay = 100p sim_args = ["tm_ctrl.vvp"]
 
 * ---------------------------------------------------------------- slow nodes
-.ic v(vr)=0.497 v(nbias)=0.982 v(ncas)=1.44 v(pbias)=0.268 v(vocm)=0.548
-+ v(xbias.pg)=0.403 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
+.ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
++ v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
 + v(ptail)=0.794 v(vlock)=0.836
 + v(xlock.vh)={vdd}
 

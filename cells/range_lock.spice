@@ -46,9 +46,9 @@ Xupon   window fullb  run  vss vss vdd vdd upb  sky130_fd_sc_hd__nand3_1
 * A full code pulls one unit, any other code pushes seven, so the replica
 * settles where seven clocks in eight are full (mean code 3.875, 31 MHz). The
 * ratio enters the lock point only through p(full), which makes it forgiving.
-XMd1    idn    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.5  L=6    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ down unit, Iu/12
+XMd1    idn    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.65 L=6    nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ down unit, about Iu/12 off the large nbias device
 XMd2    vlock  dnon   idn    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ down switch, small for low injection
-XMr1    pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.5  L=6    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ up reference, Iu/12
+XMr1    pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.65 L=6    nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ up reference, as the down unit
 XMr2    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, low VSD so the source reaches 1.4 V
 XMu1    iup    pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=14   L=1    nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ up source, seven units
 XMu2    vlock  upb    iup    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ up switch
@@ -61,7 +61,7 @@ XCl     vlock  vss    sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, about 6 mV a 
 * trip point (about 1.5 V) means the replica ran past half the clock and the
 * pump is running away.
 XMa1    vdd    vlock  vsh    vss  sky130_fd_pr__nfet_01v8   W=1    L=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, shifts vlock down one VGS
-XMa2    vsh    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.5  L=6    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ follower load, Iu/12
+XMa2    vsh    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.65 L=6    nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ follower load, as the down unit
 Xalias  vsh    vss vss vdd vdd aliasb        sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- wiring

@@ -221,3 +221,151 @@ The figures below come from the first-cut schematics.
    codes 0.488 and 3.524, errors 1.66 mV and 2.29 mV against the
    resistor-ratio ideal, so the largest inputs convert without railing the
    integrator. ss_cold and the recovery from a 0.6 V overload were not run.
+
+4. Review of the first cut
+--------------------------
+
+The first cut was reviewed after it converted at tt. The table lists the
+findings RV1 to RV16, the fix or the state of each, and the run that covers
+it. Every figure is from the schematic, and each names the bench and corner
+that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run, result
+   * - RV1
+     - Noise 94.9 uVrms at tt and 109 at ss_cold, 97 % from the flicker of
+       the four DAC unit sources.
+     - blocking
+     - Fixed. The unit sources and the nbias device that they copy are
+       W = L = 10.8 um, 29 times the first cut's gate area. The noise bench
+       sums ngspice's per-device summary (``noise ... 1``) by block.
+     - noise at five corners: 41.1 (tt), 41.5 (ss_cold), 48.4 (ss_hot),
+       36.1 (ff_cold), 41.4 (ff_hot) uVrms, a .noise estimate. At tt the
+       input resistors give 17.3, the OTA 14.7 and the four DAC units 34.3
+       (flicker 17.6, thermal 29.4). The aim of 35 is missed, because the
+       units' channel noise at 0.41 V of overdrive is 29.4 against the 10
+       allotted.
+   * - RV2
+     - The lock runs away at ff_hot and sits outside its window at three
+       corners; a detector on vlock's level cannot trip there.
+     - blocking
+     - Open. A lock with a Johnson-count detector on the replica's edges
+       and a vlock preset was built and held the window at tt, ss_cold,
+       ss_hot and ff_cold on the stage-1 bias, but ran away at tt once merged
+       with the enlarged nbias reference, and cycled at ff_hot where the
+       replica ring stops at low current (Design failures, sections 2.3 and
+       2.4). The stage-1 lock is in the design.
+     - Recovery runs of the reworked lock: from vdd at ff_cold it entered
+       the window after 1.0 us; at ss_cold it had not recovered after 5 us.
+       The ring and dc rows at ff_hot stay in the pending list.
+   * - RV3
+     - CI cost 380 CPU-minutes; a test-mode run 40 to 48.
+     - blocking
+     - Partly fixed. The test-mode deck lost its hidden trtol of 1 and its
+       0.25 ns step cap (Design failures, section 6.5); the dc and ring
+       decks have a 1 ns tmax; the start-up ramp is 1 us. Every transient
+       prints its CPU time, and ``tools/cost.tcl`` prints the table of a run
+       in CI's log.
+     - testmode at tt from 32.5 to 11.8 CPU-minutes, ss_cold 13.4, ff_cold
+       19.6, over the 12-minute limit at the two cold corners. The totals of
+       CI are in README section 5.
+   * - RV4
+     - dc_mismatch 9.91 mV of 10 in the worst of 30 samples.
+     - serious
+     - Fixed. The enlarged DAC sources, the Iu copies at W=16 L=4 beside
+       the pass device, the V/R pair at W=40 L=4, and wider resistor units.
+     - offset, 30 samples at tt: worst 6.90 mV (sample 17), offset sigma
+       2.12 mV, gain-error sigma 0.55 %.
+   * - RV5
+     - At ss_hot one bias device 127 mV out of saturation and the V-to-I at
+       9 mV.
+     - serious
+     - Fixed. An lvt cascode in the DAC unit with a wider ncas diode, the
+       nbias unit's lvt diode at W=200 and a wider pbias sink. The V-to-I
+       reading came from the bench's fixed tail gate, which now comes from
+       span_ref (Design failures, section 6.3).
+     - headroom at five corners, least VDS - VDSAT: bias 64 mV (ss_hot),
+       V-to-I 159 mV (ff_hot), OTA 64 mV (ff_hot), DAC source 55 mV (ff_hot).
+   * - RV6
+     - The start-up bench could not measure.
+     - serious
+     - Open. A per-clock measure with final values from 3 us after 1.7 V
+       and a replica check was built with the reworked lock and went out
+       with it. The ramp is now 1 us.
+     - startup: not measured (pending list).
+   * - RV7
+     - a = 0.67 and INL 0.70 % at tt.
+     - serious
+     - Open, not reworked in this stage.
+     - vco_curve at tt (stage 1).
+   * - RV8
+     - Main ring 26.9 MHz against the replica's 30.4 MHz at tt.
+     - serious
+     - Explained with the reworked lock: driven to full steering as the
+       replica is (gates at vdd and vss), the main ring matched the replica
+       within -0.55 to +0.04 % at tt, ss_cold, ss_hot and ff_cold, so the
+       gap came from gates at +-0.25 V a side not reaching full steering.
+       The ring bench in the design still drives +-0.25 V a side.
+     - ring bench of the reworked lock at four corners.
+   * - RV9
+     - ``make typical`` ends with a make error until the model exists.
+     - minor
+     - Comes with the model.
+     - Stage 3.
+   * - RV10
+     - No run shows the loop recovering from test mode.
+     - serious
+     - Fixed. ``make testmode-exit`` runs the whole circuit with tm_sel
+       high through the pre-roll and averages the codes from 64 clocks after
+       it falls.
+     - tm_exit at tt, +0.25 V: 2.82 mV from the ideal (limit 10 mV).
+       -0.25 V and the other corners not run.
+   * - RV11
+     - The stability bench kept a hand copy of the integrator.
+     - serious
+     - Fixed. The integrator brings out its Cfb plates (fbp, fbn), which
+       the top level joins to its outputs, and the bench opens the loop
+       there.
+     - stability at five corners: pm_integrator 60.2 to 70.8 deg,
+       pm_common_mode 68.3 to 79.2 deg, pm_bias 48.7 to 63.4 deg; the cell
+       and the old copy agreed at tt (69.3 deg, 268 MHz).
+   * - RV12
+     - A direction check or a ripple count cannot detect an alias above
+       64 MHz or survive a clock gap.
+     - blocking
+     - Open, with RV2. The reworked detector tripped at 34.1 MHz rather
+       than near 40 MHz, because the full-tail replica reaches only 36.7 to
+       38.8 MHz at ss_cold, which leaves a band from 32 MHz that aliases
+       without tripping.
+     - Late-clock and clock-gap runs were not made with the reworked lock.
+   * - RV13
+     - The lock climbs from zero too slowly.
+     - serious
+     - Open, with RV2. The reworked preset set beta near 0.25 at every
+       corner, but the lock points span 0.23 (ff_cold) to 0.80 (ss_cold), so
+       acquisition at ss_cold took about 2.3 us, not 50 clocks.
+     - Ring bench of the reworked lock, ss_cold.
+   * - RV14
+     - Degeneration alone cannot fix the DAC noise.
+     - serious
+     - Fixed with RV1 by area alone, W = L = 10.8 um.
+     - dac_charge: 0.0081 (tt), 0.0789 (ss_cold), 0.0366 (ss_hot), 0.0143
+       (ff_cold), 0.0090 (ff_hot) fC a run against 0.1 fC; dac_unit off side
+       at most 2.4e-4 % (ss_hot).
+   * - RV15
+     - The CI budget cannot hold at the measured rates.
+     - blocking
+     - Partly fixed, with RV3.
+     - README section 5.
+   * - RV16
+     - The tuning-curve bench uses a fixed vlock and an ideal tail.
+     - serious
+     - Comes with the model's characterisation.
+     - Stage 3.

@@ -58,11 +58,12 @@ let saff_offset_mv = vtrip*1e3
 echo "saff_offset_mv = $&saff_offset_mv"
 
 * ---------------------------------------------------------------- hold and exclusion
-* q must stay high through every reset phase after the trip, and q and qb
-* must never be high together.
+* q must stay high through every reset phase once the input is 2 mV past the
+* trip (eight clocks of the ramp), and q and qb must never be high together.
+* Closer to the trip a decision may still fall either way.
 let both = (v(q) + v(qb) - abs(v(q) - v(qb)))/2
 meas tran both_max MAX both FROM=2n
-let qfrom = ttrip + 1n
+let qfrom = ttrip + 125n
 meas tran q_low MIN v(q) FROM=$&qfrom TO=1140n
 echo "saff_both_high_v = $&both_max"
 echo "saff_q_held_min_v = $&q_low"

@@ -245,3 +245,11 @@ and the fix. Figures name the bench and corner that showed them.
 6.6 ngspice's rusage reports wall time
    In this build `rusage cputime` printed the wall time of the run under
    load, so the decks read their own CPU time from ps (cpu_seconds).
+
+6.7 saff hold figure read near the trip
+   The saff bench read q falling to -0.04 V after the trip at ss_hot, where
+   the trip lay at -0.07 mV. The hold window opened 1 ns after the first high
+   decision, while the ramp was still within a fraction of a millivolt of
+   the trip and a decision could fall either way. Fix: the window opens eight
+   clocks (2 mV) past the trip; q then holds at 1.64 V or more at tt, ss_cold
+   and ss_hot (saff).

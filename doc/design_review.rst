@@ -369,3 +369,45 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
      - serious
      - Comes with the model's characterisation.
      - Stage 3.
+
+5. Crossed corners
+------------------
+
+Each block's shortest bench was run once, outside CI, at the crossings
+that the supply, temperature and passive ranges allow beside the five
+locked corners (``make crossed``, review/crossed.toml). The crossings are
+ss at -40 C and 1.9 V with high passives (ss_cold_hv), ff at 125 C and at
+-40 C at 1.7 V with low passives (ff_hot_lv, ff_cold_lv), ss transistors
+with low passives at both temperatures (ss_cold_lowrc, ss_hot_lowrc), and
+ff transistors with high passives at both temperatures (ff_cold_highrc,
+ff_hot_highrc). The table gives the least figure over the seven crossings
+and where it fell.
+
+======================================= ================== ==================
+Figure (bench)                          Least or worst     Crossing
+======================================= ================== ==================
+Bias VDS - VDSAT (headroom)             -71 mV (XM9)       ss_hot_lowrc
+OTA VDS - VDSAT (headroom)              65 mV              ff_hot_lv
+V-to-I VDS - VDSAT (headroom)           177 mV             ff_hot_lv
+DAC source VDS - VDSAT (headroom)       32 mV              ss_hot_lowrc
+OTA DC gain (ota_loop)                  57.9 dB            ff_hot_highrc
+OTA unity-gain bandwidth (ota_loop)     245.7 MHz          ff_hot_lv
+pm_integrator (stability)               55.9 deg           ff_cold_highrc
+pm_common_mode (stability)              63.6 deg           ss_hot_lowrc
+pm_bias (stability)                     48.3 deg           ss_cold_hv
+Input noise (noise, .noise estimate)    49.3 uVrms         ff_hot_highrc
+DAC off-side leakage (dac_unit)         2.4e-4 %           ff_hot_lv
+Span error (span)                       -1.68 %            ff_hot_lv
+saff clock-to-q, rise (saff)            1024 ps            ss_cold_lowrc
+saff q held through reset (saff)        1.60 V             ff_hot_lv
+======================================= ================== ==================
+
+Every row that these benches carry holds at the crossings, pm_integrator
+and noise with little margin. Three budgets do not: the ncas copy XM9 of
+the bias block leaves saturation at ss_hot_lowrc (the ncas line then sits
+lower and the DAC source keeps 32 mV), the OTA's DC gain falls to 57.9 dB
+at ff_hot_highrc against 60 dB, and its loaded bandwidth to 245.7 MHz at
+ff_hot_lv against 250 MHz (249.7 MHz at the locked ff_hot corner). All
+three are in the pending list. The saff bench first read q falling after
+the trip at ss_hot and ss_hot_lowrc, which was its own window, not the
+latch (Design failures, section 6.7).

@@ -15,8 +15,9 @@ vco_curve, tt) bends by 0.70 % of span over codes 0.9 to 3.1, and the
 integrator is what keeps that bend out of the codes.
 
 Only `signoff`'s verdict signs the design off: the last line of
-`signoff run` must read SIGNOFF PASS. Stage 1 ends with SIGNOFF OPEN, with
-every unmet row and every part not built yet in signoff/pending.
+`signoff run` must read SIGNOFF PASS. The design ends with SIGNOFF OPEN
+today, with every unmet row and every part not built yet in
+signoff/pending.
 
 ## 1. Design
 
@@ -51,8 +52,8 @@ The table below lists the blocks and their ports.
 |---|---|---|
 | bias | V/R loop (lvt OTA, pass device, Rref of 16 units), unit outputs, start-up trickle, ready detector | vdd vss vref nbias ncas pbias vocm ready vr vfb |
 | ota | Two-stage Miller OTA, lvt input pair of 150 um2 a device, resistive common-mode sensing | vdd vss inp inn outp outn vocm pbias |
-| integrator | ota, Rin of 5 units a side, Cfb 3.0 pF a side | vdd vss vinp vinn outp outn vgp vgn vocm pbias |
-| dac_unit | Clocked driver latch, matched switch drivers, switch pair, cascode, unit source | vdd vss clk_d sel ioutp ioutn nbias ncas |
+| integrator | ota, Rin of 5 units a side, Cfb 3.0 pF a side, Cfb plates brought out | vdd vss vinp vinn outp outn vgp vgn vocm pbias fbp fbn |
+| dac_unit | Clocked driver latch, matched switch drivers, switch pair, lvt cascode, unit source of 117 um2 | vdd vss clk_d sel ioutp ioutn nbias ncas |
 | dac | Four separate dac_unit | vdd vss clk_d sel0..sel3 ioutp ioutn nbias ncas |
 | span_ref | Switched-capacitor resistor carrying Iu, servo onto a replica tail and Rdeg | vdd vss clk pbias ptail rtop rsense |
 | vtoi | Degenerated lvt pair, Rdeg in res_high_po, test gates under tm_sel | vdd vss inp inn ta tb tm_sel ptail iout |
@@ -66,9 +67,10 @@ The table below lists the blocks and their ports.
 | adc | Top level | vdd vss vinp vinn vref clk tm_sel ta tb code0..code3 |
 | tm_ctrl | Test-mode controller, SystemVerilog (rtl/tm_ctrl.sv) | clk rst_n test_en tester_ready code[3:0] tm_sel level sdo done |
 
-Some ports differ from the plan. bias brings out vr and vfb and span_ref
-brings out rtop and rsense, which the top level joins, so that the
-stability bench can open those loops. span_ref takes pbias, because its
+Some ports differ from the plan. bias brings out vr and vfb, span_ref
+brings out rtop and rsense, and the integrator brings out its Cfb plates
+fbp and fbn, which the top level joins, so that the stability bench can
+open those loops on the cells themselves. span_ref takes pbias, because its
 switched-capacitor node is fed from a PMOS source. range_lock takes nbias
 and the replica samples r[3:0] from vco_core, which holds the only replica
 path (case R4 of the design review). divider adds vdd and vss. tm_ctrl adds
@@ -132,6 +134,9 @@ PDK_ROOT and the tools of this machine kind:
 | `make corners` | The dc, stability, noise and startup benches at every corner |
 | `make testmode` | The test-mode bench at tt: tm_ctrl in d_cosim counting the VCO at two tester levels |
 | `make tm-smoke` | tm_ctrl alone in d_cosim against a tester that answers about 3 us late; it decodes A = 512 and B = 768 |
+| `make testmode-exit` | The whole circuit leaving test mode at tt, codes averaged from 64 clocks after tm_sel falls |
+| `make crossed` | Each block's shortest bench at the crossed corners of review/crossed.toml, outside CI |
+| `make cost` | The CPU table of the runs under COST_DIR (build/signoff by default) |
 | `make core` | Stage 2; it exits non-zero, naming the missing drawn vco_core |
 | `make model-sndr TONE=101k AMP=-3` | Stage 3; it exits non-zero, naming the missing model |
 | `make review` | The runs that cover the design review's findings |
@@ -140,8 +145,10 @@ The project needs `signoff`, the sign-off command installed on this machine
 kind (/usr/local/bin/signoff), together with ngspice 45 with XSPICE and
 d_cosim, Icarus Verilog, tclsh 8.6 with tcllib, and the sky130A kit. The
 measurement code (code decoding and the triangular-weighted mean, the settle
-time, the test-mode count decoding and Kv) is Tcl in tools/, with its tests
-in tests/.
+time, the test-mode count decoding and Kv, the noise sum by block and the
+CPU table of a run) is Tcl in tools/, with its tests in tests/. The decks
+read their own CPU time from `ps` (procps), because this ngspice build
+reports wall time under `rusage`.
 
 ## 4. Test mode
 
@@ -152,6 +159,14 @@ transitions over 256 clocks at each of two tester levels and shifts the two
 tester_ready once its source has settled at the level that `level` asks
 for, and the controller waits for it, so a slow fixture costs time and not
 accuracy. The tester computes Kv = (B - A) fclk / (8 x 256 x (VB - VA)).
+
+In the testmode bench the tester's source moves through a 0.1 us time
+constant and an event-domain timer raises tester_ready 0.5 us after each
+move of `level` (0.1 us after tm_sel), so level B is answered about 0.5 us
+late; `make tm-smoke` answers about 3 us late. When test_en falls the loop
+converts again: `make testmode-exit` gave codes within 2.82 mV of the ideal
+at tt and +0.25 V, averaged from 64 clocks after tm_sel fell (bench
+tm_exit).
 
 ## 5. Simulation cost
 

@@ -6,7 +6,8 @@ no part in it. Each finding below gives the failing case they showed, its
 severity, the fix taken into the plan, and the test or run that covers it.
 The result column gives what that run showed on the first-cut schematics of
 stage 1, with the run that made it. A second reading of the plan added the
-cases R1 to R4.
+cases R1 to R4, and the review of the first cut added RV1 to RV16
+(section 4). Section 5 gives the crossed-corner runs.
 
 1. Findings of the first review
 -------------------------------
@@ -182,9 +183,11 @@ The figures below come from the first-cut schematics.
    ss_hot         236     -127         9
    ============ ======== ========= ========
 
-   The ota and vtoi hold at both slow corners. One bias device leaves
-   saturation at ss_hot and the V-to-I keeps only 9 mV there; both are
-   stage-2 items, and DR1 stays open for the bias block until then.
+   The ota and vtoi hold at both slow corners. One bias device left
+   saturation at ss_hot and the V-to-I kept only 9 mV there. Both were
+   repaired with RV5 (section 4), and the headroom bench now runs at all five
+   corners: the least margins are 64 mV in bias (ss_hot), 159 mV in the
+   V-to-I and 64 mV in the OTA (ff_hot).
 
 3.2 DR3, code-dependent DAC charge
    Bench dac_charge (``make review-dr3``): 0.0085 fC a run at tt and

@@ -79,48 +79,54 @@ level (case R1).
 
 ## 2. Results
 
-Each figure below names the run that made it; `signoff sim signoff/adc.toml
-BENCH --corner C` repeats it. Every figure comes from the schematic with
-estimated wire loads; no block is drawn or extracted yet, and the model does
-not exist yet. The table gives the rows of the specification.
+Every figure below comes from the schematic with estimated wire loads; no
+block is drawn or extracted yet, and the model does not exist yet. The rows
+of the specification were read from `make test` on a clean clone of commit
+d77950e (CI's own run, `signoff run signoff/adc.toml`, which ended with
+SIGNOFF OPEN), and `signoff sim signoff/adc.toml BENCH --corner C` repeats
+any of them. The table gives each row at each corner.
 
-The dc, offset, noise, stability and ring (tt, ss_cold, ss_hot) figures
-come from a `make test` run on a clean clone of these cells and decks, and
-the startup, testmode and ring (ff_cold, ff_hot) figures from
-`signoff sim signoff/adc.toml BENCH` runs of the same files. Each is from
-the schematic.
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 3.11 / 1.30 | | | | | dc | met |
+| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 3.11 / 1.30 | 2.66 / 4.65 | 7.07 / 4.95 | 2.66 / 0.31 | 4.65 / 404.8 | dc | missed at ff_hot; schematic only |
+| dc_mismatch (mV, worst of 30) | at most 10 | 6.90 (sample 17) | | | | | offset | met |
+| noise (uVrms, .noise estimate) | at most 50 | 41.1 | 41.5 | 48.4 | 36.1 | 41.4 | noise | met |
+| power (mW, -0.25 / +0.25 V) | at most 2.8 | 1.46 / 1.48 | | | | | dc | met |
+| pm_integrator (deg) | at least 55 | 69.3 | 60.2 | 70.8 | 65.9 | 60.8 | stability | met |
+| pm_common_mode (deg) | at least 45 | 72.4 | 79.2 | 75.6 | 68.8 | 68.3 | stability | met |
+| pm_bias (deg) | at least 45 | 55.1 | 48.7 | 60.2 | 51.5 | 63.4 | stability | met |
+| startup (us) | at most 2 | not measured | not measured | not measured | not measured | not measured | startup | missed |
+| ring_ceiling (MHz) | at most 32 | 26.8 | 21.1 | 26.7 | 24.4 | 127.7 | ring | missed at ff_hot |
+| testmode_kvco (%) | at most 3 | 0.17 | 1.19 | 0.08 | 0.13 | 107.3 | testmode | missed at ff_hot; schematic only |
+| sndr, sndr_stretch, agreement | model rows | | | | | | model | not built (stage 3) |
+| logic and flow rows | controller rows | | | | | | | not built (stage 3) |
 
-| Row | Limit | Result | Worst corner | Bench | Status |
-|---|---|---|---|---|---|
-| function_tt | at most 10 mV | 1.89 mV at -0.25 V, 1.76 mV at +0.25 V | tt | dc | met |
-| dc_transfer | at most 10 mV, every corner, core extracted | 1.89 (tt), 4.87 (ss_hot), 1.68 (ff_cold) mV; 180 mV at ss_cold, -0.25 V; 358 mV at ff_hot, +0.25 V | ff_hot | dc | missed at ss_cold and ff_hot; schematic only |
-| dc_mismatch | at most 10 mV, 30 samples | 9.91 mV (sample 15); offset sigma 2.6 mV, gain error sigma 1.25 % | tt | offset | met |
-| noise | at most 50 uVrms, 1 kHz to 1 MHz | 76.5 (ff_hot) to 109.0 (ss_cold) uVrms, 94.9 at tt (.noise estimate at the operating point) | ss_cold | noise | missed |
-| power | at most 2.8 mW at tt | 1.47 mW | tt, +0.25 V | dc | met |
-| pm_integrator | at least 55 deg | 59.6 to 70.8 deg | ss_cold | stability | met |
-| pm_common_mode | at least 45 deg | 68.4 to 79.4 deg | ff_hot | stability | met |
-| pm_bias | at least 45 deg | 48.7 to 63.6 deg (bias V/R loop and span servo) | ss_cold | stability | met |
-| startup | at most 2 us | not measured: the settle measure reads ripple as unsettled; read from the record, vlock enters 1 % of its final value 3.1 us after the supply reaches 1.7 V at tt, and does not settle by the end at ss_cold, ss_hot and ff_hot | | startup | missed |
-| ring_ceiling | at most 32 MHz | 26.9 (tt), 24.3 (ss_cold), 26.4 (ss_hot), 24.7 (ff_cold) MHz; 64 MHz at ff_hot, where the lock runs away from the bench's start | ff_hot | ring | missed at ff_hot |
-| testmode_kvco | at most 3 % | 0.02 % (tt, counts 330 and 598, Kv 27.9 MHz/V), 1.06 % (ss_cold), 0.54 % (ss_hot), 0.24 % (ff_cold); 109 % at ff_hot, where the lock runs away from the bench's start | ff_hot | testmode | missed at ff_hot; schematic only |
-| sndr, sndr_stretch, agreement | model rows | not built (stage 3) | | model | open |
-| logic and flow rows | controller rows | not built (stage 3) | | | open |
+The misses at ff_hot share one cause: the dc, ring and testmode benches
+start the stage-1 range lock from the tt lock point, which aliases there,
+and the lock runs away. The start-up measure reads the span's
+switched-capacitor ripple and the pump's steps as unsettled, so no corner
+is measured. A reworked lock that answers both went out again (Design
+failures, section 2.3), and signoff/pending carries both.
 
-Block figures from the review runs (Design review, section 3) are given in
-the next table.
+Block figures from the review runs (Design review, sections 3 to 5) are
+given in the next table, each from the schematic.
 
 | Figure | Value | Run |
 |---|---|---|
-| Tuning-curve INL, codes 0.9 to 3.1 | 0.70 % of span (budget 0.5 %) | vco_curve, tt |
-| Kv and loop coefficient a | 26.2 MHz/V, a = 0.67 with Cfb = 3.0 pF (budget 0.8 to 1.05) | vco_curve, tt |
+| Noise by block at tt | input resistors 17.3, OTA 14.7, four DAC units 34.3 (flicker 17.6, thermal 29.4) uVrms | noise, tt |
+| Tuning-curve INL, codes 0.9 to 3.1 | 0.70 % of span (budget 0.5 %), not rerun | vco_curve, tt, stage 1 |
+| Kv and loop coefficient a | 26.2 MHz/V, a = 0.67 with Cfb = 3.0 pF (budget 0.8 to 1.05), not rerun | vco_curve, tt, stage 1 |
 | Residue suppression at 101 kHz | a/(2 pi f T) = 0.67/0.0099 = 67, 36.6 dB | from the two figures above |
-| Replica rate | 30.4 MHz (tt), 24.9 (ss_cold), 28.6 (ss_hot), 30.2 (ff_cold), 74.7 (ff_hot, lock run away) against 31.0 | ring |
-| OTA DC gain, loaded bandwidth | 65.7 dB, 347 MHz | ota_loop, tt |
-| Integrator pole from a DAC step | 0.79 ns | ota_loop, tt |
-| Code-dependent DAC charge | 0.0085 fC a run (0.077 at ss_cold) | dac_charge |
-| DAC off-side leakage | 2.4e-4 % at ss_hot | dac_unit |
-| clk to DAC current | 1.35 ns (1.58 at ss_cold) | dac_charge |
-| saff clock-to-q | 633 ps rise, 526 ps fall (1024 and 873 at ss_cold) | saff |
+| Offset and gain spread, 30 samples | offset sigma 2.12 mV, gain-error sigma 0.55 % | offset, tt |
+| Least VDS - VDSAT | bias 64 mV (ss_hot), V-to-I 159 mV, OTA 64 mV, DAC source 55 mV (ff_hot) | headroom, five corners |
+| OTA DC gain, loaded bandwidth | 65.7 dB, 345 MHz at tt; 61.8 dB, 249.7 MHz at ff_hot | ota_loop |
+| Integrator pole from a DAC step | 0.79 ns at tt | ota_loop, tt |
+| Code-dependent DAC charge | 0.0081 fC a run at tt, 0.0789 at ss_cold, at most 0.1 fC at every corner | dac_charge, five corners |
+| DAC off-side leakage | at most 2.4e-4 % (ss_hot) | dac_unit, five corners |
+| clk to DAC current | 1.35 ns at tt, 1.64 ns at ss_hot | dac_charge |
+| saff clock-to-q | 633 ps rise, 526 ps fall at tt (1024 and 873 at ss_cold) | saff |
+| Recovery from test mode | codes within 2.82 mV of the ideal, 64 clocks after tm_sel falls | tm_exit, tt, +0.25 V |
 
 ## 3. Using the project
 
@@ -170,34 +176,50 @@ tm_exit).
 
 ## 5. Simulation cost
 
-The whole-circuit transient is the costly part of every run. The rates
-below were measured on this machine kind (8 cores, one ngspice thread a run)
-with the decks' own settings (KLU, device bypass, reltol 3e-3, trtol 20,
-and only the figures' nodes saved). The table gives the CPU time of each
-bench at tt.
+The whole-circuit transient is the costly part of every run. Each
+transient deck prints its own CPU time (cpu_seconds), and after
+`signoff run` the Makefile prints the table of every run with
+`tools/cost.tcl`; .ci/run ends with the shell's `times`. The figures below
+are read from CI's own log of `make test` on a clean clone of commit
+d77950e, on this machine kind with 8 cores and one ngspice thread a run.
+The table gives the CPU-minutes of each run at each corner.
 
-| Bench | Simulated | CPU time at tt | Rate | Plan (Architecture, section 3.6) |
-|---|---|---|---|---|
-| dc (whole circuit) | 0.5 us pre-roll and 161 clocks, 3.0 us | 7.5 min | 2.5 CPU-min/us | 5 min, 1.3 CPU-min/us |
-| ring (core, lock, span, bias) | 2 us | 4.4 min | 2.2 CPU-min/us | 4 min |
-| startup (core, lock, span, bias) | 8.5 us from a supply ramp | about 9 min | 1.1 CPU-min/us | 3 min |
-| testmode (core, lock, decoder, controller) | 10 us | about 40 min (48 at ff_cold) | 4 CPU-min/us | 5 min |
-| offset, one mismatch sample | one operating point | 2 s | | |
-| noise, stability | AC | under 10 s a corner | | |
+| Run | Simulated | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
+|---|---|---|---|---|---|---|---|
+| dc, -0.25 V | 0.5 us pre-roll and 161 clocks, 3.0 us | 5.43 | 5.38 | 4.68 | 10.82 | 5.13 | |
+| dc, +0.25 V | as above | 5.58 | 5.42 | 4.78 | 11.10 | 5.18 | 63.5 |
+| testmode | 9.75 us | 11.78 | 12.77 | 10.65 | 20.62 | 11.88 | 67.7 |
+| startup | 1 us ramp and 3.5 us | 3.90 | 4.43 | 3.45 | 6.03 | 4.38 | 22.2 |
+| ring | 2 us | 2.20 | 2.23 | 2.02 | 3.53 | 2.00 | 12.0 |
+| planted fault dac_polarity, dc at tt | 3.0 us, two runs | 4.70 / 4.90 | | | | | 9.6 |
+| offset (30 samples), noise, stability | operating point and AC | untimed | | | | | |
 
-The first whole-circuit run, with SPARSE and every node saved, took 10
-CPU-minutes a simulated microsecond (Design failures, section 6.2). Summed
-over every corner, the runs of `make test` come to about 380 CPU-minutes
-(dc 100, startup 45, ring 25, testmode 210, the planted fault 16 and the
-small benches a few), against the plan's 150, so CI takes an hour to an
-hour and a half on 8 cores, the test-mode runs being the long pole, and
-would not fit 120 minutes on 2. That total was added up from
-the benches' own runs; no uninterrupted `make test` of this commit was
-timed. Cutting it (fewer kit cells in the range lock and decoders, a
-shorter start-up record, a lighter test-mode run) is a stage-2 item.
+The timed runs add up to 175.0 CPU-minutes, and the whole of CI took 176.7
+CPU-minutes (user and system time from `times`) and 40 minutes of wall time
+on 8 cores. That is inside the budget of 180 CPU-minutes in all, but with no
+margin, and two test-mode runs exceed the 12-minute limit of one run (20.6
+at ff_cold, 12.8 at ss_cold), which signoff/pending carries. The test-mode
+run went from 32.5 to 11.8 CPU-minutes at tt once the deck's tolerance was
+really in force (ngspice resets trtol to 1 when XSPICE devices are present,
+Design failures, section 6.5) and its 0.25 ns print step no longer capped
+the time step. The dc deck has a 1 ns tmax, which took it from 5.2 to 4.5
+CPU-minutes at tt; the ff_cold runs cost twice the others. A whole-circuit
+run is 897 BSIM4 devices, of which vco_core holds 314, range_lock 215 and
+phase_decode 136, so further cuts must come from the cells.
 
 ## 6. Open items
 
 signoff/pending lists every row that is not met at every corner, with its
 best figure, and every part of the specification not built yet. CI prints
 it after `signoff run`.
+
+The largest open item is the range lock. It must recover from every start
+at every corner, detect an alias on the replica's own edges, and acquire
+from a preset in about 50 clocks, so that every bench can start from that
+preset rather than from the tt lock point. A first rework did so at four
+corners on the stage-1 bias but ran away at tt once merged with the
+enlarged DAC reference (Design failures, section 2.3). The start-up
+measure, the main ring at full steering, the mismatch run of the ceiling,
+the loop coefficient a and the tuning-curve INL wait on it. The drawn
+vco_core with its layout fault, the model, and the controller's bench and
+flow come after it.

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
 
 # Budget of one run, CPU-minutes
 namespace eval cost {
@@ -15,20 +16,13 @@ namespace eval cost {
 # A run whose deck and log hold no transient (op, ac, noise) is listed as
 # untimed.
 proc cost::read_run {path} {
-    if {![file exists $path]} {
-        error "$path: file is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
 
     set transient [regexp -line {^Initial Transient Solution} $text]
     set deck [file join [file dirname $path] run.sp]
     if {[file exists $deck]} {
-        set channel [open $deck r]
         set transient [expr {$transient
-            || [regexp -nocase -line {^\s*\.?tran\s} [read $channel]]}]
-        close $channel
+            || [regexp -nocase -line {^\s*\.?tran\s} [measure::read_text $deck]]}]
     }
     set values [regexp -all -inline -line {^cpu_seconds\s*=\s*(\S*)\s*$} $text]
     if {[llength $values] == 0} {

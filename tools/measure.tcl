@@ -55,13 +55,18 @@ proc measure::number {text where} {
 }
 
 # ---------------------------------------------------------------- file reading
-proc measure::read_lines {path} {
+proc measure::read_text {path} {
     if {![file exists $path]} {
         error "$path: file is missing"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc measure::read_lines {path} {
+    set text [read_text $path]
 
     if {[string trim $text] eq ""} {
         error "$path: file is empty"

@@ -403,14 +403,21 @@ DAC off-side leakage (dac_unit)         2.4e-4 %           ff_hot_lv
 Span error (span)                       -1.68 %            ff_hot_lv
 saff clock-to-q, rise (saff)            1024 ps            ss_cold_lowrc
 saff q held through reset (saff)        1.60 V             ff_hot_lv
+Main ring ceiling (ring)                64 to 67 MHz       ff_hot_lv, ff_cold_lv
 ======================================= ================== ==================
 
-Every row that these benches carry holds at the crossings, pm_integrator
-and noise with little margin. Three budgets do not: the ncas copy XM9 of
+Every row that the block benches carry holds at the crossings,
+pm_integrator and noise with little margin. Three budgets do not: the ncas copy XM9 of
 the bias block leaves saturation at ss_hot_lowrc (the ncas line then sits
 lower and the DAC source keeps 32 mV), the OTA's DC gain falls to 57.9 dB
 at ff_hot_highrc against 60 dB, and its loaded bandwidth to 245.7 MHz at
 ff_hot_lv against 250 MHz (249.7 MHz at the locked ff_hot corner). All
-three are in the pending list. The saff bench first read q falling after
+three are in the pending list. The ring bench, which starts the stage-1
+lock from the tt lock point, sees the lock run away at four crossings
+(main ring 64.0 MHz at ff_hot_lv, 67.1 at ff_cold_lv, 62.0 at ss_hot_lowrc,
+and a stopped ring at ff_hot_highrc) as it does at the locked ff_hot; at
+ss_cold_hv, ss_cold_lowrc and ff_cold_highrc the main ring stays at 20.5 to
+25.3 MHz with the replica below its window (21.3 to 29.4 MHz). This is the
+same fault as ring_ceiling at ff_hot and waits on the reworked lock. The saff bench first read q falling after
 the trip at ss_hot and ss_hot_lowrc, which was its own window, not the
 latch (Design failures, section 6.7).

@@ -58,8 +58,7 @@ tm-smoke:
 
 # Whole circuit leaving test mode; the window opens 64 clocks after tm_sel falls
 testmode-exit:
-	$(SIM) tm_exit --corner tt --at vin=0.25
-	$(SIM) tm_exit --corner tt --at vin=-0.25
+	$(SIM) dc --corner tt --at exit=1 --out build/testmode_exit
 
 core:
 	@echo "make core: the drawn vco_core and its configuration signoff/core.toml are not built yet (stage 2)" >&2

@@ -1,4 +1,4 @@
-Whole-circuit DC transfer
+Whole-circuit DC transfer and test-mode exit
 * ------------------------------------------------------------------------------
 * dc.sp        Whole-circuit DC transfer, codes and supply power
 * ------------------------------------------------------------------------------
@@ -6,7 +6,13 @@ Whole-circuit DC transfer
 .include ../cells/adc.spice
 
 * ---------------------------------------------------------------- conditions
+* With exit = 1 the run starts in test mode, and tm_sel falls 0.5 ns after
+* the clock edge that ends the pre-roll, as the controller's flip-flop would
+* drop it. The codes are then written from 32 clocks after that edge and
+* dc_post skips 32 more, so its 128-clock window opens 64 clocks after the
+* exit.
 .param vin    = 0.25
+.param exit   = 0
 .param vcm    = 0.9
 .param vrefv  = 0.5
 .param period = 15.625n
@@ -14,10 +20,11 @@ Whole-circuit DC transfer
 .csparam vin_cs    = {vin}
 .csparam vdd_cs    = {vdd}
 .csparam vref_cs   = {vrefv}
-.csparam t0_cs     = {tpre + 0.5n}
+.csparam texit_cs  = {tpre + 0.5n}
+.csparam t0_cs     = {tpre + 0.5n + 32*period*exit}
 .csparam period_cs = {period}
-.csparam tstart_cs = {tpre + 0.5n + 32*period}
-.csparam tend_cs   = {tpre + 0.5n + 160*period}
+.csparam tstart_cs = {tpre + 0.5n + 32*period*exit + 32*period}
+.csparam tend_cs   = {tpre + 0.5n + 32*period*exit + 160*period}
 
 * ---------------------------------------------------------------- supplies and reference
 vdd    vdd    0      {vdd}
@@ -35,7 +42,9 @@ vclk   clks   0      pulse(0 {vdd} 0.5n 100p 100p {period/2 - 100p} {period})
 rclk   clks   clk    50
 
 * ---------------------------------------------------------------- test pins, parked
-vtm    tms    0      0
+* In test mode the V-to-I sits on the parked tester pins, so the integrator,
+* cut off from the ring, runs into its rail during the pre-roll.
+vtm    tms    0      pwl(0 {exit*vdd} {tpre + 1n} {exit*vdd} {tpre + 1.1n} 0)
 rtm    tms    tm_sel 1k
 vta    tas    0      0.55
 rta    tas    ta     1k
@@ -68,6 +77,8 @@ let power_w = -idd*$&vdd_cs
 let power_mw = power_w*1000
 print power_mw
 meas tran vlock_start find v(xdut.vlock) at=$&tstart_cs
+let swing = v(xdut.outp) - v(xdut.outn)
+meas tran swing_exit_v find swing at=$&texit_cs
 linearize
 set wr_singlescale
 set wr_vecnames

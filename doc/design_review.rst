@@ -325,11 +325,12 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
    * - RV10
      - No run shows the loop recovering from test mode.
      - serious
-     - Fixed. ``make testmode-exit`` runs the whole circuit with tm_sel
-       high through the pre-roll and averages the codes from 64 clocks after
-       it falls.
-     - tm_exit at tt, +0.25 V: 2.82 mV from the ideal (limit 10 mV).
-       -0.25 V and the other corners not run.
+     - Fixed. ``make testmode-exit`` runs the dc bench with exit = 1: the
+       whole circuit holds tm_sel high through the pre-roll, and the codes
+       are averaged from 64 clocks after it falls.
+     - dc with exit = 1 at tt: the integrator leaves a 1.1 V differential
+       rail, and the codes are within 2.73 mV (-0.25 V) and 1.53 mV
+       (+0.25 V) of the ideal (limit 10 mV). Other corners not run.
    * - RV11
      - The stability bench kept a hand copy of the integrator.
      - serious

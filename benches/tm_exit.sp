@@ -1,92 +1,0 @@
-Whole-circuit recovery after test mode
-* ------------------------------------------------------------------------------
-* tm_exit.sp        Codes after tm_sel falls, whole circuit
-* ------------------------------------------------------------------------------
-
-.include ../cells/adc.spice
-
-* ---------------------------------------------------------------- conditions
-* tm_sel falls 0.5 ns after the clock edge that ends the pre-roll, as the
-* controller's flip-flop would drop it. The codes are written from 32 clocks
-* after that edge and dc_post skips 32 more, so its 128-clock window opens
-* 64 clocks after the exit.
-.param vin    = 0.25
-.param vcm    = 0.9
-.param vrefv  = 0.5
-.param period = 15.625n
-.param tpre   = 0.5u
-.param texit  = {tpre + 0.5n}
-.csparam vin_cs    = {vin}
-.csparam vdd_cs    = {vdd}
-.csparam vref_cs   = {vrefv}
-.csparam texit_cs  = {texit}
-.csparam t0_cs     = {texit + 32*period}
-.csparam period_cs = {period}
-.csparam tend_cs   = {texit + 192*period}
-
-* ---------------------------------------------------------------- supplies and reference
-vdd    vdd    0      {vdd}
-vrefs  vrefs  0      {vrefv}
-rrefs  vrefs  vref   1k
-
-* ---------------------------------------------------------------- input, 100 ohm a side
-vinp   vinps  0      {vcm + vin/2}
-rinp   vinps  vinp   100
-vinn   vinns  0      {vcm - vin/2}
-rinn   vinns  vinn   100
-
-* ---------------------------------------------------------------- clock, 50 ohm and 100 ps edges
-vclk   clks   0      pulse(0 {vdd} 0.5n 100p 100p {period/2 - 100p} {period})
-rclk   clks   clk    50
-
-* ---------------------------------------------------------------- test pins
-* Test mode holds the V-to-I on the parked tester pins, so the integrator,
-* cut off from the ring, runs into its rail during the pre-roll.
-vtm    tms    0      pwl(0 {vdd} {texit + 0.5n} {vdd} {texit + 0.5n + 100p} 0)
-rtm    tms    tm_sel 1k
-vta    tas    0      0.55
-rta    tas    ta     1k
-vtb    tbs    0      0.55
-rtb    tbs    tb     1k
-
-* ---------------------------------------------------------------- device
-xdut   vdd 0 vinp vinn vref clk tm_sel ta tb code0 code1 code2 code3 adc
-
-* ---------------------------------------------------------------- slow nodes
-.ic v(xdut.vr)=0.498 v(xdut.nbias)=0.933 v(xdut.ncas)=1.23 v(xdut.pbias)=0.261
-+ v(xdut.vocm)=0.550 v(xdut.xbias.pg)=0.385 v(xdut.xbias.cs)=1.10
-+ v(xdut.xspan.vx)=0.403 v(xdut.srep)=0.402 v(xdut.ptail)=0.794
-+ v(xdut.vgp)=0.584 v(xdut.vgn)=0.584 v(xdut.outp)=0.55 v(xdut.outn)=0.55
-+ v(xdut.vlock)=0.836
-+ v(xdut.xlock.vh)={vdd}
-
-.options klu bypass=1 reltol=3e-3 trtol=20
-
-.control
-set num_threads=1
-save v(xdut.xdac.xunit0.q) v(xdut.xdac.xunit1.q) v(xdut.xdac.xunit2.q) v(xdut.xdac.xunit3.q)
-+ v(xdut.outp) v(xdut.outn) v(tm_sel)
-tran 0.25n $&tend_cs 0 1n
-
-* Integrator output when test mode ends, to show that it leaves from a rail
-let swing = v(xdut.outp) - v(xdut.outn)
-meas tran swing_exit_v find swing at=$&texit_cs
-
-linearize
-set wr_singlescale
-set wr_vecnames
-wrdata codes.txt v(xdut.xdac.xunit0.q) v(xdut.xdac.xunit1.q) v(xdut.xdac.xunit2.q) v(xdut.xdac.xunit3.q)
-echo "vin $&vin_cs" > dc.txt
-echo "vdd $&vdd_cs" >> dc.txt
-echo "t0 $&t0_cs" >> dc.txt
-echo "period $&period_cs" >> dc.txt
-echo "vref $&vref_cs" >> dc.txt
-echo "rin 8000" >> dc.txt
-echo "rs 100" >> dc.txt
-echo "rref 25600" >> dc.txt
-
-* CPU time of this ngspice process, which rusage does not give in this build
-let cpu_seconds = `ps --no-headers -o times -p $$`
-print cpu_seconds
-.endc
-.end

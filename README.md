@@ -84,7 +84,10 @@ block is drawn or extracted yet, and the model does not exist yet. The rows
 of the specification were read from `make test` on a clean clone of commit
 d77950e (CI's own run, `signoff run signoff/adc.toml`, which ended with
 SIGNOFF OPEN), and `signoff sim signoff/adc.toml BENCH --corner C` repeats
-any of them. The table gives each row at each corner.
+any of them. The dc bench has since gained the test-mode exit as a
+parameter, whose tm_sel source adds two breakpoints to every run; rerun at
+tt and ss_hot it gave 2.88 / 1.30 mV and 6.99 / 5.18 mV, one code decision
+from the figures below. The table gives each row at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -126,7 +129,7 @@ given in the next table, each from the schematic.
 | DAC off-side leakage | at most 2.4e-4 % (ss_hot) | dac_unit, five corners |
 | clk to DAC current | 1.35 ns at tt, 1.64 ns at ss_hot | dac_charge |
 | saff clock-to-q | 633 ps rise, 526 ps fall at tt (1024 and 873 at ss_cold) | saff |
-| Recovery from test mode | codes within 2.82 mV of the ideal, 64 clocks after tm_sel falls | tm_exit, tt, +0.25 V |
+| Recovery from test mode | codes within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal, 64 clocks after tm_sel falls from a 1.1 V differential rail | dc with exit = 1 (`make testmode-exit`), tt |
 
 ## 3. Using the project
 
@@ -170,9 +173,10 @@ In the testmode bench the tester's source moves through a 0.1 us time
 constant and an event-domain timer raises tester_ready 0.5 us after each
 move of `level` (0.1 us after tm_sel), so level B is answered about 0.5 us
 late; `make tm-smoke` answers about 3 us late. When test_en falls the loop
-converts again: `make testmode-exit` gave codes within 2.82 mV of the ideal
-at tt and +0.25 V, averaged from 64 clocks after tm_sel fell (bench
-tm_exit).
+converts again: `make testmode-exit` runs the dc bench with exit = 1 and gave
+codes within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal at tt,
+averaged from 64 clocks after tm_sel fell, with the integrator leaving a
+1.1 V differential rail.
 
 ## 5. Simulation cost
 

@@ -177,113 +177,184 @@ proc device_cell {type params} {
 # Row blocks
 # ------------------------------------------------------------------------------
 #
-# A block is one row of devices between two channels of met2 tracks, one
-# track a net. Drains, sources and bodies are strapped in met1 up to the upper
-# channel and gates down to the lower one. A net met in both channels is
-# joined by a met1 jumper past the right end of the row. Each device is
-# {instance type params {terminal net ...}}.
+# A block is one row of devices between two channels of met2 tracks. Drains,
+# sources and bodies are strapped in met1 up to the upper channel and gates
+# down to the lower one. A net met in both channels is joined by a met1
+# jumper at the end of its group. The row is a list of groups, each a list of
+# devices {instance type params {terminal net ...}}. A net named base.k is
+# private to its group and shares the track height of base with the other
+# groups. Options:
+#   up, down   track order from the row outward (default alphabetical); a
+#              name listed more than once gets a shield track each time
+#   full       nets whose tracks run the whole block, margin included
+#   margin     room left of the row for the column's spines
+#   width      least width of the block from the row's left end
 
-proc row_block {block devices {extra {}}} {
+proc base_name {net} {lindex [split $net .] 0}
+
+proc row_block {block groups {options {}}} {
     global strap_width track_width track_pitch device_gap channel_gap jumper_pitch
     global block_tracks block_box
 
-    # draw the device cells first
-    set placed {}
-    foreach device $devices {
-        lassign $device instance type params pins
-        lappend placed [list $instance [device_cell $type $params] $pins]
+    set margin 0
+    set width 0
+    set full {}
+    set order(up) {}
+    set order(down) {}
+    dict for {key value} $options {
+        switch $key {
+            up - down {set order($key) $value}
+            default   {set $key $value}
+        }
+    }
+
+    # device cells first
+    set cells {}
+    foreach group $groups {
+        foreach device $group {
+            lassign $device instance type params pins
+            dict set cells $instance [device_cell $type $params]
+        }
     }
 
     cellname create $block
     load $block
     box values 0 0 0 0
 
-    # row, bottoms aligned at y = 0
+    # rows and jumper columns, device bottoms at y = 0
     set x 0
     set row_top 0
     set straps {}
-    foreach item $placed {
-        lassign $item instance cell pins
-        lassign $cell name bbox terminals
-        lassign $bbox bx0 by0 bx1 by1
-        set ox [expr {$x - $bx0}]
-        set oy [expr {-$by0}]
-        box values 0 0 0 0
-        getcell $name child 0 0 parent $ox $oy
-        identify $instance
-        if {$by1 - $by0 > $row_top} {set row_top [expr {$by1 - $by0}]}
-        dict for {terminal net} $pins {
-            lassign [dict get $terminals $terminal] tx ty direction
-            lappend straps [list $net [expr {$ox + $tx}] [expr {$oy + $ty}] $direction]
+    set jumpers {}
+    foreach group $groups {
+        set group_up {}
+        set group_down {}
+        foreach device $group {
+            lassign $device instance type params pins
+            lassign [dict get $cells $instance] name bbox terminals
+            lassign $bbox bx0 by0 bx1 by1
+            set ox [expr {$x - $bx0}]
+            set oy [expr {-$by0}]
+            box values 0 0 0 0
+            getcell $name child 0 0 parent $ox $oy
+            identify $instance
+            if {$by1 - $by0 > $row_top} {set row_top [expr {$by1 - $by0}]}
+            dict for {terminal net} $pins {
+                lassign [dict get $terminals $terminal] tx ty direction
+                lappend straps [list $net [expr {$ox + $tx}] [expr {$oy + $ty}] $direction]
+                if {$direction eq "up"} {lappend group_up $net} else {lappend group_down $net}
+            }
+            set x [expr {$x + ($bx1 - $bx0) + $device_gap}]
         }
-        set x [expr {$x + ($bx1 - $bx0) + $device_gap}]
+        foreach net [lsort -unique $group_up] {
+            if {$net in $group_down && $net ni $full} {
+                lappend jumpers [list $net $x]
+                set x [expr {$x + $jumper_pitch}]
+            }
+        }
+        if {[llength $jumpers]} {set x [expr {$x + $device_gap - $jumper_pitch}]}
     }
-    set row_right [expr {$x - $device_gap}]
 
-    # nets of each channel
-    set upper {}
-    set lower {}
+    # nets met in both channels that run the whole block are jumped at the end
+    set all_up {}
+    set all_down {}
     foreach strap $straps {
         lassign $strap net sx sy direction
-        if {$direction eq "up"} {
-            if {$net ni $upper} {lappend upper $net}
-        } else {
-            if {$net ni $lower} {lappend lower $net}
+        if {$direction eq "up"} {lappend all_up $net} else {lappend all_down $net}
+    }
+    foreach net [lsort -unique $all_up] {
+        if {$net in $all_down && $net in $full} {
+            lappend jumpers [list $net $x]
+            set x [expr {$x + $jumper_pitch}]
         }
     }
-    set upper [lsort $upper]
-    set lower [lsort $lower]
-    set both {}
-    foreach net $upper {if {$net in $lower} {lappend both $net}}
+    set tie_x [expr {$x + $jumper_pitch}]
+    set left [expr {-$device_gap - $margin}]
 
-    # track heights
-    set tracks [dict create]
-    set y [expr {$row_top + $channel_gap + $track_width / 2}]
-    foreach net $upper {
-        dict set tracks up,$net $y
-        set y [expr {$y + $track_pitch}]
+    # track heights by base name, row outward
+    foreach channel {up down} {
+        set names $order($channel)
+        set used [lsort -unique [lmap net [expr {$channel eq "up" ? $all_up : $all_down}] {base_name $net}]]
+        if {$names eq ""} {set names $used}
+        foreach name $used {
+            if {$name ni $names} {error "$block: $name has no $channel track"}
+        }
+        set index 0
+        foreach name $names {
+            set offset [expr {$channel_gap + $track_width / 2 + $index * $track_pitch}]
+            set y [expr {$channel eq "up" ? $row_top + $offset : -$offset}]
+            dict lappend heights $channel,$name $y
+            incr index
+        }
     }
-    set top [expr {$y - $track_pitch + $track_width / 2}]
-    set y [expr {-$channel_gap - $track_width / 2}]
-    foreach net $lower {
-        dict set tracks down,$net $y
-        set y [expr {$y - $track_pitch}]
-    }
-    set bottom [expr {$y + $track_pitch - $track_width / 2}]
 
-    # straps and their vias
+    # straps and jumpers land on the first track of their name
     set half [expr {$strap_width / 2}]
+    set extent [dict create]
     foreach strap $straps {
         lassign $strap net sx sy direction
-        set ty [dict get $tracks $direction,$net]
+        set ty [lindex [dict get $heights $direction,[base_name $net]] 0]
         if {$direction eq "up"} {
             paint_box metal1 [expr {$sx - $half}] $sy [expr {$sx + $half}] [expr {$ty + 32}]
         } else {
             paint_box metal1 [expr {$sx - $half}] [expr {$ty - 32}] [expr {$sx + $half}] $sy
         }
         via1_at $sx $ty
+        dict lappend extent $net $sx
     }
-
-    # jumpers between the channels
-    set jx [expr {$row_right + $device_gap}]
-    foreach net $both {
-        set ylow  [dict get $tracks down,$net]
-        set yhigh [dict get $tracks up,$net]
+    foreach jumper $jumpers {
+        lassign $jumper net jx
+        set ylow  [lindex [dict get $heights down,[base_name $net]] 0]
+        set yhigh [lindex [dict get $heights up,[base_name $net]] 0]
         paint_box metal1 [expr {$jx - $half}] [expr {$ylow - 32}] [expr {$jx + $half}] [expr {$yhigh + 32}]
         via1_at $jx $ylow
         via1_at $jx $yhigh
-        set jx [expr {$jx + $jumper_pitch}]
+        dict lappend extent $net $jx
     }
-    set right [expr {$jx + $device_gap}]
-    set left  [expr {-$device_gap}]
 
-    # tracks across the whole block
+    # shield tracks of one name are tied together past the row's right end
+    set tx $tie_x
+    set tied {}
+    dict for {key ys} $heights {
+        set name [lindex [split $key ,] 1]
+        if {[llength $ys] < 2 || $name in $tied} continue
+        lappend tied $name
+        set other [expr {[string match up,* $key] ? "down,$name" : "up,$name"}]
+        if {[dict exists $heights $other]} {lappend ys {*}[dict get $heights $other]}
+        set ys [lsort -integer $ys]
+        paint_box metal1 [expr {$tx - $half}] [expr {[lindex $ys 0] - 32}] [expr {$tx + $half}] [expr {[lindex $ys end] + 32}]
+        foreach y $ys {via1_at $tx $y}
+        dict lappend extent $name $tx
+        set tx [expr {$tx + $jumper_pitch}]
+    }
+    set right [expr {$tx + $device_gap}]
+    if {$right < $width} {set right $width}
+
+    # tracks: full nets across the block, the rest over their own straps
     set hw [expr {$track_width / 2}]
-    dict for {key ty} $tracks {
-        paint_box metal2 $left [expr {$ty - $hw}] $right [expr {$ty + $hw}]
-        box values $left [expr {$ty - $hw}] [expr {$left + $track_width}] [expr {$ty + $hw}]
-        set net [lindex [split $key ,] 1]
-        label $net c metal2
+    set tracks [dict create]
+    set top 0
+    set bottom 0
+    dict for {key ys} $heights {
+        lassign [split $key ,] channel name
+        foreach net [dict keys $extent] {
+            if {[base_name $net] ne $name} continue
+            if {$net in $full || [llength [dict get $heights $key]] > 1} {
+                set x0 $left; set x1 $right
+            } else {
+                set xs [lsort -integer [dict get $extent $net]]
+                set x0 [expr {[lindex $xs 0] - 100}]
+                set x1 [expr {[lindex $xs end] + 100}]
+            }
+            foreach ty $ys {
+                paint_box metal2 $x0 [expr {$ty - $hw}] $x1 [expr {$ty + $hw}]
+                dict lappend tracks $net [list $ty $x0 $x1]
+                if {$ty + $hw > $top} {set top [expr {$ty + $hw}]}
+                if {$ty - $hw < $bottom} {set bottom [expr {$ty - $hw}]}
+            }
+            box values $x0 [expr {$ty - $hw}] [expr {$x0 + $track_width}] [expr {$ty + $hw}]
+            label $net c metal2
+        }
     }
 
     dict set block_tracks $block $tracks
@@ -292,21 +363,31 @@ proc row_block {block devices {extra {}}} {
 }
 
 # ------------------------------------------------------------------------------
-# Ring
+# Blocks
 # ------------------------------------------------------------------------------
 
-proc ring_block {block} {
+set column_margin 2400   ;# twelve spines at 1 um plus clearance
+set tg {topc 0 botc 1 viagl 100}
+
+# row-end dummy, every terminal on vss
+proc dummy {instance type params} {
+    list $instance $type $params {d vss g vss s vss b vss}
+}
+
+proc ring_block {block width} {
+    global tg column_margin
     set plvt sky130_fd_pr__pfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set mim  sky130_fd_pr__cap_mim_m3_1
-    set drive_p {w 12 l 0.35 topc 0 botc 1 viagl 100}
-    set drive_n {w 6 l 0.15 topc 0 botc 1 viagl 100}
-    set latch_p {w 3 l 0.35 topc 0 botc 1 viagl 100}
-    set latch_n {w 1.5 l 0.3 topc 0 botc 1 viagl 100}
+    set drive_p [concat {w 12 l 0.35} $tg]
+    set drive_n [concat {w 6 l 0.15} $tg]
+    set latch_p [concat {w 3 l 0.35} $tg]
+    set latch_n [concat {w 1.5 l 0.3} $tg]
     set cap     {w 4 l 4}
 
-    # stage k takes p(k-1), n(k-1); stage 0 crosses over from stage 3
-    set devices {}
+    # stage k takes p(k-1), n(k-1); stage 0 crosses over from stage 3, and
+    # each stage is mirrored about its middle
+    set devices [list [dummy xdl $nlvt $drive_n]]
     foreach k {0 1 2 3} {
         if {$k == 0} {
             set inp n3; set inn p3
@@ -314,101 +395,347 @@ proc ring_block {block} {
             set inp p[expr {$k - 1}]; set inn n[expr {$k - 1}]
         }
         lappend devices \
-            [list xcp$k  $mim  $cap     [list t p$k b vss]] \
-            [list xpp$k  $plvt $drive_p [list d p$k g $inp s vring b vring]] \
-            [list xnp$k  $nlvt $drive_n [list d p$k g $inp s vss b vss]] \
+            [list xcp$k    $mim  $cap     [list t p$k b vss]] \
+            [list xpp$k    $plvt $drive_p [list d p$k g $inp s vring b vring]] \
+            [list xnp$k    $nlvt $drive_n [list d p$k g $inp s vss b vss]] \
             [list xpc${k}p $plvt $latch_p [list d p$k g n$k s vring b vring]] \
             [list xnc${k}p $nlvt $latch_n [list d p$k g n$k s vss b vss]] \
             [list xnc${k}n $nlvt $latch_n [list d n$k g p$k s vss b vss]] \
             [list xpc${k}n $plvt $latch_p [list d n$k g p$k s vring b vring]] \
-            [list xnn$k  $nlvt $drive_n [list d n$k g $inn s vss b vss]] \
-            [list xpn$k  $plvt $drive_p [list d n$k g $inn s vring b vring]] \
-            [list xcn$k  $mim  $cap     [list t n$k b vss]]
+            [list xnn$k    $nlvt $drive_n [list d n$k g $inn s vss b vss]] \
+            [list xpn$k    $plvt $drive_p [list d n$k g $inn s vring b vring]] \
+            [list xcn$k    $mim  $cap     [list t n$k b vss]]
     }
-    row_block $block $devices
+    lappend devices [dummy xdr $nlvt $drive_n]
+
+    # Every node track sits between vss shields, and the lower order is the
+    # upper one reversed, so each node's jumper has the same length.
+    set nodes {p0 n0 p1 n1 p2 n2 p3 n3}
+    set up {vss vring}
+    foreach node $nodes {lappend up vss $node}
+    lappend up vss
+    set down {}
+    foreach node [lreverse $nodes] {lappend down vss $node}
+    lappend down vss
+    row_block $block [list $devices] [list up $up down $down margin $column_margin width $width \
+        full {vss vring p0 n0 p1 n1 p2 n2 p3 n3}]
 }
 
-# ------------------------------------------------------------------------------
-# Sampler
-# ------------------------------------------------------------------------------
-
+# Four samplers in one row, one group each, on shared vdd, vss and clk
 proc saff_block {block} {
+    global tg column_margin
     set p    sky130_fd_pr__pfet_01v8
     set n    sky130_fd_pr__nfet_01v8
     set plvt sky130_fd_pr__pfet_01v8_lvt
-    set common {topc 0 botc 1 viagl 100}
 
-    # clock, tail, then side a and side b mirrored about the middle
-    set devices [list \
-        [list xcp  $p    [concat {w 2 l 0.15}    $common] {d clkb g clk s vdd b vdd}] \
-        [list xcn  $n    [concat {w 1 l 0.15}    $common] {d clkb g clk s vss b vss}] \
-        [list xtl  $p    [concat {w 4 l 0.15}    $common] {d tail g clkb s vdd b vdd}] \
-        [list xq1p $p    [concat {w 2 l 0.15}    $common] {d q1 g sa s vdd b vdd}] \
-        [list xq2p $p    [concat {w 2 l 0.15}    $common] {d q g qb s q1 b vdd}] \
-        [list xq1n $n    [concat {w 0.5 l 0.15}  $common] {d q g sa s vss b vss}] \
-        [list xq2n $n    [concat {w 0.5 l 0.15}  $common] {d q g qb s vss b vss}] \
-        [list xrsa $n    [concat {w 0.42 l 0.15} $common] {d sa g clkb s vss b vss}] \
-        [list xrxa $n    [concat {w 0.42 l 0.15} $common] {d xa g clkb s vss b vss}] \
-        [list xna  $n    [concat {w 0.5 l 0.15}  $common] {d sa g sb s vss b vss}] \
-        [list xpa  $p    [concat {w 1 l 0.15}    $common] {d sa g sb s xa b vdd}] \
-        [list xia  $plvt [concat {w 1 l 0.35}    $common] {d xa g inp s tail b tail}] \
-        [list xib  $plvt [concat {w 1 l 0.35}    $common] {d xb g inn s tail b tail}] \
-        [list xpb  $p    [concat {w 1 l 0.15}    $common] {d sb g sa s xb b vdd}] \
-        [list xnb  $n    [concat {w 0.5 l 0.15}  $common] {d sb g sa s vss b vss}] \
-        [list xrxb $n    [concat {w 0.42 l 0.15} $common] {d xb g clkb s vss b vss}] \
-        [list xrsb $n    [concat {w 0.42 l 0.15} $common] {d sb g clkb s vss b vss}] \
-        [list xb2n $n    [concat {w 0.5 l 0.15}  $common] {d qb g q s vss b vss}] \
-        [list xb1n $n    [concat {w 0.5 l 0.15}  $common] {d qb g sb s vss b vss}] \
-        [list xb2p $p    [concat {w 2 l 0.15}    $common] {d qb g q s qb1 b vdd}] \
-        [list xb1p $p    [concat {w 2 l 0.15}    $common] {d qb1 g sb s vdd b vdd}] \
-    ]
-    row_block $block $devices
+    set groups {}
+    foreach k {0 1 2 3} {
+        set devices {}
+        if {$k == 0} {lappend devices [dummy xdl $n [concat {w 0.5 l 0.15} $tg]]}
+        foreach item {
+            {xcp  p    {w 2 l 0.15}    {d clkb g clk s vdd b vdd}}
+            {xcn  n    {w 1 l 0.15}    {d clkb g clk s vss b vss}}
+            {xtl  p    {w 4 l 0.15}    {d tail g clkb s vdd b vdd}}
+            {xq1p p    {w 2 l 0.15}    {d q1 g sa s vdd b vdd}}
+            {xq2p p    {w 2 l 0.15}    {d q g qb s q1 b vdd}}
+            {xq1n n    {w 0.5 l 0.15}  {d q g sa s vss b vss}}
+            {xq2n n    {w 0.5 l 0.15}  {d q g qb s vss b vss}}
+            {xrsa n    {w 0.42 l 0.15} {d sa g clkb s vss b vss}}
+            {xrxa n    {w 0.42 l 0.15} {d xa g clkb s vss b vss}}
+            {xna  n    {w 0.5 l 0.15}  {d sa g sb s vss b vss}}
+            {xpa  p    {w 1 l 0.15}    {d sa g sb s xa b vdd}}
+            {xia  plvt {w 1 l 0.35}    {d xa g inp s tail b tail}}
+            {xib  plvt {w 1 l 0.35}    {d xb g inn s tail b tail}}
+            {xpb  p    {w 1 l 0.15}    {d sb g sa s xb b vdd}}
+            {xnb  n    {w 0.5 l 0.15}  {d sb g sa s vss b vss}}
+            {xrxb n    {w 0.42 l 0.15} {d xb g clkb s vss b vss}}
+            {xrsb n    {w 0.42 l 0.15} {d sb g clkb s vss b vss}}
+            {xb2n n    {w 0.5 l 0.15}  {d qb g q s vss b vss}}
+            {xb1n n    {w 0.5 l 0.15}  {d qb g sb s vss b vss}}
+            {xb2p p    {w 2 l 0.15}    {d qb g q s qb1 b vdd}}
+            {xb1p p    {w 2 l 0.15}    {d qb1 g sb s vdd b vdd}}
+        } {
+            lassign $item instance kind size pins
+            set local {}
+            dict for {terminal net} $pins {
+                dict set local $terminal [expr {$net in {vdd vss clk} ? $net : "$net.$k"}]
+            }
+            lappend devices [list $instance$k [set $kind] [concat $size $tg] $local]
+        }
+        if {$k == 3} {lappend devices [dummy xdr $n [concat {w 0.5 l 0.15} $tg]]}
+        lappend groups $devices
+    }
+    row_block $block $groups [list margin $column_margin full {vdd vss clk}]
 }
-
-# ------------------------------------------------------------------------------
-# Divider
-# ------------------------------------------------------------------------------
 
 proc divider_block {block} {
-    set common {topc 0 botc 1 viagl 100}
+    global tg column_margin
     set res sky130_fd_pr__res_high_po
+    set n   sky130_fd_pr__nfet_01v8
+
+    # The snakes are drawn a little long per segment so that the extracted
+    # length, bends and ends included, equals the schematic's.
     set devices [list \
+        [dummy xdl $n [concat {w 0.5 l 0.15} $tg]] \
         [list xrt  $res {w 0.35 l 30.26 nx 11 snake 1 viagl 100} {p vdd m vc b vss}] \
-        [list xrb  $res {w 0.35 l 23.3 nx 3 snake 1 viagl 100} {p vc m vss b vss}] \
-        [list xfol sky130_fd_pr__nfet_01v8_lvt [concat {w 4 l 0.5} $common]  {d vdd g vlock s vd b vss}] \
-        [list xfl  sky130_fd_pr__nfet_01v8     [concat {w 0.5 l 15} $common] {d vd g vdd s vss b vss}] \
-        [list xmr  sky130_fd_pr__pfet_01v8_lvt [concat {w 120 l 1} $common]  {d iring g vc s iin b iin}] \
-        [list xmd  sky130_fd_pr__pfet_01v8_lvt [concat {w 120 l 1} $common]  {d idump g vd s iin b iin}] \
+        [list xrb  $res {w 0.35 l 23.3 nx 3 snake 1 viagl 100}   {p vc m vss b vss}] \
+        [list xfol sky130_fd_pr__nfet_01v8_lvt [concat {w 4 l 0.5} $tg] {d vdd g vlock s vd b vss}] \
+        [list xfl  $n [concat {w 0.5 l 15} $tg] {d vd g vdd s vss b vss}] \
+        [list xmr  sky130_fd_pr__pfet_01v8_lvt [concat {w 120 l 1} $tg] {d iring g vc s iin b iin}] \
+        [list xmd  sky130_fd_pr__pfet_01v8_lvt [concat {w 120 l 1} $tg] {d idump g vd s iin b iin}] \
+        [dummy xdr $n [concat {w 0.5 l 0.15} $tg]] \
     ]
-    row_block $block $devices
+    row_block $block [list $devices] [list margin $column_margin \
+        full {iin iring idump vlock vdd vss}]
 }
 
-# ------------------------------------------------------------------------------
-# V-to-I
-# ------------------------------------------------------------------------------
-
 proc vtoi_block {block} {
+    global tg column_margin
     set p    sky130_fd_pr__pfet_01v8
     set n    sky130_fd_pr__nfet_01v8
     set plvt sky130_fd_pr__pfet_01v8_lvt
     set res  sky130_fd_pr__res_high_po
-    set common {topc 0 botc 1 viagl 100}
+
+    # tail in the middle, the two degenerated halves mirrored about it
     set devices [list \
-        [list xsp   $p    [concat {w 1 l 0.15}  $common] {d tm_selb g tm_sel s vdd b vdd}] \
-        [list xsn   $n    [concat {w 0.5 l 0.15} $common] {d tm_selb g tm_sel s vss b vss}] \
-        [list xtan  $n    [concat {w 2 l 0.15}  $common] {d ta g tm_sel s ga b vss}] \
-        [list xtap  $p    [concat {w 1 l 0.15}  $common] {d ta g tm_selb s ga b vdd}] \
-        [list xgan  $n    [concat {w 2 l 0.15}  $common] {d inp g tm_selb s ga b vss}] \
-        [list xgap  $p    [concat {w 1 l 0.15}  $common] {d inp g tm_sel s ga b vdd}] \
-        [list xra   $res  {w 1 l 40 viagl 100}           {p tail m sa b vss}] \
-        [list xma   $plvt [concat {w 20 l 0.5} $common]  {d vss g ga s sa b sa}] \
-        [list xtail $p    [concat {w 80 l 0.5} $common]  {d tail g ptail s vdd b vdd}] \
-        [list xmb   $plvt [concat {w 20 l 0.5} $common]  {d iout g gb s sb b sb}] \
-        [list xrb   $res  {w 1 l 40 viagl 100}           {p tail m sb b vss}] \
-        [list xgbp  $p    [concat {w 1 l 0.15}  $common] {d inn g tm_sel s gb b vdd}] \
-        [list xgbn  $n    [concat {w 2 l 0.15}  $common] {d inn g tm_selb s gb b vss}] \
-        [list xtbp  $p    [concat {w 1 l 0.15}  $common] {d tb g tm_selb s gb b vdd}] \
-        [list xtbn  $n    [concat {w 2 l 0.15}  $common] {d tb g tm_sel s gb b vss}] \
+        [dummy xdl $n [concat {w 0.5 l 0.15} $tg]] \
+        [list xsp   $p    [concat {w 1 l 0.15} $tg]   {d tm_selb g tm_sel s vdd b vdd}] \
+        [list xsn   $n    [concat {w 0.5 l 0.15} $tg] {d tm_selb g tm_sel s vss b vss}] \
+        [list xtan  $n    [concat {w 2 l 0.15} $tg]   {d ta g tm_sel s ga b vss}] \
+        [list xtap  $p    [concat {w 1 l 0.15} $tg]   {d ta g tm_selb s ga b vdd}] \
+        [list xgan  $n    [concat {w 2 l 0.15} $tg]   {d inp g tm_selb s ga b vss}] \
+        [list xgap  $p    [concat {w 1 l 0.15} $tg]   {d inp g tm_sel s ga b vdd}] \
+        [list xra   $res  {w 1 l 40 viagl 100}         {p tail m sa b vss}] \
+        [list xma   $plvt [concat {w 20 l 0.5} $tg]   {d vss g ga s sa b sa}] \
+        [list xtail $p    [concat {w 80 l 0.5} $tg]   {d tail g ptail s vdd b vdd}] \
+        [list xmb   $plvt [concat {w 20 l 0.5} $tg]   {d iout g gb s sb b sb}] \
+        [list xrb   $res  {w 1 l 40 viagl 100}         {p tail m sb b vss}] \
+        [list xgbp  $p    [concat {w 1 l 0.15} $tg]   {d inn g tm_sel s gb b vdd}] \
+        [list xgbn  $n    [concat {w 2 l 0.15} $tg]   {d inn g tm_selb s gb b vss}] \
+        [list xtbp  $p    [concat {w 1 l 0.15} $tg]   {d tb g tm_selb s gb b vdd}] \
+        [list xtbn  $n    [concat {w 2 l 0.15} $tg]   {d tb g tm_sel s gb b vss}] \
+        [dummy xdr $n [concat {w 0.5 l 0.15} $tg]] \
     ]
-    row_block $block $devices
+    row_block $block [list $devices] [list margin $column_margin \
+        full {vdd vss inp inn ta tb tm_sel ptail iout}]
 }
+
+# ------------------------------------------------------------------------------
+# Complement loads
+# ------------------------------------------------------------------------------
+#
+# Three kit inverters on each sampler's qb, read from the kit's own library,
+# with a tap cell a group for the well and substrate. Rails are painted over
+# the whole row so the groups need not abut.
+
+set inv_cell sky130_fd_sc_hd__inv_1
+set tap_cell sky130_fd_sc_hd__tapvpwrvgnd_1
+set inv_width 276
+set tap_width 92
+
+# A pin up to met3 at (x + 97, y + 480)
+proc inverter_at {x y} {
+    global inv_cell
+    box values 0 0 0 0
+    getcell $inv_cell child 0 0 parent $x $y
+    set ax [expr {$x + 97}]
+    paint_box viali  [expr {$x + 80}] [expr {$y + 221}] [expr {$x + 114}] [expr {$y + 255}]
+    paint_box metal1 [expr {$x + 74}] [expr {$y + 203}] [expr {$x + 120}] [expr {$y + 273}]
+    paint_box metal1 [expr {$ax - 23}] [expr {$y + 203}] [expr {$ax + 23}] [expr {$y + 392}]
+    via1_at $ax [expr {$y + 360}]
+    paint_box metal2 [expr {$ax - 32}] [expr {$y + 360}] [expr {$ax + 32}] [expr {$y + 480}]
+    via2_at $ax [expr {$y + 480}]
+    return [list $ax [expr {$y + 480}]]
+}
+
+# ------------------------------------------------------------------------------
+# Column wiring
+# ------------------------------------------------------------------------------
+
+set spine_pitch 200
+set spine_first -2700
+set spines {vss vdd clk vlock ptail itail iring tm_sel inp inn ta tb}
+set block_gap 600
+
+proc spine_x {net} {
+    global spines spine_pitch spine_first
+    set index [lsearch $spines $net]
+    if {$index < 0} {error "no spine for $net"}
+    expr {$spine_first + $index * $spine_pitch}
+}
+
+# via2 from a track of a placed block onto a spine; returns its height
+proc tap_spine {block ox oy net spine} {
+    global block_tracks column_x
+    set x [expr {$column_x + [spine_x $spine]}]
+    set ys {}
+    foreach track [dict get [dict get $block_tracks $block] $net] {
+        lassign $track ty x0 x1
+        if {$x < $ox + $x0 || $x > $ox + $x1} {error "$block $net track misses spine $spine"}
+        via2_at $x [expr {$oy + $ty}]
+        lappend ys [expr {$oy + $ty}]
+    }
+    return $ys
+}
+
+# One path: V-to-I, divider, ring, samplers and loads, bottom up. map gives
+# the V-to-I's tester and input nets; outputs are labelled prefix0..3.
+proc column {x vtoi_map prefix} {
+    global block_box block_tracks block_gap column_x spines inv_width tap_width
+    set column_x $x
+    set reach [dict create]
+
+    # blocks stacked with their left edges aligned
+    set y 0
+    set placed {}
+    foreach block {vtoi divider ring saff4} {
+        lassign [dict get $block_box $block] bx0 by0 bx1 by1
+        set oy [expr {$y - $by0}]
+        box values 0 0 0 0
+        getcell $block child 0 0 parent $x $oy
+        identify x${prefix}_$block
+        dict set placed $block $oy
+        set y [expr {$oy + $by1 + $block_gap}]
+    }
+
+    # block nets onto spines
+    set links [list \
+        vtoi    [concat {vdd vdd vss vss ptail ptail iout itail} $vtoi_map] \
+        divider {iin itail iring iring idump vss vlock vlock vdd vdd vss vss} \
+        ring    {vring iring vss vss} \
+        saff4   {vdd vdd vss vss clk clk}]
+    foreach {block pairs} $links {
+        foreach {net spine} $pairs {
+            foreach y [tap_spine $block $x [dict get $placed $block] $net $spine] {
+                dict lappend reach $spine $y
+            }
+        }
+    }
+
+    # ring nodes to sampler inputs, every riser the same length
+    set ring_y  [dict get $placed ring]
+    set saff_y  [dict get $placed saff4]
+    set ring_tracks [dict get $block_tracks ring]
+    set saff_tracks [dict get $block_tracks saff4]
+    set lowest 1e9
+    foreach node {p0 n0 p1 n1 p2 n2 p3 n3} {
+        set ty [lindex [lsort -integer -index 0 [dict get $ring_tracks $node]] end 0]
+        if {$ty < $lowest} {set lowest $ty}
+    }
+    set lowest [expr {$ring_y + $lowest}]
+    foreach k {0 1 2 3} {
+        foreach {node input} [list p$k inp.$k n$k inn.$k] {
+            lassign [lindex [dict get $saff_tracks $input] 0] sy sx0 sx1
+            set rx [expr {$x + ($sx0 + $sx1) / 2}]
+            set top [expr {$saff_y + $sy}]
+            set ry [expr {$ring_y + [lindex [lsort -integer -index 0 [dict get $ring_tracks $node]] end 0]}]
+            via2_at $rx $ry
+            via2_at $rx $top
+            paint_box metal3 [expr {$rx - 33}] [expr {$lowest - 33}] [expr {$rx + 33}] [expr {$top + 33}]
+        }
+    }
+
+    # loads above the samplers, rails painted from the spines across
+    lassign [dict get $block_box saff4] bx0 by0 bx1 by1
+    set row_y [expr {$saff_y + $by1 + $block_gap + 48}]
+    set rail_x0 [expr {$x + [spine_x vss] - 100}]
+    set rail_x1 [expr {$x + $bx1}]
+    foreach k {0 1 2 3} {
+        lassign [lindex [lsort -integer -index 0 [dict get $saff_tracks qb.$k]] end] qy qx0 qx1
+        set gx [expr {$x + $qx0 - 81}]
+        if {$gx + 92 + 3 * $inv_width > $x + $qx1} {error "qb.$k track too short for its loads"}
+        box values 0 0 0 0
+        getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $gx $row_y
+        foreach i {0 1 2} {
+            lassign [inverter_at [expr {$gx + $tap_width + $i * $inv_width}] $row_y] ax ay
+            set qyy [expr {$saff_y + $qy}]
+            via2_at $ax $qyy
+            paint_box metal3 [expr {$ax - 33}] [expr {$qyy - 33}] [expr {$ax + 33}] [expr {$ay + 33}]
+        }
+
+        # sampler output port on its q track
+        lassign [lindex [lsort -integer -index 0 [dict get $saff_tracks q.$k]] end] qy qx0 qx1
+        set px [expr {$x + $qx0 + 100}]
+        set py [expr {$saff_y + $qy}]
+        via2_at $px $py
+        paint_box metal3 [expr {$px - 50}] [expr {$py - 50}] [expr {$px + 50}] [expr {$py + 50}]
+        box values [expr {$px - 50}] [expr {$py - 50}] [expr {$px + 50}] [expr {$py + 50}]
+        label $prefix$k c metal3
+    }
+    paint_box metal1 $rail_x0 [expr {$row_y - 48}] $rail_x1 [expr {$row_y + 48}]
+    paint_box metal1 $rail_x0 [expr {$row_y + 496}] $rail_x1 [expr {$row_y + 592}]
+    foreach {net ry} [list vss $row_y vdd [expr {$row_y + 544}]] {
+        set sx [expr {$x + [spine_x $net]}]
+        via1_at [expr {$sx + 100}] $ry
+        paint_box metal2 $sx [expr {$ry - 26}] [expr {$sx + 100}] [expr {$ry + 26}]
+        via2_at $sx $ry
+        dict lappend reach $net $ry
+    }
+
+    # spines from their lowest to their highest tap, and down to the bars
+    set column_bottom [expr {-[llength $spines] * 200 - 400}]
+    dict for {net ys} $reach {
+        set sx [expr {$x + [spine_x $net]}]
+        set ys [lsort -integer $ys]
+        paint_box metal3 [expr {$sx - 33}] [expr {$column_bottom - 38}] [expr {$sx + 33}] [expr {[lindex $ys end] + 33}]
+    }
+    return $reach
+}
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+
+proc vco_core {} {
+    global block_box spines
+
+    vtoi_block vtoi
+    divider_block divider
+    saff_block saff4
+    ring_block ring [lindex [dict get $block_box saff4] 2]
+
+    cellname create vco_core
+    load vco_core
+    box values 0 0 0 0
+
+    # main and replica side by side, same orientation
+    set main_map    {inp inp inn inn ta ta tb tb tm_sel tm_sel}
+    set replica_map {inp vdd inn vss ta vdd tb vss tm_sel vss}
+    lassign [dict get $block_box saff4] bx0 by0 bx1 by1
+    set pitch [expr {$bx1 - $bx0 + 2000}]
+    set main_reach    [column 0 $main_map s]
+    set replica_reach [column $pitch $replica_map r]
+
+    # shared nets cross between the columns on met4 bars below both
+    set index 0
+    foreach net {vss vdd clk vlock ptail} {
+        set y [expr {-$index * 200 - 300}]
+        set x0 [spine_x $net]
+        set x1 [expr {$pitch + [spine_x $net]}]
+        set column_bottom [expr {-[llength $spines] * 200 - 400}]
+        foreach sx [list $x0 $x1] {
+            paint_box metal3 [expr {$sx - 33}] [expr {$column_bottom - 38}] [expr {$sx + 33}] 0
+            via3_at $sx $y
+        }
+        paint_box metal4 [expr {$x0 - 37}] [expr {$y - 37}] [expr {$x1 + 37}] [expr {$y + 37}]
+        box values [expr {$x0 - 37}] [expr {$y - 37}] [expr {$x0 + 37}] [expr {$y + 37}]
+        label $net c metal4
+        incr index
+    }
+
+    # main-only pins at the foot of their spines
+    set column_bottom [expr {-[llength $spines] * 200 - 400}]
+    foreach net {tm_sel inp inn ta tb} {
+        set sx [spine_x $net]
+        box values [expr {$sx - 33}] [expr {$column_bottom - 38}] [expr {$sx + 33}] [expr {$column_bottom + 38}]
+        label $net c metal3
+    }
+
+    port makeall
+    save vco_core
+    gds write vco_core.gds
+}
+
+addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+vco_core
+quit -noprompt

@@ -11,7 +11,7 @@ AMP      ?= -3
 
 .PHONY: all test unit signoff cost typical corners testmode testmode-exit tm-smoke core model-sndr \
         review review-dr1 review-dr3 review-dr4 review-dr5 review-dr6 \
-        review-dr7 review-dr9 review-dr2 crossed clean
+        review-dr7 review-dr9 review-dr2 crossed clean layout core-picture
 
 all: test
 
@@ -60,9 +60,24 @@ tm-smoke:
 testmode-exit:
 	$(SIM) dc --corner tt --at exit=1 --out build/testmode_exit
 
-core:
-	@echo "make core: the drawn vco_core and its configuration signoff/core.toml are not built yet (stage 2)" >&2
-	@exit 1
+# ---------------------------------------------------------------- drawn core
+# The LVS schematic is the core's cells with their wire estimates left out,
+# because the drawn wires replace them.
+CORE_CELLS := cells/vtoi.spice cells/divider.spice cells/ring.spice cells/saff.spice cells/vco_core.spice
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vco_core.tcl > build/layout/magic.log 2>&1 || \
+	  { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/vco_core.gds || { echo "make layout: no GDS written" >&2; exit 1; }
+	sed -e '/^\.include/d' -e '/^[cC]/d' $(CORE_CELLS) > build/layout/vco_core.spice
+
+core: layout
+	signoff run signoff/core.toml
+
+core-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/vco_core.gds doc/vco_core.png
 
 model-sndr:
 	@echo "make model-sndr TONE=$(TONE) AMP=$(AMP): the real-number model model/adc_model.sv is not built yet (stage 3)" >&2

@@ -623,16 +623,22 @@ proc column {x vtoi_map prefix} {
         if {$ty < $lowest} {set lowest $ty}
     }
     set lowest [expr {$ring_y + $lowest}]
-    foreach k {0 1 2 3} {
-        foreach {node input} [list p$k inp.$k n$k inn.$k] {
-            lassign [lindex [dict get $saff_tracks $input] 0] sy sx0 sx1
-            set rx [expr {$x + ($sx0 + $sx1) / 2}]
-            set top [expr {$saff_y + $sy}]
-            set ry [expr {$ring_y + [lindex [lsort -integer -index 0 [dict get $ring_tracks $node]] end 0]}]
-            via2_at $rx $ry
-            via2_at $rx $top
-            paint_box metal3 [expr {$rx - 33}] [expr {$lowest - 33}] [expr {$rx + 33}] [expr {$top + 33}]
-        }
+    set risers {
+        p0 inp.0  n0 inn.0
+        p1 inp.1  n1 inn.1
+        p2 inp.2  n2 inn.2
+        p3 inp.3  n3 inn.3
+    }
+    set probes [dict create]
+    foreach {node input} $risers {
+        lassign [lindex [dict get $saff_tracks $input] 0] sy sx0 sx1
+        set rx [expr {$x + ($sx0 + $sx1) / 2}]
+        set top [expr {$saff_y + $sy}]
+        set ry [expr {$ring_y + [lindex [lsort -integer -index 0 [dict get $ring_tracks $node]] end 0]}]
+        via2_at $rx $ry
+        via2_at $rx $top
+        paint_box metal3 [expr {$rx - 33}] [expr {$lowest - 33}] [expr {$rx + 33}] [expr {$top + 33}]
+        dict set probes $node [list $rx $ry]
     }
 
     # loads above the samplers, rails painted from the spines across
@@ -679,7 +685,7 @@ proc column {x vtoi_map prefix} {
         set ys [lsort -integer $ys]
         paint_box metal3 [expr {$sx - 33}] [expr {$column_bottom - 38}] [expr {$sx + 33}] [expr {[lindex $ys end] + 33}]
     }
-    return $reach
+    return $probes
 }
 
 # ------------------------------------------------------------------------------
@@ -703,8 +709,8 @@ proc vco_core {} {
     set replica_map {inp vdd inn vss ta vdd tb vss tm_sel vss}
     lassign [dict get $block_box saff4] bx0 by0 bx1 by1
     set pitch [expr {$bx1 - $bx0 + 2000}]
-    set main_reach    [column 0 $main_map s]
-    set replica_reach [column $pitch $replica_map r]
+    set main_probes    [column 0 $main_map s]
+    set replica_probes [column $pitch $replica_map r]
 
     # shared nets cross between the columns on met4 bars below both
     set index 0
@@ -732,10 +738,24 @@ proc vco_core {} {
     }
 
     port makeall
+
+    # Stage 0 of each ring is labelled, not made a port, so that a bench can
+    # probe it on an extraction that does not match.
+    foreach {probes prefix} [list $main_probes m $replica_probes r] {
+        foreach node {p0 n0} {
+            lassign [dict get $probes $node] px py
+            box values [expr {$px - 33}] [expr {$py - 33}] [expr {$px + 33}] [expr {$py + 33}]
+            label $prefix$node c metal3
+        }
+    }
     save vco_core
     gds write vco_core.gds
 }
 
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-vco_core
+file delete -force vco_core.gds
+if {[catch vco_core message]} {
+    puts stderr "vco_core.tcl: $message"
+    file delete -force vco_core.gds
+}
 quit -noprompt

@@ -1,0 +1,109 @@
+# ------------------------------------------------------------------------------
+# core_post.tcl        Phase step and path match of vco_core
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval core {
+    # Ring states in order of rotation, s0 first, with the odd samples
+    # inverted: each stage inverts, so s1 and s3 run opposite to s0 and s2.
+    variable sequence {0000 1000 1100 1110 1111 0111 0011 0001}
+}
+
+# Index of a sample word in the ring's sequence, or -1 for a word that the
+# ring cannot give
+proc core::state_index {bits} {
+    variable sequence
+    set word ""
+    set k 0
+    foreach bit $bits {
+        append word [expr {$bit ^ ($k % 2)}]
+        incr k
+    }
+    return [lsearch -exact $sequence $word]
+}
+
+# Mean forward step a clock over pairs of valid words, and the count of
+# invalid words
+proc core::phase_steps {words} {
+    set invalid 0
+    set total   0
+    set pairs   0
+    set previous -1
+    foreach bits $words {
+        set index [state_index $bits]
+        if {$index < 0} {
+            incr invalid
+        } elseif {$previous >= 0} {
+            incr total [expr {($index - $previous + 8) % 8}]
+            incr pairs
+        }
+        set previous $index
+    }
+    if {$pairs == 0} {
+        error "no two successive sample words lie in the ring's sequence"
+    }
+    return [list [expr {double($total) / $pairs}] $invalid]
+}
+
+# Rate from the rising zero crossings between t0 and t1
+proc core::ring_rate {times values t0 t1 name} {
+    set edges {}
+    foreach edge [measure::rising_edges $times $values 0.0 $t0] {
+        if {$edge <= $t1} {lappend edges $edge}
+    }
+    if {[llength $edges] < 3} {
+        error "$name ring crosses zero [llength $edges] times in the window, it is not running"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+measure::run core_post {
+    set setup [measure::read_values [measure::signoff_file core_phase_setup.txt] \
+        {period first_sample clocks}]
+    set period [dict get $setup period]
+    set first  [dict get $setup first_sample]
+    set clocks [dict get $setup clocks]
+    if {$period <= 0 || $clocks < 2 || $clocks != round($clocks)} {
+        error "core_phase_setup.txt: period $period s or clocks $clocks out of range"
+    }
+    set vdd [measure::number [measure::environment SIGNOFF_VDD] SIGNOFF_VDD]
+
+    set wave  [measure::read_wave [measure::signoff_file core_phase.txt]]
+    set times [measure::column $wave 0]
+
+    # ---------------------------------------------------------------- sample words
+    set queries {}
+    for {set i 0} {$i < $clocks} {incr i} {
+        lappend queries [expr {$first + $i * $period}]
+    }
+    set columns {}
+    foreach name {q0 q1 q2 q3} {
+        set values [measure::column $wave [measure::column_index $wave $name]]
+        lappend columns [measure::sample $times $values $queries]
+    }
+    set words {}
+    for {set i 0} {$i < $clocks} {incr i} {
+        set bits {}
+        foreach column $columns {
+            lappend bits [expr {[lindex $column $i] > $vdd / 2 ? 1 : 0}]
+        }
+        lappend words $bits
+    }
+    lassign [core::phase_steps $words] step invalid
+
+    # ---------------------------------------------------------------- ring rates
+    set t0 [lindex $queries 0]
+    set t1 [lindex $queries end]
+    set main    [core::ring_rate $times [measure::column $wave [measure::column_index $wave main]] $t0 $t1 main]
+    set replica [core::ring_rate $times [measure::column $wave [measure::column_index $wave replica]] $t0 $t1 replica]
+    set expected [expr {8 * $main * $period}]
+
+    measure::report main_mhz        [expr {$main / 1e6}]
+    measure::report replica_mhz     [expr {$replica / 1e6}]
+    measure::report step_per_clock  $step
+    measure::report expected_step   $expected
+    measure::report step_error_pct  [expr {abs($step - $expected) / $expected * 100}]
+    measure::report invalid_states  $invalid
+    measure::report match_pct       [expr {abs($main - $replica) / $replica * 100}]
+}

@@ -10,9 +10,7 @@ vco_core sampled phase step against the ring's own rate
 * rings run at the same rate and are compared with each other and with the
 * main samples, not with an absolute figure.
 .param period      = 15.625n
-.param vlock_level = 0.80
-.param first       = 20
-.param clocks      = 128
+.param vlock_level = 0.84
 
 * ---------------------------------------------------------------- supply and clock, 50 ohm and 100 ps edges
 vdd    vdd    0      {vdd}
@@ -76,7 +74,12 @@ xr32   r3 0 0 vdd vdd r32 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(s0) v(s1) v(s2) v(s3) v(xdut.mp0) v(xdut.mn0) v(xdut.rp0) v(xdut.rn0)
-let stop = 0.5n + (first + clocks + 1) * period
+
+* The window opens 20 clocks in and holds 128 samples.
+let period = 15.625e-9
+let first  = 20
+let clocks = 128
+let stop   = 0.5e-9 + (first + clocks + 1) * period
 tran 0.1n $&stop 0 0.5n
 
 * Samples are read at mid-period after each rising clock edge.
@@ -89,7 +92,7 @@ let replica = v(xdut.rp0) - v(xdut.rn0)
 set wr_singlescale
 set wr_vecnames
 wrdata core_phase.txt q0 q1 q2 q3 main replica
-let first_sample = 0.55n + first * period + period / 2
+let first_sample = 0.55e-9 + first * period + period / 2
 echo "period $&period" > core_phase_setup.txt
 echo "first_sample $&first_sample" >> core_phase_setup.txt
 echo "clocks $&clocks" >> core_phase_setup.txt

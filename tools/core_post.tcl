@@ -41,7 +41,8 @@ proc core::phase_steps {words} {
         set previous $index
     }
     if {$pairs == 0} {
-        error "no two successive sample words lie in the ring's sequence"
+        set shown [lmap bits [lrange $words 0 7] {join $bits ""}]
+        error "no two successive sample words lie in the ring's sequence (first words $shown)"
     }
     return [list [expr {double($total) / $pairs}] $invalid]
 }
@@ -103,7 +104,7 @@ measure::run core_post {
     measure::report replica_mhz     [expr {$replica / 1e6}]
     measure::report step_per_clock  $step
     measure::report expected_step   $expected
-    measure::report step_error_pct  [expr {abs($step - $expected) / $expected * 100}]
+    measure::report step_error      [expr {abs($step - $expected)}]
     measure::report invalid_states  $invalid
     measure::report match_pct       [expr {abs($main - $replica) / $replica * 100}]
 }

@@ -19,7 +19,7 @@ drc off
 set strap_width    46     ;# met1 strap, as the device's own S/D strip
 set track_width    60     ;# met2 track
 set track_pitch    120
-set device_gap     400    ;# between device boxes, clears wells of any potential
+set device_gap     400    ;# row ends and jumper columns
 set channel_gap    200    ;# device row to first track
 set jumper_pitch   120
 
@@ -192,12 +192,37 @@ proc device_cell {type params} {
 
 proc base_name {net} {lindex [split $net .] 0}
 
+# Space between two device boxes, each {kind body}. Wells of one net may
+# touch, wells of two nets keep 1.35 um, and a MIM keeps 1.5 um from anything.
+proc device_spacing {left right} {
+    lassign $left  kind_a body_a
+    lassign $right kind_b body_b
+    if {$kind_a eq "c" || $kind_b eq "c"} {return 300}
+    if {$kind_a eq "p" && $kind_b eq "p"} {
+        return [expr {$body_a eq $body_b ? 0 : 270}]
+    }
+    if {$kind_a eq "p" || $kind_b eq "p"} {return 60}
+    return 0
+}
+
+proc device_kind {type pins} {
+    switch -glob $type {
+        *pfet* {set kind p}
+        *nfet* {set kind n}
+        *cap*  {set kind c}
+        default {set kind r}
+    }
+    set body [expr {[dict exists $pins b] ? [dict get $pins b] : ""}]
+    list $kind $body
+}
+
 proc row_block {block groups {options {}}} {
     global strap_width track_width track_pitch device_gap channel_gap jumper_pitch
     global block_tracks block_box
 
     set margin 0
     set width 0
+    set pitch $track_pitch
     set full {}
     set order(up) {}
     set order(down) {}
@@ -226,6 +251,7 @@ proc row_block {block groups {options {}}} {
     set row_top 0
     set straps {}
     set jumpers {}
+    set previous ""
     foreach group $groups {
         set group_up {}
         set group_down {}
@@ -233,6 +259,9 @@ proc row_block {block groups {options {}}} {
             lassign $device instance type params pins
             lassign [dict get $cells $instance] name bbox terminals
             lassign $bbox bx0 by0 bx1 by1
+            set kind [device_kind $type $pins]
+            if {$previous ne ""} {set x [expr {$x + [device_spacing $previous $kind]}]}
+            set previous $kind
             set ox [expr {$x - $bx0}]
             set oy [expr {-$by0}]
             box values 0 0 0 0
@@ -244,16 +273,23 @@ proc row_block {block groups {options {}}} {
                 lappend straps [list $net [expr {$ox + $tx}] [expr {$oy + $ty}] $direction]
                 if {$direction eq "up"} {lappend group_up $net} else {lappend group_down $net}
             }
-            set x [expr {$x + ($bx1 - $bx0) + $device_gap}]
+            set x [expr {$x + ($bx1 - $bx0)}]
         }
+        set private {}
         foreach net [lsort -unique $group_up] {
-            if {$net in $group_down && $net ni $full} {
+            if {$net in $group_down && $net ni $full} {lappend private $net}
+        }
+        if {[llength $private]} {
+            set x [expr {$x + $device_gap}]
+            foreach net $private {
                 lappend jumpers [list $net $x]
                 set x [expr {$x + $jumper_pitch}]
             }
+            set x [expr {$x + $device_gap - $jumper_pitch}]
+            set previous ""
         }
-        if {[llength $jumpers]} {set x [expr {$x + $device_gap - $jumper_pitch}]}
     }
+    set x [expr {$x + $device_gap}]
 
     # nets met in both channels that run the whole block are jumped at the end
     set all_up {}
@@ -281,7 +317,7 @@ proc row_block {block groups {options {}}} {
         }
         set index 0
         foreach name $names {
-            set offset [expr {$channel_gap + $track_width / 2 + $index * $track_pitch}]
+            set offset [expr {$channel_gap + $track_width / 2 + $index * $pitch}]
             set y [expr {$channel eq "up" ? $row_top + $offset : -$offset}]
             dict lappend heights $channel,$name $y
             incr index
@@ -417,7 +453,7 @@ proc ring_block {block width} {
     set down {}
     foreach node [lreverse $nodes] {lappend down vss $node}
     lappend down vss
-    row_block $block [list $devices] [list up $up down $down margin $column_margin width $width \
+    row_block $block [list $devices] [list up $up down $down pitch 240 margin $column_margin width $width \
         full {vss vring p0 n0 p1 n1 p2 n2 p3 n3}]
 }
 

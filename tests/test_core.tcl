@@ -12,7 +12,7 @@ set core_first  [expr {0.55e-9 + 20 * $core_period + $core_period / 2}]
 set core_words  {0000 1000 1100 1110 1111 0111 0011 0001}
 
 proc core_case {name main replica args} {
-    set options [dict merge {order {0 1 2 3} invert 0 stopped 0 setup {}} $args]
+    set options [dict merge {order {0 1 2 3} invert 0 stopped 0 late 0 setup {}} $args]
     set folder [case_folder core_$name]
     set pi [expr {acos(-1)}]
     set rows {}
@@ -20,9 +20,11 @@ proc core_case {name main replica args} {
     for {set k 0} {$k * 0.5e-9 <= $stop} {incr k} {
         set t [expr {$k * 0.5e-9}]
         set word [lindex $::core_words [expr {int(floor(8 * $main * $t + 0.3)) % 8}]]
+        set late [lindex $::core_words [expr {int(floor(8 * $main * ($t - [dict get $options late]) + 0.3)) % 8}]]
         set bits {}
         foreach i {0 1 2 3} {
-            lappend bits [expr {[string index $word $i] ^ ($i % 2) ^ [dict get $options invert]}]
+            set source [if {$i == 3} {set late} else {set word}]
+            lappend bits [expr {[string index $source $i] ^ ($i % 2) ^ [dict get $options invert]}]
         }
         set row [list $t]
         foreach i [dict get $options order] {
@@ -50,7 +52,8 @@ check_near core_replica_rate  {figure $result replica_mhz}    25.25  0.01
 check_near core_step          {figure $result step_per_clock} 3.125  0.01
 check_near core_expected      {figure $result expected_step}  3.125  0.002
 check_near core_step_error    {figure $result step_error}     0.0    0.01
-check_near core_valid         {figure $result invalid_states} 0      0
+check_near core_bubbles       {figure $result bubbles}        0      0
+check_near core_code          {figure $result code_mean}      3.125  0.01
 check_near core_match         {figure $result match_pct}      0.990  0.003
 
 # the replica is the reference in either order
@@ -64,13 +67,20 @@ check_near core_match_equal   {figure $result match_pct}      0.0    0.01
 
 # a common inversion of the samples is the same rotation four states on
 set result [run_post core_post.tcl [core_case inverted 25e6 25e6 invert 1]]
-check_near core_inverted      {figure $result invalid_states} 0      0
+check_near core_inverted      {figure $result bubbles}        0      0
 check_near core_inverted_step {figure $result step_per_clock} 3.125  0.01
 
 # ---------------------------------------------------------------- crossed samplers
 set result [run_post core_post.tcl [core_case crossed 25e6 25e6 order {0 2 1 3}]]
-check_equal core_crossed_invalid {expr {[figure $result invalid_states] > 10}} 1
-check_equal core_crossed_step    {expr {[figure $result step_error] > 0.1}} 1
+check_equal core_crossed_bubbles {expr {[figure $result bubbles] > 10}} 1
+check_equal core_crossed_step    {expr {[figure $result step_error] > 0.5}} 1
+
+# ---------------------------------------------------------------- bubbles
+# Sampler 3 reads 6 ns late, more than one transition at 25 MHz, so
+# words near crossings of stage 2 leave the sequence; the step must still hold.
+set result [run_post core_post.tcl [core_case bubbled 25e6 25e6 late 6e-9]]
+check_equal core_bubbled_some    {expr {[figure $result bubbles] > 0}} 1
+check_near  core_bubbled_step    {figure $result step_error}     0.0    0.03
 
 # ---------------------------------------------------------------- refusals
 set folder [core_case missing 25e6 25e6]

@@ -23,28 +23,63 @@ proc core::state_index {bits} {
     return [lsearch -exact $sequence $word]
 }
 
-# Mean forward step a clock over pairs of valid words, and the count of
-# invalid words
+# A sampler that decides while its neighbour's stage crosses can read a word
+# out of sequence (a bubble). It is taken as the nearest word of the
+# sequence, the one the least step ahead of the last, so the sum of steps
+# still telescopes to the rotation between the window's ends.
+proc core::nearest_index {bits previous} {
+    variable sequence
+    set best -1
+    set best_key {}
+    for {set index 0} {$index < 8} {incr index} {
+        set distance 0
+        set k 0
+        foreach bit $bits {
+            set expected [expr {[string index [lindex $sequence $index] $k] ^ ($k % 2)}]
+            if {$bit != $expected} {incr distance}
+            incr k
+        }
+        set ahead [expr {$previous < 0 ? 0 : ($index - $previous + 8) % 8}]
+        set key [list $distance $ahead]
+        if {$best < 0 || [lindex $key 0] < [lindex $best_key 0] ||
+            ([lindex $key 0] == [lindex $best_key 0] && [lindex $key 1] < [lindex $best_key 1])} {
+            set best $index
+            set best_key $key
+        }
+    }
+    return $best
+}
+
+# Mean forward step a clock, the count of bubbles and the mean count of
+# toggled samples a clock (the code that the XOR decode gives)
 proc core::phase_steps {words} {
-    set invalid 0
-    set total   0
-    set pairs   0
+    if {[llength $words] < 2} {
+        error "fewer than two sample words"
+    }
+    set bubbles  0
+    set total    0
+    set toggles  0
     set previous -1
+    set last     {}
     foreach bits $words {
         set index [state_index $bits]
         if {$index < 0} {
-            incr invalid
-        } elseif {$previous >= 0} {
+            incr bubbles
+            set index [nearest_index $bits $previous]
+        }
+        if {$previous >= 0} {
             incr total [expr {($index - $previous + 8) % 8}]
-            incr pairs
+            foreach a $bits b $last {incr toggles [expr {$a != $b}]}
         }
         set previous $index
+        set last $bits
     }
-    if {$pairs == 0} {
+    set steps [expr {[llength $words] - 1}]
+    if {$bubbles > [llength $words] / 2} {
         set shown [lmap bits [lrange $words 0 7] {join $bits ""}]
-        error "no two successive sample words lie in the ring's sequence (first words $shown)"
+        error "$bubbles of [llength $words] sample words lie outside the ring's sequence (first words $shown)"
     }
-    return [list [expr {double($total) / $pairs}] $invalid]
+    return [list [expr {double($total) / $steps}] $bubbles [expr {double($toggles) / $steps}]]
 }
 
 # Rate from the rising zero crossings between t0 and t1
@@ -91,7 +126,7 @@ measure::run core_post {
         }
         lappend words $bits
     }
-    lassign [core::phase_steps $words] step invalid
+    lassign [core::phase_steps $words] step bubbles code
 
     # ---------------------------------------------------------------- ring rates
     set t0 [lindex $queries 0]
@@ -105,6 +140,7 @@ measure::run core_post {
     measure::report step_per_clock  $step
     measure::report expected_step   $expected
     measure::report step_error      [expr {abs($step - $expected)}]
-    measure::report invalid_states  $invalid
+    measure::report bubbles         $bubbles
+    measure::report code_mean       $code
     measure::report match_pct       [expr {abs($main - $replica) / $replica * 100}]
 }

@@ -133,31 +133,6 @@ proc device_cell {type params} {
             set rail [lindex [lsort -integer -index 0 [dict get $rects metal1]] 0]
             dict set terminals b [list [center_x $rail] [lindex $rail 3] up]
         }
-        *cap_mim* {
-            # top plate up in met4, bottom plate up in met3, each to a met1 start
-            set plate [bounds [dict create m [dict get $rects metal3]]]
-            set contact [bounds [dict create m [dict get $rects mimcapcontact]]]
-            set ptop [lindex $plate 3]
-            set tx [expr {[lindex $contact 0] + 40}]
-            set bx [expr {[lindex $plate 2] - 40}]
-            set ya [expr {$ptop + 330}]
-            set yb [expr {$ya + 100}]
-            set yc [expr {$yb + 100}]
-            load $name
-            paint_box metal4 [expr {$tx - 40}] [lindex $contact 3] [expr {$tx + 40}] [expr {$ya + 37}]
-            via3_at $tx $ya
-            paint_box metal3 [expr {$tx - 33}] $ya [expr {$tx + 33}] $yb
-            paint_box metal3 [expr {$bx - 40}] $ptop [expr {$bx + 40}] [expr {$yb + 33}]
-            foreach cx [list $tx $bx] {
-                via2_at $cx $yb
-                paint_box metal2 [expr {$cx - 32}] $yb [expr {$cx + 32}] $yc
-                via1_at $cx $yc
-            }
-            save $name
-            set rects [read_rects $name]
-            dict set terminals t [list $tx [expr {$yc + 32}] up]
-            dict set terminals b [list $bx [expr {$yc + 32}] up]
-        }
         *res_high_po* {
             set ends [lsort -integer -index 1 [dict get $rects xpolycontact]]
             set low  [lindex $ends 0]
@@ -186,7 +161,8 @@ proc device_cell {type params} {
 # groups. Options:
 #   up, down   track order from the row outward (default alphabetical); a
 #              name listed more than once gets a shield track each time
-#   full       nets whose tracks run the whole block, margin included
+#   full       nets whose tracks run the whole row
+#   spined     full nets that also cross the margin (default: all of them)
 #   margin     room left of the row for the column's spines
 #   width      least width of the block from the row's left end
 
@@ -224,6 +200,7 @@ proc row_block {block groups {options {}}} {
     set width 0
     set pitch $track_pitch
     set full {}
+    set spined ""
     set order(up) {}
     set order(down) {}
     dict for {key value} $options {
@@ -241,6 +218,8 @@ proc row_block {block groups {options {}}} {
             dict set cells $instance [device_cell $type $params]
         }
     }
+
+    if {$spined eq ""} {set spined $full}
 
     cellname create $block
     load $block
@@ -375,8 +354,10 @@ proc row_block {block groups {options {}}} {
         lassign [split $key ,] channel name
         foreach net [dict keys $extent] {
             if {[base_name $net] ne $name} continue
-            if {$net in $full || [llength [dict get $heights $key]] > 1} {
+            if {$net in $spined || [llength [dict get $heights $key]] > 1} {
                 set x0 $left; set x1 $right
+            } elseif {$net in $full} {
+                set x0 [expr {-$device_gap}]; set x1 $right
             } else {
                 set xs [lsort -integer [dict get $extent $net]]
                 set x0 [expr {[lindex $xs 0] - 100}]
@@ -414,12 +395,10 @@ proc ring_block {block width} {
     global tg column_margin
     set plvt sky130_fd_pr__pfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt
-    set mim  sky130_fd_pr__cap_mim_m3_1
     set drive_p [concat {w 12 l 0.35} $tg]
     set drive_n [concat {w 6 l 0.15} $tg]
     set latch_p [concat {w 3 l 0.35} $tg]
     set latch_n [concat {w 1.5 l 0.3} $tg]
-    set cap     {w 4 l 4}
 
     # stage k takes p(k-1), n(k-1); stage 0 crosses over from stage 3, and
     # each stage is mirrored about its middle
@@ -431,7 +410,6 @@ proc ring_block {block width} {
             set inp p[expr {$k - 1}]; set inn n[expr {$k - 1}]
         }
         lappend devices \
-            [list xcp$k    $mim  $cap     [list t p$k b vss]] \
             [list xpp$k    $plvt $drive_p [list d p$k g $inp s vring b vring]] \
             [list xnp$k    $nlvt $drive_n [list d p$k g $inp s vss b vss]] \
             [list xpc${k}p $plvt $latch_p [list d p$k g n$k s vring b vring]] \
@@ -439,8 +417,7 @@ proc ring_block {block width} {
             [list xnc${k}n $nlvt $latch_n [list d n$k g p$k s vss b vss]] \
             [list xpc${k}n $plvt $latch_p [list d n$k g p$k s vring b vring]] \
             [list xnn$k    $nlvt $drive_n [list d n$k g $inn s vss b vss]] \
-            [list xpn$k    $plvt $drive_p [list d n$k g $inn s vring b vring]] \
-            [list xcn$k    $mim  $cap     [list t n$k b vss]]
+            [list xpn$k    $plvt $drive_p [list d n$k g $inn s vring b vring]]
     }
     lappend devices [dummy xdr $nlvt $drive_n]
 
@@ -454,20 +431,75 @@ proc ring_block {block width} {
     foreach node [lreverse $nodes] {lappend down vss $node}
     lappend down vss
     row_block $block [list $devices] [list up $up down $down pitch 240 margin $column_margin width $width \
-        full {vss vring p0 n0 p1 n1 p2 n2 p3 n3}]
+        full {vss vring p0 n0 p1 n1 p2 n2 p3 n3} spined {vss vring}]
+    ring_caps $block $nodes
 }
 
-# Four samplers in one row, one group each, on shared vdd, vss and clk
-proc saff_block {block} {
-    global tg column_margin
+# The node capacitors sit over the gate channel, clear of the row, so that
+# they add no length to the node tracks. Each capacitor is centred on the
+# shield between its stage's two node tracks, so every node track runs under
+# exactly two bottom plates. The top plate drops to its node's track left of
+# the capacitor and the bottom plate to that shield right of it; 1.34 um is
+# kept between every capacitor and foreign met3.
+proc ring_caps {block nodes} {
+    global block_tracks
+    set name mim_4x4
+    cellname create $name
+    load $name
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 4 l 4}]
+    save $name
+    set rects [read_rects $name]
+    lassign [bounds [dict create m [dict get $rects mimcapcontact]]] cx0 cy0 cx1 cy1
+    lassign [bounds [dict create m [dict get $rects metal3]]] px0 py0 px1 py1
+
+    load $block
+    set tracks [dict get $block_tracks $block]
+    set node_ys {}
+    foreach node $nodes {
+        foreach track [dict get $tracks $node] {
+            if {[lindex $track 0] < 0} {dict set node_ys $node [lindex $track 0]}
+        }
+    }
+
+    set x 980
+    foreach node $nodes {
+        set stage [string index $node 1]
+        set cy [expr {([dict get $node_ys p$stage] + [dict get $node_ys n$stage]) / 2}]
+        set shield $cy
+        box values 0 0 0 0
+        getcell $name child 0 0 parent $x $cy
+        identify xc$node
+
+        # top plate, left
+        set ny [dict get $node_ys $node]
+        set lx [expr {$x - 880}]
+        set vy [expr {$ny + ($cy > $ny ? 100 : -100)}]
+        paint_box metal4 [expr {$lx - 40}] [expr {$cy - 40}] [expr {$x + $cx0 + 40}] [expr {$cy + 40}]
+        paint_box metal4 [expr {$lx - 40}] [expr {min($cy, $vy) - 40}] [expr {$lx + 40}] [expr {max($cy, $vy) + 40}]
+        via3_at $lx $vy
+        paint_box metal3 [expr {$lx - 33}] [expr {min($ny, $vy) - 33}] [expr {$lx + 33}] [expr {max($ny, $vy) + 33}]
+        via2_at $lx $ny
+
+        # bottom plate, right
+        set rx [expr {$x + $px1 + 150}]
+        paint_box metal3 [expr {$x + $px1 - 10}] [expr {$shield - 33}] [expr {$rx + 33}] [expr {$shield + 33}]
+        via2_at $rx $shield
+        set x [expr {$x + 1800}]
+    }
+    save $block
+}
+
+# Samplers in one row, one group each, on shared vdd, vss and clk
+proc saff_block {block samplers margin} {
+    global tg
     set p    sky130_fd_pr__pfet_01v8
     set n    sky130_fd_pr__nfet_01v8
     set plvt sky130_fd_pr__pfet_01v8_lvt
 
     set groups {}
-    foreach k {0 1 2 3} {
+    foreach k $samplers {
         set devices {}
-        if {$k == 0} {lappend devices [dummy xdl $n [concat {w 0.5 l 0.15} $tg]]}
+        if {$k == [lindex $samplers 0]} {lappend devices [dummy xdl $n [concat {w 0.5 l 0.15} $tg]]}
         foreach item {
             {xcp  p    {w 2 l 0.15}    {d clkb g clk s vdd b vdd}}
             {xcn  n    {w 1 l 0.15}    {d clkb g clk s vss b vss}}
@@ -498,10 +530,10 @@ proc saff_block {block} {
             }
             lappend devices [list $instance$k [set $kind] [concat $size $tg] $local]
         }
-        if {$k == 3} {lappend devices [dummy xdr $n [concat {w 0.5 l 0.15} $tg]]}
+        if {$k == [lindex $samplers end]} {lappend devices [dummy xdr $n [concat {w 0.5 l 0.15} $tg]]}
         lappend groups $devices
     }
-    row_block $block $groups [list margin $column_margin full {vdd vss clk}]
+    row_block $block $groups [list margin $margin full {vdd vss clk}]
 }
 
 proc divider_block {block} {
@@ -592,6 +624,7 @@ set spine_pitch 200
 set spine_first -2700
 set spines {vss vdd clk vlock ptail itail iring tm_sel inp inn ta tb}
 set block_gap 600
+set sampler_shift 1000   ;# upper sampler row, clears the lower row's risers
 
 proc spine_x {net} {
     global spines spine_pitch spine_first
@@ -614,51 +647,112 @@ proc tap_spine {block ox oy net spine} {
     return $ys
 }
 
-# One path: V-to-I, divider, ring, samplers and loads, bottom up. map gives
-# the V-to-I's tester and input nets; outputs are labelled prefix0..3.
+# Loads of one sampler row: kit inverters on each qb, the q pins, and the
+# rails onto the spines. Returns the rails' spine taps.
+proc loads {x block oy samplers prefix} {
+    global block_box block_tracks block_gap inv_width tap_width
+    set tracks [dict get $block_tracks $block]
+    lassign [dict get $block_box $block] bx0 by0 bx1 by1
+    set row_y [expr {$oy + $by1 + $block_gap + 48}]
+    foreach k $samplers {
+        lassign [lindex [lsort -integer -index 0 [dict get $tracks qb.$k]] end] qy qx0 qx1
+        set gx [expr {$x + $qx0 - 81}]
+        if {$gx + $tap_width + 3 * $inv_width > $x + $qx1} {error "qb.$k track too short for its loads"}
+        box values 0 0 0 0
+        getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $gx $row_y
+        foreach i {0 1 2} {
+            lassign [inverter_at [expr {$gx + $tap_width + $i * $inv_width}] $row_y] ax ay
+            set qyy [expr {$oy + $qy}]
+            via2_at $ax $qyy
+            paint_box metal3 [expr {$ax - 33}] [expr {$qyy - 33}] [expr {$ax + 33}] [expr {$ay + 33}]
+        }
+
+        # sampler output pin on its q track
+        lassign [lindex [lsort -integer -index 0 [dict get $tracks q.$k]] end] qy qx0 qx1
+        set px [expr {$x + $qx0 + 100}]
+        set py [expr {$oy + $qy}]
+        via2_at $px $py
+        paint_box metal3 [expr {$px - 50}] [expr {$py - 50}] [expr {$px + 50}] [expr {$py + 50}]
+        box values [expr {$px - 50}] [expr {$py - 50}] [expr {$px + 50}] [expr {$py + 50}]
+        label $prefix$k c metal3
+    }
+
+    set rail_x0 [expr {$::column_x + [spine_x vss] - 100}]
+    set rail_x1 [expr {$x + $bx1}]
+    paint_box metal1 $rail_x0 [expr {$row_y - 48}] $rail_x1 [expr {$row_y + 48}]
+    paint_box metal1 $rail_x0 [expr {$row_y + 496}] $rail_x1 [expr {$row_y + 592}]
+    set taps [dict create]
+    foreach {net ry} [list vss $row_y vdd [expr {$row_y + 544}]] {
+        set sx [expr {$::column_x + [spine_x $net]}]
+        via1_at [expr {$sx + 100}] $ry
+        paint_box metal2 $sx [expr {$ry - 26}] [expr {$sx + 100}] [expr {$ry + 26}]
+        via2_at $sx $ry
+        dict lappend taps $net $ry
+    }
+    return [list $taps [expr {$row_y + 592}]]
+}
+
+# One path: V-to-I, divider, ring, two sampler rows each with its loads,
+# bottom up. map gives the V-to-I's tester and input nets; the sample pins
+# are prefix0..3.
 proc column {x vtoi_map prefix} {
-    global block_box block_tracks block_gap column_x spines inv_width tap_width
+    global block_box block_tracks block_gap column_x spines sampler_shift
     set column_x $x
     set reach [dict create]
 
-    # blocks stacked with their left edges aligned
+    # blocks stacked with their left edges aligned; the upper sampler row
+    # sits a little right so that its risers pass clear of the lower row's
     set y 0
     set placed {}
-    foreach block {vtoi divider ring saff4} {
+    foreach {block shift} [list vtoi 0 divider 0 ring 0 saff_low 0 saff_high $sampler_shift] {
         lassign [dict get $block_box $block] bx0 by0 bx1 by1
         set oy [expr {$y - $by0}]
         box values 0 0 0 0
-        getcell $block child 0 0 parent $x $oy
+        getcell $block child 0 0 parent [expr {$x + $shift}] $oy
         identify x${prefix}_$block
-        dict set placed $block $oy
+        dict set placed $block [list [expr {$x + $shift}] $oy]
         set y [expr {$oy + $by1 + $block_gap}]
+        if {[string match saff_* $block]} {
+            set samplers [expr {$block eq "saff_low" ? {0 1} : {2 3}}]
+            lassign [loads [expr {$x + $shift}] $block $oy $samplers $prefix] taps top
+            dict for {net ys} $taps {dict lappend reach $net {*}$ys}
+            set y [expr {$top + $block_gap}]
+        }
     }
 
     # block nets onto spines
     set links [list \
-        vtoi    [concat {vdd vdd vss vss ptail ptail iout itail} $vtoi_map] \
-        divider {iin itail iring iring idump vss vlock vlock vdd vdd vss vss} \
-        ring    {vring iring vss vss} \
-        saff4   {vdd vdd vss vss clk clk}]
+        vtoi      [concat {vdd vdd vss vss ptail ptail iout itail} $vtoi_map] \
+        divider   {iin itail iring iring idump vss vlock vlock vdd vdd vss vss} \
+        ring      {vring iring vss vss} \
+        saff_low  {vdd vdd vss vss clk clk} \
+        saff_high {vdd vdd vss vss clk clk}]
     foreach {block pairs} $links {
+        lassign [dict get $placed $block] bx by
         foreach {net spine} $pairs {
-            foreach y [tap_spine $block $x [dict get $placed $block] $net $spine] {
+            foreach y [tap_spine $block $bx $by $net $spine] {
                 dict lappend reach $spine $y
             }
         }
     }
 
-    # ring nodes to sampler inputs, every riser the same length
-    set ring_y  [dict get $placed ring]
-    set saff_y  [dict get $placed saff4]
+    # Ring nodes to sampler inputs. Risers to the lower row run on up to the
+    # upper row's inputs, so every riser has the same length and crosses the
+    # same tracks.
+    lassign [dict get $placed ring] rx0 ring_y
     set ring_tracks [dict get $block_tracks ring]
-    set saff_tracks [dict get $block_tracks saff4]
     set lowest 1e9
     foreach node {p0 n0 p1 n1 p2 n2 p3 n3} {
         set ty [lindex [lsort -integer -index 0 [dict get $ring_tracks $node]] end 0]
         if {$ty < $lowest} {set lowest $ty}
     }
     set lowest [expr {$ring_y + $lowest}]
+    lassign [dict get $placed saff_high] hx hy
+    set highest -1e9
+    foreach input {inp.2 inn.2 inp.3 inn.3} {
+        set ty [lindex [dict get [dict get $block_tracks saff_high] $input] 0 0]
+        if {$hy + $ty > $highest} {set highest [expr {$hy + $ty}]}
+    }
     set risers {
         p0 inp.0  n0 inn.0
         p1 inp.1  n1 inn.1
@@ -667,54 +761,19 @@ proc column {x vtoi_map prefix} {
     }
     set probes [dict create]
     foreach {node input} $risers {
-        lassign [lindex [dict get $saff_tracks $input] 0] sy sx0 sx1
-        set rx [expr {$x + ($sx0 + $sx1) / 2}]
-        set top [expr {$saff_y + $sy}]
+        set block [expr {[lindex [split $input .] 1] < 2 ? "saff_low" : "saff_high"}]
+        lassign [dict get $placed $block] bx by
+        lassign [lindex [dict get [dict get $block_tracks $block] $input] 0] sy sx0 sx1
+        set rx [expr {$bx + ($sx0 + $sx1) / 2}]
+        set top [expr {$by + $sy}]
         set ry [expr {$ring_y + [lindex [lsort -integer -index 0 [dict get $ring_tracks $node]] end 0]}]
         via2_at $rx $ry
         via2_at $rx $top
-        paint_box metal3 [expr {$rx - 33}] [expr {$lowest - 33}] [expr {$rx + 33}] [expr {$top + 33}]
+        paint_box metal3 [expr {$rx - 33}] [expr {$lowest - 33}] [expr {$rx + 33}] [expr {$highest + 33}]
         dict set probes $node [list $rx $ry]
     }
 
-    # loads above the samplers, rails painted from the spines across
-    lassign [dict get $block_box saff4] bx0 by0 bx1 by1
-    set row_y [expr {$saff_y + $by1 + $block_gap + 48}]
-    set rail_x0 [expr {$x + [spine_x vss] - 100}]
-    set rail_x1 [expr {$x + $bx1}]
-    foreach k {0 1 2 3} {
-        lassign [lindex [lsort -integer -index 0 [dict get $saff_tracks qb.$k]] end] qy qx0 qx1
-        set gx [expr {$x + $qx0 - 81}]
-        if {$gx + 92 + 3 * $inv_width > $x + $qx1} {error "qb.$k track too short for its loads"}
-        box values 0 0 0 0
-        getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $gx $row_y
-        foreach i {0 1 2} {
-            lassign [inverter_at [expr {$gx + $tap_width + $i * $inv_width}] $row_y] ax ay
-            set qyy [expr {$saff_y + $qy}]
-            via2_at $ax $qyy
-            paint_box metal3 [expr {$ax - 33}] [expr {$qyy - 33}] [expr {$ax + 33}] [expr {$ay + 33}]
-        }
-
-        # sampler output port on its q track
-        lassign [lindex [lsort -integer -index 0 [dict get $saff_tracks q.$k]] end] qy qx0 qx1
-        set px [expr {$x + $qx0 + 100}]
-        set py [expr {$saff_y + $qy}]
-        via2_at $px $py
-        paint_box metal3 [expr {$px - 50}] [expr {$py - 50}] [expr {$px + 50}] [expr {$py + 50}]
-        box values [expr {$px - 50}] [expr {$py - 50}] [expr {$px + 50}] [expr {$py + 50}]
-        label $prefix$k c metal3
-    }
-    paint_box metal1 $rail_x0 [expr {$row_y - 48}] $rail_x1 [expr {$row_y + 48}]
-    paint_box metal1 $rail_x0 [expr {$row_y + 496}] $rail_x1 [expr {$row_y + 592}]
-    foreach {net ry} [list vss $row_y vdd [expr {$row_y + 544}]] {
-        set sx [expr {$x + [spine_x $net]}]
-        via1_at [expr {$sx + 100}] $ry
-        paint_box metal2 $sx [expr {$ry - 26}] [expr {$sx + 100}] [expr {$ry + 26}]
-        via2_at $sx $ry
-        dict lappend reach $net $ry
-    }
-
-    # spines from their lowest to their highest tap, and down to the bars
+    # spines from the bars below the column to their highest tap
     set column_bottom [expr {-[llength $spines] * 200 - 400}]
     dict for {net ys} $reach {
         set sx [expr {$x + [spine_x $net]}]
@@ -731,10 +790,23 @@ proc column {x vtoi_map prefix} {
 proc vco_core {} {
     global block_box spines
 
+    global column_margin sampler_shift block_tracks
     vtoi_block vtoi
     divider_block divider
-    saff_block saff4
-    ring_block ring [lindex [dict get $block_box saff4] 2]
+    saff_block saff_low {0 1} $column_margin
+    saff_block saff_high {2 3} [expr {$column_margin + $sampler_shift}]
+    set reach 0
+    foreach {block shift} [list saff_low 0 saff_high $sampler_shift] {
+        foreach input {inp inn} {
+            dict for {net list} [dict get $block_tracks $block] {
+                if {[base_name $net] ne $input} continue
+                foreach track $list {
+                    set reach [expr {max($reach, [lindex $track 2] + $shift + 200)}]
+                }
+            }
+        }
+    }
+    ring_block ring $reach
 
     cellname create vco_core
     load vco_core
@@ -743,7 +815,7 @@ proc vco_core {} {
     # main and replica side by side, same orientation
     set main_map    {inp inp inn inn ta ta tb tb tm_sel tm_sel}
     set replica_map {inp vdd inn vss ta vdd tb vss tm_sel vss}
-    lassign [dict get $block_box saff4] bx0 by0 bx1 by1
+    lassign [dict get $block_box ring] bx0 by0 bx1 by1
     set pitch [expr {$bx1 - $bx0 + 2000}]
     set main_probes    [column 0 $main_map s]
     set replica_probes [column $pitch $replica_map r]

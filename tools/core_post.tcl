@@ -75,10 +75,6 @@ proc core::phase_steps {words} {
         set last $bits
     }
     set steps [expr {[llength $words] - 1}]
-    if {$bubbles > [llength $words] / 2} {
-        set shown [lmap bits [lrange $words 0 7] {join $bits ""}]
-        error "$bubbles of [llength $words] sample words lie outside the ring's sequence (first words $shown)"
-    }
     return [list [expr {double($total) / $steps}] $bubbles [expr {double($toggles) / $steps}]]
 }
 

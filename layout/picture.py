@@ -33,5 +33,8 @@ for (layer, datatype), colour in LAYERS.items():
     node.frame_color = int(colour[1:], 16)
     node.dither_pattern = 1
     view.insert_layer(view.end_layers(), node)
+# image in the layout's own proportions, 800 pixels on the long side
+box = view.active_cellview().cell.dbbox()
+scale = 800 / max(box.width(), box.height())
 view.zoom_fit()
-view.save_image(png, 1200, 500)
+view.save_image(png, int(box.width() * scale) + 40, int(box.height() * scale) + 40)

@@ -75,10 +75,10 @@ xr32   r3 0 0 vdd vdd r32 sky130_fd_sc_hd__inv_1
 set num_threads=1
 save v(s0) v(s1) v(s2) v(s3) v(xdut.mp0) v(xdut.mn0) v(xdut.rp0) v(xdut.rn0)
 
-* The window opens 20 clocks in and holds 128 samples.
+* The window opens 20 clocks in and holds 64 samples.
 let period = 15.625e-9
 let first  = 20
-let clocks = 128
+let clocks = 64
 let stop   = 0.5e-9 + (first + clocks + 1) * period
 tran 0.1n $&stop 0 0.5n
 

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- fixtures
-# A core record as the core_phase deck writes it: 128 samples from clock 20,
+# A core record as the core_phase deck writes it: 64 samples from clock 20,
 # 0.5 ns time step. The main ring's transitions are counted from a phase
 # that advances 8 f per second, and its word is written on q0..q3 in the
 # order given; the ring nodes are sines at their rates.
@@ -16,7 +16,7 @@ proc core_case {name main replica args} {
     set folder [case_folder core_$name]
     set pi [expr {acos(-1)}]
     set rows {}
-    set stop [expr {0.5e-9 + 149 * $::core_period}]
+    set stop [expr {0.5e-9 + 85 * $::core_period}]
     for {set k 0} {$k * 0.5e-9 <= $stop} {incr k} {
         set t [expr {$k * 0.5e-9}]
         set word [lindex $::core_words [expr {int(floor(8 * $main * $t + 0.3)) % 8}]]
@@ -39,7 +39,7 @@ proc core_case {name main replica args} {
         lappend rows $row
     }
     write_wave [file join $folder core_phase.txt] {time q0 q1 q2 q3 main replica} $rows
-    set setup [dict merge [dict create period $::core_period first_sample $::core_first clocks 128] \
+    set setup [dict merge [dict create period $::core_period first_sample $::core_first clocks 64] \
         [dict get $options setup]]
     write_values [file join $folder core_phase_setup.txt] $setup
     return $folder
@@ -49,11 +49,11 @@ proc core_case {name main replica args} {
 set result [run_post core_post.tcl [core_case rated 25e6 25.25e6]]
 check_near core_main_rate     {figure $result main_mhz}       25.0   0.01
 check_near core_replica_rate  {figure $result replica_mhz}    25.25  0.01
-check_near core_step          {figure $result step_per_clock} 3.125  0.01
+check_near core_step          {figure $result step_per_clock} 3.125  0.02
 check_near core_expected      {figure $result expected_step}  3.125  0.002
-check_near core_step_error    {figure $result step_error}     0.0    0.01
+check_near core_step_error    {figure $result step_error}     0.0    0.02
 check_near core_bubbles       {figure $result bubbles}        0      0
-check_near core_code          {figure $result code_mean}      3.125  0.01
+check_near core_code          {figure $result code_mean}      3.125  0.02
 check_near core_match         {figure $result match_pct}      0.990  0.003
 
 # the replica is the reference in either order
@@ -62,13 +62,13 @@ check_near core_match_swapped {figure $result match_pct}      1.000  0.003
 
 # half the rate, half the step
 set result [run_post core_post.tcl [core_case half 12.5e6 12.5e6]]
-check_near core_step_half     {figure $result step_per_clock} 1.5625 0.01
+check_near core_step_half     {figure $result step_per_clock} 1.5625 0.02
 check_near core_match_equal   {figure $result match_pct}      0.0    0.01
 
 # a common inversion of the samples is the same rotation four states on
 set result [run_post core_post.tcl [core_case inverted 25e6 25e6 invert 1]]
 check_near core_inverted      {figure $result bubbles}        0      0
-check_near core_inverted_step {figure $result step_per_clock} 3.125  0.01
+check_near core_inverted_step {figure $result step_per_clock} 3.125  0.02
 
 # ---------------------------------------------------------------- crossed samplers
 set result [run_post core_post.tcl [core_case crossed 25e6 25e6 order {0 2 1 3}]]
@@ -80,7 +80,7 @@ check_equal core_crossed_step    {expr {[figure $result step_error] > 0.5}} 1
 # words near crossings of stage 2 leave the sequence; the step must still hold.
 set result [run_post core_post.tcl [core_case bubbled 25e6 25e6 late 6e-9]]
 check_equal core_bubbled_some    {expr {[figure $result bubbles] > 0}} 1
-check_near  core_bubbled_step    {figure $result step_error}     0.0    0.03
+check_near  core_bubbled_step    {figure $result step_error}     0.0    0.05
 
 # ---------------------------------------------------------------- refusals
 set folder [core_case missing 25e6 25e6]

@@ -9,7 +9,11 @@
 set out_dir [file normalize build/layout]
 file mkdir $out_dir
 cd $out_dir
+foreach stale [glob -nocomplain *.mag *.ext *.gds] {file delete $stale}
 snap internal
+
+# DRC is left to signoff. Running it here switches the CIF output style, and
+# the GDS written after it loses the resistors' RPM layer.
 drc off
 
 # ------------------------------------------------------------------------------

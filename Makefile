@@ -16,7 +16,7 @@ AMP      ?= -3
 all: test
 
 # ---------------------------------------------------------------- CI
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	tclsh tests/run.tcl

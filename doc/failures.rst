@@ -168,6 +168,21 @@ and the fix. Figures name the bench and corner that showed them.
    The same binning artefact as 1.2 sat in the divider's follower load.
    Fix: W=0.5 L=15.
 
+4.7 Ring stops below 5 uA at ff_hot
+   Fed from an ideal current staircase with its four samplers clocked, the
+   ring's swing collapses between 6 and 5 uA at ff_hot (vring 0.29 V, 26
+   MHz), while at tt and ss_cold it still runs at 1 uA (ring low-current
+   runs outside CI, staircase of 40 to 1 uA, 0.3 us a step). Cause: at
+   125 C on the fast corner the lvt stages draw their current at so low a
+   supply that their gain falls below what the ring needs. Tried, at
+   ff_hot: NMOS at L=0.3 (stops at 5 uA), latches at minimum width (stops
+   at 5 uA), NMOS and PMOS at L=1 (runs to 2 uA, but only 12.9 MHz at 12 uA
+   at ss_cold, which leaves the lock no ceiling there), all widths a
+   quarter (stops near 3.5 uA). With a steady 9 uA the ring and its
+   samplers read codes as they should (p(full) 0.86 at 31.0 MHz). Open: at
+   ff_hot the main ring cannot run below about 26 MHz, code 3.3, so the
+   loop there must reach the lower codes by starting and stopping the ring.
+
 5. DAC and clock
 ----------------
 
@@ -253,3 +268,48 @@ and the fix. Figures name the bench and corner that showed them.
    the trip and a decision could fall either way. Fix: the window opens eight
    clocks (2 mV) past the trip; q then holds at 1.64 V or more at tt, ss_cold
    and ss_hot (saff).
+
+7. Layout
+---------
+
+7.1 Wire estimates fail LVS
+   LVS refused the schematic with ideal elements (the first block check,
+   divider). Cause: the wire-estimate capacitors in the cells. Fix: `make
+   layout` writes the LVS schematic from the core's cells without them.
+
+7.2 Resistors lost on GDS write
+   res_high_po read back from the GDS as res_generic_po (LVS of divider and
+   vtoi). Running Magic's DRC in the script switched the output style, so a
+   GDS written afterwards in the same session had no RPM layer. Fix: the
+   script runs no DRC, and signoff runs it.
+
+7.3 Capacitor spacing
+   Magic's capm.11 rule (1.34 um from a MIM to foreign metal3) failed on the
+   capacitors' own terminal pads and then on neighbours 1 um apart. Fix:
+   1.65 um of pad clearance and 1.5 um between capacitors.
+
+7.4 Ring node wiring
+   The first full cell carried 174 fF of wiring on each ring node
+   (extraction, tt): full-width tracks at 0.6 um pitch stretched along a 390
+   um sampler row. A 1.2 um pitch with spacing by well brought it to 93 fF,
+   two sampler rows to 79 fF, and the ring capacitors over the gate channel
+   to 65 fF; a 1.8 um pitch made it worse (67 fF). The main ring went from
+   10.3 to 15.9 MHz at tt, against 28.0 MHz on the schematic (core_phase).
+   Open: a compact ring is needed before the extracted core can serve the
+   dc and test-mode rows.
+
+7.5 Strict decode failed a good layout
+   A decode that rejected every sample word out of ring order failed the
+   first layout at ff_hot (40 of 128 words, step error 0.16, core_phase).
+   Fix: a word out of order is read as the nearest ring state, and the steps
+   still sum to the true rotation over the window.
+
+7.6 A refusing post is not a catch
+   A post that refused mostly-bubbled words gave the layout fault no value,
+   which signoff does not count as caught (first full run of core.toml,
+   faults FAIL). Fix: the post always reports its figure.
+
+7.7 A .param is not a vector in .control
+   core_phase's tran got a stop time of 0 at tt, because a .param is not
+   visible as a vector inside .control. Fix: let vectors.
+

@@ -180,8 +180,9 @@ and the fix. Figures name the bench and corner that showed them.
    at ss_cold, which leaves the lock no ceiling there), all widths a
    quarter (stops near 3.5 uA). With a steady 9 uA the ring and its
    samplers read codes as they should (p(full) 0.86 at 31.0 MHz). Open: at
-   ff_hot the main ring cannot run below about 26 MHz, code 3.3, so the
-   loop there must reach the lower codes by starting and stopping the ring.
+   ff_hot the main ring cannot run steadily below about 26 MHz (code 3.3).
+   The dc runs at -0.25 V at ff_hot met their row, but no run has looked at
+   how the loop reaches the lower codes there.
 
 5. DAC and clock
 ----------------

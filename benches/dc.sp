@@ -72,6 +72,7 @@ save v(xdut.xdac.xunit0.q) v(xdut.xdac.xunit1.q) v(xdut.xdac.xunit2.q) v(xdut.xd
 + v(xdut.vlock) v(xdut.outp) v(xdut.outn) vdd#branch
 * tmax is given, because the print step would otherwise cap the time step.
 tran 0.25n $&tend_cs 0 1n
+rusage traniter tranpoints
 meas tran idd avg i(vdd) from=$&tstart_cs to=$&tend_cs
 let power_w = -idd*$&vdd_cs
 let power_mw = power_w*1000

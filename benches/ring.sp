@@ -50,6 +50,7 @@ xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
 set num_threads=1
 save v(xvco.mp0) v(xvco.mn0) v(xvco.rp0) v(xvco.rn0) v(vlock)
 tran 0.25n 2u 0 1n
+rusage traniter tranpoints
 let main = v(xvco.mp0) - v(xvco.mn0)
 let replica = v(xvco.rp0) - v(xvco.rn0)
 meas tran th1 when main=0 rise=1 from=0.6u

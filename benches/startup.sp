@@ -54,6 +54,7 @@ xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
 set num_threads=1
 save v(vdd) v(vr) v(srep) v(vlock) v(ready)
 tran 1n $&tstop_cs
+rusage traniter tranpoints
 let ibias = v(vr)
 let ispan = v(srep)
 let lock  = v(vlock)

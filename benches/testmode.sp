@@ -114,6 +114,7 @@ fclose $model
 set xtrtol=20
 save v(clk_buf) v(sdo) v(done) v(level) v(xvco.mp0) v(xvco.mn0)
 tran 0.25n $&tstop_cs 0 1n
+rusage traniter tranpoints
 
 * Direct rates over the two count windows. Count A ends where level rises,
 * count B where done rises, each 256 clocks long.

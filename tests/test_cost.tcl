@@ -7,13 +7,15 @@ source [file join $root tools cost.tcl]
 # ---------------------------------------------------------------- fixtures
 set cost_tran_deck "tran run\n.control\ntran 0.25n 1u\nprint cpu_seconds\n.endc\n.end\n"
 set cost_op_deck   "op run\n.control\nop\n.endc\n.end\n"
+set cost_steps_deck "tran run\n.control\ntran 0.25n 1u\nrusage traniter tranpoints\nprint cpu_seconds\n.endc\n.end\n"
 
-proc cost_log {seconds {analysis transient}} {
+proc cost_log {seconds {analysis transient} {steps ""}} {
     set text "Circuit: * run at tt\n\n"
     if {$analysis eq "transient"} {
         append text "Initial Transient Solution\n--------------------------\n\n"
     }
     append text "vdd                1.8\n"
+    append text $steps
     if {$seconds ne ""} {
         append text "cpu_seconds = $seconds\n"
     }
@@ -95,14 +97,14 @@ check_equal cost_longest_first {
 check_equal cost_command_known {
     set result [cost_command $cost_known]
     list [dict get $result status] \
-        [regexp -line {^adc/spec\s+testmode\s+ss_cold\s+8\.00$} [dict get $result output]] \
-        [regexp -line {^adc/spec\s+noise\s+tt\s+untimed\s+no transient$} [dict get $result output]] \
+        [regexp -line {^adc/spec\s+testmode\s+ss_cold\s+8\.00\s+-\s+-$} [dict get $result output]] \
+        [regexp -line {^adc/spec\s+noise\s+tt\s+untimed\s+-\s+-\s+no transient$} [dict get $result output]] \
         [regexp -line {^total of 2 timed runs\s+12\.20$} [dict get $result output]] \
         [regexp -line {^longest: testmode ss_cold\s+8\.00$} [dict get $result output]]
 } {0 1 1 1 1}
 check_equal cost_over_budget {
     set cost_folder [cost_tree over [list [list ring ff_hot [cost_log 781] $cost_tran_deck]]]
-    regexp -line {^\S+\s+ring\s+ff_hot\s+13\.02\s+over 12$} [cost::table [cost::find_runs $cost_folder]]
+    regexp -line {^\S+\s+ring\s+ff_hot\s+13\.02\s+-\s+-\s+over 12$} [cost::table [cost::find_runs $cost_folder]]
 } 1
 
 # ---------------------------------------------------------------- missing and garbled input
@@ -155,3 +157,49 @@ check_near cost_recorded_log {
     file copy [file join $cases cost_testmode_log.txt] [file join $folder run.log]
     dict get [lindex [cost::find_runs $cost_folder] 0] minutes
 } [expr {664.0 / 60}] 1e-9
+
+# ---------------------------------------------------------------- step counts
+proc cost_steps {iterations points} {
+    return "Transient iterations = $iterations\n\nTransient timepoints = $points\n\n"
+}
+
+set cost_counted [cost_tree counted [list \
+    [list dc ff_cold [cost_log 495 transient [cost_steps 56831 4510]] $cost_steps_deck] \
+    [list ring tt [cost_log 132 transient [cost_steps 9424 1422]] $cost_steps_deck]]]
+
+check_equal cost_steps_known {
+    set counts {}
+    foreach run [cost::find_runs $cost_counted] {
+        lappend counts [dict get $run bench] [dict get $run iterations] [dict get $run points]
+    }
+    set counts
+} {dc 56831 4510 ring 9424 1422}
+check_equal cost_steps_table {
+    set table [cost::table [cost::find_runs $cost_counted]]
+    list [regexp -line {^adc/spec\s+dc\s+ff_cold\s+8\.25\s+56831\s+4510$} $table] \
+        [regexp -line {^adc/spec\s+ring\s+tt\s+2\.20\s+9424\s+1422$} $table]
+} {1 1}
+check_equal cost_steps_not_asked {
+    set counts [cost::read_steps [file join $cost_known adc spec dc tt_vin_0.25 run.log]]
+    dict size $counts
+} 0
+check_error cost_steps_missing {
+    cost::find_runs [cost_tree steps_missing [list \
+        [list dc tt [cost_log 60] $cost_steps_deck]]]
+} {*rusage but the log has no 'Transient iterations' line*}
+check_error cost_steps_half {
+    cost::find_runs [cost_tree steps_half [list \
+        [list dc tt [cost_log 60 transient "Transient iterations = 100\n"] $cost_tran_deck]]]
+} {*only one of*}
+check_error cost_steps_garbled {
+    cost::find_runs [cost_tree steps_garbled [list \
+        [list dc tt [cost_log 60 transient [cost_steps 1.5e3 20]] $cost_steps_deck]]]
+} {*'1.5e3' is not a count*}
+check_error cost_steps_cut {
+    cost::find_runs [cost_tree steps_cut [list \
+        [list dc tt [cost_log 60 transient "Transient iterations\nTransient timepoints = 20\n"] $cost_steps_deck]]]
+} {*'Transient iterations' line is garbled*}
+check_error cost_steps_twice {
+    cost::find_runs [cost_tree steps_twice [list \
+        [list dc tt [cost_log 60 transient "[cost_steps 10 5][cost_steps 20 6]"] $cost_steps_deck]]]
+} {*printed 2 times*}

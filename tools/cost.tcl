@@ -46,6 +46,44 @@ proc cost::read_run {path} {
     return [expr {$value / 60.0}]
 }
 
+# ---------------------------------------------------------------- step counts
+# A deck that calls `rusage traniter tranpoints` leaves the Newton iterations
+# and time points of its transient in the log. They do not depend on the load
+# of the machine, so runs from different machines and hours compare by them.
+# A deck without the call gives none, and its counts are shown as "-".
+proc cost::read_steps {path} {
+    set text [measure::read_text $path]
+    set deck [file join [file dirname $path] run.sp]
+    set promised [expr {[file exists $deck]
+        && [regexp -nocase -line {^\s*rusage\s.*\mtraniter\M} [measure::read_text $deck]]}]
+
+    set counts [dict create]
+    foreach {key label} {iterations {Transient iterations} points {Transient timepoints}} {
+        set values [regexp -all -inline -line "^$label\\s*=\\s*(\\S*)\\s*\$" $text]
+        if {[llength $values] == 0} {
+            if {[regexp -line "^$label\\M" $text]} {
+                error "$path: '$label' line is garbled"
+            }
+            if {$promised} {
+                error "$path: deck calls rusage but the log has no '$label' line"
+            }
+            continue
+        }
+        if {[llength $values] > 2} {
+            error "$path: '$label' is printed [expr {[llength $values] / 2}] times"
+        }
+        set value [lindex $values 1]
+        if {![regexp {^[0-9]+$} $value] || $value == 0} {
+            error "$path: $label '$value' is not a count"
+        }
+        dict set counts $key $value
+    }
+    if {[dict size $counts] == 1} {
+        error "$path: only one of the transient iterations and time points is given"
+    }
+    return $counts
+}
+
 # ---------------------------------------------------------------- run folders
 # A run folder is .../BENCH/RUN/run.log; the path above BENCH (configuration,
 # spec or fault) is kept so that equal names from two trees stay apart.
@@ -79,8 +117,11 @@ proc cost::find_runs {root} {
         set bench [lindex $parts end-1]
         set run   [lindex $parts end]
         set tree  [join [lrange $parts 0 end-2] /]
+        set steps [read_steps $log]
         lappend runs [dict create tree $tree bench $bench run $run \
-            minutes [read_run $log]]
+            minutes [read_run $log] \
+            iterations [expr {[dict exists $steps iterations] ? [dict get $steps iterations] : ""}] \
+            points [expr {[dict exists $steps points] ? [dict get $steps points] : ""}]]
     }
     return $runs
 }
@@ -113,8 +154,8 @@ proc cost::table {runs} {
     variable budget_minutes
     set summary [summary $runs]
     set lines {}
-    set format "%-28s %-16s %-24s %9s  %s"
-    lappend lines [string trimright [format $format tree bench run CPU-min ""]]
+    set format "%-28s %-16s %-24s %9s %11s %9s  %s"
+    lappend lines [string trimright [format $format tree bench run CPU-min iterations points ""]]
     foreach run $runs {
         set minutes [dict get $run minutes]
         if {$minutes eq ""} {
@@ -124,8 +165,12 @@ proc cost::table {runs} {
             set shown [format %.2f $minutes]
             set note [expr {$minutes > $budget_minutes ? "over [format %g $budget_minutes]" : ""}]
         }
+        set iterations [dict get $run iterations]
+        set points     [dict get $run points]
         lappend lines [string trimright [format $format [dict get $run tree] \
-            [dict get $run bench] [dict get $run run] $shown $note]]
+            [dict get $run bench] [dict get $run run] $shown \
+            [expr {$iterations eq "" ? "-" : $iterations}] \
+            [expr {$points eq "" ? "-" : $points}] $note]]
     }
 
     set longest [dict get $summary longest]

@@ -64,7 +64,10 @@ xdut   vdd 0 vinp vinn vref clk tm_sel ta tb code0 code1 code2 code3 adc
 + v(xdut.vlock)=0.836
 + v(xdut.xlock.vh)={vdd}
 
-.options klu bypass=1 reltol=3e-3 trtol=20
+* trtol is kept at 7. At 20 the time step stepped over the delay line's
+* edge, so clk_d rose 0.3 ns early in two clocks of three and a DAC latch,
+* still transparent, passed a code glitch.
+.options klu bypass=1 reltol=3e-3 trtol=7
 
 .control
 set num_threads=1

@@ -113,6 +113,55 @@ and the fix. Figures name the bench and corner that showed them.
    clamped mirror and held vlock at 0.43 V (ring, ff_hot). Fix in the
    reworked lock: a transmission gate on its output.
 
+2.7 Edge judge on current pulses stalled
+   A second rework (commits on the branch of the lock rework, lock_recovery
+   at tt, vlock started at vdd) read the replica's Johnson count correctly
+   at 70 MHz (the comparator followed every cycle), but vdet stalled at
+   0.46 V instead of tripping. Cause: the judge's up and down currents were
+   switched on for 0.7 ns windows, and the drain charge of their sources set
+   the packets more than the currents did (one changed bit gave +1 mV a
+   clock, two gave +58 mV). Fix in the rework: packets on capacitors.
+
+2.8 Capacitor judge on a gate threshold tripped falsely
+   With packets on capacitors judged by a kit inverter, the lock recovered
+   at tt but tripped at 31.5 MHz at ff_cold (lock_recovery). Cause: the
+   packet level moves only about 13 mV a MHz, less than the inverter's
+   trip point moves over the corners. Fix in the rework: a reference branch
+   of the same build at the trip rate and a saff comparing the two once a
+   clock.
+
+2.9 Lock stuck at ss_cold
+   From vlock at vdd the replica ran 36.8 MHz at ss_cold, its fastest, above
+   the alias edge (33.4 MHz, where the pump turns round) and below the
+   judge's 42 MHz trip, so the pump held vlock at the rail for good
+   (lock_recovery, ss_cold). Fix in the rework: the trip moved to 36 MHz and
+   a detector on vlock at 1.30 to 1.41 V added beside the edge judge.
+
+2.10 Preset above the lock point at ff_hot
+   The reworked lock_range run at ff_hot put the lock point at beta 0.22
+   (vlock 0.70 V, 30.9 MHz), below the preset's 0.25, so the preset started
+   the replica in the alias band. The ring also stops below beta 0.13 there
+   (section 4.7). Fix in the rework: preset at beta near 0.14.
+
+2.11 Third rework: slow acquisition at ss corners, runaway at ff_hot
+   With the reference judge, the vlock detector, an acquisition aid (28
+   more up units while the code is at most two), a 2.6 pF loop capacitor
+   and the up sources steered to vss between windows, the lock recovered
+   from vlock at vdd at tt (in the window after 0.8 us) and ff_cold (1.0
+   us), with no false trip at lock (lock_recovery). It failed elsewhere:
+   at ss_cold the replica climbed from the preset at about 1.2 mV of vlock
+   a clock and was still at 24.7 MHz 3 us after the reset; at ff_hot it
+   passed 31 MHz, sat at 32.1 to 33.1 MHz for 0.8 us and then ran away to
+   84 MHz before the judge tripped, so the lock cycled. With a steady 9 uA
+   the ring and its samplers read full codes 86 % of clocks at 31.0 MHz at
+   ff_hot, so the cause lies in the pump's balance there, which was not
+   measured. Not landed: three reworks have failed (sections 2.3 and 2.7 to
+   2.11), the stage-1 lock stays in the design, and the reworked cells stay
+   on their branch. This rework also adds 285 MOS devices to every
+   whole-circuit run (range_lock 484 against 215, and the comparators in
+   vco_core), eight kit flip-flops among them, which cost most at ff_cold
+   (section 6.8).
+
 3. Integrator
 -------------
 
@@ -270,6 +319,33 @@ and the fix. Figures name the bench and corner that showed them.
    clocks (2 mV) past the trip; q then holds at 1.64 V or more at tt, ss_cold
    and ss_hot (saff).
 
+6.8 ff_cold runs cost twice the other corners
+   The dc and test-mode runs cost about twice as much at ff_cold. The extra
+   cost is Newton iterations a time point (12.6 against 6.7 at tt, dc, first
+   1 us), not time points. Block pieces alone show it comes from the kit
+   dfxtp_1, whose special_nfet_01v8 devices double the iterations at ff and
+   -40 C, and from the DAC switching on clk_d. No simulator option cuts it
+   without moving the figures (tmax 2 ns, trtol 10 and 40, reltol 5e-3 and
+   1e-3, trap, bypass off, vntol, gmin). Open.
+
+6.9 clk_d placed early
+   With trtol 20 the time step stepped over the delay line's edge, and clk_d
+   rose 0.66 ns after the clock in 14 of 21 clocks against about 0.98 ns in
+   the rest, so the latch of DAC unit 0 passed a code glitch in 2 of 16
+   clocks at tt and 4 of 16 at ff_cold (dc, 0.4 us piece). Fix: trtol 7 in
+   the dc deck, which places every clk_d edge at 0.97 to 0.99 ns at about
+   the same cost (dc at -0.25 V, tt: 341 against 335 CPU-s).
+
+6.10 A looser reltol moves the codes
+   reltol 5e-3 cut the iterations at tt but moved error_mv by 2.0 mV (dc,
+   tt), because one code decision moves the triangular mean by up to about
+   5 mV. Not used.
+
+6.11 CPU time depends on the machine's load
+   The same dc run at tt took 280 CPU-s at a load of 2 and 335 at 10.7. Fix:
+   each whole-circuit deck prints its Newton iterations and time points
+   beside cpu_seconds, and the cost table lists them.
+
 7. Layout
 ---------
 
@@ -313,4 +389,3 @@ and the fix. Figures name the bench and corner that showed them.
 7.7 A .param is not a vector in .control
    core_phase's tran got a stop time of 0 at tt, because a .param is not
    visible as a vector inside .control. Fix: let vectors.
-

@@ -259,15 +259,19 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
      - The lock runs away at ff_hot and sits outside its window at three
        corners; a detector on vlock's level cannot trip there.
      - blocking
-     - Open. A lock with a Johnson-count detector on the replica's edges
-       and a vlock preset was built and held the window at tt, ss_cold,
-       ss_hot and ff_cold on the stage-1 bias, but ran away at tt once merged
-       with the enlarged nbias reference, and cycled at ff_hot where the
-       replica ring stops at low current (Design failures, sections 2.3 and
-       2.4). The stage-1 lock is in the design.
-     - Recovery runs of the reworked lock: from vdd at ff_cold it entered
-       the window after 1.0 us; at ss_cold it had not recovered after 5 us.
-       The ring and dc rows at ff_hot stay in the pending list.
+     - Open after three reworks, none landed (Design failures, sections
+       2.3 and 2.7 to 2.11). The last judges a two-bit Johnson count of the
+       replica's phase-0 comparator on charge packets against a reference
+       branch at 36 MHz, read by a saff, adds a detector on vlock at 1.30 to
+       1.41 V for ss_cold, presets vlock near beta 0.14, and steers every
+       pump source. The stage-1 lock is in the design, and the reworked
+       cells stay on their branch. The reworks also showed that the ring
+       stops below 5 uA at ff_hot (section 4.7).
+     - lock_recovery of the last rework, vlock started at vdd: in the
+       window after 0.8 us at tt and 1.0 us at ff_cold, no false trip at
+       lock; at ss_cold still at 24.7 MHz 3 us after its reset; at ff_hot
+       it passed 31 MHz and ran away to 84 MHz before tripping, so it
+       cycled. The ring and dc rows at ff_hot stay in the pending list.
    * - RV3
      - CI cost 380 CPU-minutes; a test-mode run 40 to 48.
      - blocking
@@ -344,18 +348,23 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
      - A direction check or a ripple count cannot detect an alias above
        64 MHz or survive a clock gap.
      - blocking
-     - Open, with RV2. The reworked detector tripped at 34.1 MHz rather
-       than near 40 MHz, because the full-tail replica reaches only 36.7 to
-       38.8 MHz at ss_cold, which leaves a band from 32 MHz that aliases
-       without tripping.
-     - Late-clock and clock-gap runs were not made with the reworked lock.
+     - Open, with RV2. No trip near 40 MHz can serve alone, because the
+       full-tail replica reaches only 36.8 MHz at ss_cold (lock_recovery,
+       ss_cold), above the 33.4 MHz where the pump turns round; the last
+       rework trips at 36 MHz and adds a detector on vlock for that case.
+       A first clock after a gap moves the judge by at most two packets,
+       about 31 mV of the 43 mV margin at the window's top.
+     - Late-clock and clock-gap runs were not made with any rework.
    * - RV13
      - The lock climbs from zero too slowly.
      - serious
-     - Open, with RV2. The reworked preset set beta near 0.25 at every
-       corner, but the lock points span 0.23 (ff_cold) to 0.80 (ss_cold), so
-       acquisition at ss_cold took about 2.3 us, not 50 clocks.
-     - Ring bench of the reworked lock, ss_cold.
+     - Open, with RV2. A preset near beta 0.25 lay above the lock point at
+       ff_hot (0.22, lock_range, ff_hot), so the last rework presets near
+       0.14; the lock points then span 0.22 (ff_hot) to 0.80 (ss_cold), and
+       even with an acquisition aid the climb at ss_cold is about 1.2 mV of
+       vlock a clock, so acquisition there takes over 2 us, not 50 clocks.
+     - lock_recovery of the last rework: 0.8 us at tt, 1.0 us at ff_cold,
+       over 2.4 us at ss_cold and ss_hot.
    * - RV14
      - Degeneration alone cannot fix the DAC noise.
      - serious

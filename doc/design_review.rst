@@ -363,8 +363,10 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
        0.14; the lock points then span 0.22 (ff_hot) to 0.80 (ss_cold), and
        even with an acquisition aid the climb at ss_cold is about 1.2 mV of
        vlock a clock, so acquisition there takes over 2 us, not 50 clocks.
-     - lock_recovery of the last rework: 0.8 us at tt, 1.0 us at ff_cold,
-       over 2.4 us at ss_cold and ss_hot.
+     - lock_recovery, vlock started at vdd: 0.8 us at tt and 1.0 us at
+       ff_cold (last rework); 2.4 us at ss_hot (before the aid and the
+       steering were added); at ss_cold not in the window 3 us after the
+       reset (last rework).
    * - RV14
      - Degeneration alone cannot fix the DAC noise.
      - serious

@@ -104,14 +104,15 @@ review-dr5:
 	$(SIM) ota_loop --corner tt,ss_cold
 
 review-dr6:
-	$(SIM) startup --corner tt --at tclk=2u
-	$(SIM) startup --corner tt --at tgap=0.5u
+	$(SIM) startup --corner tt,ff_hot --at tclk=2u --out build/review/dr6_late_clock
+	$(SIM) startup --corner tt,ff_hot --at tgap=0.5u --out build/review/dr6_clock_gap
 
 review-dr7:
 	$(SIM) saff --corner tt,ss_cold
 
 review-dr9:
-	$(SIM) dc --corner tt --at vin=-0.48,0.48
+	$(SIM) dc --corner tt,ss_cold --at vin=-0.48,0.48 --out build/review/dr9_full_scale
+	$(SIM) dc --corner tt,ss_cold --at overload=1 --out build/review/dr9_overload
 
 # Each block's shortest bench at the crossed corners of review/crossed.toml,
 # outside CI; the figures are read from build/crossed.

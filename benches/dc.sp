@@ -11,12 +11,15 @@ Whole-circuit DC transfer and test-mode exit
 * drop it. The codes are then written from 32 clocks after that edge and
 * dc_post skips 32 more, so its 128-clock window opens 64 clocks after the
 * exit.
-.param vin    = 0.25
-.param exit   = 0
-.param vcm    = 0.9
-.param vrefv  = 0.5
-.param period = 15.625n
-.param tpre   = 0.5u
+.param vin      = 0.25
+.param overload = 0
+.param vover    = 0.6
+.param tover    = {1u*overload}
+.param exit     = 0
+.param vcm      = 0.9
+.param vrefv    = 0.5
+.param period   = 15.625n
+.param tpre     = {0.5u + 1u*overload}
 .csparam vin_cs    = {vin}
 .csparam vdd_cs    = {vdd}
 .csparam vref_cs   = {vrefv}
@@ -32,9 +35,12 @@ vrefs  vrefs  0      {vrefv}
 rrefs  vrefs  vref   1k
 
 * ---------------------------------------------------------------- input, 100 ohm a side
-vinp   vinps  0      {vcm + vin/2}
+* With overload = 1 the input starts at vover, steps to vin after 1 us with
+* a 1 ns edge, and the pre-roll grows by the same 1 us, so the codes are
+* read from 0.5 us plus 32 clocks after the step.
+vinp   vinps  0      pwl(0 {vcm + (tover > 0 ? vover : vin)/2} {max(tover, 1p)} {vcm + (tover > 0 ? vover : vin)/2} {max(tover, 1p) + 1n} {vcm + vin/2})
 rinp   vinps  vinp   100
-vinn   vinns  0      {vcm - vin/2}
+vinn   vinns  0      pwl(0 {vcm - (tover > 0 ? vover : vin)/2} {max(tover, 1p)} {vcm - (tover > 0 ? vover : vin)/2} {max(tover, 1p) + 1n} {vcm - vin/2})
 rinn   vinns  vinn   100
 
 * ---------------------------------------------------------------- clock, 50 ohm and 100 ps edges

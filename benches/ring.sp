@@ -10,10 +10,10 @@ Main ring ceiling
 .include ../cells/range_lock.spice
 
 * ---------------------------------------------------------------- conditions
-* The gates sit at +0.5 V differential for the first microsecond and at
-* -0.5 V for the second, well past full steering both ways.
+* The gates sit where the replica's do (inp at vdd, inn at vss) for the
+* first microsecond and the other way round for the second, so the main
+* path is at full steering both ways.
 .param period = 15.625n
-.param vswing = 0.25
 
 * ---------------------------------------------------------------- supplies and reference
 vdd    vdd    0      {vdd}
@@ -25,9 +25,9 @@ vclk   clks   0      pulse(0 {vdd} 0.5n 100p 100p {period/2 - 100p} {period})
 rclk   clks   clk    50
 
 * ---------------------------------------------------------------- V-to-I gates through 100 ohm
-vinp   vinps  0      pwl(0 {0.55 + vswing} 1u {0.55 + vswing} 1.01u {0.55 - vswing})
+vinp   vinps  0      pwl(0 {vdd} 1u {vdd} 1.01u 0)
 rinp   vinps  vinp   100
-vinn   vinns  0      pwl(0 {0.55 - vswing} 1u {0.55 - vswing} 1.01u {0.55 + vswing})
+vinn   vinns  0      pwl(0 0 1u 0 1.01u {vdd})
 rinn   vinns  vinn   100
 vtm    tm_sel 0      0
 
@@ -66,7 +66,8 @@ let flow_mhz = 2/(tl3 - tl1)/1e6
 let freplica_mhz = 8/(tr9 - tr1)/1e6
 let fmax_mhz = 0.5*(fhigh_mhz + flow_mhz + abs(fhigh_mhz - flow_mhz))
 meas tran vlock_mid find v(vlock) at=0.99u
-print fhigh_mhz flow_mhz freplica_mhz fmax_mhz
+let main_to_replica_pct = 100*(fhigh_mhz - freplica_mhz)/freplica_mhz
+print fhigh_mhz flow_mhz freplica_mhz fmax_mhz main_to_replica_pct
 meas tran vlock_0 find v(vlock) at=0.05u
 meas tran vlock_3 find v(vlock) at=0.3u
 meas tran m_max max main from=0.5u to=1u

@@ -1,58 +1,111 @@
-vco_core tuning curve and replica ceiling
+vco_core tuning curve at the corner's ceiling
 * ------------------------------------------------------------------------------
-* vco_curve.sp     Tuning curve, linearity and ceiling of vco_core
+* vco_curve.sp     Tuning curve, Kv, INL and loop coefficient a
 * ------------------------------------------------------------------------------
 
+.include ../cells/bias.spice
+.include ../cells/clock_delay.spice
+.include ../cells/span_ref.spice
 .include ../cells/vco_core.spice
+.include ../cells/dac_unit.spice
+.include ../cells/integrator.spice
 
-.param vlock_tt = 0.836
-.param vcm      = 0.55
-.param itail    = 30u
+* ---------------------------------------------------------------- conditions
+.param period  = 15.625n
+.param vcm     = 0.55
+.param vg      = 0.584
+.param ramp    = 1e5
+.param target  = 31.0
+.param tpre    = 0.4u
+.param dwell   = 0.3u
+.param tsearch = 0.6u
+.csparam period_cs  = {period}
+.csparam ramp_cs    = {ramp}
+.csparam target_cs  = {target}
+.csparam tpre_cs    = {tpre}
+.csparam dwell_cs   = {dwell}
+.csparam tsearch_cs = {tsearch}
+.csparam tend_cs    = {tpre + 17*dwell}
+.csparam vdd_cs     = {vdd}
 
-* ---------------------------------------------------------------- supplies and clock
-vdd   vdd   0    {vdd}
-vclk  clk0  0    PULSE(0 {vdd} 0.5n 100p 100p 7.7n 15.625n)
-rclk  clk0  clk  50
+* ---------------------------------------------------------------- supplies and reference
+vdd    vdd    0      {vdd}
+vrefs  vrefs  0      0.5
+rrefs  vrefs  vref   1k
 
-* ---------------------------------------------------------------- bias stand-ins
-* The tail gate comes from a diode copy of the tail device at the nominal
-* current, and vlock from the level that puts the replica at 31 MHz at tt.
-itl   pt    0    {itail}
-xpd   pt    pt   vdd  vdd  sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-vlk   vlock 0    {vlock_tt}
+* ---------------------------------------------------------------- clock, 50 ohm and 100 ps edges
+vclk   clks   0      pulse(0 {vdd} 0.5n 100p 100p {period/2 - 100p} {period})
+rclk   clks   clk    50
 
-* ---------------------------------------------------------------- control staircase
-* Seventeen levels of 0.3 us from -0.5 V to +0.5 V differential.
-vd    d     0    PWL(0 -0.5000 299n -0.5000 300n -0.4375 599n -0.4375 600n -0.3750 
-+                899n -0.3750 900n -0.3125 1199n -0.3125 1200n -0.2500 1499n -0.2500 
-+                1500n -0.1875 1799n -0.1875 1800n -0.1250 2099n -0.1250 2100n -0.0625 
-+                2399n -0.0625 2400n 0.0000 2699n 0.0000 2700n 0.0625 2999n 0.0625 
-+                3000n 0.1250 3299n 0.1250 3300n 0.1875 3599n 0.1875 3600n 0.2500 
-+                3899n 0.2500 3900n 0.3125 4199n 0.3125 4200n 0.3750 4499n 0.3750 
-+                4500n 0.4375 4799n 0.4375 4800n 0.5000)
-vcm   cm    0    {vcm}
-ep    ip0   cm   d    0    0.5
-en    in0   cm   d    0    -0.5
-rinp  ip0   inp  100
-rinn  in0   inn  100
-vtst  tst   0    {vcm}
+* ---------------------------------------------------------------- lock stand-in
+* vlock comes from a source that the search below sets, standing in for the
+* range lock until the lock cell sets it in the characterisation. Its 1 kohm
+* and 4 pF give the source the impedance of the lock's loop capacitor.
+vlk    vlks   0      0.836
+rlk    vlks   vlock  1k
+clock  vlock  0      4p
 
-* ---------------------------------------------------------------- device under test
-xdut  vdd 0 clk inp inn tst tst 0 pt vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
+* ---------------------------------------------------------------- control staircase through 100 ohm
+* Seventeen levels from +0.5 V down to -0.5 V differential about 0.55 V, the
+* first held through the pre-roll. The staircase falls because the ring,
+* started at a low current, stays stopped up to about 11 MHz at tt. Each
+* level lasts 0.3 us and is read over its last 0.2 us.
+vinp   vinps  0      pwl(
++      0n 0.80000  700n 0.80000  701n 0.76875  1000n 0.76875  1001n 0.73750  1300n 0.73750
++      1301n 0.70625  1600n 0.70625  1601n 0.67500  1900n 0.67500  1901n 0.64375  2200n 0.64375
++      2201n 0.61250  2500n 0.61250  2501n 0.58125  2800n 0.58125  2801n 0.55000  3100n 0.55000
++      3101n 0.51875  3400n 0.51875  3401n 0.48750  3700n 0.48750  3701n 0.45625  4000n 0.45625
++      4001n 0.42500  4300n 0.42500  4301n 0.39375  4600n 0.39375  4601n 0.36250  4900n 0.36250
++      4901n 0.33125  5200n 0.33125  5201n 0.30000  5500n 0.30000)
+rinp   vinps  vinp   100
+vinn   vinns  0      pwl(
++      0n 0.30000  700n 0.30000  701n 0.33125  1000n 0.33125  1001n 0.36250  1300n 0.36250
++      1301n 0.39375  1600n 0.39375  1601n 0.42500  1900n 0.42500  1901n 0.45625  2200n 0.45625
++      2201n 0.48750  2500n 0.48750  2501n 0.51875  2800n 0.51875  2801n 0.55000  3100n 0.55000
++      3101n 0.58125  3400n 0.58125  3401n 0.61250  3700n 0.61250  3701n 0.64375  4000n 0.64375
++      4001n 0.67500  4300n 0.67500  4301n 0.70625  4600n 0.70625  4601n 0.73750  4900n 0.73750
++      4901n 0.76875  5200n 0.76875  5201n 0.80000  5500n 0.80000)
+rinn   vinns  vinn   100
+vtst   tst    0      {vcm}
+rtst   tst    tpin   1k
+vtm    tm_sel 0      0
+
+* ---------------------------------------------------------------- device
+xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
+xclock vdd 0 clk clk_buf clk_d clock_delay
+xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
+xdut   vdd 0 clk_buf vinp vinn tpin tpin tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
+
+* ---------------------------------------------------------------- unit current
+* One DAC unit, its bit held high, sinks Iu from a source at the virtual
+* ground level, so a is formed with the corner's own Iu.
+xunit  vdd 0 clk_d vdd iup iun nbias ncas dac_unit
+vgup   iup    0      {vg}
+vgun   iun    0      {vg}
+
+* ---------------------------------------------------------------- feedback capacitance
+* An unpowered integrator with its virtual grounds held at 0 V, whose Cfb
+* plates follow a ramp, gives Cfb at the corner from the plate current.
+xcfb   0 0 0 0 cfo1 cfo2 cfg1 cfg2 0 0 cfp cfn integrator
+vcg1   cfg1   0      0
+vcg2   cfg2   0      0
+vcfb   cfr    0      pwl(0 0 10u {10u*ramp})
+rcfp   cfr    cfp    1
+rcfn   cfr    cfn    1
 
 * ---------------------------------------------------------------- next-stage load
-xfm0  clk s0 0 0 vdd vdd fm0 sky130_fd_sc_hd__dfxtp_1
-xfm1  clk s1 0 0 vdd vdd fm1 sky130_fd_sc_hd__dfxtp_1
-xfm2  clk s2 0 0 vdd vdd fm2 sky130_fd_sc_hd__dfxtp_1
-xfm3  clk s3 0 0 vdd vdd fm3 sky130_fd_sc_hd__dfxtp_1
+xfm0  clk_buf s0 0 0 vdd vdd fm0 sky130_fd_sc_hd__dfxtp_1
+xfm1  clk_buf s1 0 0 vdd vdd fm1 sky130_fd_sc_hd__dfxtp_1
+xfm2  clk_buf s2 0 0 vdd vdd fm2 sky130_fd_sc_hd__dfxtp_1
+xfm3  clk_buf s3 0 0 vdd vdd fm3 sky130_fd_sc_hd__dfxtp_1
 xxm0  s0 fm0 0 0 vdd vdd km0 sky130_fd_sc_hd__xor2_1
 xxm1  s1 fm1 0 0 vdd vdd km1 sky130_fd_sc_hd__xor2_1
 xxm2  s2 fm2 0 0 vdd vdd km2 sky130_fd_sc_hd__xor2_1
 xxm3  s3 fm3 0 0 vdd vdd km3 sky130_fd_sc_hd__xor2_1
-xfr0  clk r0 0 0 vdd vdd fr0 sky130_fd_sc_hd__dfxtp_1
-xfr1  clk r1 0 0 vdd vdd fr1 sky130_fd_sc_hd__dfxtp_1
-xfr2  clk r2 0 0 vdd vdd fr2 sky130_fd_sc_hd__dfxtp_1
-xfr3  clk r3 0 0 vdd vdd fr3 sky130_fd_sc_hd__dfxtp_1
+xfr0  clk_buf r0 0 0 vdd vdd fr0 sky130_fd_sc_hd__dfxtp_1
+xfr1  clk_buf r1 0 0 vdd vdd fr1 sky130_fd_sc_hd__dfxtp_1
+xfr2  clk_buf r2 0 0 vdd vdd fr2 sky130_fd_sc_hd__dfxtp_1
+xfr3  clk_buf r3 0 0 vdd vdd fr3 sky130_fd_sc_hd__dfxtp_1
 xxr0  r0 fr0 0 0 vdd vdd kr0 sky130_fd_sc_hd__xor2_1
 xxr1  r1 fr1 0 0 vdd vdd kr1 sky130_fd_sc_hd__xor2_1
 xxr2  r2 fr2 0 0 vdd vdd kr2 sky130_fd_sc_hd__xor2_1
@@ -68,252 +121,176 @@ edr1  dr1   0    xdut.rp1 xdut.rn1 1
 edr2  dr2   0    xdut.rp2 xdut.rn2 1
 edr3  dr3   0    xdut.rp3 xdut.rn3 1
 
-* ---------------------------------------------------------------- defined start
+* ---------------------------------------------------------------- slow nodes and defined start
+.ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
++ v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
++ v(ptail)=0.794
 .ic v(xdut.mp0)=0.5 v(xdut.mn0)=0   v(xdut.mp1)=0   v(xdut.mn1)=0.5
 .ic v(xdut.mp2)=0.5 v(xdut.mn2)=0   v(xdut.mp3)=0   v(xdut.mn3)=0.5
 .ic v(xdut.rp0)=0.5 v(xdut.rn0)=0   v(xdut.rp1)=0   v(xdut.rn1)=0.5
 .ic v(xdut.rp2)=0.5 v(xdut.rn2)=0   v(xdut.rp3)=0   v(xdut.rn3)=0.5
 
+.options klu bypass=1 reltol=3e-3 trtol=20
+
 .control
 set num_threads=1
-save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 d xdut.vmain xdut.vrep xdut.imain
-save @m.xdut.xvm.xmb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xvm.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xvm.xma.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xvm.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xvm.xtail.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xvm.xtail.msky130_fd_pr__pfet_01v8[vdsat]
-tran 0.2n 5.1u
+save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 v(ptail) v(xdut.vmain) v(xdut.vrep)
++ vgup#branch vgun#branch vcg1#branch vcg2#branch
 
-* ---------------------------------------------------------------- crossing times
+* ================================================================ ceiling search
+* A safeguarded secant on ln(f) finds the vlock that puts the replica within
+* 0.05 MHz of 31.0 MHz in six short runs at most. Every result narrows a
+* bracket, and an estimate outside the bracket is replaced by its middle.
+* A finer target is lost in the 0.03 MHz scatter of a 0.3 us reading.
+let vtry   = 0.836
+let vlow   = 0.3
+let vhigh  = $&vdd_cs
+let vprev  = 0
+let fprev  = 0
+let search = 0
+let fnow   = 0
+let vnext  = 0
+while search < 6
+  alter vlk = $&vtry
+  tran 0.5n $&tsearch_cs 0 0.5n
+
+  * replica rate over the last 0.3 us
+  let np = length(time)
+  let t0 = time[0,np-2]
+  let t1 = time[1,np-1]
+  let cyc = 0
+  let span = 0
+  foreach node dr0 dr1 dr2 dr3
+    let y0 = v($node)[0,np-2]
+    let y1 = v($node)[1,np-1]
+    let tx = t0 + (t1 - t0)*y0/(y0 - y1 + (y0 eq y1))
+    let inside = (t0 ge $&tsearch_cs - 0.3u) and (t0 lt $&tsearch_cs)
+    foreach sense 1 -1
+      let w = inside and ($sense*y0 le 0) and ($sense*y1 gt 0)
+      let n = mean(w)*length(w)
+      let first = vecmin(tx*w + (1 - w))
+      let last = vecmax(tx*w)
+      let use = n ge 2
+      let cyc = cyc + use*(n - 1)
+      let span = span + use*(last - first)
+    end
+  end
+  let fnow = cyc/(span + (span eq 0))/1e6
+  destroy
+
+  * next estimate
+  echo "search $&search: vlock $&vtry V, replica $&fnow MHz"
+  if fnow lt $&target_cs
+    let vlow = vtry
+  else
+    let vhigh = vtry
+  end
+  if abs(fnow - $&target_cs) lt 0.05
+    let search = 6
+  else
+    let vnext = 0.5*(vlow + vhigh)
+    if (fnow gt 0) and (fprev gt 0) and (abs(fnow - fprev) gt 1e-3)
+      let vnext = vtry + (ln($&target_cs) - ln(fnow))*(vtry - vprev)/(ln(fnow) - ln(fprev))
+    end
+    if search eq 0
+      let vnext = vtry + 0.02*(1 - 2*(fnow gt $&target_cs))
+    end
+    if (vnext le vlow) or (vnext ge vhigh)
+      let vnext = 0.5*(vlow + vhigh)
+    end
+    let vprev = vtry
+    let fprev = fnow
+    let vtry = vnext
+    let search = search + 1
+  end
+end
+let vlock_v = vtry
+echo "vlock_v = $&vlock_v"
+
+* ================================================================ sweep
+alter vlk = $&vtry
+tran 0.5n $&tend_cs 0 0.5n
 let np = length(time)
 let t0 = time[0,np-2]
 let t1 = time[1,np-1]
-let v0 = v(dm0)[0,np-2]
-let v1 = v(dm0)[1,np-1]
-let mc0 = (v0 le 0) and (v1 gt 0)
-let mt0 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dm0)[0,np-2]
-let v1 = v(dm0)[1,np-1]
-let mc1 = (v0 ge 0) and (v1 lt 0)
-let mt1 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dm1)[0,np-2]
-let v1 = v(dm1)[1,np-1]
-let mc2 = (v0 le 0) and (v1 gt 0)
-let mt2 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dm1)[0,np-2]
-let v1 = v(dm1)[1,np-1]
-let mc3 = (v0 ge 0) and (v1 lt 0)
-let mt3 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dm2)[0,np-2]
-let v1 = v(dm2)[1,np-1]
-let mc4 = (v0 le 0) and (v1 gt 0)
-let mt4 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dm2)[0,np-2]
-let v1 = v(dm2)[1,np-1]
-let mc5 = (v0 ge 0) and (v1 lt 0)
-let mt5 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dm3)[0,np-2]
-let v1 = v(dm3)[1,np-1]
-let mc6 = (v0 le 0) and (v1 gt 0)
-let mt6 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dm3)[0,np-2]
-let v1 = v(dm3)[1,np-1]
-let mc7 = (v0 ge 0) and (v1 lt 0)
-let mt7 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dr0)[0,np-2]
-let v1 = v(dr0)[1,np-1]
-let rc0 = (v0 le 0) and (v1 gt 0)
-let rt0 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dr0)[0,np-2]
-let v1 = v(dr0)[1,np-1]
-let rc1 = (v0 ge 0) and (v1 lt 0)
-let rt1 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dr1)[0,np-2]
-let v1 = v(dr1)[1,np-1]
-let rc2 = (v0 le 0) and (v1 gt 0)
-let rt2 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dr1)[0,np-2]
-let v1 = v(dr1)[1,np-1]
-let rc3 = (v0 ge 0) and (v1 lt 0)
-let rt3 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dr2)[0,np-2]
-let v1 = v(dr2)[1,np-1]
-let rc4 = (v0 le 0) and (v1 gt 0)
-let rt4 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dr2)[0,np-2]
-let v1 = v(dr2)[1,np-1]
-let rc5 = (v0 ge 0) and (v1 lt 0)
-let rt5 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dr3)[0,np-2]
-let v1 = v(dr3)[1,np-1]
-let rc6 = (v0 le 0) and (v1 gt 0)
-let rt6 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
-let v0 = v(dr3)[0,np-2]
-let v1 = v(dr3)[1,np-1]
-let rc7 = (v0 ge 0) and (v1 lt 0)
-let rt7 = t0 + (t1 - t0)*v0/(v0 - v1 + (v0 eq v1))
 
-* ---------------------------------------------------------------- replica
+* ---------------------------------------------------------------- replica over the staircase
 let cyc = 0
 let span = 0
-let w = rc0 and (t0 ge 100n) and (t0 lt 5.1u)
-let n = mean(w)*length(w)
-let first = vecmin(rt0*w + (1 - w)*1)
-let last = vecmax(rt0*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = rc1 and (t0 ge 100n) and (t0 lt 5.1u)
-let n = mean(w)*length(w)
-let first = vecmin(rt1*w + (1 - w)*1)
-let last = vecmax(rt1*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = rc2 and (t0 ge 100n) and (t0 lt 5.1u)
-let n = mean(w)*length(w)
-let first = vecmin(rt2*w + (1 - w)*1)
-let last = vecmax(rt2*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = rc3 and (t0 ge 100n) and (t0 lt 5.1u)
-let n = mean(w)*length(w)
-let first = vecmin(rt3*w + (1 - w)*1)
-let last = vecmax(rt3*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = rc4 and (t0 ge 100n) and (t0 lt 5.1u)
-let n = mean(w)*length(w)
-let first = vecmin(rt4*w + (1 - w)*1)
-let last = vecmax(rt4*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = rc5 and (t0 ge 100n) and (t0 lt 5.1u)
-let n = mean(w)*length(w)
-let first = vecmin(rt5*w + (1 - w)*1)
-let last = vecmax(rt5*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = rc6 and (t0 ge 100n) and (t0 lt 5.1u)
-let n = mean(w)*length(w)
-let first = vecmin(rt6*w + (1 - w)*1)
-let last = vecmax(rt6*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = rc7 and (t0 ge 100n) and (t0 lt 5.1u)
-let n = mean(w)*length(w)
-let first = vecmin(rt7*w + (1 - w)*1)
-let last = vecmax(rt7*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
+foreach node dr0 dr1 dr2 dr3
+  let y0 = v($node)[0,np-2]
+  let y1 = v($node)[1,np-1]
+  let tx = t0 + (t1 - t0)*y0/(y0 - y1 + (y0 eq y1))
+  let inside = (t0 ge $&tpre_cs) and (t0 lt $&tend_cs)
+  foreach sense 1 -1
+    let w = inside and ($sense*y0 le 0) and ($sense*y1 gt 0)
+    let n = mean(w)*length(w)
+    let first = vecmin(tx*w + (1 - w))
+    let last = vecmax(tx*w)
+    let use = n ge 2
+    let cyc = cyc + use*(n - 1)
+    let span = span + use*(last - first)
+  end
+end
 let freplica_mhz = cyc/(span + (span eq 0))/1e6
 echo "freplica_mhz = $&freplica_mhz"
 
-* ---------------------------------------------------------------- main, level by level
+* ---------------------------------------------------------------- main path level by level
 let fl = vector(17)
-let vl = vector(17)
-let k = 0
-while k < 17
-  let ta = k*0.3u + 0.1u
-  let tb = (k + 1)*0.3u
-  let vl[k] = -0.5 + k*0.0625
-let cyc = 0
-let span = 0
-let w = mc0 and (t0 ge ta) and (t0 lt tb)
-let n = mean(w)*length(w)
-let first = vecmin(mt0*w + (1 - w)*1)
-let last = vecmax(mt0*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = mc1 and (t0 ge ta) and (t0 lt tb)
-let n = mean(w)*length(w)
-let first = vecmin(mt1*w + (1 - w)*1)
-let last = vecmax(mt1*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = mc2 and (t0 ge ta) and (t0 lt tb)
-let n = mean(w)*length(w)
-let first = vecmin(mt2*w + (1 - w)*1)
-let last = vecmax(mt2*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = mc3 and (t0 ge ta) and (t0 lt tb)
-let n = mean(w)*length(w)
-let first = vecmin(mt3*w + (1 - w)*1)
-let last = vecmax(mt3*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = mc4 and (t0 ge ta) and (t0 lt tb)
-let n = mean(w)*length(w)
-let first = vecmin(mt4*w + (1 - w)*1)
-let last = vecmax(mt4*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = mc5 and (t0 ge ta) and (t0 lt tb)
-let n = mean(w)*length(w)
-let first = vecmin(mt5*w + (1 - w)*1)
-let last = vecmax(mt5*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = mc6 and (t0 ge ta) and (t0 lt tb)
-let n = mean(w)*length(w)
-let first = vecmin(mt6*w + (1 - w)*1)
-let last = vecmax(mt6*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let w = mc7 and (t0 ge ta) and (t0 lt tb)
-let n = mean(w)*length(w)
-let first = vecmin(mt7*w + (1 - w)*1)
-let last = vecmax(mt7*w)
-let use = n ge 2
-let cyc = cyc + use*(n - 1)
-let span = span + use*(last - first)
-let fk = cyc/(span + (span eq 0))/1e6
-  let fl[k] = fk
-  let vk = vl[k]
-  echo "level $&k vd = $&vk f_mhz = $&fk"
-  let k = k + 1
+let level = 0
+while level < 17
+  let ta = $&tpre_cs + level*$&dwell_cs + 0.1u
+  let tb = $&tpre_cs + (level + 1)*$&dwell_cs
+  let cyc = 0
+  let span = 0
+  foreach node dm0 dm1 dm2 dm3
+    let y0 = v($node)[0,np-2]
+    let y1 = v($node)[1,np-1]
+    let tx = t0 + (t1 - t0)*y0/(y0 - y1 + (y0 eq y1))
+    let inside = (t0 ge ta) and (t0 lt tb)
+    foreach sense 1 -1
+      let w = inside and ($sense*y0 le 0) and ($sense*y1 gt 0)
+      let n = mean(w)*length(w)
+      let first = vecmin(tx*w + (1 - w))
+      let last = vecmax(tx*w)
+      let use = n ge 2
+      let cyc = cyc + use*(n - 1)
+      let span = span + use*(last - first)
+    end
+  end
+  let fl[level] = cyc/(span + (span eq 0))/1e6
+  let level = level + 1
 end
-let fmax_mhz = fl[16]
-echo "fmax_mhz = $&fmax_mhz"
 
-* ---------------------------------------------------------------- fit over codes 0.9 to 3.1
-* Levels whose frequency lies between 7.2 MHz and 24.8 MHz enter a least
-* squares line; INL is the largest residual over the 32 MHz span of codes 0 to 4.
-let inr = (fl ge 7.2) and (fl le 24.8)
-let nfit = mean(inr)*length(inr)
-let sx = mean(inr*vl)*17/nfit
-let sy = mean(inr*fl)*17/nfit
-let sxy = mean(inr*(vl - sx)*(fl - sy))*17
-let sxx = mean(inr*(vl - sx)*(vl - sx))*17
-let kv_mhz_per_v = sxy/sxx
-let resid = inr*(fl - sy - kv_mhz_per_v*(vl - sx))
-let inl_pct = 100*vecmax(abs(resid))/32
-echo "fit_levels = $&nfit"
-echo "kv_mhz_per_v = $&kv_mhz_per_v"
-echo "inl_pct = $&inl_pct"
+* written in rising vd
+echo "vd_v f_mhz" > curve.txt
+let level = 16
+while level ge 0
+  let vd = 0.5 - level*0.0625
+  let f = fl[level]
+  echo "$&vd $&f" >> curve.txt
+  echo "level $&level: vd $&vd V, main $&f MHz"
+  let level = level - 1
+end
 
-* ---------------------------------------------------------------- headroom
-let mb = abs(@m.xdut.xvm.xmb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xvm.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mt = abs(@m.xdut.xvm.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvm.xtail.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran mb_min MIN mb FROM=100n TO=5.1u
-let ma = abs(@m.xdut.xvm.xma.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xvm.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran mt_min MIN mt FROM=100n TO=5.1u
-meas tran ma_min MIN ma FROM=100n TO=5.1u
-let vcomin_mv = 1e3*min(min(mb_min, mt_min), ma_min)
-echo "vcomin_mv = $&vcomin_mv"
-meas tran vring_max AVG v(xdut.vmain) FROM=4.9u TO=5.1u
-meas tran iin_max AVG v(xdut.imain) FROM=4.9u TO=5.1u
+* ---------------------------------------------------------------- unit current and Cfb
+meas tran iu_a avg i(vgup) from=$&tpre_cs to=$&tend_cs
+meas tran iu_b avg i(vgun) from=$&tpre_cs to=$&tend_cs
+meas tran icfb_a avg i(vcg1) from=$&tpre_cs to=$&tend_cs
+meas tran icfb_b avg i(vcg2) from=$&tpre_cs to=$&tend_cs
+let iu_ua = -1e6*(iu_a + iu_b)
+let cfb_pf = 1e12*0.5*(icfb_a + icfb_b)/$&ramp_cs
+let ttop = $&tpre_cs + $&dwell_cs
+meas tran vring_top avg v(xdut.vmain) from=$&tpre_cs to=$&ttop
+meas tran ptail_v avg v(ptail) from=$&tpre_cs to=$&tend_cs
+print iu_ua cfb_pf
+echo "iu_ua $&iu_ua" > curve_values.txt
+echo "cfb_pf $&cfb_pf" >> curve_values.txt
+echo "period_s $&period_cs" >> curve_values.txt
+echo "freplica_mhz $&freplica_mhz" >> curve_values.txt
+
+* CPU time of this ngspice process, which rusage does not give in this build
+let cpu_seconds = `ps --no-headers -o times -p $$`
+print cpu_seconds
 .endc
 .end

@@ -19,12 +19,14 @@ vco_core tuning curve at the corner's ceiling
 .param tpre    = 0.4u
 .param dwell   = 0.3u
 .param tsearch = 0.6u
+.param hyst    = 0.04
 .csparam period_cs  = {period}
 .csparam ramp_cs    = {ramp}
 .csparam target_cs  = {target}
 .csparam tpre_cs    = {tpre}
 .csparam dwell_cs   = {dwell}
 .csparam tsearch_cs = {tsearch}
+.csparam hyst_cs    = {hyst}
 .csparam tend_cs    = {tpre + 17*dwell}
 .csparam vdd_cs     = {vdd}
 
@@ -41,7 +43,11 @@ rclk   clks   clk    50
 * vlock comes from a source that the search below sets, standing in for the
 * range lock until the lock cell sets it in the characterisation. Its 1 kohm
 * and 4 pF give the source the impedance of the lock's loop capacitor.
-vlk    vlks   0      0.836
+* vlock is kicked 0.6 V up for the first 0.1 us of every run, because a ring
+* started from rest at a low current can stay stalled (at ff_hot up to about
+* 43 MHz), while a running ring carries on down to a lower rate.
+vlk    vlks   vkick  0.871
+vkick  vkick  0      pwl(0 0.6 0.1u 0.6 0.12u 0)
 rlk    vlks   vlock  1k
 clock  vlock  0      4p
 
@@ -138,11 +144,16 @@ save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 v(ptail) v(xdut.vmain) v(xdut.vrep)
 + vgup#branch vgun#branch vcg1#branch vcg2#branch
 
 * ================================================================ ceiling search
+* Crossings are taken at +-40 mV of the differential phase. A ring that
+* stalls at low current rests at its trip point, where the clock's kickback
+* alone crosses zero once a clock.
+*
 * A safeguarded secant on ln(f) finds the vlock that puts the replica within
-* 0.05 MHz of 31.0 MHz in six short runs at most. Every result narrows a
-* bracket, and an estimate outside the bracket is replaced by its middle.
-* A finer target is lost in the 0.03 MHz scatter of a 0.3 us reading.
-let vtry   = 0.836
+* 0.05 MHz of 31.0 MHz in eight short runs at most. Every result narrows a
+* bracket, a step is held to 0.1 V, and an estimate outside the bracket is
+* replaced by its middle. A finer target is lost in the 0.03 MHz scatter of
+* a 0.3 us reading.
+let vtry   = 0.871
 let vlow   = 0.3
 let vhigh  = $&vdd_cs
 let vprev  = 0
@@ -150,7 +161,7 @@ let fprev  = 0
 let search = 0
 let fnow   = 0
 let vnext  = 0
-while search < 6
+while search < 8
   alter vlk = $&vtry
   tran 0.5n $&tsearch_cs 0 0.5n
 
@@ -163,10 +174,11 @@ while search < 6
   foreach node dr0 dr1 dr2 dr3
     let y0 = v($node)[0,np-2]
     let y1 = v($node)[1,np-1]
-    let tx = t0 + (t1 - t0)*y0/(y0 - y1 + (y0 eq y1))
     let inside = (t0 ge $&tsearch_cs - 0.3u) and (t0 lt $&tsearch_cs)
     foreach sense 1 -1
-      let w = inside and ($sense*y0 le 0) and ($sense*y1 gt 0)
+      let edge = $sense*$&hyst_cs
+      let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
+      let tx = t0 + (t1 - t0)*(y0 - edge)/(y0 - y1 + (y0 eq y1))
       let n = mean(w)*length(w)
       let first = vecmin(tx*w + (1 - w))
       let last = vecmax(tx*w)
@@ -186,14 +198,17 @@ while search < 6
     let vhigh = vtry
   end
   if abs(fnow - $&target_cs) lt 0.05
-    let search = 6
+    let search = 8
   else
     let vnext = 0.5*(vlow + vhigh)
     if (fnow gt 0) and (fprev gt 0) and (abs(fnow - fprev) gt 1e-3)
       let vnext = vtry + (ln($&target_cs) - ln(fnow))*(vtry - vprev)/(ln(fnow) - ln(fprev))
     end
     if search eq 0
-      let vnext = vtry + 0.02*(1 - 2*(fnow gt $&target_cs))
+      let vnext = vtry + 0.04*(1 - 2*(fnow gt $&target_cs))
+    end
+    if abs(vnext - vtry) gt 0.1
+      let vnext = vtry + 0.1*(vnext - vtry)/abs(vnext - vtry)
     end
     if (vnext le vlow) or (vnext ge vhigh)
       let vnext = 0.5*(vlow + vhigh)
@@ -220,10 +235,11 @@ let span = 0
 foreach node dr0 dr1 dr2 dr3
   let y0 = v($node)[0,np-2]
   let y1 = v($node)[1,np-1]
-  let tx = t0 + (t1 - t0)*y0/(y0 - y1 + (y0 eq y1))
   let inside = (t0 ge $&tpre_cs) and (t0 lt $&tend_cs)
   foreach sense 1 -1
-    let w = inside and ($sense*y0 le 0) and ($sense*y1 gt 0)
+    let edge = $sense*$&hyst_cs
+    let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
+    let tx = t0 + (t1 - t0)*(y0 - edge)/(y0 - y1 + (y0 eq y1))
     let n = mean(w)*length(w)
     let first = vecmin(tx*w + (1 - w))
     let last = vecmax(tx*w)
@@ -246,10 +262,11 @@ while level < 17
   foreach node dm0 dm1 dm2 dm3
     let y0 = v($node)[0,np-2]
     let y1 = v($node)[1,np-1]
-    let tx = t0 + (t1 - t0)*y0/(y0 - y1 + (y0 eq y1))
     let inside = (t0 ge ta) and (t0 lt tb)
     foreach sense 1 -1
-      let w = inside and ($sense*y0 le 0) and ($sense*y1 gt 0)
+      let edge = $sense*$&hyst_cs
+      let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
+      let tx = t0 + (t1 - t0)*(y0 - edge)/(y0 - y1 + (y0 eq y1))
       let n = mean(w)*length(w)
       let first = vecmin(tx*w + (1 - w))
       let last = vecmax(tx*w)

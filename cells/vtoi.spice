@@ -30,8 +30,8 @@ xtail tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=80   L=0.5  nf=1 ad=23.2
 * rises with inp - inn.
 xra   tail  sa      vss  sky130_fd_pr__res_high_po W=1 L=40   $ Rdeg, Itail x Rdeg near 0.40 V at 30 uA
 xrb   tail  sb      vss  sky130_fd_pr__res_high_po W=1 L=40   $ Rdeg, matched to side a
-xma   vss   ga      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ weak inversion keeps 1/gm small against Rdeg; L=2 holds iout's share when its drain nears the source at the top codes
-xmb   iout  gb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ matched to side a
+xma   vss   ga      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ weak inversion keeps 1/gm small against Rdeg
+xmb   iout  gb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ matched to side a
 
 * ---------------------------------------------------------------- wires
 cwga  ga    vss 3f   $ wire estimate

@@ -233,6 +233,30 @@ and the fix. Figures name the bench and corner that showed them.
    The dc runs at -0.25 V at ff_hot met their row, but no run has looked at
    how the loop reaches the lower codes there.
 
+4.8 Stalled ring read as 127 MHz
+   On a ring resting at its trip point the clock's kickback crossed zero
+   once a clock, which read as a fast ring (vco_curve, ff_hot, vlock 0.57
+   V). Fix: crossings are read at +-40 mV.
+
+4.9 Ring started from rest read 0 MHz
+   On a rising staircase the main ring read 0 MHz up to 11 MHz (vco_curve,
+   tt), because a ring started from rest at low current can stay stalled.
+   Fix: the staircase falls, and every run starts with vlock raised by 0.6
+   V for 0.1 us; falling, the ring ran down to 6.09 MHz at tt.
+
+4.10 Sampler pulling at whole codes
+   Two levels 62.5 mV apart read 23.90 and 24.26 MHz where about 1.5 MHz
+   apart was expected, which gave an INL of 1.83 % at ff_cold (vco_curve);
+   the same pull shows at 24.00 MHz at tt. Open, in the ring and saff cells.
+
+4.11 V-to-I output squeezed near the top codes
+   Alone at tt, the V-to-I pair's INL is 0.33 % with its output held at 0.5
+   to 0.6 V, 0.49 % at 0.75 V and 1.93 % at 0.9 V, because the output-side
+   drain comes close to its source near the top codes. A pair at W=40 L=2
+   cut the part's INL from 0.56 to 0.35 % (scratch decks, tt), but the
+   17-level INL of vco_curve rose from 0.362 to 0.468 % at tt and from
+   0.405 to 0.594 % at ss_cold, so the drawn pair (W=20 L=0.5) was kept.
+
 5. DAC and clock
 ----------------
 
@@ -345,6 +369,10 @@ and the fix. Figures name the bench and corner that showed them.
    The same dc run at tt took 280 CPU-s at a load of 2 and 335 at 10.7. Fix:
    each whole-circuit deck prints its Newton iterations and time points
    beside cpu_seconds, and the cost table lists them.
+
+6.12 A meas with an expression in from or to voids the run
+   vco_curve at tt gave no figures when a meas took its window from an
+   expression. Fix: the time is computed into a vector first.
 
 7. Layout
 ---------

@@ -215,15 +215,24 @@ The figures below come from the first-cut schematics.
    against 0.8663 V with the clock from the start, and enters 1 % of it at
    7.9 us, against 7.8 us: the late clock neither aliases nor rails the
    pump. With a 0.5 us clock gap at 6 us the lock ends the record at
-   0.837 V, still settling and nowhere near a rail. The same runs at ff_hot
-   were not made; there the dc and ring benches show the lock running away
-   from their tt start (case listed as corner_start).
+   0.837 V, still settling and nowhere near a rail. At ff_hot (same
+   target) neither run could be measured: with the late clock the lock had
+   not settled by the end of the record (vlock 0.221 V, moving, against its
+   last 0.6 us mean of 0.224 V), and with the clock gap the span current
+   had not returned within 1 % of its final value. Neither run railed
+   vlock, but the stage-1 lock's window at ff_hot is not shown by them.
 
 3.6 DR9, input near full scale
    Bench dc at tt with vin = -0.48 and +0.48 V (``make review-dr9``): mean
    codes 0.488 and 3.524, errors 1.66 mV and 2.29 mV against the
    resistor-ratio ideal, so the largest inputs convert without railing the
-   integrator. ss_cold and the recovery from a 0.6 V overload were not run.
+   integrator. At ss_cold (same target) the largest inputs do not convert:
+   at -0.48 V the mean code is 2.213 against 0.483, 547 mV of error, with
+   the integrator at its -1.15 V differential rail, and at +0.48 V the
+   error is 14.7 mV. Recovery from a 0.6 V overload at ss_cold is good:
+   with the input stepped from 0.6 V to -0.25 and +0.25 V after 1 us, the
+   codes read 0.5 us plus 32 clocks after the step are within 1.00 and
+   0.62 mV of the ideal (dc with overload = 1).
 
 4. Review of the first cut
 --------------------------
@@ -315,12 +324,13 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
    * - RV8
      - Main ring 26.9 MHz against the replica's 30.4 MHz at tt.
      - serious
-     - Explained with the reworked lock: driven to full steering as the
-       replica is (gates at vdd and vss), the main ring matched the replica
-       within -0.55 to +0.04 % at tt, ss_cold, ss_hot and ff_cold, so the
-       gap came from gates at +-0.25 V a side not reaching full steering.
-       The ring bench in the design still drives +-0.25 V a side.
-     - ring bench of the reworked lock at four corners.
+     - Fixed. The ring bench drives the main gates to vdd and vss as the
+       replica's are and prints both rates. The gap came from gates at
+       +-0.25 V a side not reaching full steering; at full steering the two
+       paths agree.
+     - ring at tt: main 30.31 MHz, replica 30.35 MHz, -0.15 %; with the
+       reworked lock -0.55 to +0.04 % at tt, ss_cold, ss_hot and ff_cold.
+       The other corners' figures are in CI's run (README section 2).
    * - RV9
      - ``make typical`` ends with a make error until the model exists.
      - minor

@@ -31,7 +31,7 @@ from vgn when it is low, so the code k (0 to 4) obeys
 and the gain is a resistor ratio. The block diagram follows.
 
 ```
-          100R   Rin (8k)                Cfb (3 pF)
+          100R   Rin (8k)                Cfb (2.25 pF)
   vinp ---/\/\---/\/\---+ vgp    +--------||--------+
   vinn ---/\/\---/\/\---+ vgn    |                  |
                         +------ ota ----------------+--> vtoi --> divider --> ring --> 4 saff --> s[3:0]
@@ -52,7 +52,7 @@ The table below lists the blocks and their ports.
 |---|---|---|
 | bias | V/R loop (lvt OTA, pass device, Rref of 16 units), unit outputs, start-up trickle, ready detector | vdd vss vref nbias ncas pbias vocm ready vr vfb |
 | ota | Two-stage Miller OTA, lvt input pair of 150 um2 a device, resistive common-mode sensing | vdd vss inp inn outp outn vocm pbias |
-| integrator | ota, Rin of 5 units a side, Cfb 3.0 pF a side, Cfb plates brought out | vdd vss vinp vinn outp outn vgp vgn vocm pbias fbp fbn |
+| integrator | ota, Rin of 5 units a side, Cfb 2.25 pF a side, Cfb plates brought out | vdd vss vinp vinn outp outn vgp vgn vocm pbias fbp fbn |
 | dac_unit | Clocked driver latch, matched switch drivers, switch pair, lvt cascode, unit source of 117 um2 | vdd vss clk_d sel ioutp ioutn nbias ncas |
 | dac | Four separate dac_unit | vdd vss clk_d sel0..sel3 ioutp ioutn nbias ncas |
 | span_ref | Switched-capacitor resistor carrying Iu, servo onto a replica tail and Rdeg | vdd vss clk pbias ptail rtop rsense |
@@ -146,13 +146,16 @@ PDK_ROOT and the tools of this machine kind:
 | `make testmode-exit` | The whole circuit leaving test mode at tt, codes averaged from 64 clocks after tm_sel falls |
 | `make crossed` | Each block's shortest bench at the crossed corners of review/crossed.toml, outside CI |
 | `make cost` | The CPU table of the runs under COST_DIR (build/signoff by default) |
-| `make core` | Stage 2; it exits non-zero, naming the missing drawn vco_core |
+| `make layout` | Draws vco_core with layout/vco_core.tcl in Magic into build/layout/ (GDS and the LVS schematic) |
+| `make core` | `make layout`, then `signoff run signoff/core.toml`: DRC, LVS, extraction and the core's own rows on the drawn vco_core |
+| `make core-picture` | Redraws doc/vco_core.png from the GDS with KLayout |
 | `make model-sndr TONE=101k AMP=-3` | Stage 3; it exits non-zero, naming the missing model |
 | `make review` | The runs that cover the design review's findings |
 
 The project needs `signoff`, the sign-off command installed on this machine
 kind (/usr/local/bin/signoff), together with ngspice 45 with XSPICE and
-d_cosim, Icarus Verilog, tclsh 8.6 with tcllib, and the sky130A kit. The
+d_cosim, Icarus Verilog, Magic, Netgen and KLayout, tclsh 8.6 with tcllib,
+and the sky130A kit. The
 measurement code (code decoding and the triangular-weighted mean, the settle
 time, the test-mode count decoding and Kv, the noise sum by block and the
 CPU table of a run) is Tcl in tools/, with its tests in tests/. The decks
@@ -217,13 +220,16 @@ signoff/pending lists every row that is not met at every corner, with its
 best figure, and every part of the specification not built yet. CI prints
 it after `signoff run`.
 
-The largest open item is the range lock. It must recover from every start
-at every corner, detect an alias on the replica's own edges, and acquire
-from a preset in about 50 clocks, so that every bench can start from that
-preset rather than from the tt lock point. A first rework did so at four
-corners on the stage-1 bias but ran away at tt once merged with the
-enlarged DAC reference (Design failures, section 2.3). The start-up
-measure, the main ring at full steering, the mismatch run of the ceiling,
-the loop coefficient a and the tuning-curve INL wait on it. The drawn
-vco_core with its layout fault, the model, and the controller's bench and
-flow come after it.
+The largest open item is still the range lock. It must recover from every
+start at every corner, detect an alias on the replica's own edges, and
+acquire from a preset in about 50 clocks, so that every bench can start
+from that preset rather than from the tt lock point. Three reworks were
+built and none landed (Design failures, sections 2.3 and 2.7 to 2.11). The
+last recovers from vlock at vdd at tt and ff_cold, but acquires slowly at
+the ss corners, runs away at ff_hot, and adds 285 devices to every
+whole-circuit run, more than CI's budget can carry. The ring itself stops
+below about 5 uA at ff_hot (section 4.7), and at ss_cold the loop does not
+convert -0.48 V. The drawn vco_core passes its own sign-off, but its ring
+nodes carry about 65 fF of wiring and run 43 % slower than the schematic,
+so the whole-circuit rows still simulate the schematic. The model and the
+controller's bench and flow come next.

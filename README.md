@@ -181,7 +181,41 @@ codes within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal at tt,
 averaged from 64 clocks after tm_sel fell, with the integrator leaving a
 1.1 V differential rail.
 
-## 5. Simulation cost
+## 5. Layout
+
+vco_core is drawn by one Magic Tcl script, layout/vco_core.tcl, from the
+kit's device generators, with one procedure a sub-block and explicit wires.
+Each sub-block is a row of devices between two channels of metal-2 tracks,
+one track a net, with dummies at both ends. The main and replica paths sit
+side by side in the same orientation, each ring stage is mirrored about its
+middle, and every ring node reaches its sampler through a riser of the same
+length between shields. The GDS and the LVS schematic (the core's cells
+without their wire estimates) are written to build/layout/ and stay out of
+git. The picture below is the drawn cell.
+
+![vco_core](doc/vco_core.png)
+
+signoff/core.toml signs the drawn cell off alone. Its bench, core_phase,
+holds both V-to-I stages at full steering with vlock fixed and decodes the
+main samples in ring order. The table gives its figures from `make core` on
+the extracted core at commit 37f12e1, which ended with SIGNOFF PASS (zero
+DRC errors in KLayout and Magic, LVS match, 93,624 um2).
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| core_phase_step (transitions a clock) | at most 0.05 | 0.0003 | 0.0014 | 0.0127 | 0.0068 | 0.0128 |
+| core_path_match (%) | at most 1.5 | 0.010 | 0.061 | 0.005 | 0.041 | 0.005 |
+| Main ring rate (MHz) | | 15.87 | 5.73 | 23.09 | 9.32 | 34.01 |
+
+The planted layout fault (tests/faults/crossed_risers.patch) swaps the
+risers of ring stages 1 and 2 in the script; core_phase_step catches it at
+every corner (step errors 0.53 to 4.00). The extraction puts about 65 fF of
+wiring on each ring node against the 2 fF estimate of the schematic, so the
+drawn ring runs 15.9 MHz at tt where the schematic runs 28.0 MHz
+(core_phase, tt, extracted against schematic). Until a more compact ring is
+drawn, signoff/adc.toml keeps simulating the schematic of vco_core.
+
+## 6. Simulation cost
 
 The whole-circuit transient is the costly part of every run. Each
 transient deck prints its own CPU time (cpu_seconds), and after
@@ -214,7 +248,7 @@ CPU-minutes at tt; the ff_cold runs cost twice the others. A whole-circuit
 run is 897 BSIM4 devices, of which vco_core holds 314, range_lock 215 and
 phase_decode 136, so further cuts must come from the cells.
 
-## 6. Open items
+## 7. Open items
 
 signoff/pending lists every row that is not met at every corner, with its
 best figure, and every part of the specification not built yet. CI prints

@@ -319,8 +319,20 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
    * - RV7
      - a = 0.67 and INL 0.70 % at tt.
      - serious
-     - Open, not reworked in this stage.
-     - vco_curve at tt (stage 1).
+     - Partly fixed. Cfb is 2.25 pF, which brings a into its window. The
+       vco_curve bench now runs the real bias and span_ref, finds within
+       the deck the vlock at which the replica runs 31.0 MHz (a bounded
+       search that stands in for the lock until the model's
+       characterisation), sweeps 17 levels and prints Kv, INL and a
+       (tools/curve_post.tcl, tested). INL stays over 0.5 %: the ring's
+       concave law and the samplers pulling the ring at whole codes limit
+       it (Design failures, sections 4.10 and 4.11), and at ff_hot the ring
+       stops below the replica's lock current (section 4.7).
+     - vco_curve at tt on the design: replica 30.99 MHz, Kv 27.92 MHz/V,
+       INL 0.548 %, a = 0.941. With a longer V-to-I pair that was not kept:
+       a = 1.013 (ss_cold), 0.801 (ss_hot), 1.048 (ff_cold), scaled to
+       2.25 pF from runs at 2.21 and 2.31 pF; INL 0.594 %, 0.441 % and
+       1.829 %; ff_hot not measurable.
    * - RV8
      - Main ring 26.9 MHz against the replica's 30.4 MHz at tt.
      - serious

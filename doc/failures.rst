@@ -417,3 +417,31 @@ and the fix. Figures name the bench and corner that showed them.
 7.7 A .param is not a vector in .control
    core_phase's tran got a stop time of 0 at tt, because a .param is not
    visible as a vector inside .control. Fix: let vectors.
+
+7.8 Second pass: ring-node wiring still three times the target
+   A second pass of the layout, drawn on the reworked lock's ring, divider
+   and core cells (not landed, with section 2.11), placed each ring stage
+   beside the sampler that reads it. Three attempts (stage-and-sampler
+   slices; the sampler pair inside the stage; the drive NMOS as two W=6
+   devices) brought each ring node's wiring from 65 fF to 37 to 40 fF (45
+   fF on the comparator's node 0), against a target of 10 to 15 fF. Of
+   each node's total, 26 fF lies inside its own slice, 7 fF of it in the
+   kit devices' own source and drain metal. With vlock at vdd the extracted
+   core then reaches only 25.3 MHz at ss_cold (core_phase), below the 31
+   MHz ceiling. Open: hand-interleaved devices would be needed.
+
+7.9 Sampler held high at ff_hot
+   In the second pass clkb ran beside sa only (6.0 fF against 0 on sb), and
+   every sample read 1111 at ff_hot (core_phase, extracted, step error
+   4.61). Fix: the sampler's tracks mirrored about clkb (6.2 and 6.3 fF).
+
+7.10 Replica slower at ss_cold
+   In the second pass the ptail spine rose beside the V-to-I output of the
+   main column only, and the replica ran 1.32 % slow (core_phase, ss_cold,
+   extracted). Fix: every spine runs equally high in both columns (0.30 %).
+
+7.11 Two-finger devices failed LVS
+   Below a minimum length the kit's generator puts the gate contacts of
+   alternate fingers top and bottom, so one finger's gate floated. Fix: two
+   one-finger devices.
+

@@ -289,9 +289,13 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
        decks have a 1 ns tmax; the start-up ramp is 1 us. Every transient
        prints its CPU time, and ``tools/cost.tcl`` prints the table of a run
        in CI's log.
-     - testmode at tt from 32.5 to 11.8 CPU-minutes, ss_cold 13.4, ff_cold
-       19.6, over the 12-minute limit at the two cold corners. The totals of
-       CI are in README section 5.
+     - testmode at tt from 32.5 to 11.8 CPU-minutes. CI on a clean clone of
+       c1ab6d7: 186.0 CPU-minutes in all and 40 minutes on 8 cores, over the
+       180 of the budget; testmode 18.4 (ff_cold), 12.4 (ss_cold) and 12.1
+       (ff_hot) CPU-minutes, over the 12-minute limit. At ff and -40 C the
+       kit's dfxtp_1 and the DAC's switching double the Newton iterations a
+       time point, which no simulator option cuts without moving the
+       figures (Design failures, section 6.8). README section 6.
    * - RV4
      - dc_mismatch 9.91 mV of 10 in the worst of 30 samples.
      - serious
@@ -363,9 +367,10 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
      - Fixed. The integrator brings out its Cfb plates (fbp, fbn), which
        the top level joins to its outputs, and the bench opens the loop
        there.
-     - stability at five corners: pm_integrator 60.2 to 70.8 deg,
-       pm_common_mode 68.3 to 79.2 deg, pm_bias 48.7 to 63.4 deg; the cell
-       and the old copy agreed at tt (69.3 deg, 268 MHz).
+     - stability at five corners (CI, Cfb 2.25 pF): pm_integrator 63.6 to
+       74.1 deg, pm_common_mode 68.2 to 79.2 deg, pm_bias 48.7 to 63.4 deg;
+       the cell and the old copy agreed at tt at Cfb 3.0 pF (69.3 deg, 268
+       MHz).
    * - RV12
      - A direction check or a ripple count cannot detect an alias above
        64 MHz or survive a clock gap.
@@ -400,7 +405,7 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
      - The CI budget cannot hold at the measured rates.
      - blocking
      - Partly fixed, with RV3.
-     - README section 5.
+     - README section 6.
    * - RV16
      - The tuning-curve bench uses a fixed vlock and an ideal tail.
      - serious

@@ -79,28 +79,26 @@ level (case R1).
 
 ## 2. Results
 
-Every figure below comes from the schematic with estimated wire loads; no
-block is drawn or extracted yet, and the model does not exist yet. The rows
-of the specification were read from `make test` on a clean clone of commit
-d77950e (CI's own run, `signoff run signoff/adc.toml`, which ended with
+Every figure below comes from the schematic with estimated wire loads: the
+drawn vco_core is signed off alone (section 5) but is not yet simulated in
+the whole circuit, and the model does not exist yet. The rows of the
+specification were read from `make test` on a clean clone of commit
+c1ab6d7 (CI's own run, `signoff run signoff/adc.toml`, which ended with
 SIGNOFF OPEN), and `signoff sim signoff/adc.toml BENCH --corner C` repeats
-any of them. The dc bench has since gained the test-mode exit as a
-parameter, whose tm_sel source adds two breakpoints to every run; rerun at
-tt and ss_hot it gave 2.88 / 1.30 mV and 6.99 / 5.18 mV, one code decision
-from the figures below. The table gives each row at each corner.
+any of them. The table gives each row at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 3.11 / 1.30 | | | | | dc | met |
-| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 3.11 / 1.30 | 2.66 / 4.65 | 7.07 / 4.95 | 2.66 / 0.31 | 4.65 / 404.8 | dc | missed at ff_hot; schematic only |
+| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 1.74 / 1.74 | | | | | dc | met |
+| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 1.74 / 1.74 | 0.54 / 2.97 | 2.20 / 0.92 | 1.29 / 0.83 | 13.5 / 391.9 | dc | missed at ff_hot; schematic only |
 | dc_mismatch (mV, worst of 30) | at most 10 | 6.90 (sample 17) | | | | | offset | met |
-| noise (uVrms, .noise estimate) | at most 50 | 41.1 | 41.5 | 48.4 | 36.1 | 41.4 | noise | met |
-| power (mW, -0.25 / +0.25 V) | at most 2.8 | 1.46 / 1.48 | | | | | dc | met |
-| pm_integrator (deg) | at least 55 | 69.3 | 60.2 | 70.8 | 65.9 | 60.8 | stability | met |
-| pm_common_mode (deg) | at least 45 | 72.4 | 79.2 | 75.6 | 68.8 | 68.3 | stability | met |
+| noise (uVrms, .noise estimate) | at most 50 | 41.1 | 41.4 | 48.3 | 36.1 | 41.3 | noise | met |
+| power (mW, -0.25 / +0.25 V) | at most 2.8 | 1.45 / 1.46 | | | | | dc | met |
+| pm_integrator (deg) | at least 55 | 72.7 | 63.6 | 74.1 | 69.4 | 64.1 | stability | met |
+| pm_common_mode (deg) | at least 45 | 72.4 | 79.2 | 75.6 | 68.9 | 68.2 | stability | met |
 | pm_bias (deg) | at least 45 | 55.1 | 48.7 | 60.2 | 51.5 | 63.4 | stability | met |
 | startup (us) | at most 2 | not measured | not measured | not measured | not measured | not measured | startup | missed |
-| ring_ceiling (MHz) | at most 32 | 26.8 | 21.1 | 26.7 | 24.4 | 127.7 | ring | missed at ff_hot |
+| ring_ceiling (MHz, main at full steering) | at most 32 | 30.3 | 21.8 | 28.7 | 30.0 | 73.9 | ring | missed at ff_hot |
 | testmode_kvco (%) | at most 3 | 0.17 | 1.19 | 0.08 | 0.13 | 107.3 | testmode | missed at ff_hot; schematic only |
 | sndr, sndr_stretch, agreement | model rows | | | | | | model | not built (stage 3) |
 | logic and flow rows | controller rows | | | | | | | not built (stage 3) |
@@ -109,8 +107,12 @@ The misses at ff_hot share one cause: the dc, ring and testmode benches
 start the stage-1 range lock from the tt lock point, which aliases there,
 and the lock runs away. The start-up measure reads the span's
 switched-capacitor ripple and the pump's steps as unsettled, so no corner
-is measured. A reworked lock that answers both went out again (Design
-failures, section 2.3), and signoff/pending carries both.
+is measured. Three reworked locks that answer both did not land (Design
+failures, sections 2.3 and 2.7 to 2.11), and signoff/pending carries both.
+Since the last landing, Cfb went from 3.0 to 2.25 pF (a = 0.941 at tt), the
+dc deck runs at trtol 7 (Design failures, section 6.9), and the ring bench
+drives the main path to full steering, where it runs within 0.2 % of the
+replica at tt, ss_hot and ff_cold and 2.3 % below it at ss_cold (ring, CI).
 
 Block figures from the review runs (Design review, sections 3 to 5) are
 given in the next table, each from the schematic.
@@ -118,9 +120,9 @@ given in the next table, each from the schematic.
 | Figure | Value | Run |
 |---|---|---|
 | Noise by block at tt | input resistors 17.3, OTA 14.7, four DAC units 34.3 (flicker 17.6, thermal 29.4) uVrms | noise, tt |
-| Tuning-curve INL, codes 0.9 to 3.1 | 0.70 % of span (budget 0.5 %), not rerun | vco_curve, tt, stage 1 |
-| Kv and loop coefficient a | 26.2 MHz/V, a = 0.67 with Cfb = 3.0 pF (budget 0.8 to 1.05), not rerun | vco_curve, tt, stage 1 |
-| Residue suppression at 101 kHz | a/(2 pi f T) = 0.67/0.0099 = 67, 36.6 dB | from the two figures above |
+| Tuning-curve INL, codes 0.9 to 3.1 | 0.548 % of span (budget 0.5 %) | vco_curve, tt |
+| Kv and loop coefficient a | 27.92 MHz/V, a = 0.941 with Cfb = 2.25 pF (budget 0.8 to 1.05), replica at 30.99 MHz | vco_curve, tt |
+| Residue suppression at 101 kHz | a/(2 pi f T) = 0.941/0.0099 = 95, 39.6 dB | from the two figures above |
 | Offset and gain spread, 30 samples | offset sigma 2.12 mV, gain-error sigma 0.55 % | offset, tt |
 | Least VDS - VDSAT | bias 64 mV (ss_hot), V-to-I 159 mV, OTA 64 mV, DAC source 55 mV (ff_hot) | headroom, five corners |
 | OTA DC gain, loaded bandwidth | 65.7 dB, 345 MHz at tt; 61.8 dB, 249.7 MHz at ff_hot | ota_loop |
@@ -129,6 +131,8 @@ given in the next table, each from the schematic.
 | DAC off-side leakage | at most 2.4e-4 % (ss_hot) | dac_unit, five corners |
 | clk to DAC current | 1.35 ns at tt, 1.64 ns at ss_hot | dac_charge |
 | saff clock-to-q | 633 ps rise, 526 ps fall at tt (1024 and 873 at ss_cold) | saff |
+| Full scale at ss_cold | -0.48 V reads code 2.213 against 0.483 (547 mV, integrator at its rail); +0.48 V misses by 14.7 mV | dc, ss_cold, vin = -0.48 and +0.48 V (`make review-dr9`) |
+| Recovery from a 0.6 V overload | within 1.00 mV (-0.25 V) and 0.62 mV (+0.25 V), 0.5 us plus 32 clocks after the step | dc with overload = 1, ss_cold |
 | Recovery from test mode | codes within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal, 64 clocks after tm_sel falls from a 1.1 V differential rail | dc with exit = 1 (`make testmode-exit`), tt |
 
 ## 3. Using the project
@@ -218,35 +222,38 @@ drawn, signoff/adc.toml keeps simulating the schematic of vco_core.
 ## 6. Simulation cost
 
 The whole-circuit transient is the costly part of every run. Each
-transient deck prints its own CPU time (cpu_seconds), and after
-`signoff run` the Makefile prints the table of every run with
-`tools/cost.tcl`; .ci/run ends with the shell's `times`. The figures below
-are read from CI's own log of `make test` on a clean clone of commit
-d77950e, on this machine kind with 8 cores and one ngspice thread a run.
+transient deck prints its own CPU time (cpu_seconds) with its Newton
+iterations and time points, and after `signoff run` the Makefile prints the
+table of every run with `tools/cost.tcl`; .ci/run ends with the shell's
+`times`. The figures below are read from CI's own log of `make test` on a
+clean clone of commit c1ab6d7, on this machine kind with 8 cores and one
+ngspice thread a run, while one other simulation job shared the machine.
 The table gives the CPU-minutes of each run at each corner.
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|---|
-| dc, -0.25 V | 0.5 us pre-roll and 161 clocks, 3.0 us | 5.43 | 5.38 | 4.68 | 10.82 | 5.13 | |
-| dc, +0.25 V | as above | 5.58 | 5.42 | 4.78 | 11.10 | 5.18 | 63.5 |
-| testmode | 9.75 us | 11.78 | 12.77 | 10.65 | 20.62 | 11.88 | 67.7 |
-| startup | 1 us ramp and 3.5 us | 3.90 | 4.43 | 3.45 | 6.03 | 4.38 | 22.2 |
-| ring | 2 us | 2.20 | 2.23 | 2.02 | 3.53 | 2.00 | 12.0 |
-| planted fault dac_polarity, dc at tt | 3.0 us, two runs | 4.70 / 4.90 | | | | | 9.6 |
-| offset (30 samples), noise, stability | operating point and AC | untimed | | | | | |
+| dc, -0.25 V | 0.5 us pre-roll and 161 clocks, 3.0 us | 6.28 | 6.83 | 5.70 | 8.97 | 6.37 | |
+| dc, +0.25 V | as above | 6.25 | 6.88 | 5.90 | 9.40 | 6.02 | 68.6 |
+| testmode | 9.75 us | 11.80 | 12.38 | 10.98 | 18.40 | 12.12 | 65.7 |
+| startup | 1 us ramp and 3.5 us | 3.48 | 3.87 | 3.08 | 5.38 | 3.80 | 19.6 |
+| ring | 2 us | 1.82 | 1.87 | 1.67 | 3.38 | 1.92 | 10.7 |
+| planted fault dac_polarity, dc at tt | 3.0 us, two runs | 4.83 / 5.02 | | | | | 9.9 |
+| core_phase, extracted vco_core (core.toml) | 64 samples | 0.88 | 0.73 | 0.78 | 0.90 | 0.82 | 4.1 |
+| planted layout fault, core_phase | as above | 0.95 | 0.78 | 0.95 | 0.95 | 0.88 | 4.5 |
+| offset (30 samples), noise, stability, DRC, LVS, extraction | operating point, AC, layout checks | untimed | | | | | |
 
-The timed runs add up to 175.0 CPU-minutes, and the whole of CI took 176.7
+The timed runs add up to 183.0 CPU-minutes, and the whole of CI took 186.0
 CPU-minutes (user and system time from `times`) and 40 minutes of wall time
-on 8 cores. That is inside the budget of 180 CPU-minutes in all, but with no
-margin, and two test-mode runs exceed the 12-minute limit of one run (20.6
-at ff_cold, 12.8 at ss_cold), which signoff/pending carries. The test-mode
-run went from 32.5 to 11.8 CPU-minutes at tt once the deck's tolerance was
-really in force (ngspice resets trtol to 1 when XSPICE devices are present,
-Design failures, section 6.5) and its 0.25 ns print step no longer capped
-the time step. The dc deck has a 1 ns tmax, which took it from 5.2 to 4.5
-CPU-minutes at tt; the ff_cold runs cost twice the others. A whole-circuit
+on 8 cores. That is over the budget of 180 CPU-minutes in all, and three
+test-mode runs exceed the 12-minute limit of one run (18.4 at ff_cold, 12.4
+at ss_cold, 12.1 at ff_hot), which signoff/pending carries. The drawn core's
+configuration added 8.6 CPU-minutes of simulation to CI. The ff_cold runs
+cost most because the kit's dfxtp_1 and the DAC's switching double the
+Newton iterations a time point at ff and -40 C, which no simulator option
+cuts without moving the figures (Design failures, section 6.8). Every run
+also spends about 30 CPU-seconds reading the kit's models. A whole-circuit
 run is 897 BSIM4 devices, of which vco_core holds 314, range_lock 215 and
-phase_decode 136, so further cuts must come from the cells.
+phase_decode 136.
 
 ## 7. Open items
 

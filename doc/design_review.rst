@@ -290,9 +290,10 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
        prints its CPU time, and ``tools/cost.tcl`` prints the table of a run
        in CI's log.
      - testmode at tt from 32.5 to 11.8 CPU-minutes. CI on a clean clone of
-       c1ab6d7: 186.0 CPU-minutes in all and 40 minutes on 8 cores, over the
-       180 of the budget; testmode 18.4 (ff_cold), 12.4 (ss_cold) and 12.1
-       (ff_hot) CPU-minutes, over the 12-minute limit. At ff and -40 C the
+       8ea6bf7: 175.2 CPU-minutes in all and 34 minutes on 8 cores, within
+       the 180 of the budget; testmode at ff_cold 16.6 CPU-minutes, over the
+       12-minute limit (186.0 and 18.4 in the run of c1ab6d7, which shared
+       the machine with another job). At ff and -40 C the
        kit's dfxtp_1 and the DAC's switching double the Newton iterations a
        time point, which no simulator option cuts without moving the
        figures (Design failures, section 6.8). README section 6.
@@ -316,10 +317,15 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
    * - RV6
      - The start-up bench could not measure.
      - serious
-     - Open. A per-clock measure with final values from 3 us after 1.7 V
-       and a replica check was built with the reworked lock and went out
-       with it. The ramp is now 1 us.
-     - startup: not measured (pending list).
+     - Open. The measure is fixed: each quantity is read once a clock at a
+       fixed phase, the final values come from the last 0.6 us of the same
+       run, which ends 3.3 us after the 1 us ramp, and the replica must be
+       in its window at the end (tools/startup_post.tcl, tested). The
+       stage-1 lock does not settle in that record, so the row is still not
+       met; a lock that acquires from a preset did not land (RV2, RV13).
+     - startup in CI: at tt, ss_hot and ff_cold the replica makes fewer
+       than eight cycles in the last 0.6 us (below 15 MHz or stopped); at
+       ss_cold it ends at 64.3 MHz and at ff_hot at 128.1 MHz, aliased.
    * - RV7
      - a = 0.67 and INL 0.70 % at tt.
      - serious

@@ -83,7 +83,7 @@ Every figure below comes from the schematic with estimated wire loads: the
 drawn vco_core is signed off alone (section 5) but is not yet simulated in
 the whole circuit, and the model does not exist yet. The rows of the
 specification were read from `make test` on a clean clone of commit
-c1ab6d7 (CI's own run, `signoff run signoff/adc.toml`, which ended with
+8ea6bf7 (CI's own run, `signoff run signoff/adc.toml`, which ended with
 SIGNOFF OPEN), and `signoff sim signoff/adc.toml BENCH --corner C` repeats
 any of them. The table gives each row at each corner.
 
@@ -105,10 +105,14 @@ any of them. The table gives each row at each corner.
 
 The misses at ff_hot share one cause: the dc, ring and testmode benches
 start the stage-1 range lock from the tt lock point, which aliases there,
-and the lock runs away. The start-up measure reads the span's
-switched-capacitor ripple and the pump's steps as unsettled, so no corner
-is measured. Three reworked locks that answer both did not land (Design
-failures, sections 2.3 and 2.7 to 2.11), and signoff/pending carries both.
+and the lock runs away. The start-up bench now reads each quantity once a
+clock and checks the replica's window at the end of the record, and the
+stage-1 lock, which climbs from zero at its small step, leaves the replica
+outside its window at every corner there (below 15 MHz or stopped at tt,
+ss_hot and ff_cold, aliased at 64.3 and 128.1 MHz at ss_cold and ff_hot),
+so no corner is measured. Three reworked locks that answer both did not
+land (Design failures, sections 2.3 and 2.7 to 2.11), and signoff/pending
+carries both.
 Since the last landing, Cfb went from 3.0 to 2.25 pF (a = 0.941 at tt), the
 dc deck runs at trtol 7 (Design failures, section 6.9), and the ring bench
 drives the main path to full steering, where it runs within 0.2 % of the
@@ -226,34 +230,35 @@ transient deck prints its own CPU time (cpu_seconds) with its Newton
 iterations and time points, and after `signoff run` the Makefile prints the
 table of every run with `tools/cost.tcl`; .ci/run ends with the shell's
 `times`. The figures below are read from CI's own log of `make test` on a
-clean clone of commit c1ab6d7, on this machine kind with 8 cores and one
-ngspice thread a run, while one other simulation job shared the machine.
-The table gives the CPU-minutes of each run at each corner.
+clean clone of commit 8ea6bf7, on this machine kind with 8 cores and one
+ngspice thread a run. The table gives the CPU-minutes of each run at each
+corner.
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|---|
-| dc, -0.25 V | 0.5 us pre-roll and 161 clocks, 3.0 us | 6.28 | 6.83 | 5.70 | 8.97 | 6.37 | |
-| dc, +0.25 V | as above | 6.25 | 6.88 | 5.90 | 9.40 | 6.02 | 68.6 |
-| testmode | 9.75 us | 11.80 | 12.38 | 10.98 | 18.40 | 12.12 | 65.7 |
-| startup | 1 us ramp and 3.5 us | 3.48 | 3.87 | 3.08 | 5.38 | 3.80 | 19.6 |
-| ring | 2 us | 1.82 | 1.87 | 1.67 | 3.38 | 1.92 | 10.7 |
-| planted fault dac_polarity, dc at tt | 3.0 us, two runs | 4.83 / 5.02 | | | | | 9.9 |
-| core_phase, extracted vco_core (core.toml) | 64 samples | 0.88 | 0.73 | 0.78 | 0.90 | 0.82 | 4.1 |
-| planted layout fault, core_phase | as above | 0.95 | 0.78 | 0.95 | 0.95 | 0.88 | 4.5 |
+| dc, -0.25 V | 0.5 us pre-roll and 161 clocks, 3.0 us | 6.27 | 7.17 | 5.80 | 9.43 | 6.27 | |
+| dc, +0.25 V | as above | 6.43 | 6.97 | 5.78 | 9.88 | 6.00 | 70.0 |
+| testmode | 9.75 us | 10.92 | 11.20 | 10.35 | 16.58 | 10.73 | 59.8 |
+| startup | 1 us ramp and 3.3 us | 3.45 | 3.90 | 2.93 | 5.53 | 3.63 | 19.4 |
+| ring | 2 us | 1.83 | 1.88 | 1.77 | 3.15 | 1.85 | 10.5 |
+| planted fault dac_polarity, dc at tt | 3.0 us, two runs | 3.70 / 3.78 | | | | | 7.5 |
+| core_phase, extracted vco_core (core.toml) | 64 samples | 0.50 | 0.48 | 0.47 | 0.52 | 0.53 | 2.5 |
+| planted layout fault, core_phase | as above | 0.62 | 0.53 | 0.53 | 0.62 | 0.57 | 2.9 |
 | offset (30 samples), noise, stability, DRC, LVS, extraction | operating point, AC, layout checks | untimed | | | | | |
 
-The timed runs add up to 183.0 CPU-minutes, and the whole of CI took 186.0
-CPU-minutes (user and system time from `times`) and 40 minutes of wall time
-on 8 cores. That is over the budget of 180 CPU-minutes in all, and three
-test-mode runs exceed the 12-minute limit of one run (18.4 at ff_cold, 12.4
-at ss_cold, 12.1 at ff_hot), which signoff/pending carries. The drawn core's
-configuration added 8.6 CPU-minutes of simulation to CI. The ff_cold runs
-cost most because the kit's dfxtp_1 and the DAC's switching double the
-Newton iterations a time point at ff and -40 C, which no simulator option
-cuts without moving the figures (Design failures, section 6.8). Every run
-also spends about 30 CPU-seconds reading the kit's models. A whole-circuit
-run is 897 BSIM4 devices, of which vco_core holds 314, range_lock 215 and
-phase_decode 136.
+The timed runs add up to 172.6 CPU-minutes, and the whole of CI took 175.2
+CPU-minutes (user and system time from `times`) and 34 minutes of wall time
+on 8 cores, inside the budget of 180 with little margin. The test-mode run
+at ff_cold (16.6 CPU-minutes) exceeds the 12-minute limit of one run, which
+signoff/pending carries. The CI run of the commit before (c1ab6d7, the
+same circuits and benches but an older start-up measure) took 186.0
+CPU-minutes while another simulation job shared the machine, with the same
+iteration and point counts, so the total moves with the machine's load. The ff_cold runs cost most because the
+kit's dfxtp_1 and the DAC's switching double the Newton iterations a time
+point at ff and -40 C, which no simulator option cuts without moving the
+figures (Design failures, section 6.8). Every run also spends about 30
+CPU-seconds reading the kit's models. A whole-circuit run is 897 BSIM4
+devices, of which vco_core holds 314, range_lock 215 and phase_decode 136.
 
 ## 7. Open items
 

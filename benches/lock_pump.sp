@@ -32,12 +32,18 @@ xs2    clk w2 0 0 vdd vdd r2 sky130_fd_sc_hd__dfxtp_1
 xs3    clk w3 0 0 vdd vdd r3 sky130_fd_sc_hd__dfxtp_1
 
 * ---------------------------------------------------------------- device
-xdut   vdd 0 clk ready nbias r0 r1 r2 r3 vlock range_lock
+* The prescaler sees phase 0 of the stand-in, and the preset amplifier two
+* fixed gate levels; neither acts once the hold has ended.
+vgate  rgate  0      0.30
+vshift rshift 0      0.25
+
+xdut   vdd 0 clk ready nbias r0 r1 r2 r3 w0 rgate rshift vlock range_lock
 cdiv   vlock  0      20f
 
 .control
 set num_threads=1
 tran 50p 1.5u
+meas tran vdet_max max v(xdut.vdet) from=0.7u to=1.45u
 meas tran v1 find v(vlock) at=0.7u
 meas tran v2 find v(vlock) at=1.45u
 let drift_v_per_us = (v2 - v1)/0.75

@@ -1,6 +1,6 @@
 Main ring ceiling
 * ------------------------------------------------------------------------------
-* ring.sp        Main ring frequency at both control extremes
+* ring.sp        Main and replica rings at full steering
 * ------------------------------------------------------------------------------
 
 .include ../cells/bias.spice
@@ -10,10 +10,17 @@ Main ring ceiling
 .include ../cells/range_lock.spice
 
 * ---------------------------------------------------------------- conditions
-* The gates sit at +0.5 V differential for the first microsecond and at
-* -0.5 V for the second, well past full steering both ways.
+* The lock starts held, below every corner's lock point, and has tpre to
+* lock. The main gates then sit where the replica's do (ring side at vss,
+* dump side at vdd) up to tswap, and the other way round after it.
 .param period = 15.625n
-.param vswing = 0.25
+.param tpre   = 2.4u
+.param tswap  = 3.2u
+.param tstop  = 3.6u
+.csparam tpre_cs  = {tpre}
+.csparam tswap_cs = {tswap}
+.csparam tstop_cs = {tstop}
+.csparam tlow_cs  = {tswap + 0.1u}
 
 * ---------------------------------------------------------------- supplies and reference
 vdd    vdd    0      {vdd}
@@ -25,9 +32,9 @@ vclk   clks   0      pulse(0 {vdd} 0.5n 100p 100p {period/2 - 100p} {period})
 rclk   clks   clk    50
 
 * ---------------------------------------------------------------- V-to-I gates through 100 ohm
-vinp   vinps  0      pwl(0 {0.55 + vswing} 1u {0.55 + vswing} 1.01u {0.55 - vswing})
+vinp   vinps  0      pwl(0 {vdd} {tswap} {vdd} {tswap + 10n} 0)
 rinp   vinps  vinp   100
-vinn   vinns  0      pwl(0 {0.55 - vswing} 1u {0.55 - vswing} 1.01u {0.55 + vswing})
+vinn   vinns  0      pwl(0 0 {tswap} 0 {tswap + 10n} {vdd})
 rinn   vinns  vinn   100
 vtm    tm_sel 0      0
 
@@ -35,45 +42,79 @@ vtm    tm_sel 0      0
 xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
 xclock vdd 0 clk clk_buf clk_d clock_delay
 xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
-xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
-xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
+xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 rtick rgate rshift vco_core
+xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 rtick rgate rshift vlock range_lock
+
+* ---------------------------------------------------------------- main samples, next-stage load
+xfm0   clk_buf s0 0 0 vdd vdd fm0 sky130_fd_sc_hd__dfxtp_1
+xfm1   clk_buf s1 0 0 vdd vdd fm1 sky130_fd_sc_hd__dfxtp_1
+xfm2   clk_buf s2 0 0 vdd vdd fm2 sky130_fd_sc_hd__dfxtp_1
+xfm3   clk_buf s3 0 0 vdd vdd fm3 sky130_fd_sc_hd__dfxtp_1
+xxm0   s0 fm0 0 0 vdd vdd km0 sky130_fd_sc_hd__xor2_1
+xxm1   s1 fm1 0 0 vdd vdd km1 sky130_fd_sc_hd__xor2_1
+xxm2   s2 fm2 0 0 vdd vdd km2 sky130_fd_sc_hd__xor2_1
+xxm3   s3 fm3 0 0 vdd vdd km3 sky130_fd_sc_hd__xor2_1
 
 * ---------------------------------------------------------------- slow nodes
+* Bias and span start near their settled values. The lock starts held with
+* vlock low, which is a valid start at every corner; the hold then presets it.
 .ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
 + v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
-+ v(ptail)=0.794 v(vlock)=0.836
-+ v(xlock.vh)={vdd}
++ v(ptail)=0.794 v(vlock)=0.6 v(xlock.vh)=0 v(xlock.vdet)=0
++ v(xvco.mp0)=0.5 v(xvco.mn0)=0 v(xvco.mp1)=0 v(xvco.mn1)=0.5
++ v(xvco.rp0)=0.5 v(xvco.rn0)=0 v(xvco.rp1)=0 v(xvco.rn1)=0.5
 
 .options klu bypass=1 reltol=3e-3 trtol=20
 
 .control
 set num_threads=1
-save v(xvco.mp0) v(xvco.mn0) v(xvco.rp0) v(xvco.rn0) v(vlock)
-tran 0.25n 2u 0 1n
+save v(xvco.mp0) v(xvco.mn0) v(xvco.rp0) v(xvco.rn0) v(vlock) v(xlock.vdet) v(xlock.vh) v(xlock.full) v(xlock.c0) v(xlock.c1) v(xlock.c2) v(xlock.c3)
+save @m.xvco.xdr.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xvco.xdr.xmd.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xvco.xdm.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xvco.xdm.xmd.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 0.25n $&tstop_cs
+
+* ---------------------------------------------------------------- rates
+* Ring side low: every rising crossing of phase 0 from tpre to tswap counts.
 let main = v(xvco.mp0) - v(xvco.mn0)
 let replica = v(xvco.rp0) - v(xvco.rn0)
-meas tran th1 when main=0 rise=1 from=0.6u
-meas tran th9 when main=0 rise=9 from=0.6u
+meas tran th1  when main=0 rise=1  from=$&tpre_cs
+meas tran th17 when main=0 rise=17 from=$&tpre_cs
+meas tran tr1  when replica=0 rise=1  from=$&tpre_cs
+meas tran tr17 when replica=0 rise=17 from=$&tpre_cs
+let fhigh_mhz = 16/(th17 - th1)/1e6
+let freplica_mhz = 16/(tr17 - tr1)/1e6
+let main_to_replica_pct = 100*(fhigh_mhz - freplica_mhz)/freplica_mhz
+
+* Ring side high: the main ring may stop, which reads as zero. A stopped
+* ring still crosses zero on clock feedthrough, so a swing under 0.2 V counts
+* as stopped.
 let tl1 = 0
 let tl3 = 1
-meas tran tl1 when main=0 rise=1 from=1.6u
-meas tran tl3 when main=0 rise=3 from=1.6u
-meas tran tr1 when replica=0 rise=1 from=0.6u
-meas tran tr9 when replica=0 rise=9 from=0.6u
-let fhigh_mhz = 8/(th9 - th1)/1e6
-let flow_mhz = 2/(tl3 - tl1)/1e6
-let freplica_mhz = 8/(tr9 - tr1)/1e6
+meas tran tl1 when main=0 rise=1 from=$&tlow_cs
+meas tran tl3 when main=0 rise=3 from=$&tlow_cs
+meas tran swing_low pp main from=$&tlow_cs to=$&tstop_cs
+let flow_mhz = (swing_low gt 0.2)*2/(tl3 - tl1)/1e6
 let fmax_mhz = 0.5*(fhigh_mhz + flow_mhz + abs(fhigh_mhz - flow_mhz))
-meas tran vlock_mid find v(vlock) at=0.99u
-print fhigh_mhz flow_mhz freplica_mhz fmax_mhz
-meas tran vlock_0 find v(vlock) at=0.05u
-meas tran vlock_3 find v(vlock) at=0.3u
-meas tran m_max max main from=0.5u to=1u
-meas tran m_min min main from=0.5u to=1u
-meas tran r_max max replica from=0.5u to=1u
 
-* CPU time of this ngspice process, which rusage does not give in this build
-let cpu_seconds = `ps --no-headers -o times -p $$`
-print cpu_seconds
+* ---------------------------------------------------------------- divider split at lock
+let irr = abs(@m.xvco.xdr.xmr.msky130_fd_pr__pfet_01v8_lvt[id])
+let ird = abs(@m.xvco.xdr.xmd.msky130_fd_pr__pfet_01v8_lvt[id])
+let imr = abs(@m.xvco.xdm.xmr.msky130_fd_pr__pfet_01v8_lvt[id])
+let imd = abs(@m.xvco.xdm.xmd.msky130_fd_pr__pfet_01v8_lvt[id])
+let beta_replica = irr/(irr + ird)
+let beta_main = imr/(imr + imd)
+meas tran beta avg beta_replica from=$&tpre_cs to=$&tswap_cs
+meas tran beta_m avg beta_main from=$&tpre_cs to=$&tswap_cs
+meas tran iring_ua avg irr from=$&tpre_cs to=$&tswap_cs
+meas tran imain_ua avg imr from=$&tpre_cs to=$&tswap_cs
+meas tran vlock_lock avg v(vlock) from=$&tpre_cs to=$&tswap_cs
+let iring_ua = iring_ua*1e6
+let imain_ua = imain_ua*1e6
+meas tran full_fraction avg v(xlock.full) from=$&tpre_cs to=$&tswap_cs
+meas tran c0_fraction avg v(xlock.c0) from=$&tpre_cs to=$&tswap_cs
+meas tran c1_fraction avg v(xlock.c1) from=$&tpre_cs to=$&tswap_cs
+meas tran vdet_max max v(xlock.vdet) from=$&tpre_cs to=$&tswap_cs
+wrdata ring_lock.txt v(vlock) v(xlock.vdet) v(xlock.vh)
+print fhigh_mhz flow_mhz freplica_mhz fmax_mhz main_to_replica_pct beta beta_m iring_ua imain_ua
 .endc
 .end

@@ -10,16 +10,19 @@ Start-up on a supply ramp
 .include ../cells/range_lock.spice
 
 * ---------------------------------------------------------------- conditions
-* The record runs 3.5 us past the ramp, and the final values are taken from its
-* last 0.5 us, so a node still moving at the 2 us limit shows as unsettled.
+* The record runs 3.3 us past the end of the ramp, so it ends at least 3 us
+* after the supply reaches 1.7 V, and its last 0.6 us give the final values.
 .param period = 15.625n
 .param tramp  = 1u
 .param tclk   = 0
 .param tgap   = 0
-.param tgapat = {tramp + 1u}
-.param tstop  = {tramp + 3.5u}
-.csparam tstop_cs = {tstop}
-.csparam tfin_cs  = {tstop - 0.5u}
+.param tgapat = 2.4u
+.param tstop  = {tramp + 3.3u}
+.param tfinal = {tstop - 0.6u}
+.csparam tstop_cs  = {tstop}
+.csparam tfinal_cs = {tfinal}
+.csparam period_cs = {period}
+.csparam edge_cs   = {tclk + 0.5n}
 
 * ---------------------------------------------------------------- supply and reference ramps
 vdd    vdd    0      pwl(0 0 {tramp} {vdd})
@@ -27,9 +30,10 @@ vrefs  vrefs  0      pwl(0 0 {tramp} 0.5)
 rrefs  vrefs  vref   1k
 
 * ---------------------------------------------------------------- clock, follows the supply
-* tclk delays the first edge and tgap stops the clock for that long, 1 us
-* after the ramp. The gate's corner times stay increasing when tgap is zero.
+* tclk delays the first edge and tgap stops the clock for that long at tgapat.
 vcku   cku    0      pulse(0 1 {tclk + 0.5n} 100p 100p {period/2 - 100p} {period})
+* The gap's end is kept after its start even when tgap is zero, so the
+* waveform's times always increase.
 vgate  gate   0      pwl(0 1 {tgapat} 1 {tgapat + 1p} {tgap > 0 ? 0 : 1} {tgapat + max(tgap, 2p)} {tgap > 0 ? 0 : 1} {tgapat + max(tgap, 2p) + 1p} 1)
 bclk   clks   0      v = v(cku)*v(gate)*v(vdd)
 rclk   clks   clk    50
@@ -45,34 +49,37 @@ vtm    tm_sel 0      0
 xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
 xclock vdd 0 clk clk_buf clk_d clock_delay
 xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
-xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
-xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
+xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 rtick rgate rshift vco_core
+xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 rtick rgate rshift vlock range_lock
+
+* ---------------------------------------------------------------- defined ring start
+.ic v(xvco.mp0)=0 v(xvco.mn0)=0 v(xvco.rp0)=0 v(xvco.rn0)=0
 
 .options klu bypass=1 reltol=3e-3 trtol=20
 
 .control
 set num_threads=1
-save v(vdd) v(vr) v(srep) v(vlock) v(ready)
+save v(vdd) v(vr) v(srep) v(vlock) v(ready) v(xvco.rp0) v(xvco.rn0)
 tran 1n $&tstop_cs
+
+* ---------------------------------------------------------------- replica at the end
+let replica = v(xvco.rp0) - v(xvco.rn0)
+meas tran tr1  when replica=0 rise=1  from=$&tfinal_cs
+meas tran tr17 when replica=0 rise=17 from=$&tfinal_cs
+let replica_mhz = 16/(tr17 - tr1)/1e6
+meas tran ready_at when v(ready)=0.9 rise=1
+echo "period $&period_cs" > startup_clock.txt
+echo "first_edge $&edge_cs" >> startup_clock.txt
+echo "final_start $&tfinal_cs" >> startup_clock.txt
+echo "replica_mhz $&replica_mhz" >> startup_clock.txt
+
+* linearize starts a new plot, so every figure above is written out first.
 let ibias = v(vr)
 let ispan = v(srep)
 let lock  = v(vlock)
-meas tran ibias_fin avg ibias from=$&tfin_cs to=$&tstop_cs
-meas tran ispan_fin avg ispan from=$&tfin_cs to=$&tstop_cs
-meas tran lock_fin  avg lock  from=$&tfin_cs to=$&tstop_cs
-meas tran ready_at  when v(ready)=0.9 rise=1
-echo "ibias $&ibias_fin" > startup_final.txt
-echo "ispan $&ispan_fin" >> startup_final.txt
-echo "lock $&lock_fin" >> startup_final.txt
-
-* linearize starts a new plot, so every figure above is written out first.
 linearize
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vdd) ibias ispan lock
-
-* CPU time of this ngspice process, which rusage does not give in this build
-let cpu_seconds = `ps --no-headers -o times -p $$`
-print cpu_seconds
 .endc
 .end

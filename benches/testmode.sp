@@ -68,8 +68,8 @@ vinn   inn    0      0.55
 xbias  vdd 0 vref nbias ncas pbias vocm ready_b vr vr bias
 xclock vdd 0 clk clk_buf clk_d clock_delay
 xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
-xvco   vdd 0 clk_buf inp inn ta tb tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
-xlock  vdd 0 clk_buf ready_b nbias r0 r1 r2 r3 vlock range_lock
+xvco   vdd 0 clk_buf inp inn ta tb tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 rtick rgate rshift vco_core
+xlock  vdd 0 clk_buf ready_b nbias r0 r1 r2 r3 rtick rgate rshift vlock range_lock
 xdec   vdd 0 clk_buf s0 s1 s2 s3 code0 code1 code2 code3 phase_decode
 
 * ---------------------------------------------------------------- controller in d_cosim

@@ -38,7 +38,7 @@ rinn  in0   inn  100
 vtst  tst   0    {vcm}
 
 * ---------------------------------------------------------------- device under test
-xdut  vdd 0 clk inp inn tst tst 0 pt vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
+xdut  vdd 0 clk inp inn tst tst 0 pt vlock s0 s1 s2 s3 r0 r1 r2 r3 rtick rgate rshift vco_core
 
 * ---------------------------------------------------------------- next-stage load
 xfm0  clk s0 0 0 vdd vdd fm0 sky130_fd_sc_hd__dfxtp_1

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * range_lock.spice        Replica-code range lock driving vlock
 * ------------------------------------------------------------------------------
-.subckt range_lock vdd vss clk ready nbias r0 r1 r2 r3 vlock
+.subckt range_lock vdd vss clk ready nbias r0 r1 r2 r3 rtick rgate rshift vlock
 
 * ---------------------------------------------------------------- replica code
 * The replica samples come from vco_core. A full code (all four bits) means
@@ -26,15 +26,15 @@ Xdly2   clkd1  vss vss vdd vdd clkd2         sky130_fd_sc_hd__dlygate4sd3_1
 Xwin    clkb   clkd2  vss vss vdd vdd window sky130_fd_sc_hd__and2_1
 
 * ---------------------------------------------------------------- start hold
-* vlock is held at zero until ready, and then for about sixteen clocks while
-* each pump window adds one step to vh. The alias detector empties vh, so a
-* runaway lock is discharged and starts again.
+* The lock is held at its preset until ready, and then for about thirty
+* clocks while each pump window adds one step to vh. The alias detector
+* empties vh, so a runaway lock is preset and starts again.
 Xrst    ready  aliasb vss vss vdd vdd rst    sky130_fd_sc_hd__nand2_1
 Xwinb   window vss vss vdd vdd windowb       sky130_fd_sc_hd__inv_1
 XMt1    ht     pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ timer source, Iu/12
 XMt2    vh     windowb ht    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer switch, one step a window
 XMt3    vh     rst    vss    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer reset
-XCt     vh     vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about 1/16 of the trip level a step
+XCt     vh     vss    sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, about 1/30 of the trip level a step
 Xrunb   vh     vss vss vdd vdd runb          sky130_fd_sc_hd__inv_1
 Xrun    runb   vss vss vdd vdd run           sky130_fd_sc_hd__inv_1
 
@@ -43,28 +43,80 @@ Xdnon   window full   run  vss vss vdd vdd dnon sky130_fd_sc_hd__and3_1
 Xupon   window fullb  run  vss vss vdd vdd upb  sky130_fd_sc_hd__nand3_1
 
 * ---------------------------------------------------------------- pump
-* A full code pulls one unit, any other code pushes seven, so the replica
-* settles where seven clocks in eight are full (mean code 3.875, 31 MHz). The
-* ratio enters the lock point only through p(full), which makes it forgiving.
-XMd1    idn    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.65 L=6    nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ down unit, about Iu/12 off the large nbias device
+* A full code pulls a unit and a half, any other code pushes seven. The up
+* step also carries the charge stored on iup, so the measured steps settle
+* the replica near seven clocks in eight full (31 MHz), well clear of the
+* 32 MHz edge that one up step (about 0.6 MHz) must never cross.
+* The down unit is steered to vdd between windows. Left idle, it fell into
+* triode and its channel charge went into the first moment of every window,
+* which made the down step 1.04 mV against 3.42 mV up at tt and put the
+* replica at 30.1 MHz.
+XMd1    idn    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.98 L=6    nf=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 $ down unit, Iu/8 off the large nbias device
 XMd2    vlock  dnon   idn    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ down switch, small for low injection
-XMr1    pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.65 L=6    nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ up reference, as the down unit
+XMd3    vdd    dnonb  idn    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit to vdd between windows
+Xdnonb  dnon   vss vss vdd vdd dnonb         sky130_fd_sc_hd__inv_1
+XMr1    pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.65 L=6    nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ up reference, Iu/12
 XMr2    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, low VSD so the source reaches 1.4 V
 XMu1    iup    pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=14   L=1    nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ up source, seven units
 XMu2    vlock  upb    iup    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ up switch
-XMh     vlock  hold   vss    vss  sky130_fd_pr__nfet_01v8   W=1    L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold discharge
-Xholdn  runb   vss vss vdd vdd hold          sky130_fd_sc_hd__buf_1
 XCl     vlock  vss    sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, about 6 mV a seven-unit step
 
+* ---------------------------------------------------------------- preset amplifier
+* While the lock is held, a copy of the divider's steering pair drives vlock
+* until the replica divider's shifted gate (rshift) stands where the ring
+* side would carry a quarter of the current. Both pairs run in weak
+* inversion, so the 3:1 width ratio sets beta near 0.25 at every corner.
+XMs1    ps     pref   vdd    vdd  sky130_fd_pr__pfet_01v8     W=40  L=1    nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail, twenty units, 8 V/us into the loop capacitor
+XMs2    pt     run    ps     vdd  sky130_fd_pr__pfet_01v8     W=4   L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ enable, on while held
+XMsa    pm     rgate  pt     pt   sky130_fd_pr__pfet_01v8_lvt W=72  L=1    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ ring side, three times the dump side
+XMsb    po     rshift pt     pt   sky130_fd_pr__pfet_01v8_lvt W=24  L=1    nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ dump side
+XMsm    pm     pm     vss    vss  sky130_fd_pr__nfet_01v8     W=4   L=1    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ mirror diode
+XMso    po     pm     vss    vss  sky130_fd_pr__nfet_01v8     W=4   L=1    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ mirror output
+XMsc    pm     run    vss    vss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the mirror off while the lock runs
+
+* The output is switched as well, because with the tail off the pair would
+* still conduct from vlock through pt into the clamped mirror.
+XMsn    po     runb   vlock  vss  sky130_fd_pr__nfet_01v8     W=1   L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMsp    po     run    vlock  vdd  sky130_fd_pr__pfet_01v8     W=2   L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
 * ---------------------------------------------------------------- alias detector
-* Lock points lie below 1.4 V, so vlock one threshold above the inverter's
-* trip point (about 1.5 V) means the replica ran past half the clock and the
-* pump is running away.
-XMa1    vdd    vlock  vsh    vss  sky130_fd_pr__nfet_01v8   W=1    L=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, shifts vlock down one VGS
-XMa2    vsh    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.65 L=6    nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ follower load, as the down unit
-Xalias  vsh    vss vss vdd vdd aliasb        sky130_fd_sc_hd__inv_1
+* A Johnson count of the replica's own edges, synchronised to clk by two
+* flip-flops. Each bit that changed in a clock adds fifteen units to vdet and
+* every clock removes eight, so vdet climbs only above 8/15 of a step a clock
+* (34.1 MHz) and needs at least 32 clocks to trip at the fastest replica
+* (93 MHz at ff_hot). A gap in clk lets one window add at most two steps,
+* about a tenth of the trip, so the first clock after a gap never trips it.
+Xjb     j1     vss vss vdd vdd j1b           sky130_fd_sc_hd__inv_1
+Xj0     rtick  j1b    vss vss vdd vdd j0     sky130_fd_sc_hd__dfxtp_1
+Xj1     rtick  j0     vss vss vdd vdd j1     sky130_fd_sc_hd__dfxtp_1
+Xy0a    clk    j0     vss vss vdd vdd y0a    sky130_fd_sc_hd__dfxtp_1
+Xy0b    clk    y0a    vss vss vdd vdd y0     sky130_fd_sc_hd__dfxtp_1
+Xz0     clk    y0     vss vss vdd vdd z0     sky130_fd_sc_hd__dfxtp_1
+Xy1a    clk    j1     vss vss vdd vdd y1a    sky130_fd_sc_hd__dfxtp_1
+Xy1b    clk    y1a    vss vss vdd vdd y1     sky130_fd_sc_hd__dfxtp_1
+Xz1     clk    y1     vss vss vdd vdd z1     sky130_fd_sc_hd__dfxtp_1
+Xstep0  y0     z0     vss vss vdd vdd e0     sky130_fd_sc_hd__xor2_1
+Xstep1  y1     z1     vss vss vdd vdd e1     sky130_fd_sc_hd__xor2_1
+Xadd0   window e0     vss vss vdd vdd a0b    sky130_fd_sc_hd__nand2_1
+Xadd1   window e1     vss vss vdd vdd a1b    sky130_fd_sc_hd__nand2_1
+
+XMe1    ie0    pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=30   L=1    nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ fifteen units a changed bit
+XMe2    vdet   a0b    ie0    vdd  sky130_fd_pr__pfet_01v8   W=1    L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMe3    ie1    pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=30   L=1    nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ fifteen units a changed bit
+XMe4    vdet   a1b    ie1    vdd  sky130_fd_pr__pfet_01v8   W=1    L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XMe5    ie2    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=5.2  L=6    nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ eight units every clock
+XMe6    vdet   window ie2    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XMe7    vdet   runb   vss    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties vdet during the hold
+XCe     vdet   vss    sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, about 440 units to the trip at ff_hot and 220 at ss_cold
+Xtrip   vdet   vss vss vdd vdd aliasb        sky130_fd_sc_hd__inv_1
+
+* vdet climbs a few millivolts a clock, so the trip is made regenerative: once
+* aliasb falls, vdet is pulled on to vdd and the reset of vh completes. The
+* hold's own pull-down on vdet overpowers it.
+XMe8    vdet   aliasb vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trip latch, weak
 
 * ---------------------------------------------------------------- wiring
 Cwv     vlock  vss    30f   $ wire estimate, to both dividers
 Cwi     window vss    5f    $ wire estimate
+Cwt     rtick  vss    5f    $ wire estimate, from the replica comparator
 .ends range_lock

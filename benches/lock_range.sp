@@ -50,8 +50,8 @@ xsr1   vdd 0 sclk rp1 rn1 r1 rb1 saff
 xsr2   vdd 0 sclk rp2 rn2 r2 rb2 saff
 xsr3   vdd 0 sclk rp3 rn3 r3 rb3 saff
 
-.ic v(vr)=0.497 v(nbias)=0.982 v(ncas)=1.44 v(pbias)=0.268 v(vocm)=0.548
-+ v(xbias.pg)=0.403 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402 v(ptail)=0.794
+.ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
++ v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402 v(ptail)=0.794
 + v(rp0)=0.5 v(rn0)=0 v(rp1)=0 v(rn1)=0.5 v(rp2)=0.5 v(rn2)=0 v(rp3)=0 v(rn3)=0.5
 
 .options klu bypass=1 reltol=3e-3 trtol=20

@@ -45,8 +45,8 @@ xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2
 xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 rtick rgate rshift vlock range_lock
 
 * ---------------------------------------------------------------- start
-.ic v(vr)=0.497 v(nbias)=0.982 v(ncas)=1.44 v(pbias)=0.268 v(vocm)=0.548
-+ v(xbias.pg)=0.403 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
+.ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
++ v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
 + v(ptail)=0.794 v(vlock)={vstart*vdd} v(xlock.vh)={vdd} v(xlock.vdet)=0
 + v(xvco.mp0)=0.5 v(xvco.mn0)=0 v(xvco.mp1)=0 v(xvco.mn1)=0.5
 + v(xvco.rp0)=0.5 v(xvco.rn0)=0 v(xvco.rp1)=0 v(xvco.rn1)=0.5
@@ -55,7 +55,7 @@ xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 rtick rgate rshift vlock range_lock
 
 .control
 set num_threads=1
-save v(xvco.rp0) v(xvco.rn0) v(vlock) v(xlock.vdet) v(xlock.vh)
+save v(xvco.rp0) v(xvco.rn0) v(vlock) v(xlock.vdet) v(xlock.vh) v(rtick) v(xlock.j0) v(xlock.y0) v(xlock.e0) v(xlock.e1)
 tran 0.25n $&tstop_cs
 
 * ---------------------------------------------------------------- replica rate window by window

@@ -64,12 +64,14 @@ XCl     vlock  vss    sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, about 6 mV a 
 * ---------------------------------------------------------------- preset amplifier
 * While the lock is held, a copy of the divider's steering pair drives vlock
 * until the replica divider's shifted gate (rshift) stands where the ring
-* side would carry a quarter of the current. Both pairs run in weak
-* inversion, so the 3:1 width ratio sets beta near 0.25 at every corner.
+* side would carry a seventh of the current. Both pairs run in weak
+* inversion, so the 6:1 width ratio sets beta near 0.14 at every corner,
+* below the lock point at ff_hot (0.22) and above the current at which the
+* ring stops there.
 XMs1    ps     pref   vdd    vdd  sky130_fd_pr__pfet_01v8     W=40  L=1    nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail, twenty units, 8 V/us into the loop capacitor
 XMs2    pt     run    ps     vdd  sky130_fd_pr__pfet_01v8     W=4   L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ enable, on while held
-XMsa    pm     rgate  pt     pt   sky130_fd_pr__pfet_01v8_lvt W=72  L=1    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ ring side, three times the dump side
-XMsb    po     rshift pt     pt   sky130_fd_pr__pfet_01v8_lvt W=24  L=1    nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ dump side
+XMsa    pm     rgate  pt     pt   sky130_fd_pr__pfet_01v8_lvt W=72  L=1    nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ ring side, six times the dump side
+XMsb    po     rshift pt     pt   sky130_fd_pr__pfet_01v8_lvt W=12  L=1    nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ dump side
 XMsm    pm     pm     vss    vss  sky130_fd_pr__nfet_01v8     W=4   L=1    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ mirror diode
 XMso    po     pm     vss    vss  sky130_fd_pr__nfet_01v8     W=4   L=1    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ mirror output
 XMsc    pm     run    vss    vss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the mirror off while the lock runs
@@ -81,11 +83,7 @@ XMsp    po     run    vlock  vdd  sky130_fd_pr__pfet_01v8     W=2   L=0.15 nf=1 
 
 * ---------------------------------------------------------------- alias detector
 * A Johnson count of the replica's own edges, synchronised to clk by two
-* flip-flops. Each bit that changed in a clock adds fifteen units to vdet and
-* every clock removes eight, so vdet climbs only above 8/15 of a step a clock
-* (34.1 MHz) and needs at least 32 clocks to trip at the fastest replica
-* (93 MHz at ff_hot). A gap in clk lets one window add at most two steps,
-* about a tenth of the trip, so the first clock after a gap never trips it.
+* flip-flops, so each clock reads how many of its two bits changed.
 Xjb     j1     vss vss vdd vdd j1b           sky130_fd_sc_hd__inv_1
 Xj0     rtick  j1b    vss vss vdd vdd j0     sky130_fd_sc_hd__dfxtp_1
 Xj1     rtick  j0     vss vss vdd vdd j1     sky130_fd_sc_hd__dfxtp_1
@@ -99,20 +97,37 @@ Xstep0  y0     z0     vss vss vdd vdd e0     sky130_fd_sc_hd__xor2_1
 Xstep1  y1     z1     vss vss vdd vdd e1     sky130_fd_sc_hd__xor2_1
 Xadd0   window e0     vss vss vdd vdd a0b    sky130_fd_sc_hd__nand2_1
 Xadd1   window e1     vss vss vdd vdd a1b    sky130_fd_sc_hd__nand2_1
+Xadd0n  a0b    vss vss vdd vdd a0            sky130_fd_sc_hd__inv_1
+Xadd1n  a1b    vss vss vdd vdd a1            sky130_fd_sc_hd__inv_1
 
-XMe1    ie0    pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=30   L=1    nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ fifteen units a changed bit
-XMe2    vdet   a0b    ie0    vdd  sky130_fd_pr__pfet_01v8   W=1    L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XMe3    ie1    pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=30   L=1    nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ fifteen units a changed bit
-XMe4    vdet   a1b    ie1    vdd  sky130_fd_pr__pfet_01v8   W=1    L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XMe5    ie2    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=5.2  L=6    nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ eight units every clock
-XMe6    vdet   window ie2    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+* ---------------------------------------------------------------- judge
+* Charge packets on capacitors, so the trip rests on a capacitor ratio and
+* not on current pulses a fraction of a nanosecond long. While clk is high
+* each up capacitor charges to vdd and the down capacitor empties; in the
+* window each changed bit shares its capacitor with vdet and the down
+* capacitor always does. vdet settles at vdd n Cu / (n Cu + Cd) for n
+* changes a clock, which crosses the inverter's trip near vdd/2 at
+* n = Cd/Cu = 0.65 (42 MHz), over about 32 clocks on Ce. A stopped clock
+* moves no packet, and the first clock after a gap moves at most two, a
+* tenth of the way to the trip.
+XMq0    q0     clkb   vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge while clk is high
+XMq1    q1     clkb   vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMg0n   q0     a0     vdet   vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ share in the window
+XMg0p   q0     a0b    vdet   vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMg1n   q1     a1     vdet   vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMg1p   q1     a1b    vdet   vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCq0    q0     vss    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ Cu, 20 fF with the switches' junctions
+XCq1    q1     vss    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XMqd    qd     clk    vss    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties Cd while clk is high
+XMgd    qd     window vdet   vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vdet stays below 1 V until the trip
+XCqd    qd     vss    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ Cd, 0.65 Cu
 XMe7    vdet   runb   vss    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties vdet during the hold
-XCe     vdet   vss    sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, about 440 units to the trip at ff_hot and 220 at ss_cold
+XCe     vdet   vss    sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1 pF, 32 times Cu + Cd
 Xtrip   vdet   vss vss vdd vdd aliasb        sky130_fd_sc_hd__inv_1
 
-* vdet climbs a few millivolts a clock, so the trip is made regenerative: once
-* aliasb falls, vdet is pulled on to vdd and the reset of vh completes. The
-* hold's own pull-down on vdet overpowers it.
+* vdet climbs a few millivolts a clock near the trip, so the trip is made
+* regenerative: once aliasb falls, vdet is pulled on to vdd and the reset of
+* vh completes. The hold's own pull-down on vdet overpowers it.
 XMe8    vdet   aliasb vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trip latch, weak
 
 * ---------------------------------------------------------------- wiring

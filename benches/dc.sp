@@ -55,14 +55,16 @@ rtb    tbs    tb     1k
 xdut   vdd 0 vinp vinn vref clk tm_sel ta tb code0 code1 code2 code3 adc
 
 * ---------------------------------------------------------------- slow nodes
-* Bias, span and lock start near their settled values, with the start hold
-* already released, so the run needs only a short pre-roll.
+* Bias and span start near their settled values. The lock starts late in
+* its hold with vlock below every corner's preset, so the preset and the
+* acquisition both run inside the pre-roll.
 .ic v(xdut.vr)=0.498 v(xdut.nbias)=0.933 v(xdut.ncas)=1.23 v(xdut.pbias)=0.261
 + v(xdut.vocm)=0.550 v(xdut.xbias.pg)=0.385 v(xdut.xbias.cs)=1.10
 + v(xdut.xspan.vx)=0.403 v(xdut.srep)=0.402 v(xdut.ptail)=0.794
 + v(xdut.vgp)=0.584 v(xdut.vgn)=0.584 v(xdut.outp)=0.55 v(xdut.outn)=0.55
-+ v(xdut.vlock)=0.836
-+ v(xdut.xlock.vh)={vdd}
++ v(xdut.vlock)=0.6 v(xdut.xlock.vh)=0.6 v(xdut.xlock.vdet)=0
++ v(xdut.xvco.mp0)=0.5 v(xdut.xvco.mn0)=0 v(xdut.xvco.mp1)=0 v(xdut.xvco.mn1)=0.5
++ v(xdut.xvco.rp0)=0.5 v(xdut.xvco.rn0)=0 v(xdut.xvco.rp1)=0 v(xdut.xvco.rn1)=0.5
 
 .options klu bypass=1 reltol=3e-3 trtol=20
 

@@ -57,10 +57,11 @@ xxm3   s3 fm3 0 0 vdd vdd km3 sky130_fd_sc_hd__xor2_1
 
 * ---------------------------------------------------------------- slow nodes
 * Bias and span start near their settled values. The lock starts held with
-* vlock low, which is a valid start at every corner; the hold then presets it.
+* vlock low and its hold nearly run out, which is a valid start at every
+* corner; the hold then presets vlock.
 .ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
 + v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
-+ v(ptail)=0.794 v(vlock)=0.6 v(xlock.vh)=0 v(xlock.vdet)=0
++ v(ptail)=0.794 v(vlock)=0.6 v(xlock.vh)=0.6 v(xlock.vdet)=0
 + v(xvco.mp0)=0.5 v(xvco.mn0)=0 v(xvco.mp1)=0 v(xvco.mn1)=0.5
 + v(xvco.rp0)=0.5 v(xvco.rn0)=0 v(xvco.rp1)=0 v(xvco.rn1)=0.5
 

@@ -11,13 +11,15 @@ Test-mode VCO gain
 .include ../cells/phase_decode.spice
 
 * ---------------------------------------------------------------- conditions
-* done rises near 9.33 us, so the run ends about five clocks after the 22nd
-* serial bit.
+* test_en rises after tpre, which covers the lock's hold and acquisition
+* from its preset. done rises 9.23 us later, so the run ends about five
+* clocks after the 22nd serial bit.
 .param period = 15.625n
 .param edge   = 100p
 .param va     = -0.15
 .param vb     = 0.15
-.param tstop  = 9.75u
+.param tpre   = 1.2u
+.param tstop  = {tpre + 9.65u}
 .csparam tstop_cs = {tstop}
 .csparam va_cs    = {va}
 .csparam vb_cs    = {vb}
@@ -33,7 +35,7 @@ rclk   clks   clk    50
 
 * ---------------------------------------------------------------- controller pins
 vrst   rst_n  0      pwl(0 0 20n 0 {20n + edge} {vdd})
-vten   ten    0      pwl(0 0 100n 0 {100n + edge} {vdd})
+vten   ten    0      pwl(0 0 {tpre} 0 {tpre + edge} {vdd})
 vone   one    0      {vdd}
 
 * ---------------------------------------------------------------- tester
@@ -86,8 +88,9 @@ adac   [ddone dsdo dlevel dsel] [done sdo level tm_sel] to_volts
 * ---------------------------------------------------------------- slow nodes
 .ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
 + v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
-+ v(ptail)=0.794 v(vlock)=0.836
-+ v(xlock.vh)={vdd}
++ v(ptail)=0.794 v(vlock)=0.6 v(xlock.vh)=0.6 v(xlock.vdet)=0
++ v(xvco.mp0)=0.5 v(xvco.mn0)=0 v(xvco.mp1)=0 v(xvco.mn1)=0.5
++ v(xvco.rp0)=0.5 v(xvco.rn0)=0 v(xvco.rp1)=0 v(xvco.rn1)=0.5
 
 .options klu bypass=1 reltol=3e-3 trtol=20
 

@@ -27,9 +27,9 @@ Xwin    clkb   clkd2  vss vss vdd vdd window sky130_fd_sc_hd__and2_1
 
 * ---------------------------------------------------------------- start hold
 * The lock is held at its preset until ready, and then for about thirty
-* clocks while each pump window adds one step to vh. The alias detector
+* clocks while each pump window adds one step to vh. Either alias detector
 * empties vh, so a runaway lock is preset and starts again.
-Xrst    ready  aliasb vss vss vdd vdd rst    sky130_fd_sc_hd__nand2_1
+Xrst    ready  aliasb railb vss vss vdd vdd rst sky130_fd_sc_hd__nand3_1
 Xwinb   window vss vss vdd vdd windowb       sky130_fd_sc_hd__inv_1
 XMt1    ht     pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ timer source, Iu/12
 XMt2    vh     windowb ht    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer switch, one step a window
@@ -129,6 +129,16 @@ Xtrip   vdet   vss vss vdd vdd aliasb        sky130_fd_sc_hd__inv_1
 * regenerative: once aliasb falls, vdet is pulled on to vdd and the reset of
 * vh completes. The hold's own pull-down on vdet overpowers it.
 XMe8    vdet   aliasb vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trip latch, weak
+
+* ---------------------------------------------------------------- rail detector
+* Where the replica's fastest rate lies between the alias edge (33.4 MHz)
+* and the judge's trip, as at ss_cold (36.8 MHz with the whole tail), the
+* pump holds vlock at its top and the judge never trips. vlock one lvt
+* threshold above the inverter's trip (1.30 to 1.41 V) then resets the lock;
+* every corner's lock point lies at least 0.25 V below it.
+XMa1    vdd    vlock  vsh    vss  sky130_fd_pr__nfet_01v8_lvt W=10  L=0.5  nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ wide follower, near its threshold, trips at 1.30 to 1.41 V
+XMa2    vsh    nbias  vss    vss  sky130_fd_pr__nfet_01v8     W=0.65 L=6   nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ follower load, Iu/12
+Xrail   vsh    vss vss vdd vdd railb         sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- wiring
 Cwv     vlock  vss    30f   $ wire estimate, to both dividers

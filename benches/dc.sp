@@ -16,7 +16,7 @@ Whole-circuit DC transfer and test-mode exit
 .param vcm    = 0.9
 .param vrefv  = 0.5
 .param period = 15.625n
-.param tpre   = 0.5u
+.param tpre   = 1.0u
 .csparam vin_cs    = {vin}
 .csparam vdd_cs    = {vdd}
 .csparam vref_cs   = {vrefv}

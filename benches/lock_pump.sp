@@ -3,6 +3,8 @@ Range-lock pump drift
 * lock_pump.sp        Range-lock pump drift against replica rate
 * ------------------------------------------------------------------------------
 
+.include ../cells/bias.spice
+.include ../cells/saff.spice
 .include ../cells/range_lock.spice
 
 * ---------------------------------------------------------------- conditions
@@ -15,9 +17,9 @@ Range-lock pump drift
 vdd    vdd    0      {vdd}
 vclk   clks   0      pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
 rclk   clks   clk    50
-vrdy   ready  0      pwl(0 0 10n 0 10.1n {vdd})
-inb    vdd    nbias  19.53u
-xnb    nbias  nbias  0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vrefs  vrefs  0      0.5
+rrefs  vrefs  vref   1k
+xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
 
 * ---------------------------------------------------------------- replica stand-in
 * Four phases an eighth of a cycle apart, sampled by flip-flops as the saffs
@@ -40,9 +42,15 @@ vshift rshift 0      0.25
 xdut   vdd 0 clk ready nbias r0 r1 r2 r3 w0 rgate rshift vlock range_lock
 cdiv   vlock  0      20f
 
+* Bias settled and the hold already run out, so vlock moves only by the pump
+* from its start at 0.8 V.
+.ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
++ v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(vlock)=0.8 v(xdut.vh)={vdd} v(xdut.vdet)=0
++ v(xdut.vref)={0.2727*vdd}
+
 .control
 set num_threads=1
-tran 50p 1.5u
+tran 0.1n 1.5u 0 0.1n
 meas tran vdet_max max v(xdut.vdet) from=0.7u to=1.45u
 meas tran v1 find v(vlock) at=0.7u
 meas tran v2 find v(vlock) at=1.45u

@@ -55,8 +55,9 @@ xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 rtick rgate rshift vlock range_lock
 
 .control
 set num_threads=1
-save v(xvco.rp0) v(xvco.rn0) v(vlock) v(xlock.vdet) v(xlock.vh) v(rtick) v(xlock.j0) v(xlock.y0) v(xlock.e0) v(xlock.e1)
+save v(xvco.rp0) v(xvco.rn0) v(vlock) v(xlock.vdet) v(xlock.vref) v(xlock.railb) v(xlock.vh)
 tran 0.25n $&tstop_cs
+wrdata lock_trace.txt v(vlock) v(xlock.vdet) v(xlock.vref) v(xlock.railb) v(xlock.vh)
 
 * ---------------------------------------------------------------- replica rate window by window
 * Each window's rate is four whole cycles over their span, zero when the

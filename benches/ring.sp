@@ -14,9 +14,9 @@ Main ring ceiling
 * lock. The main gates then sit where the replica's do (ring side at vss,
 * dump side at vdd) up to tswap, and the other way round after it.
 .param period = 15.625n
-.param tpre   = 2.4u
-.param tswap  = 3.2u
-.param tstop  = 3.6u
+.param tpre   = 1.2u
+.param tswap  = 1.8u
+.param tstop  = 2.2u
 .csparam tpre_cs  = {tpre}
 .csparam tswap_cs = {tswap}
 .csparam tstop_cs = {tstop}

@@ -18,7 +18,7 @@ Test-mode VCO gain
 .param edge   = 100p
 .param va     = -0.15
 .param vb     = 0.15
-.param tpre   = 1.2u
+.param tpre   = 1.0u
 .param tstop  = {tpre + 9.65u}
 .csparam tstop_cs = {tstop}
 .csparam va_cs    = {va}

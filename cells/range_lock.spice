@@ -42,6 +42,13 @@ Xrun    runb   vss vss vdd vdd run           sky130_fd_sc_hd__inv_1
 Xdnon   window full   run  vss vss vdd vdd dnon sky130_fd_sc_hd__and3_1
 Xupon   window fullb  run  vss vss vdd vdd upb  sky130_fd_sc_hd__nand3_1
 
+* Acquisition aid: where neither bit 0 nor bit 1 toggled, the code is at
+* most two and the replica below about 20 MHz, so a further twenty-eight
+* units push. Near the lock point every code is three or four and the aid
+* never acts, so the tracking step stays small.
+Xslow   c0     c1     vss vss vdd vdd slow          sky130_fd_sc_hd__nor2_1
+Xboost  window slow   run  vss vss vdd vdd boostb   sky130_fd_sc_hd__nand3_1
+
 * ---------------------------------------------------------------- pump
 * A full code pulls a unit and a half, any other code pushes seven. The up
 * step also carries the charge stored on iup, so the measured steps settle
@@ -57,9 +64,19 @@ XMd3    vdd    dnonb  idn    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 a
 Xdnonb  dnon   vss vss vdd vdd dnonb         sky130_fd_sc_hd__inv_1
 XMr1    pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.65 L=6    nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ up reference, Iu/12
 XMr2    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, low VSD so the source reaches 1.4 V
+* The up sources are steered to vss between windows as the down unit is to
+* vdd. Switched off instead, iup charged to vdd and its drain charge went
+* into vlock with every up step, which made the step depend on the window's
+* width and the lock point on the corner.
 XMu1    iup    pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=14   L=1    nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ up source, seven units
 XMu2    vlock  upb    iup    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ up switch
-XCl     vlock  vss    sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, about 6 mV a seven-unit step
+XMu3    vss    up     iup    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers the unit to vss between windows
+Xupn    upb    vss vss vdd vdd up            sky130_fd_sc_hd__inv_1
+XMb1    ibst   pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=56   L=1    nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ acquisition aid, twenty-eight units
+XMb2    vlock  boostb ibst   vdd  sky130_fd_pr__pfet_01v8   W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ aid switch
+XMb3    vss    boost  ibst   vdd  sky130_fd_pr__pfet_01v8   W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ steers the aid to vss between windows
+Xboostn boostb vss vss vdd vdd boost         sky130_fd_sc_hd__inv_1
+XCl     vlock  vss    sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, 0.6 to 1 % of the ceiling a seven-unit step
 
 * ---------------------------------------------------------------- preset amplifier
 * While the lock is held, a copy of the divider's steering pair drives vlock
@@ -101,34 +118,39 @@ Xadd0n  a0b    vss vss vdd vdd a0            sky130_fd_sc_hd__inv_1
 Xadd1n  a1b    vss vss vdd vdd a1            sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- judge
-* Charge packets on capacitors, so the trip rests on a capacitor ratio and
-* not on current pulses a fraction of a nanosecond long. While clk is high
-* each up capacitor charges to vdd and the down capacitor empties; in the
-* window each changed bit shares its capacitor with vdet and the down
-* capacitor always does. vdet settles at vdd n Cu / (n Cu + Cd) for n
-* changes a clock, which crosses the inverter's trip near vdd/2 at
-* n = Cd/Cu = 0.65 (42 MHz), over about 32 clocks on Ce. A stopped clock
-* moves no packet, and the first clock after a gap moves at most two, a
-* tenth of the way to the trip.
+* Charge packets on capacitors. While clk is high each up capacitor charges
+* to vdd and the down capacitors empty; in the window each changed bit shares
+* its up capacitor with vdet, and the down capacitor always does. vdet settles
+* at vdd n Cu / (n Cu + Cd) for n changes a clock, over about forty clocks
+* on Ce. A reference branch of the same build shares Cr = 0.5625 Cu every
+* window, so vref stands where vdet would at n = 0.5625 (36 MHz), and a
+* sampler compares the two once a clock. The trip therefore rests on a
+* capacitor ratio, not on a gate's threshold. A stopped clock moves no
+* packet, and the first clock after a gap moves at most two, about half the
+* 43 mV between vdet at the window's top (31.8 MHz) and vref.
 XMq0    q0     clkb   vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge while clk is high
 XMq1    q1     clkb   vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMqr    qr     clkb   vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMg0n   q0     a0     vdet   vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ share in the window
 XMg0p   q0     a0b    vdet   vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMg1n   q1     a1     vdet   vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMg1p   q1     a1b    vdet   vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCq0    q0     vss    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ Cu, 20 fF with the switches' junctions
-XCq1    q1     vss    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XMgrn   qr     window vref   vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgrp   qr     windowb vref  vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCq0    q0     vss    sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ Cu, 11.5 fF
+XCq1    q1     vss    sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCqr    qr     vss    sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ Cr, 0.5625 Cu
 XMqd    qd     clk    vss    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties Cd while clk is high
-XMgd    qd     window vdet   vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vdet stays below 1 V until the trip
-XCqd    qd     vss    sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ Cd, 0.65 Cu
+XMqe    qe     clk    vss    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgd    qd     window vdet   vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ both levels stay near 0.5 V
+XMge    qe     window vref   vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCqd    qd     vss    sky130_fd_pr__cap_mim_m3_1 w=2.94 l=2.94 $ Cd, 1.5 Cu, keeps both levels low for the sampler
+XCqe    qe     vss    sky130_fd_pr__cap_mim_m3_1 w=2.94 l=2.94
 XMe7    vdet   runb   vss    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties vdet during the hold
-XCe     vdet   vss    sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1 pF, 32 times Cu + Cd
-Xtrip   vdet   vss vss vdd vdd aliasb        sky130_fd_sc_hd__inv_1
-
-* vdet climbs a few millivolts a clock near the trip, so the trip is made
-* regenerative: once aliasb falls, vdet is pulled on to vdd and the reset of
-* vh completes. The hold's own pull-down on vdet overpowers it.
-XMe8    vdet   aliasb vdd    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trip latch, weak
+XCe     vdet   vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Ce, 1 pF
+XCr     vref   vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as Ce, so both rise alike from zero
+Xjudge  vdd vss clk vdet vref over overb saff
+Xtrip   over   vss vss vdd vdd aliasb        sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- rail detector
 * Where the replica's fastest rate lies between the alias edge (33.4 MHz)

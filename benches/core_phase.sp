@@ -36,7 +36,7 @@ vlk    vlks   0      {vlock_level}
 rlk    vlks   vlock  1k
 
 * ---------------------------------------------------------------- device
-xdut   vdd 0 clk inp inn ta tb tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
+xdut   vdd 0 clk inp inn ta tb tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 rtick rgate rshift vco_core
 
 * ---------------------------------------------------------------- next-stage load
 * Three inverter inputs on every sample, the load the core gives each qb.
@@ -64,6 +64,13 @@ xr22   r2 0 0 vdd vdd r22 sky130_fd_sc_hd__inv_1
 xr30   r3 0 0 vdd vdd r30 sky130_fd_sc_hd__inv_1
 xr31   r3 0 0 vdd vdd r31 sky130_fd_sc_hd__inv_1
 xr32   r3 0 0 vdd vdd r32 sky130_fd_sc_hd__inv_1
+
+* The lock's prescaler clocks on rtick. The replica divider's gates are
+* left open, as the main divider's are inside the core: the lock's pump
+* pair on rgate alone moves the replica ring by about 2 %, a difference
+* between the paths that lies outside the drawn core.
+xj0    rtick 0 0 0 vdd vdd j0 sky130_fd_sc_hd__dfxtp_1
+xj1    rtick 0 0 0 vdd vdd j1 sky130_fd_sc_hd__dfxtp_1
 
 * ---------------------------------------------------------------- ring start
 * Stage 0 of each ring starts split, so neither ring sits at its balance point.

@@ -2,7 +2,7 @@
 * divider.spice    Lock-controlled current divider ahead of the ring
 * ------------------------------------------------------------------------------
 
-.subckt divider iin iring idump vlock vdd vss
+.subckt divider iin iring idump vlock vdd vss vc vd
 
 * ---------------------------------------------------------------- ring gate level
 * The ring branch gate sits at vdd/6, low enough that iin stays within the
@@ -14,7 +14,7 @@ xrb   vc    vss     vss  sky130_fd_pr__res_high_po W=0.35 L=66    $ sets vc near
 * The follower lowers vlock by one lvt threshold, so the lock point sits near
 * the middle of the pump range instead of at its floor.
 xfol  vdd   vlock   vd   vss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5 nf=1 ad=1.16  as=1.16   pd=8.58 ps=8.58   $ wide, small and steady level shift
-xfl   vd    vdd     vss  vss  sky130_fd_pr__nfet_01v8     W=0.5  L=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ long load, a few uA of follower bias; W=0.42 L=20 misbehaves at ss, 125 C
+xfl   vd    vdd     vss  vss  sky130_fd_pr__nfet_01v8     W=1    L=15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ long load, about 5 uA so vd slews 2 V/us into the pair; W=0.42 L=20 misbehaves at ss, 125 C
 
 * ---------------------------------------------------------------- steering pair
 * Equal devices split exactly in half whatever the current when vd equals vc.

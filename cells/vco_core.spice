@@ -7,11 +7,11 @@
 .include ring.spice
 .include saff.spice
 
-.subckt vco_core vdd vss clk inp inn ta tb tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3
+.subckt vco_core vdd vss clk inp inn ta tb tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 rtick rgate rshift
 
 * ---------------------------------------------------------------- main path
 xvm   vdd vss inp inn ta tb tm_sel ptail imain vtoi
-xdm   imain vmain vss vlock vdd vss divider
+xdm   imain vmain vss vlock vdd vss mgate mshift divider
 xrm   vmain vss mp0 mp1 mp2 mp3 mn0 mn1 mn2 mn3 ring
 xsm0  vdd vss clk mp0 mn0 s0 sb0 saff
 xsm1  vdd vss clk mp1 mn1 s1 sb1 saff
@@ -22,12 +22,31 @@ xsm3  vdd vss clk mp3 mn3 s3 sb3 saff
 * The dump-side gate sits at vdd and the iout-side gate at vss, so the whole
 * tail reaches the replica divider however far the pair leaves saturation.
 xvr   vdd vss vdd vss vdd vss vss ptail irep vtoi
-xdr   irep vrep vss vlock vdd vss divider
+xdr   irep vrep vss vlock vdd vss rgate rshift divider
 xrr   vrep vss rp0 rp1 rp2 rp3 rn0 rn1 rn2 rn3 ring
 xsr0  vdd vss clk rp0 rn0 r0 rb0 saff
 xsr1  vdd vss clk rp1 rn1 r1 rb1 saff
 xsr2  vdd vss clk rp2 rn2 r2 rb2 saff
 xsr3  vdd vss clk rp3 rn3 r3 rb3 saff
+
+* ---------------------------------------------------------------- phase comparators
+* A continuous-time comparator on phase 0 of the replica clocks the lock's
+* prescaler. The main ring carries an identical one, so both rings see the
+* same load.
+xcb   cbias ptail vdd   vdd  sky130_fd_pr__pfet_01v8     W=8   L=0.5  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3 uA from the tail gate
+xcd   cbias cbias vss   vss  sky130_fd_pr__nfet_01v8     W=2   L=1    nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xrct  rct   cbias vss   vss  sky130_fd_pr__nfet_01v8     W=4   L=1    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ tail, 6 uA
+xrca  rcm   rp0   rct   vss  sky130_fd_pr__nfet_01v8_lvt W=1   L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ lvt, switches on the ring's 0.6 V swing
+xrcb  rco   rn0   rct   vss  sky130_fd_pr__nfet_01v8_lvt W=1   L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xrcm  rcm   rcm   vdd   vdd  sky130_fd_pr__pfet_01v8     W=2   L=0.5  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xrco  rco   rcm   vdd   vdd  sky130_fd_pr__pfet_01v8     W=2   L=0.5  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xrci  rco   vss vss vdd vdd rtick sky130_fd_sc_hd__inv_1
+xmct  mct   cbias vss   vss  sky130_fd_pr__nfet_01v8     W=4   L=1    nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmca  mcm   mp0   mct   vss  sky130_fd_pr__nfet_01v8_lvt W=1   L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmcb  mco   mn0   mct   vss  sky130_fd_pr__nfet_01v8_lvt W=1   L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmcm  mcm   mcm   vdd   vdd  sky130_fd_pr__pfet_01v8     W=2   L=0.5  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmco  mco   mcm   vdd   vdd  sky130_fd_pr__pfet_01v8     W=2   L=0.5  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmci  mco   vss vss vdd vdd mtick sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- complement loads
 * q drives a flip-flop D and an XOR input (6.1 fF); three inverter inputs
@@ -60,5 +79,6 @@ xlr32  rb3 vss vss vdd vdd lr32 sky130_fd_sc_hd__inv_1
 * ---------------------------------------------------------------- wires
 cwm   vmain vss 10f   $ wire estimate
 cwr   vrep  vss 10f
+cwmt  mtick vss 10f   $ wire estimate and the clock pins that rtick drives
 
 .ends vco_core

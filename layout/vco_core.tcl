@@ -169,6 +169,9 @@ proc device_cell {type params} {
 #   spined     full nets that also cross the margin (default: all of them)
 #   margin     room left of the row for the column's spines
 #   width      least width of the block from the row's left end
+#   split      each channel's track spans only that channel's straps
+#   cover      more extent for a track: net or channel,net to a list of
+#              instances (their x span) or x positions
 
 proc base_name {net} {lindex [split $net .] 0}
 
@@ -198,13 +201,15 @@ proc device_kind {type pins} {
 
 proc row_block {block groups {options {}}} {
     global strap_width track_width track_pitch device_gap channel_gap jumper_pitch
-    global block_tracks block_box
+    global block_tracks block_box block_devices
 
     set margin 0
     set width 0
     set pitch $track_pitch
     set full {}
     set spined ""
+    set cover {}
+    set split 0
     set order(up) {}
     set order(down) {}
     dict for {key value} $options {
@@ -250,6 +255,7 @@ proc row_block {block groups {options {}}} {
             box values 0 0 0 0
             getcell $name child 0 0 parent $ox $oy
             identify $instance
+            dict set block_devices $block $instance [list $x [expr {$x + $bx1 - $bx0}]]
             if {$by1 - $by0 > $row_top} {set row_top [expr {$by1 - $by0}]}
             dict for {terminal net} $pins {
                 lassign [dict get $terminals $terminal] tx ty direction
@@ -310,6 +316,7 @@ proc row_block {block groups {options {}}} {
     # straps and jumpers land on the first track of their name
     set half [expr {$strap_width / 2}]
     set extent [dict create]
+    set reach [dict create]
     foreach strap $straps {
         lassign $strap net sx sy direction
         set ty [lindex [dict get $heights $direction,[base_name $net]] 0]
@@ -320,6 +327,7 @@ proc row_block {block groups {options {}}} {
         }
         via1_at $sx $ty
         dict lappend extent $net $sx
+        dict lappend reach $direction,$net $sx
     }
     foreach jumper $jumpers {
         lassign $jumper net jx
@@ -329,6 +337,8 @@ proc row_block {block groups {options {}}} {
         via1_at $jx $ylow
         via1_at $jx $yhigh
         dict lappend extent $net $jx
+        dict lappend reach up,$net $jx
+        dict lappend reach down,$net $jx
     }
 
     # shield tracks of one name are tied together past the row's right end
@@ -363,7 +373,19 @@ proc row_block {block groups {options {}}} {
             } elseif {$net in $full} {
                 set x0 [expr {-$device_gap}]; set x1 $right
             } else {
-                set xs [lsort -integer [dict get $extent $net]]
+                set xs [expr {$split && [dict exists $reach $channel,$net] ?
+                              [dict get $reach $channel,$net] : [dict get $extent $net]}]
+                foreach entry [list $net $channel,$net] {
+                    if {![dict exists $cover $entry]} continue
+                    foreach item [dict get $cover $entry] {
+                        if {[string is integer -strict $item]} {
+                            lappend xs $item
+                        } else {
+                            lappend xs {*}[dict get $block_devices $block $item]
+                        }
+                    }
+                }
+                set xs [lsort -integer $xs]
                 set x0 [expr {[lindex $xs 0] - 100}]
                 set x1 [expr {[lindex $xs end] + 100}]
             }
@@ -387,7 +409,7 @@ proc row_block {block groups {options {}}} {
 # Blocks
 # ------------------------------------------------------------------------------
 
-set column_margin 2400   ;# twelve spines at 1 um plus clearance
+set column_margin 3000   ;# fifteen spines at 1 um plus clearance
 set tg {topc 0 botc 1 viagl 100}
 
 # row-end dummy, every terminal on vss
@@ -395,62 +417,94 @@ proc dummy {instance type params} {
     list $instance $type $params {d vss g vss s vss b vss}
 }
 
-proc ring_block {block width} {
-    global tg column_margin
+# ------------------------------------------------------------------------------
+# Ring slices
+# ------------------------------------------------------------------------------
+#
+# A slice is one ring stage and the sampler that reads it, in one row. The
+# stage takes i.p and i.n and drives op and on, which run straight on to the
+# sampler's input pair, so a ring node has no riser to its sampler. Stages
+# are joined by risers between slices. Every slice is the same cell.
+
+set drive_p [concat {w 6 l 0.35} $tg]
+set drive_n [concat {w 12 l 0.15} $tg]
+set latch_p [concat {w 1.5 l 0.35} $tg]
+set latch_n [concat {w 3 l 0.3} $tg]
+
+proc slice_block {block} {
+    global tg column_margin drive_p drive_n latch_p latch_n
+    set p    sky130_fd_pr__pfet_01v8
+    set n    sky130_fd_pr__nfet_01v8
     set plvt sky130_fd_pr__pfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt
-    set drive_p [concat {w 12 l 0.35} $tg]
-    set drive_n [concat {w 6 l 0.15} $tg]
-    set latch_p [concat {w 3 l 0.35} $tg]
-    set latch_n [concat {w 1.5 l 0.3} $tg]
 
-    # stage k takes p(k-1), n(k-1); stage 0 crosses over from stage 3, and
-    # each stage is mirrored about its middle
-    set devices [list [dummy xdl $nlvt $drive_n]]
-    foreach k {0 1 2 3} {
-        if {$k == 0} {
-            set inp n3; set inn p3
-        } else {
-            set inp p[expr {$k - 1}]; set inn n[expr {$k - 1}]
-        }
-        lappend devices \
-            [list xpp$k    $plvt $drive_p [list d p$k g $inp s vring b vring]] \
-            [list xnp$k    $nlvt $drive_n [list d p$k g $inp s vss b vss]] \
-            [list xpc${k}p $plvt $latch_p [list d p$k g n$k s vring b vring]] \
-            [list xnc${k}p $nlvt $latch_n [list d p$k g n$k s vss b vss]] \
-            [list xnc${k}n $nlvt $latch_n [list d n$k g p$k s vss b vss]] \
-            [list xpc${k}n $plvt $latch_p [list d n$k g p$k s vring b vring]] \
-            [list xnn$k    $nlvt $drive_n [list d n$k g $inn s vss b vss]] \
-            [list xpn$k    $plvt $drive_p [list d n$k g $inn s vring b vring]]
+    # stage mirrored about its middle, a dummy at each end
+    set stage [list \
+        [dummy xsl $nlvt $drive_n] \
+        [list xpp  $plvt $drive_p {d op g i.p s vring b vring}] \
+        [list xnp  $nlvt $drive_n {d op g i.p s vss b vss}] \
+        [list xpcp $plvt $latch_p {d op g on s vring b vring}] \
+        [list xncp $nlvt $latch_n {d op g on s vss b vss}] \
+        [list xncn $nlvt $latch_n {d on g op s vss b vss}] \
+        [list xpcn $plvt $latch_p {d on g op s vring b vring}] \
+        [list xnn  $nlvt $drive_n {d on g i.n s vss b vss}] \
+        [list xpn  $plvt $drive_p {d on g i.n s vring b vring}] \
+        [dummy xsr $nlvt $drive_n] \
+    ]
+
+    # sampler with its input pair next to the stage
+    set sampler {}
+    foreach item {
+        {xia  plvt {w 1 l 0.35}    {d xa g op s tail b tail}}
+        {xib  plvt {w 1 l 0.35}    {d xb g on s tail b tail}}
+        {xtl  p    {w 4 l 0.15}    {d tail g clkb s vdd b vdd}}
+        {xpa  p    {w 1 l 0.15}    {d sa g sb s xa b vdd}}
+        {xpb  p    {w 1 l 0.15}    {d sb g sa s xb b vdd}}
+        {xna  n    {w 0.5 l 0.15}  {d sa g sb s vss b vss}}
+        {xnb  n    {w 0.5 l 0.15}  {d sb g sa s vss b vss}}
+        {xrxa n    {w 0.42 l 0.15} {d xa g clkb s vss b vss}}
+        {xrxb n    {w 0.42 l 0.15} {d xb g clkb s vss b vss}}
+        {xrsa n    {w 0.42 l 0.15} {d sa g clkb s vss b vss}}
+        {xrsb n    {w 0.42 l 0.15} {d sb g clkb s vss b vss}}
+        {xcn  n    {w 1 l 0.15}    {d clkb g clk s vss b vss}}
+        {xcp  p    {w 2 l 0.15}    {d clkb g clk s vdd b vdd}}
+        {xq1p p    {w 2 l 0.15}    {d q1 g sa s vdd b vdd}}
+        {xq2p p    {w 2 l 0.15}    {d q g qb s q1 b vdd}}
+        {xq1n n    {w 0.5 l 0.15}  {d q g sa s vss b vss}}
+        {xq2n n    {w 0.5 l 0.15}  {d q g qb s vss b vss}}
+        {xb2n n    {w 0.5 l 0.15}  {d qb g q s vss b vss}}
+        {xb1n n    {w 0.5 l 0.15}  {d qb g sb s vss b vss}}
+        {xb2p p    {w 2 l 0.15}    {d qb g q s qb1 b vdd}}
+        {xb1p p    {w 2 l 0.15}    {d qb1 g sb s vdd b vdd}}
+    } {
+        lassign $item instance kind size pins
+        lappend sampler [list $instance [set $kind] [concat $size $tg] $pins]
     }
-    lappend devices [dummy xdr $nlvt $drive_n]
+    lappend sampler [dummy xdr $n [concat {w 0.5 l 0.15} $tg]]
 
-    # Every node track sits between vss shields, and the lower order is the
-    # upper one reversed, so each node's jumper has the same length.
-    set nodes {p0 n0 p1 n1 p2 n2 p3 n3}
-    set up {vss vring}
-    foreach node $nodes {lappend up vss $node}
-    lappend up vss
-    set down {}
-    foreach node [lreverse $nodes] {lappend down vss $node}
-    lappend down vss
-    row_block $block [list $devices] [list up $up down $down pitch 240 margin $column_margin width $width \
-        full {vss vring p0 n0 p1 n1 p2 n2 p3 n3} spined {vss vring}]
-    ring_caps $block $nodes
+    # Node tracks sit between quiet tracks. Both nodes span the same stretch
+    # in each channel, from the stage's left end to the far input device.
+    set up   {vring op vss on vdd clkb tail xa xb sa sb q1 qb1 q qb}
+    set down {i vss op vss on vss clk clkb sa sb q qb}
+    set cover {
+        up,op   {xsl xpcn}  up,on   {xsl xpcn}
+        down,op {xsl xib}   down,on {xsl xib}
+        i.p     {xsl xnp}   i.n     {xnn xsr}
+    }
+    row_block $block [list $stage $sampler] [list up $up down $down split 1 cover $cover \
+        margin $column_margin full {vss vdd clk vring}]
+    slice_caps $block
 }
 
-# The node capacitors sit over the gate channel, clear of the row, so that
-# they add no length to the node tracks. Each capacitor is centred on the
-# shield between its stage's two node tracks, so every node track runs under
-# exactly two bottom plates. The top plate drops to its node's track left of
-# the capacitor and the bottom plate to that shield right of it; 1.34 um is
-# kept between every capacitor and foreign met3.
-proc ring_caps {block nodes} {
-    global block_tracks
-    set name mim_4x4
+# Node capacitors over the middle of the stage, clear of the risers at both
+# ends. The top plate rises to its node's upper track and the bottom plate
+# to the vss track above it.
+proc slice_caps {block} {
+    global block_tracks block_devices block_box
+    set name mim_3x3
     cellname create $name
     load $name
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 4 l 4}]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 3 l 3}]
     save $name
     set rects [read_rects $name]
     lassign [bounds [dict create m [dict get $rects mimcapcontact]]] cx0 cy0 cx1 cy1
@@ -458,86 +512,68 @@ proc ring_caps {block nodes} {
 
     load $block
     set tracks [dict get $block_tracks $block]
-    set node_ys {}
-    foreach node $nodes {
-        foreach track [dict get $tracks $node] {
-            if {[lindex $track 0] < 0} {dict set node_ys $node [lindex $track 0]}
-        }
-    }
-
-    set x 980
-    foreach node $nodes {
-        set stage [string index $node 1]
-        set cy [expr {([dict get $node_ys p$stage] + [dict get $node_ys n$stage]) / 2}]
-        set shield $cy
+    set devices [dict get $block_devices $block]
+    set row_top [lindex [lsort -integer -index 0 [dict get $tracks vring]] end 0]
+    set vss_y   [lindex [lsort -integer -index 0 [dict get $tracks vss]] end 0]
+    set middle  [expr {([lindex [dict get $devices xncp] 1] + [lindex [dict get $devices xncn] 0]) / 2}]
+    set gap     200
+    foreach node {op on} side {-1 1} {
+        set track [lindex [lsort -integer -index 0 [dict get $tracks $node]] end]
+        set node_y [lindex $track 0]
+        set cx [expr {$side < 0 ? $middle - $gap / 2 - $px1 : $middle + $gap / 2 - $px0}]
+        set cy [expr {$row_top - 1000 - $py1}]
         box values 0 0 0 0
-        getcell $name child 0 0 parent $x $cy
+        getcell $name child 0 0 parent $cx $cy
         identify xc$node
 
-        # top plate, left
-        set ny [dict get $node_ys $node]
-        set lx [expr {$x - 880}]
-        set vy [expr {$ny + ($cy > $ny ? 100 : -100)}]
-        paint_box metal4 [expr {$lx - 40}] [expr {$cy - 40}] [expr {$x + $cx0 + 40}] [expr {$cy + 40}]
-        paint_box metal4 [expr {$lx - 40}] [expr {min($cy, $vy) - 40}] [expr {$lx + 40}] [expr {max($cy, $vy) + 40}]
-        via3_at $lx $vy
-        paint_box metal3 [expr {$lx - 33}] [expr {min($ny, $vy) - 33}] [expr {$lx + 33}] [expr {max($ny, $vy) + 33}]
-        via2_at $lx $ny
+        # top plate up to the node track
+        set tx [expr {$cx + ($cx0 + $cx1) / 2}]
+        set ty [expr {$cy + ($cy0 + $cy1) / 2}]
+        paint_box metal4 [expr {$tx - 40}] $ty [expr {$tx + 40}] $node_y
+        via3_at $tx $node_y
+        via2_at $tx $node_y
 
-        # bottom plate, right
-        set rx [expr {$x + $px1 + 150}]
-        paint_box metal3 [expr {$x + $px1 - 10}] [expr {$shield - 33}] [expr {$rx + 33}] [expr {$shield + 33}]
-        via2_at $rx $shield
-        set x [expr {$x + 1800}]
+        # bottom plate up to vss at its outer edge
+        set bx [expr {$side < 0 ? $cx + $px0 + 33 : $cx + $px1 - 33}]
+        paint_box metal3 [expr {$bx - 33}] [expr {$cy + $py1 - 10}] [expr {$bx + 33}] [expr {$vss_y + 33}]
+        via2_at $bx $vss_y
     }
     save $block
 }
 
-# Samplers in one row, one group each, on shared vdd, vss and clk
-proc saff_block {block samplers margin} {
-    global tg
+# ------------------------------------------------------------------------------
+# Phase comparator
+# ------------------------------------------------------------------------------
+#
+# The continuous-time comparator on ring phase 0, its tail from cbias, and
+# one device of the cbias mirror: the diode on the replica side, the pfet off
+# ptail on the main side. Its inputs cp and cn reach up to stage 0's nodes.
+
+proc compare_block {block bias reach} {
+    global tg column_margin
     set p    sky130_fd_pr__pfet_01v8
     set n    sky130_fd_pr__nfet_01v8
-    set plvt sky130_fd_pr__pfet_01v8_lvt
-
-    set groups {}
-    foreach k $samplers {
-        set devices {}
-        if {$k == [lindex $samplers 0]} {lappend devices [dummy xdl $n [concat {w 0.5 l 0.15} $tg]]}
-        foreach item {
-            {xcp  p    {w 2 l 0.15}    {d clkb g clk s vdd b vdd}}
-            {xcn  n    {w 1 l 0.15}    {d clkb g clk s vss b vss}}
-            {xtl  p    {w 4 l 0.15}    {d tail g clkb s vdd b vdd}}
-            {xq1p p    {w 2 l 0.15}    {d q1 g sa s vdd b vdd}}
-            {xq2p p    {w 2 l 0.15}    {d q g qb s q1 b vdd}}
-            {xq1n n    {w 0.5 l 0.15}  {d q g sa s vss b vss}}
-            {xq2n n    {w 0.5 l 0.15}  {d q g qb s vss b vss}}
-            {xrsa n    {w 0.42 l 0.15} {d sa g clkb s vss b vss}}
-            {xrxa n    {w 0.42 l 0.15} {d xa g clkb s vss b vss}}
-            {xna  n    {w 0.5 l 0.15}  {d sa g sb s vss b vss}}
-            {xpa  p    {w 1 l 0.15}    {d sa g sb s xa b vdd}}
-            {xia  plvt {w 1 l 0.35}    {d xa g inp s tail b tail}}
-            {xib  plvt {w 1 l 0.35}    {d xb g inn s tail b tail}}
-            {xpb  p    {w 1 l 0.15}    {d sb g sa s xb b vdd}}
-            {xnb  n    {w 0.5 l 0.15}  {d sb g sa s vss b vss}}
-            {xrxb n    {w 0.42 l 0.15} {d xb g clkb s vss b vss}}
-            {xrsb n    {w 0.42 l 0.15} {d sb g clkb s vss b vss}}
-            {xb2n n    {w 0.5 l 0.15}  {d qb g q s vss b vss}}
-            {xb1n n    {w 0.5 l 0.15}  {d qb g sb s vss b vss}}
-            {xb2p p    {w 2 l 0.15}    {d qb g q s qb1 b vdd}}
-            {xb1p p    {w 2 l 0.15}    {d qb1 g sb s vdd b vdd}}
-        } {
-            lassign $item instance kind size pins
-            set local {}
-            dict for {terminal net} $pins {
-                dict set local $terminal [expr {$net in {vdd vss clk} ? $net : "$net.$k"}]
-            }
-            lappend devices [list $instance$k [set $kind] [concat $size $tg] $local]
-        }
-        if {$k == [lindex $samplers end]} {lappend devices [dummy xdr $n [concat {w 0.5 l 0.15} $tg]]}
-        lappend groups $devices
+    set nlvt sky130_fd_pr__nfet_01v8_lvt
+    if {$bias eq "pfet"} {
+        set mirror [list xmir $p [concat {w 8 l 0.5} $tg] {d cbias g ptail s vdd b vdd}]
+    } else {
+        set mirror [list xmir $n [concat {w 2 l 1} $tg] {d cbias g cbias s vss b vss}]
     }
-    row_block $block $groups [list margin $margin full {vdd vss clk}]
+    set devices [list \
+        [dummy xdl $n [concat {w 0.5 l 0.15} $tg]] \
+        [list xcm $p    [concat {w 2 l 0.5} $tg]  {d cm g cm s vdd b vdd}] \
+        [list xinp $nlvt [concat {w 1 l 0.35} $tg] {d cm g cp s ct b vss}] \
+        [list xct $n    [concat {w 4 l 1} $tg]    {d ct g cbias s vss b vss}] \
+        [list xinn $nlvt [concat {w 1 l 0.35} $tg] {d co g cn s ct b vss}] \
+        [list xco $p    [concat {w 2 l 0.5} $tg]  {d co g cm s vdd b vdd}] \
+        $mirror \
+        [dummy xdr $n [concat {w 0.5 l 0.15} $tg]] \
+    ]
+    lassign $reach xp xn xo
+    row_block $block [list $devices] [list margin $column_margin split 1 \
+        up {co ct cm cbias vdd vss} down {cm vss cp vss cn vss cbias ptail} \
+        cover [list cp [list $xp $xn] cn [list $xp $xn] co [list $xo]] \
+        full {vdd vss cbias ptail}]
 }
 
 proc divider_block {block} {
@@ -552,13 +588,13 @@ proc divider_block {block} {
         [list xrt  $res {w 0.35 l 30.26 nx 11 snake 1 viagl 100} {p vdd m vc b vss}] \
         [list xrb  $res {w 0.35 l 23.3 nx 3 snake 1 viagl 100}   {p vc m vss b vss}] \
         [list xfol sky130_fd_pr__nfet_01v8_lvt [concat {w 4 l 0.5} $tg] {d vdd g vlock s vd b vss}] \
-        [list xfl  $n [concat {w 0.5 l 15} $tg] {d vd g vdd s vss b vss}] \
+        [list xfl  $n [concat {w 1 l 15} $tg]   {d vd g vdd s vss b vss}] \
         [list xmr  sky130_fd_pr__pfet_01v8_lvt [concat {w 120 l 1} $tg] {d iring g vc s iin b iin}] \
         [list xmd  sky130_fd_pr__pfet_01v8_lvt [concat {w 120 l 1} $tg] {d idump g vd s iin b iin}] \
         [dummy xdr $n [concat {w 0.5 l 0.15} $tg]] \
     ]
     row_block $block [list $devices] [list margin $column_margin \
-        full {iin iring idump vlock vdd vss}]
+        full {iin iring idump vlock vc vd vdd vss}]
 }
 
 proc vtoi_block {block} {
@@ -597,8 +633,8 @@ proc vtoi_block {block} {
 # ------------------------------------------------------------------------------
 #
 # Three kit inverters on each sampler's qb, read from the kit's own library,
-# with a tap cell a group for the well and substrate. Rails are painted over
-# the whole row so the groups need not abut.
+# with a tap cell for the well and substrate. Rails are painted over the
+# whole row, from the spines to the block's right end.
 
 set inv_cell sky130_fd_sc_hd__inv_1
 set tap_cell sky130_fd_sc_hd__tapvpwrvgnd_1
@@ -620,15 +656,22 @@ proc inverter_at {x y} {
     return [list $ax [expr {$y + 480}]]
 }
 
+# Output Y of an inverter at (x, y) on a met1 pad; returns the pad's box
+proc inverter_output {x y} {
+    paint_box viali  [expr {$x + 164}] [expr {$y + 289}] [expr {$x + 198}] [expr {$y + 323}]
+    paint_box metal1 [expr {$x + 158}] [expr {$y + 283}] [expr {$x + 204}] [expr {$y + 329}]
+    list [expr {$x + 158}] [expr {$y + 283}] [expr {$x + 204}] [expr {$y + 329}]
+}
+
 # ------------------------------------------------------------------------------
 # Column wiring
 # ------------------------------------------------------------------------------
 
 set spine_pitch 200
-set spine_first -2700
-set spines {vss vdd clk vlock ptail itail iring tm_sel inp inn ta tb}
+set spine_first -3300
+set spines {vss vdd clk vlock ptail itail iring tm_sel inp inn ta tb cbias gate shift}
 set block_gap 600
-set sampler_shift 1000   ;# upper sampler row, clears the lower row's risers
+set riser_pitch 400
 
 proc spine_x {net} {
     global spines spine_pitch spine_first
@@ -651,130 +694,188 @@ proc tap_spine {block ox oy net spine} {
     return $ys
 }
 
-# Loads of one sampler row: kit inverters on each qb, the q pins, and the
-# rails onto the spines. Returns the rails' spine taps.
-proc loads {x block oy samplers prefix} {
-    global block_box block_tracks block_gap inv_width tap_width
-    set tracks [dict get $block_tracks $block]
+# Highest track of a net in a placed block, {y x0 x1} in the parent
+proc track_of {block ox oy net {which end}} {
+    global block_tracks
+    set track [lindex [lsort -integer -index 0 [dict get [dict get $block_tracks $block] $net]] $which]
+    lassign $track ty x0 x1
+    list [expr {$oy + $ty}] [expr {$ox + $x0}] [expr {$ox + $x1}]
+}
+
+# Row of kit cells over a placed block: a tap at gx, then count inverters
+# whose inputs drop to the block's upper track of net. Returns the rails'
+# spine taps, the row's top, the inverters' origins and the row's height.
+proc inverter_row {block ox oy net gx count} {
+    global block_box block_gap inv_width tap_width column_x tap_cell
     lassign [dict get $block_box $block] bx0 by0 bx1 by1
     set row_y [expr {$oy + $by1 + $block_gap + 48}]
-    foreach k $samplers {
-        lassign [lindex [lsort -integer -index 0 [dict get $tracks qb.$k]] end] qy qx0 qx1
-        set gx [expr {$x + $qx0 - 81}]
-        if {$gx + $tap_width + 3 * $inv_width > $x + $qx1} {error "qb.$k track too short for its loads"}
-        box values 0 0 0 0
-        getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $gx $row_y
-        foreach i {0 1 2} {
-            lassign [inverter_at [expr {$gx + $tap_width + $i * $inv_width}] $row_y] ax ay
-            set qyy [expr {$oy + $qy}]
-            via2_at $ax $qyy
-            paint_box metal3 [expr {$ax - 33}] [expr {$qyy - 33}] [expr {$ax + 33}] [expr {$ay + 33}]
-        }
-
-        # sampler output pin on its q track
-        lassign [lindex [lsort -integer -index 0 [dict get $tracks q.$k]] end] qy qx0 qx1
-        set px [expr {$x + $qx0 + 100}]
-        set py [expr {$oy + $qy}]
-        via2_at $px $py
-        paint_box metal3 [expr {$px - 50}] [expr {$py - 50}] [expr {$px + 50}] [expr {$py + 50}]
-        box values [expr {$px - 50}] [expr {$py - 50}] [expr {$px + 50}] [expr {$py + 50}]
-        label $prefix$k c metal3
+    lassign [track_of $block $ox $oy $net] ty tx0 tx1
+    box values 0 0 0 0
+    getcell $tap_cell child 0 0 parent $gx $row_y
+    set origins {}
+    for {set i 0} {$i < $count} {incr i} {
+        set ix [expr {$gx + $tap_width + $i * $inv_width}]
+        lassign [inverter_at $ix $row_y] ax ay
+        if {$ax < $tx0 || $ax > $tx1} {error "$block $net track misses its load at $ax"}
+        via2_at $ax $ty
+        paint_box metal3 [expr {$ax - 33}] [expr {$ty - 33}] [expr {$ax + 33}] [expr {$ay + 33}]
+        lappend origins $ix
     }
 
-    set rail_x0 [expr {$::column_x + [spine_x vss] - 100}]
-    set rail_x1 [expr {$x + $bx1}]
+    set rail_x0 [expr {$column_x + [spine_x vss] - 100}]
+    set rail_x1 [expr {$ox + $bx1}]
     paint_box metal1 $rail_x0 [expr {$row_y - 48}] $rail_x1 [expr {$row_y + 48}]
     paint_box metal1 $rail_x0 [expr {$row_y + 496}] $rail_x1 [expr {$row_y + 592}]
     set taps [dict create]
     foreach {net ry} [list vss $row_y vdd [expr {$row_y + 544}]] {
-        set sx [expr {$::column_x + [spine_x $net]}]
+        set sx [expr {$column_x + [spine_x $net]}]
         via1_at [expr {$sx + 100}] $ry
         paint_box metal2 $sx [expr {$ry - 26}] [expr {$sx + 100}] [expr {$ry + 26}]
         via2_at $sx $ry
         dict lappend taps $net $ry
     }
-    return [list $taps [expr {$row_y + 592}]]
+    list $taps [expr {$row_y + 592}] $origins $row_y
 }
 
-# One path: V-to-I, divider, ring, two sampler rows each with its loads,
-# bottom up. map gives the V-to-I's tester and input nets; the sample pins
-# are prefix0..3.
-proc column {x vtoi_map prefix} {
-    global block_box block_tracks block_gap column_x spines sampler_shift
+# x of the risers in a slice: one for each stage's p node over the stage's
+# left end, and the n nodes mirrored over its right end
+proc riser_x {side stage} {
+    global block_devices riser_pitch
+    set devices [dict get $block_devices slice]
+    if {$side eq "p"} {
+        set base [expr {[lindex [dict get $devices xsl] 0] + 150}]
+        return [expr {$base + $stage * $riser_pitch}]
+    }
+    set base [expr {[lindex [dict get $devices xsr] 1] - 150}]
+    return [expr {$base - $stage * $riser_pitch}]
+}
+
+# x of the comparator's taps on stage 0, mirrored about the stage's middle
+proc compare_x {side} {
+    global block_devices
+    set devices [dict get $block_devices slice]
+    set instance [expr {$side eq "p" ? "xncp" : "xncn"}]
+    lassign [dict get $devices $instance] x0 x1
+    expr {($x0 + $x1) / 2}
+}
+
+# Slices bottom up, folded so that no stage is more than two slices from
+# the next one
+set slice_order {0 1 3 2}
+
+# One path: V-to-I, divider, comparator, then the four slices, bottom up.
+# vtoi_map gives the V-to-I's tester and input nets; the sample pins are
+# prefix0..3 and the comparator's output is tick (empty for none).
+proc column {x vtoi_map prefix compare tick} {
+    global block_box block_tracks block_gap column_x spines slice_order
     set column_x $x
     set reach [dict create]
+    set placed [dict create]
 
-    # blocks stacked with their left edges aligned; the upper sampler row
-    # sits a little right so that its risers pass clear of the lower row's
     set y 0
-    set placed {}
-    foreach {block shift} [list vtoi 0 divider 0 ring 0 saff_low 0 saff_high $sampler_shift] {
+    foreach block [list vtoi divider $compare] {
         lassign [dict get $block_box $block] bx0 by0 bx1 by1
         set oy [expr {$y - $by0}]
         box values 0 0 0 0
-        getcell $block child 0 0 parent [expr {$x + $shift}] $oy
+        getcell $block child 0 0 parent $x $oy
         identify x${prefix}_$block
-        dict set placed $block [list [expr {$x + $shift}] $oy]
+        dict set placed $block [list $x $oy]
         set y [expr {$oy + $by1 + $block_gap}]
-        if {[string match saff_* $block]} {
-            set samplers [expr {$block eq "saff_low" ? {0 1} : {2 3}}]
-            lassign [loads [expr {$x + $shift}] $block $oy $samplers $prefix] taps top
-            dict for {net ys} $taps {dict lappend reach $net {*}$ys}
-            set y [expr {$top + $block_gap}]
-        }
+    }
+
+    # comparator output inverter, right of stage 0's risers
+    lassign [dict get $placed $compare] cx cy
+    lassign [track_of $compare $cx $cy co] - co_x0 co_x1
+    set gx [expr {$co_x1 - 97 - 92 - 100}]
+    lassign [inverter_row $compare $cx $cy co $gx 1] taps top origins row_y
+    dict for {net ys} $taps {dict lappend reach $net {*}$ys}
+    if {$tick ne ""} {
+        set pad [inverter_output [lindex $origins 0] $row_y]
+        box values {*}$pad
+        label $tick c metal1
+    } else {
+        inverter_output [lindex $origins 0] $row_y
+    }
+    set y [expr {$top + $block_gap}]
+
+    foreach stage $slice_order {
+        lassign [dict get $block_box slice] bx0 by0 bx1 by1
+        set oy [expr {$y - $by0}]
+        box values 0 0 0 0
+        getcell slice child 0 0 parent $x $oy
+        identify x${prefix}_stage$stage
+        dict set placed $stage [list $x $oy]
+
+        lassign [track_of slice $x $oy qb] - qx0 qx1
+        lassign [inverter_row slice $x $oy qb [expr {$qx0 - 81}] 3] taps top
+        dict for {net ys} $taps {dict lappend reach $net {*}$ys}
+        lassign [track_of slice $x $oy q] qy qx0 qx1
+        set px [expr {$qx0 + 100}]
+        via2_at $px $qy
+        paint_box metal3 [expr {$px - 50}] [expr {$qy - 50}] [expr {$px + 50}] [expr {$qy + 50}]
+        box values [expr {$px - 50}] [expr {$qy - 50}] [expr {$px + 50}] [expr {$qy + 50}]
+        label $prefix$stage c metal3
+        set y [expr {$top + $block_gap}]
     }
 
     # block nets onto spines
     set links [list \
-        vtoi      [concat {vdd vdd vss vss ptail ptail iout itail} $vtoi_map] \
-        divider   {iin itail iring iring idump vss vlock vlock vdd vdd vss vss} \
-        ring      {vring iring vss vss} \
-        saff_low  {vdd vdd vss vss clk clk} \
-        saff_high {vdd vdd vss vss clk clk}]
+        vtoi     [concat {vdd vdd vss vss ptail ptail iout itail} $vtoi_map] \
+        divider  {iin itail iring iring idump vss vlock vlock vdd vdd vss vss vc gate vd shift} \
+        $compare [concat {vdd vdd vss vss cbias cbias} [expr {$compare eq "compare_main" ? {ptail ptail} : {}}]]]
+    foreach stage $slice_order {
+        lappend links $stage {vdd vdd vss vss clk clk vring iring}
+    }
     foreach {block pairs} $links {
         lassign [dict get $placed $block] bx by
+        set cell [expr {[string is integer $block] ? "slice" : $block}]
         foreach {net spine} $pairs {
-            foreach y [tap_spine $block $bx $by $net $spine] {
+            foreach y [tap_spine $cell $bx $by $net $spine] {
                 dict lappend reach $spine $y
             }
         }
     }
 
-    # Ring nodes to sampler inputs. Risers to the lower row run on up to the
-    # upper row's inputs, so every riser has the same length and crosses the
-    # same tracks.
-    lassign [dict get $placed ring] rx0 ring_y
-    set ring_tracks [dict get $block_tracks ring]
-    set lowest 1e9
-    foreach node {p0 n0 p1 n1 p2 n2 p3 n3} {
-        set ty [lindex [lsort -integer -index 0 [dict get $ring_tracks $node]] end 0]
-        if {$ty < $lowest} {set lowest $ty}
+    # Ring nodes between slices. Each riser leaves its stage's lower node
+    # track and lands on the next stage's input track; the shorter ones run
+    # on upward, so every riser has the same length. The halves cross into
+    # stage 0 by leaving stage 3 from the other node's track, which spans the
+    # whole stage.
+    set risers {}
+    set longest 0
+    foreach stage {0 1 2 3} {
+        set next [expr {($stage + 1) % 4}]
+        lassign [dict get $placed $stage] sx sy
+        lassign [dict get $placed $next]  nx ny
+        foreach side {p n} {
+            set source $side
+            if {$next == 0} {set source [expr {$side eq "p" ? "n" : "p"}]}
+            set rx [expr {$x + [riser_x $side $stage]}]
+            set from [lindex [track_of slice $sx $sy o$source 0] 0]
+            set to   [lindex [track_of slice $nx $ny i.$side 0] 0]
+            foreach y [list $from $to] {
+                via2_at $rx $y
+                via3_at $rx $y
+            }
+            lappend risers [list $rx [expr {min($from, $to)}] [expr {max($from, $to)}]]
+            set longest [expr {max($longest, abs($to - $from))}]
+            if {$stage == 0} {dict set probes $side [list $rx $from]}
+        }
     }
-    set lowest [expr {$ring_y + $lowest}]
-    lassign [dict get $placed saff_high] hx hy
-    set highest -1e9
-    foreach input {inp.2 inn.2 inp.3 inn.3} {
-        set ty [lindex [dict get [dict get $block_tracks saff_high] $input] 0 0]
-        if {$hy + $ty > $highest} {set highest [expr {$hy + $ty}]}
+    foreach riser $risers {
+        lassign $riser rx y0 y1
+        paint_box metal4 [expr {$rx - 37}] [expr {$y0 - 37}] [expr {$rx + 37}] [expr {$y0 + $longest + 37}]
     }
-    set risers {
-        p0 inp.0  n0 inn.0
-        p1 inp.1  n1 inn.1
-        p2 inp.2  n2 inn.2
-        p3 inp.3  n3 inn.3
-    }
-    set probes [dict create]
-    foreach {node input} $risers {
-        set block [expr {[lindex [split $input .] 1] < 2 ? "saff_low" : "saff_high"}]
-        lassign [dict get $placed $block] bx by
-        lassign [lindex [dict get [dict get $block_tracks $block] $input] 0] sy sx0 sx1
-        set rx [expr {$bx + ($sx0 + $sx1) / 2}]
-        set top [expr {$by + $sy}]
-        set ry [expr {$ring_y + [lindex [lsort -integer -index 0 [dict get $ring_tracks $node]] end 0]}]
-        via2_at $rx $ry
-        via2_at $rx $top
-        paint_box metal3 [expr {$rx - 33}] [expr {$lowest - 33}] [expr {$rx + 33}] [expr {$highest + 33}]
-        dict set probes $node [list $rx $ry]
+
+    # stage 0 down to the comparator's inputs
+    lassign [dict get $placed 0] sx sy
+    foreach side {p n} {
+        set rx [expr {$x + [compare_x $side]}]
+        set from [lindex [track_of slice $sx $sy o$side 0] 0]
+        set to   [lindex [track_of $compare $cx $cy c$side 0] 0]
+        via2_at $rx $from
+        via2_at $rx $to
+        paint_box metal3 [expr {$rx - 33}] [expr {$to - 33}] [expr {$rx + 33}] [expr {$from + 33}]
     }
 
     # spines from the bars below the column to their highest tap
@@ -792,25 +893,14 @@ proc column {x vtoi_map prefix} {
 # ------------------------------------------------------------------------------
 
 proc vco_core {} {
-    global block_box spines
+    global block_box spines block_devices
 
-    global column_margin sampler_shift block_tracks
     vtoi_block vtoi
     divider_block divider
-    saff_block saff_low {0 1} $column_margin
-    saff_block saff_high {2 3} [expr {$column_margin + $sampler_shift}]
-    set reach 0
-    foreach {block shift} [list saff_low 0 saff_high $sampler_shift] {
-        foreach input {inp inn} {
-            dict for {net list} [dict get $block_tracks $block] {
-                if {[base_name $net] ne $input} continue
-                foreach track $list {
-                    set reach [expr {max($reach, [lindex $track 2] + $shift + 200)}]
-                }
-            }
-        }
-    }
-    ring_block ring $reach
+    slice_block slice
+    set reach [list [compare_x p] [compare_x n] [expr {max([compare_x p], [compare_x n]) + 800}]]
+    compare_block compare_main pfet $reach
+    compare_block compare_replica nfet $reach
 
     cellname create vco_core
     load vco_core
@@ -819,18 +909,22 @@ proc vco_core {} {
     # main and replica side by side, same orientation
     set main_map    {inp inp inn inn ta ta tb tb tm_sel tm_sel}
     set replica_map {inp vdd inn vss ta vdd tb vss tm_sel vss}
-    lassign [dict get $block_box ring] bx0 by0 bx1 by1
-    set pitch [expr {$bx1 - $bx0 + 2000}]
-    set main_probes    [column 0 $main_map s]
-    set replica_probes [column $pitch $replica_map r]
+    set width 0
+    foreach block {vtoi divider slice compare_main compare_replica} {
+        lassign [dict get $block_box $block] bx0 by0 bx1 by1
+        set width [expr {max($width, $bx1 - $bx0)}]
+    }
+    set pitch [expr {$width + 2000}]
+    set main_probes    [column 0 $main_map s compare_main ""]
+    set replica_probes [column $pitch $replica_map r compare_replica rtick]
 
     # shared nets cross between the columns on met4 bars below both
     set index 0
-    foreach net {vss vdd clk vlock ptail} {
+    set column_bottom [expr {-[llength $spines] * 200 - 400}]
+    foreach net {vss vdd clk vlock ptail cbias} {
         set y [expr {-$index * 200 - 300}]
         set x0 [spine_x $net]
         set x1 [expr {$pitch + [spine_x $net]}]
-        set column_bottom [expr {-[llength $spines] * 200 - 400}]
         foreach sx [list $x0 $x1] {
             paint_box metal3 [expr {$sx - 33}] [expr {$column_bottom - 38}] [expr {$sx + 33}] 0
             via3_at $sx $y
@@ -841,12 +935,13 @@ proc vco_core {} {
         incr index
     }
 
-    # main-only pins at the foot of their spines
-    set column_bottom [expr {-[llength $spines] * 200 - 400}]
-    foreach net {tm_sel inp inn ta tb} {
-        set sx [spine_x $net]
+    # pins at the foot of their spines: the inputs on the main column, the
+    # divider's gates on the replica's
+    foreach {net column_x pin} [list tm_sel 0 tm_sel inp 0 inp inn 0 inn ta 0 ta tb 0 tb \
+                                    gate $pitch rgate shift $pitch rshift] {
+        set sx [expr {$column_x + [spine_x $net]}]
         box values [expr {$sx - 33}] [expr {$column_bottom - 38}] [expr {$sx + 33}] [expr {$column_bottom + 38}]
-        label $net c metal3
+        label $pin c metal3
     }
 
     port makeall
@@ -854,10 +949,10 @@ proc vco_core {} {
     # Stage 0 of each ring is labelled, not made a port, so that a bench can
     # probe it on an extraction that does not match.
     foreach {probes prefix} [list $main_probes m $replica_probes r] {
-        foreach node {p0 n0} {
-            lassign [dict get $probes $node] px py
+        foreach side {p n} {
+            lassign [dict get $probes $side] px py
             box values [expr {$px - 33}] [expr {$py - 33}] [expr {$px + 33}] [expr {$py + 33}]
-            label $prefix$node c metal3
+            label $prefix${side}0 c metal3
         }
     }
     save vco_core
@@ -868,6 +963,7 @@ addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 file delete -force vco_core.gds
 if {[catch vco_core message]} {
     puts stderr "vco_core.tcl: $message"
+    puts stderr $::errorInfo
     file delete -force vco_core.gds
 }
 quit -noprompt

@@ -26,6 +26,7 @@ set track_pitch    120
 set device_gap     400    ;# row ends and jumper columns
 set channel_gap    200    ;# device row to first track
 set jumper_pitch   120
+set link_gap       200    ;# device to a jumper between groups
 
 # ------------------------------------------------------------------------------
 # Painting helpers
@@ -55,6 +56,13 @@ proc via3_at {x y} {
     paint_box metal3 [expr {$x - 32}] [expr {$y - 38}] [expr {$x + 32}] [expr {$y + 38}]
     paint_box metal4 [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
     paint_box via3   [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+}
+
+# via2 and via3 stacked, on a met3 pad long enough for the area rule
+proc via23_at {x y} {
+    via2_at $x $y
+    via3_at $x $y
+    paint_box metal3 [expr {$x - 33}] [expr {$y - 80}] [expr {$x + 33}] [expr {$y + 80}]
 }
 
 # ------------------------------------------------------------------------------
@@ -127,24 +135,29 @@ proc device_cell {type params} {
     switch -glob $type {
         *fet* {
             set diff [expr {[dict exists $rects ndiffc] ? "ndiffc" : "pdiffc"}]
+            # one finger: drain left, source right; two: drain in the middle
             set contacts [lsort -integer -index 0 [dict get $rects $diff]]
-            set left  [lindex $contacts 0]
-            set right [lindex $contacts end]
-            dict set terminals d [list [center_x $left]  [lindex $left 3]  up]
-            dict set terminals s [list [center_x $right] [lindex $right 3] up]
+            set points [lmap contact $contacts {list [center_x $contact] [lindex $contact 3] up}]
+            if {[llength $points] == 3} {
+                dict set terminals d [list [lindex $points 1]]
+                dict set terminals s [list [lindex $points 0] [lindex $points 2]]
+            } else {
+                dict set terminals d [list [lindex $points 0]]
+                dict set terminals s [list [lindex $points end]]
+            }
             set gate [lindex [dict get $rects polycont] 0]
-            dict set terminals g [list [center_x $gate] [expr {[lindex $gate 1] - 6}] down]
+            dict set terminals g [list [list [center_x $gate] [expr {[lindex $gate 1] - 6}] down]]
             set rail [lindex [lsort -integer -index 0 [dict get $rects metal1]] 0]
-            dict set terminals b [list [center_x $rail] [lindex $rail 3] up]
+            dict set terminals b [list [list [center_x $rail] [lindex $rail 3] up]]
         }
         *res_high_po* {
             set ends [lsort -integer -index 1 [dict get $rects xpolycontact]]
             set low  [lindex $ends 0]
             set high [lindex $ends end]
-            dict set terminals p [list [center_x $high] [lindex $high 3] up]
-            dict set terminals m [list [center_x $low]  [lindex $low 1]  down]
+            dict set terminals p [list [list [center_x $high] [lindex $high 3] up]]
+            dict set terminals m [list [list [center_x $low]  [lindex $low 1]  down]]
             set rail [lindex [lsort -integer -index 0 [dict get $rects metal1]] 0]
-            dict set terminals b [list [center_x $rail] [lindex $rail 3] up]
+            dict set terminals b [list [list [center_x $rail] [lindex $rail 3] up]]
         }
     }
     set result [list $name [bounds $rects] $terminals]
@@ -172,6 +185,8 @@ proc device_cell {type params} {
 #   split      each channel's track spans only that channel's straps
 #   cover      more extent for a track: net or channel,net to a list of
 #              instances (their x span) or x positions
+#   links      group index to nets jumped right after that group, for a
+#              net whose two channels are met in different groups
 
 proc base_name {net} {lindex [split $net .] 0}
 
@@ -200,7 +215,7 @@ proc device_kind {type pins} {
 }
 
 proc row_block {block groups {options {}}} {
-    global strap_width track_width track_pitch device_gap channel_gap jumper_pitch
+    global strap_width track_width track_pitch device_gap channel_gap jumper_pitch link_gap
     global block_tracks block_box block_devices
 
     set margin 0
@@ -210,6 +225,7 @@ proc row_block {block groups {options {}}} {
     set spined ""
     set cover {}
     set split 0
+    set links {}
     set order(up) {}
     set order(down) {}
     dict for {key value} $options {
@@ -240,6 +256,7 @@ proc row_block {block groups {options {}}} {
     set straps {}
     set jumpers {}
     set previous ""
+    set group_index 0
     foreach group $groups {
         set group_up {}
         set group_down {}
@@ -258,9 +275,11 @@ proc row_block {block groups {options {}}} {
             dict set block_devices $block $instance [list $x [expr {$x + $bx1 - $bx0}]]
             if {$by1 - $by0 > $row_top} {set row_top [expr {$by1 - $by0}]}
             dict for {terminal net} $pins {
-                lassign [dict get $terminals $terminal] tx ty direction
-                lappend straps [list $net [expr {$ox + $tx}] [expr {$oy + $ty}] $direction]
-                if {$direction eq "up"} {lappend group_up $net} else {lappend group_down $net}
+                foreach point [dict get $terminals $terminal] {
+                    lassign $point tx ty direction
+                    lappend straps [list $net [expr {$ox + $tx}] [expr {$oy + $ty}] $direction]
+                    if {$direction eq "up"} {lappend group_up $net} else {lappend group_down $net}
+                }
             }
             set x [expr {$x + ($bx1 - $bx0)}]
         }
@@ -277,6 +296,15 @@ proc row_block {block groups {options {}}} {
             set x [expr {$x + $device_gap - $jumper_pitch}]
             set previous ""
         }
+        if {[dict exists $links $group_index]} {
+            foreach net [dict get $links $group_index] {
+                set x [expr {$x + $link_gap}]
+                lappend jumpers [list $net $x]
+                set x [expr {$x + $link_gap}]
+            }
+            set previous ""
+        }
+        incr group_index
     }
     set x [expr {$x + $device_gap}]
 
@@ -422,12 +450,13 @@ proc dummy {instance type params} {
 # ------------------------------------------------------------------------------
 #
 # A slice is one ring stage and the sampler that reads it, in one row. The
-# stage takes i.p and i.n and drives op and on, which run straight on to the
-# sampler's input pair, so a ring node has no riser to its sampler. Stages
-# are joined by risers between slices. Every slice is the same cell.
+# sampler's input pair sits in the middle of the stage, between the latch
+# devices that share its gates, so each node's gate track spans three
+# devices. The stage takes i.p and i.n and drives op and on. Stages are
+# joined by risers between slices, and every slice is the same cell.
 
 set drive_p [concat {w 6 l 0.35} $tg]
-set drive_n [concat {w 12 l 0.15} $tg]
+set drive_n [concat {w 6 l 0.15} $tg]   ;# each of two in parallel, half the row height
 set latch_p [concat {w 1.5 l 0.35} $tg]
 set latch_n [concat {w 3 l 0.3} $tg]
 
@@ -437,26 +466,34 @@ proc slice_block {block} {
     set n    sky130_fd_pr__nfet_01v8
     set plvt sky130_fd_pr__pfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt
+    set pair [concat {w 1 l 0.35} $tg]
 
-    # stage mirrored about its middle, a dummy at each end
-    set stage [list \
+    # stage mirrored about the input pair, a dummy at each end; op is
+    # jumped left of the pair and on right of it
+    set left [list \
         [dummy xsl $nlvt $drive_n] \
         [list xpp  $plvt $drive_p {d op g i.p s vring b vring}] \
-        [list xnp  $nlvt $drive_n {d op g i.p s vss b vss}] \
+        [list xnpa $nlvt $drive_n {d op g i.p s vss b vss}] \
+        [list xnpb $nlvt $drive_n {d op g i.p s vss b vss}] \
         [list xpcp $plvt $latch_p {d op g on s vring b vring}] \
         [list xncp $nlvt $latch_n {d op g on s vss b vss}] \
+    ]
+    set middle [list \
+        [list xib $plvt $pair {d xb g on s tail b tail}] \
+        [list xia $plvt $pair {d xa g op s tail b tail}] \
+    ]
+    set right [list \
         [list xncn $nlvt $latch_n {d on g op s vss b vss}] \
         [list xpcn $plvt $latch_p {d on g op s vring b vring}] \
-        [list xnn  $nlvt $drive_n {d on g i.n s vss b vss}] \
+        [list xnnb $nlvt $drive_n {d on g i.n s vss b vss}] \
+        [list xnna $nlvt $drive_n {d on g i.n s vss b vss}] \
         [list xpn  $plvt $drive_p {d on g i.n s vring b vring}] \
         [dummy xsr $nlvt $drive_n] \
     ]
 
-    # sampler with its input pair next to the stage
+    # rest of the sampler
     set sampler {}
     foreach item {
-        {xia  plvt {w 1 l 0.35}    {d xa g op s tail b tail}}
-        {xib  plvt {w 1 l 0.35}    {d xb g on s tail b tail}}
         {xtl  p    {w 4 l 0.15}    {d tail g clkb s vdd b vdd}}
         {xpa  p    {w 1 l 0.15}    {d sa g sb s xa b vdd}}
         {xpb  p    {w 1 l 0.15}    {d sb g sa s xb b vdd}}
@@ -482,23 +519,23 @@ proc slice_block {block} {
     }
     lappend sampler [dummy xdr $n [concat {w 0.5 l 0.15} $tg]]
 
-    # Node tracks sit between quiet tracks. Both nodes span the same stretch
-    # in each channel, from the stage's left end to the far input device.
-    set up   {vring op vss on vdd clkb tail xa xb sa sb q1 qb1 q qb}
+    # Node tracks sit between quiet tracks, and the sampler's own nets run
+    # beyond them. Each node's upper track spans the whole stage, so that a
+    # riser can leave from either end: the halves cross into stage 0.
+    set up   {vring op vss on vdd tail xa xb clkb sa sb q1 qb1 q qb}
     set down {i vss op vss on vss clk clkb sa sb q qb}
     set cover {
-        up,op   {xsl xpcn}  up,on   {xsl xpcn}
-        down,op {xsl xib}   down,on {xsl xib}
-        i.p     {xsl xnp}   i.n     {xnn xsr}
+        up,op {xsl xsr}  up,on {xsl xsr}
+        i.p   {xsl xnpb}  i.n   {xnnb xsr}
     }
-    row_block $block [list $stage $sampler] [list up $up down $down split 1 cover $cover \
-        margin $column_margin full {vss vdd clk vring}]
+    row_block $block [list $left $middle $right $sampler] [list up $up down $down \
+        split 1 cover $cover links {0 op 1 on} margin $column_margin full {vss vdd clk vring}]
     slice_caps $block
 }
 
-# Node capacitors over the middle of the stage, clear of the risers at both
-# ends. The top plate rises to its node's upper track and the bottom plate
-# to the vss track above it.
+# Node capacitors side by side over the input pair, clear of the risers at
+# the stage's ends. The top plate rises on met4 to its node's upper track,
+# the bottom plate on the generator's own met4 strip to vss.
 proc slice_caps {block} {
     global block_tracks block_devices block_box
     set name mim_3x3
@@ -509,19 +546,22 @@ proc slice_caps {block} {
     set rects [read_rects $name]
     lassign [bounds [dict create m [dict get $rects mimcapcontact]]] cx0 cy0 cx1 cy1
     lassign [bounds [dict create m [dict get $rects metal3]]] px0 py0 px1 py1
+    set strip [bounds [dict create m [lmap r [dict get $rects metal4] {
+        if {[lindex $r 0] < $cx1 + 100} continue
+        set r
+    }]]]
 
     load $block
-    set tracks [dict get $block_tracks $block]
+    set tracks  [dict get $block_tracks $block]
     set devices [dict get $block_devices $block]
-    set row_top [lindex [lsort -integer -index 0 [dict get $tracks vring]] end 0]
     set vss_y   [lindex [lsort -integer -index 0 [dict get $tracks vss]] end 0]
-    set middle  [expr {([lindex [dict get $devices xncp] 1] + [lindex [dict get $devices xncn] 0]) / 2}]
-    set gap     200
+    set row_top [expr {[lindex [lsort -integer -index 0 [dict get $tracks vring]] end 0] - 230}]
+    set middle  [lindex [dict get $devices xia] 0]
+    set gap     300
     foreach node {op on} side {-1 1} {
-        set track [lindex [lsort -integer -index 0 [dict get $tracks $node]] end]
-        set node_y [lindex $track 0]
+        lassign [lindex [lsort -integer -index 0 [dict get $tracks $node]] end] node_y nx0 nx1
         set cx [expr {$side < 0 ? $middle - $gap / 2 - $px1 : $middle + $gap / 2 - $px0}]
-        set cy [expr {$row_top - 1000 - $py1}]
+        set cy [expr {$row_top - 400 - $py1}]
         box values 0 0 0 0
         getcell $name child 0 0 parent $cx $cy
         identify xc$node
@@ -529,14 +569,14 @@ proc slice_caps {block} {
         # top plate up to the node track
         set tx [expr {$cx + ($cx0 + $cx1) / 2}]
         set ty [expr {$cy + ($cy0 + $cy1) / 2}]
+        if {$tx < $nx0 + 100 || $tx > $nx1 - 100} {error "$block: $node track misses its capacitor"}
         paint_box metal4 [expr {$tx - 40}] $ty [expr {$tx + 40}] $node_y
-        via3_at $tx $node_y
-        via2_at $tx $node_y
+        via23_at $tx $node_y
 
-        # bottom plate up to vss at its outer edge
-        set bx [expr {$side < 0 ? $cx + $px0 + 33 : $cx + $px1 - 33}]
-        paint_box metal3 [expr {$bx - 33}] [expr {$cy + $py1 - 10}] [expr {$bx + 33}] [expr {$vss_y + 33}]
-        via2_at $bx $vss_y
+        # bottom plate up to vss
+        set bx [expr {$cx + ([lindex $strip 0] + [lindex $strip 2]) / 2}]
+        paint_box metal4 [expr {$bx - 40}] [expr {$cy + [lindex $strip 1]}] [expr {$bx + 40}] $vss_y
+        via23_at $bx $vss_y
     }
     save $block
 }
@@ -659,8 +699,8 @@ proc inverter_at {x y} {
 # Output Y of an inverter at (x, y) on a met1 pad; returns the pad's box
 proc inverter_output {x y} {
     paint_box viali  [expr {$x + 164}] [expr {$y + 289}] [expr {$x + 198}] [expr {$y + 323}]
-    paint_box metal1 [expr {$x + 158}] [expr {$y + 283}] [expr {$x + 204}] [expr {$y + 329}]
-    list [expr {$x + 158}] [expr {$y + 283}] [expr {$x + 204}] [expr {$y + 329}]
+    paint_box metal1 [expr {$x + 158}] [expr {$y + 277}] [expr {$x + 204}] [expr {$y + 357}]
+    list [expr {$x + 158}] [expr {$y + 277}] [expr {$x + 204}] [expr {$y + 357}]
 }
 
 # ------------------------------------------------------------------------------
@@ -754,7 +794,7 @@ proc riser_x {side stage} {
 proc compare_x {side} {
     global block_devices
     set devices [dict get $block_devices slice]
-    set instance [expr {$side eq "p" ? "xncp" : "xncn"}]
+    set instance [expr {$side eq "p" ? "xncn" : "xncp"}]
     lassign [dict get $devices $instance] x0 x1
     expr {($x0 + $x1) / 2}
 }
@@ -836,11 +876,10 @@ proc column {x vtoi_map prefix compare tick} {
         }
     }
 
-    # Ring nodes between slices. Each riser leaves its stage's lower node
+    # Ring nodes between slices. Each riser leaves its stage's upper node
     # track and lands on the next stage's input track; the shorter ones run
     # on upward, so every riser has the same length. The halves cross into
-    # stage 0 by leaving stage 3 from the other node's track, which spans the
-    # whole stage.
+    # stage 0 by leaving stage 3 from the other node's track.
     set risers {}
     set longest 0
     foreach stage {0 1 2 3} {
@@ -851,12 +890,9 @@ proc column {x vtoi_map prefix compare tick} {
             set source $side
             if {$next == 0} {set source [expr {$side eq "p" ? "n" : "p"}]}
             set rx [expr {$x + [riser_x $side $stage]}]
-            set from [lindex [track_of slice $sx $sy o$source 0] 0]
+            set from [lindex [track_of slice $sx $sy o$source end] 0]
             set to   [lindex [track_of slice $nx $ny i.$side 0] 0]
-            foreach y [list $from $to] {
-                via2_at $rx $y
-                via3_at $rx $y
-            }
+            foreach y [list $from $to] {via23_at $rx $y}
             lappend risers [list $rx [expr {min($from, $to)}] [expr {max($from, $to)}]]
             set longest [expr {max($longest, abs($to - $from))}]
             if {$stage == 0} {dict set probes $side [list $rx $from]}

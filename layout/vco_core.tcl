@@ -520,10 +520,12 @@ proc slice_block {block} {
     lappend sampler [dummy xdr $n [concat {w 0.5 l 0.15} $tg]]
 
     # Node tracks sit between quiet tracks, and the sampler's own nets run
-    # beyond them. Each node's upper track spans the whole stage, so that a
-    # riser can leave from either end: the halves cross into stage 0.
-    set up   {vring op vss on vdd tail xa xb clkb sa sb q1 qb1 q qb}
-    set down {i vss op vss on vss clk clkb sa sb q qb}
+    # beyond them in mirrored pairs about clkb, so that the clock edges kick
+    # both sides of the sampler alike. Each node's upper track spans the
+    # whole stage, so that a riser can leave from either end: the halves
+    # cross into stage 0.
+    set up   {vring op vss on vdd xa sa clkb sb xb vdd tail q1 qb1 q qb}
+    set down {i vss op vss on vss sa clkb sb vss clk q qb}
     set cover {
         up,op {xsl xsr}  up,on {xsl xsr}
         i.p   {xsl xnpb}  i.n   {xnnb xsr}

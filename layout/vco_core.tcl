@@ -519,12 +519,12 @@ proc slice_block {block} {
     }
     lappend sampler [dummy xdr $n [concat {w 0.5 l 0.15} $tg]]
 
-    # Node tracks sit between quiet tracks, and the sampler's own nets run
+    # Node tracks sit between vring and vss, and the sampler's own nets run
     # beyond them in mirrored pairs about clkb, so that the clock edges kick
     # both sides of the sampler alike. Each node's upper track spans the
     # whole stage, so that a riser can leave from either end: the halves
     # cross into stage 0.
-    set up   {vring op vss on vdd xa sa clkb sb xb vdd tail q1 qb1 q qb}
+    set up   {vring op vss on vring vdd xa sa clkb sb xb vdd tail q1 qb1 q qb}
     set down {i vss op vss on vss sa clkb sb vss clk q qb}
     set cover {
         up,op {xsl xsr}  up,on {xsl xsr}
@@ -557,7 +557,7 @@ proc slice_caps {block} {
     set tracks  [dict get $block_tracks $block]
     set devices [dict get $block_devices $block]
     set vss_y   [lindex [lsort -integer -index 0 [dict get $tracks vss]] end 0]
-    set row_top [expr {[lindex [lsort -integer -index 0 [dict get $tracks vring]] end 0] - 230}]
+    set row_top [expr {[lindex [lsort -integer -index 0 [dict get $tracks vring]] 0 0] - 230}]
     set middle  [lindex [dict get $devices xia] 0]
     set gap     300
     foreach node {op on} side {-1 1} {

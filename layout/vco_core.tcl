@@ -825,7 +825,7 @@ proc column {x vtoi_map prefix compare tick} {
         set y [expr {$oy + $by1 + $block_gap}]
     }
 
-    # comparator output inverter, right of stage 0's risers
+    # comparator output inverter, right of the comparator's taps on stage 0
     lassign [dict get $placed $compare] cx cy
     lassign [track_of $compare $cx $cy co] - co_x0 co_x1
     set gx [expr {$co_x1 - 97 - 92 - 100}]
@@ -916,14 +916,33 @@ proc column {x vtoi_map prefix compare tick} {
         paint_box metal3 [expr {$rx - 33}] [expr {$to - 33}] [expr {$rx + 33}] [expr {$from + 33}]
     }
 
-    # spines from the bars below the column to their highest tap
+    return [list $probes $reach]
+}
+
+# Spines from the bars below each column up to their highest tap. A net
+# with a spine in both columns runs as high in each, so that a spine's
+# neighbours are the same on both paths (ptail otherwise rises beside
+# itail on the main side only).
+proc draw_spines {columns} {
+    global spines
     set column_bottom [expr {-[llength $spines] * 200 - 400}]
-    dict for {net ys} $reach {
-        set sx [expr {$x + [spine_x $net]}]
-        set ys [lsort -integer $ys]
-        paint_box metal3 [expr {$sx - 33}] [expr {$column_bottom - 38}] [expr {$sx + 33}] [expr {[lindex $ys end] + 33}]
+    set tops [dict create]
+    set count [dict create]
+    foreach {x reach} $columns {
+        dict for {net ys} $reach {
+            set top [tcl::mathfunc::max {*}$ys]
+            if {[dict exists $tops $net]} {set top [expr {max($top, [dict get $tops $net])}]}
+            dict set tops $net $top
+            dict incr count $net
+        }
     }
-    return $probes
+    foreach {x reach} $columns {
+        dict for {net ys} $reach {
+            set top [expr {[dict get $count $net] > 1 ? [dict get $tops $net] : [tcl::mathfunc::max {*}$ys]}]
+            set sx [expr {$x + [spine_x $net]}]
+            paint_box metal3 [expr {$sx - 33}] [expr {$column_bottom - 38}] [expr {$sx + 33}] [expr {$top + 33}]
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -953,8 +972,9 @@ proc vco_core {} {
         set width [expr {max($width, $bx1 - $bx0)}]
     }
     set pitch [expr {$width + 2000}]
-    set main_probes    [column 0 $main_map s compare_main ""]
-    set replica_probes [column $pitch $replica_map r compare_replica rtick]
+    lassign [column 0 $main_map s compare_main ""] main_probes main_reach
+    lassign [column $pitch $replica_map r compare_replica rtick] replica_probes replica_reach
+    draw_spines [list 0 $main_reach $pitch $replica_reach]
 
     # shared nets cross between the columns on met4 bars below both
     set index 0

@@ -274,8 +274,9 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
        branch at 36 MHz, read by a saff, adds a detector on vlock at 1.30 to
        1.41 V for ss_cold, presets vlock near beta 0.14, and steers every
        pump source. The stage-1 lock is in the design, and the reworked
-       cells stay on their branch. The reworks also showed that the ring
-       stops below 5 uA at ff_hot (section 4.7).
+       cells stay in the history, merged without their changes. The
+       reworks also showed that the ring stops below 5 uA at ff_hot
+       (section 4.7).
      - lock_recovery of the last rework, vlock started at vdd: in the
        window after 0.8 us at tt and 1.0 us at ff_cold, no false trip at
        lock; at ss_cold still at 24.7 MHz 3 us after its reset; at ff_hot

@@ -157,10 +157,10 @@ and the fix. Figures name the bench and corner that showed them.
    ff_hot, so the cause lies in the pump's balance there, which was not
    measured. Not landed: three reworks have failed (sections 2.3 and 2.7 to
    2.11), the stage-1 lock stays in the design, and the reworked cells stay
-   on their branch. This rework also adds 285 MOS devices to every
-   whole-circuit run (range_lock 484 against 215, and the comparators in
-   vco_core), eight kit flip-flops among them, which cost most at ff_cold
-   (section 6.8).
+   in the history, merged without their changes. This rework also adds 285
+   MOS devices to every whole-circuit run (range_lock 484 against 215, and
+   the comparators in vco_core), eight kit flip-flops among them, which
+   cost most at ff_cold (section 6.8).
 
 3. Integrator
 -------------

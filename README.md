@@ -113,6 +113,7 @@ ss_hot and ff_cold, aliased at 64.3 and 128.1 MHz at ss_cold and ff_hot),
 so no corner is measured. Three reworked locks that answer both did not
 land (Design failures, sections 2.3 and 2.7 to 2.11), and signoff/pending
 carries both.
+
 Since the last landing, Cfb went from 3.0 to 2.25 pF (a = 0.941 at tt), the
 dc deck runs at trtol 7 (Design failures, section 6.9), and the ring bench
 drives the main path to full steering, where it runs within 0.2 % of the

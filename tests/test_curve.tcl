@@ -95,20 +95,16 @@ set reversed [curve_case reversed [lreverse [curve_levels 25.0]]]
 check_refusal curve_reversed {run_post curve_post.tcl $reversed} "curve_post: *curve.txt line 3: vd does not increase"
 
 set broken [curve_case broken [curve_levels 25.0]]
-file copy -force [file join $cases curve_garbled.txt] [file join $broken curve.txt]
-check_refusal curve_garbled {run_post curve_post.tcl $broken} "curve_post: *curve.txt line 4: '1.5O0' is not a number"
-
-file copy -force [file join $cases curve_short_row.txt] [file join $broken curve.txt]
-check_refusal curve_short_row {run_post curve_post.tcl $broken} "curve_post: *curve.txt line 3: expected 'vd f'*"
-
-file copy -force [file join $cases values_print.txt] [file join $broken curve.txt]
-check_refusal curve_header {run_post curve_post.tcl $broken} "curve_post: *curve.txt: header*is not 'vd_v f_mhz'"
-
-file copy -force [file join $cases truncated.txt] [file join $broken curve.txt]
-check_refusal curve_truncated {run_post curve_post.tcl $broken} "curve_post: *curve.txt: truncated*"
-
-file copy -force [file join $cases empty.txt] [file join $broken curve.txt]
-check_refusal curve_empty {run_post curve_post.tcl $broken} "curve_post: *curve.txt: file is empty"
+foreach {label source pattern} {
+    garbled   curve_garbled.txt   "*curve.txt line 4: '1.5O0' is not a number"
+    short_row curve_short_row.txt "*curve.txt line 3: expected 'vd f'*"
+    header    values_print.txt    "*curve.txt: header*is not 'vd_v f_mhz'"
+    truncated truncated.txt       "*curve.txt: truncated*"
+    empty     empty.txt           "*curve.txt: file is empty"
+} {
+    file copy -force [file join $cases $source] [file join $broken curve.txt]
+    check_refusal curve_$label {run_post curve_post.tcl $broken} "curve_post: $pattern"
+}
 
 file delete [file join $broken curve.txt]
 check_refusal curve_missing {run_post curve_post.tcl $broken} "curve_post: *curve.txt: file is missing"

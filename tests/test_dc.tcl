@@ -95,14 +95,14 @@ check_near  dc_full_record  {figure [run_post dc_post.tcl $ended_full] code_mean
 # ---------------------------------------------------------------- broken inputs
 set broken [dc_case broken [dc_codes {}] 0]
 
-file copy -force [file join $cases non_numeric.txt] [file join $broken codes.txt]
-check_refusal dc_non_numeric {run_post dc_post.tcl $broken} "dc_post: *codes.txt line 3*not a number"
-
-file copy -force [file join $cases truncated.txt] [file join $broken codes.txt]
-check_refusal dc_truncated {run_post dc_post.tcl $broken} "dc_post: *codes.txt: truncated*"
-
-file copy -force [file join $cases empty.txt] [file join $broken codes.txt]
-check_refusal dc_empty {run_post dc_post.tcl $broken} "dc_post: *codes.txt: file is empty"
+foreach {label source pattern} {
+    non_numeric non_numeric.txt "*codes.txt line 3*not a number"
+    truncated   truncated.txt   "*codes.txt: truncated*"
+    empty       empty.txt       "*codes.txt: file is empty"
+} {
+    file copy -force [file join $cases $source] [file join $broken codes.txt]
+    check_refusal dc_$label {run_post dc_post.tcl $broken} "dc_post: $pattern"
+}
 
 file delete [file join $broken codes.txt]
 check_refusal dc_missing {run_post dc_post.tcl $broken} "dc_post: *codes.txt: file is missing"

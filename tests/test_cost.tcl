@@ -81,6 +81,24 @@ check_equal cost_names {
     set names
 } {adc/spec/dc/tt_vin_0.25 adc/spec/noise/tt adc/spec/testmode/ss_cold}
 
+# ---------------------------------------------------------------- command benches
+proc cost_command_tree {name log} {
+    set folder [file join [case_folder cost_$name] adc spec dc tt_vin_0.25]
+    write_file [file join $folder command.log] $log
+    return [file dirname [file dirname [file dirname [file dirname $folder]]]]
+}
+
+check_equal cost_command_log {
+    set runs [cost::find_runs [cost_command_tree command_known \
+        "power_mw = 1.45\nTransient iterations = 85481\nTransient timepoints = 15728\ncpu_seconds = 450.0\n"]]
+    set run [lindex $runs 0]
+    list [llength $runs] [dict get $run bench] [format %.2f [dict get $run minutes]] \
+        [dict get $run iterations] [dict get $run points]
+} {1 dc 7.50 85481 15728}
+check_error cost_command_no_time {
+    cost::find_runs [cost_command_tree command_untimed "power_mw = 1.45\n"]
+} {*command bench without a cpu_seconds line*}
+
 # ---------------------------------------------------------------- longest, both orders
 check_equal cost_longest_last {
     cost_longest [cost_tree longest_last [list \

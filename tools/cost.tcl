@@ -25,6 +25,9 @@ proc cost::read_run {path} {
             || [regexp -nocase -line {^\s*\.?tran\s} [measure::read_text $deck]]}]
     }
     set values [regexp -all -inline -line {^cpu_seconds\s*=\s*(\S*)\s*$} $text]
+    if {[llength $values] == 0 && [file tail $path] eq "command.log"} {
+        error "$path: command bench without a cpu_seconds line"
+    }
     if {[llength $values] == 0} {
         if {[regexp -line {^\s*cpu_seconds\M} $text]} {
             error "$path: cpu_seconds line is garbled"
@@ -85,8 +88,10 @@ proc cost::read_steps {path} {
 }
 
 # ---------------------------------------------------------------- run folders
-# A run folder is .../BENCH/RUN/run.log; the path above BENCH (configuration,
-# spec or fault) is kept so that equal names from two trees stay apart.
+# A run folder is .../BENCH/RUN/run.log, or command.log for a command bench,
+# which prints the CPU time of its own decks and programs; the path above
+# BENCH (configuration, spec or fault) is kept so that equal names from two
+# trees stay apart.
 proc cost::find_runs {root} {
     if {![file isdirectory $root]} {
         error "$root: no run folders"
@@ -98,13 +103,13 @@ proc cost::find_runs {root} {
         foreach entry [lsort [glob -nocomplain -directory $folder *]] {
             if {[file isdirectory $entry]} {
                 lappend pending $entry
-            } elseif {[file tail $entry] eq "run.log"} {
+            } elseif {[file tail $entry] in {run.log command.log}} {
                 lappend logs $entry
             }
         }
     }
     if {[llength $logs] == 0} {
-        error "$root: no run.log below it"
+        error "$root: no run.log or command.log below it"
     }
 
     set runs {}

@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------
+# dc_bench.tcl        Whole-circuit DC transfer, power and model agreement
+# ------------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools measure.tcl]
+source [file join $root tools deck.tcl]
+
+proc setting {name default} {
+    set key SIGNOFF_[string toupper $name]
+    if {[info exists ::env($key)] && $::env($key) ne ""} {
+        return [measure::number $::env($key) $key]
+    }
+    if {$default eq ""} {
+        error "environment variable $key is not set"
+    }
+    return $default
+}
+
+if {[catch {
+    set dir [measure::environment SIGNOFF_DIR]
+
+    # ---------------------------------------------------------------- transistors
+    set overrides [list vin [setting vin ""] overload [setting overload 0] exit [setting exit 0]]
+    set text [deck::compose [file join $root benches dc.sp] \
+        [measure::environment SIGNOFF_HEADER] [measure::environment SIGNOFF_NETLIST] $overrides]
+    set channel [open [file join $dir dc_run.sp] w]
+    puts $channel $text
+    close $channel
+    set log [deck::run [file join $dir dc_run.sp] [file join $dir dc_run.log]]
+    set values [deck::values $log]
+    foreach line [regexp -all -inline -line {^Transient (?:iterations|timepoints)\s*=.*$} $log] {
+        puts $line
+    }
+    foreach name {power_mw vlock_start swing_exit_v} {
+        if {![dict exists $values $name]} {
+            error "dc_run.log: no value of $name"
+        }
+        puts [format "%s = %s" $name [dict get $values $name]]
+    }
+
+    # ---------------------------------------------------------------- codes
+    if {[catch {exec tclsh [file join $root tools dc_post.tcl] 2>@1} output]} {
+        error "dc_post: $output"
+    }
+    puts $output
+} message]} {
+    puts stderr "dc_bench: $message"
+    exit 1
+}
+
+puts [format "cpu_seconds = %.1f" [deck::cpu_seconds]]

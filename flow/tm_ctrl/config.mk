@@ -21,6 +21,12 @@ export PLACE_DENSITY      = 0.6
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# ---------------------------------------------------------------- routing
+# Detailed routing reuses the pin access of global routing, because its own
+# pass repeats the same work for about 100 CPU-seconds on this block. The
+# other arguments are the flow's defaults.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
 # ---------------------------------------------------------------- run
 export NUM_CORES          = 1
 export EQUIVALENCE_CHECK  = 0

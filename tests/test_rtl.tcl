@@ -52,3 +52,16 @@ check_error rtl_execute_timeout {rtl::execute test [file join $scratch rtl slow.
     "test: stopped after 1 s"
 check_equal rtl_execute_output  {string trim [rtl::execute test [file join $scratch rtl echo.txt] 10 echo done]} done
 check_near  rtl_cpu_seconds     {expr {[rtl::cpu_seconds] >= 0}} 1 0
+
+# ---------------------------------------------------------------- bench runner
+proc rtl_bench_refusal {args} {
+    set ::env(SIGNOFF_DIR) [case_folder rtl_bench]
+    set status [catch {exec [info nameofexecutable] [file join $::root tools rtl_bench.tcl] {*}$args} output]
+    if {!$status} {
+        error "exit 0: $output"
+    }
+    return [lindex [split [string trim $output] "\n"] 0]
+}
+
+check_equal rtl_bench_unknown {rtl_bench_refusal nosuchbench} "rtl_bench: usage: rtl_bench.tcl logic|reset"
+check_equal rtl_bench_no_name {rtl_bench_refusal}             "rtl_bench: usage: rtl_bench.tcl logic|reset"

@@ -7,17 +7,18 @@ source [file join [file dirname [info script]] rtl.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # ---------------------------------------------------------------- benches
-# name  {top sources defines counts other figures}
 set benches [dict create \
     logic [dict create \
         top      logic_tb \
         sources  {rtl/tm_ctrl.sv model/adc_model.sv benches/logic_tb.sv} \
+        inputs   {tests/cases/model_nominal.params} \
         defines  [list MODEL_PARAMS=\"[file join $root tests cases model_nominal.params]\"] \
         counts   {failures count_a count_b} \
         figures  {kv_mhz_per_v}] \
     reset [dict create \
         top      reset_tb \
         sources  {rtl/tm_ctrl.sv benches/reset_tb.sv} \
+        inputs   {} \
         defines  {} \
         counts   {unknown_outputs samples sequences} \
         figures  {}]]
@@ -33,12 +34,14 @@ measure::run rtl_bench {
 
     # ---------------------------------------------------------------- build
     set sources {}
-    foreach source [dict get $setup sources] {
-        set path [file join $root $source]
+    foreach file [concat [dict get $setup sources] [dict get $setup inputs]] {
+        set path [file join $root $file]
         if {![file exists $path]} {
-            error "$source is missing"
+            error "$file is missing"
         }
-        lappend sources $path
+        if {$file in [dict get $setup sources]} {
+            lappend sources $path
+        }
     }
     set defines {}
     foreach define [dict get $setup defines] {

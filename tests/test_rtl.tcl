@@ -51,7 +51,7 @@ check_error rtl_execute_exit    {rtl::execute test [file join $scratch rtl exit.
 check_error rtl_execute_timeout {rtl::execute test [file join $scratch rtl slow.txt] 1 sleep 5} \
     "test: stopped after 1 s"
 check_equal rtl_execute_output  {string trim [rtl::execute test [file join $scratch rtl echo.txt] 10 echo done]} done
-check_near  rtl_cpu_seconds     {expr {[rtl::cpu_seconds] >= 0}} 1 0
+check_near  measure_cpu_seconds     {expr {[measure::cpu_seconds] >= 0}} 1 0
 
 # ---------------------------------------------------------------- bench runner
 proc rtl_bench_refusal {args} {

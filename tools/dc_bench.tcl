@@ -49,4 +49,4 @@ if {[catch {
     exit 1
 }
 
-puts [format "cpu_seconds = %.1f" [deck::cpu_seconds]]
+puts [format "cpu_seconds = %.1f" [measure::cpu_seconds]]

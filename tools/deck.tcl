@@ -112,16 +112,3 @@ proc deck::values {text} {
     }
     return $values
 }
-
-# ---------------------------------------------------------------- CPU time
-# CPU seconds of this process and of the children it has waited for, read
-# from /proc because ngspice's rusage gives wall time in this build.
-proc deck::cpu_seconds {} {
-    set stat [read_file /proc/[pid]/stat]
-    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
-    set ticks 0
-    foreach index {11 12 13 14} {
-        incr ticks [lindex $fields $index]
-    }
-    return [expr {double($ticks) / [exec getconf CLK_TCK]}]
-}

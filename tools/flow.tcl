@@ -68,5 +68,5 @@ measure::run flow {
     measure::report hold_fast_ns     [dict get $slack(fast) hold_ns]
     measure::report cells            [dict get $slack(slow) cells]
     measure::report area_um2         [dict get $slack(slow) area_um2]
-    measure::report cpu_seconds      [rtl::cpu_seconds]
+    measure::report cpu_seconds      [measure::cpu_seconds]
 }

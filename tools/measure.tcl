@@ -42,6 +42,19 @@ proc measure::signoff_file {name} {
     return [file join [environment SIGNOFF_DIR] $name]
 }
 
+# ---------------------------------------------------------------- CPU time
+# CPU time of this process and of every child it has waited for, in seconds
+proc measure::cpu_seconds {} {
+    set text [measure::read_text /proc/self/stat]
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text] end]]
+    set ticks [exec getconf CLK_TCK]
+    set total 0
+    foreach index {12 13 14 15} {
+        incr total [lindex $fields $index]
+    }
+    return [expr {double($total) / $ticks}]
+}
+
 # ---------------------------------------------------------------- numbers
 proc measure::number {text where} {
     if {![string is double -strict $text] || ![regexp {^[-+0-9.eE]+$} $text]} {

@@ -30,18 +30,6 @@ proc rtl::execute {what log seconds args} {
     return [measure::read_text $log]
 }
 
-# CPU time of this process and of every child it has waited for, in seconds
-proc rtl::cpu_seconds {} {
-    set text [measure::read_text /proc/self/stat]
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text] end]]
-    set ticks [exec getconf CLK_TCK]
-    set total 0
-    foreach index {12 13 14 15} {
-        incr total [lindex $fields $index]
-    }
-    return [expr {double($total) / $ticks}]
-}
-
 # ---------------------------------------------------------------- figures
 # A bench prints each figure once as "name = integer or decimal", and its end
 # line last. A run without the end line did not finish, whatever it printed.

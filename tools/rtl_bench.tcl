@@ -64,5 +64,5 @@ measure::run rtl_bench {
     foreach name [dict get $setup figures] {
         measure::report $name [dict get $figures $name]
     }
-    measure::report cpu_seconds [rtl::cpu_seconds]
+    measure::report cpu_seconds [measure::cpu_seconds]
 }

@@ -8,6 +8,7 @@ SIM      := signoff sim $(CONFIG)
 COST_DIR ?= build/signoff
 TONE     ?= 101k
 AMP      ?= -3
+PARAMS   ?= tests/cases/model_nominal.params
 
 .PHONY: all test unit signoff cost typical corners testmode testmode-exit tm-smoke core model-sndr \
         review review-dr1 review-dr3 review-dr4 review-dr5 review-dr6 \
@@ -79,9 +80,9 @@ core: layout
 core-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/vco_core.gds doc/vco_core.png
 
+# Model SNDR and spectrum (build/model_sndr/spectrum.png) from a parameter file
 model-sndr:
-	@echo "make model-sndr TONE=$(TONE) AMP=$(AMP): the real-number model model/adc_model.sv is not built yet (stage 3)" >&2
-	@exit 1
+	tclsh tools/model_sndr.tcl $(PARAMS) $(TONE) $(AMP) build/model_sndr
 
 # ---------------------------------------------------------------- design review runs
 # Each writes its figures under build/signoff/adc.sim.BENCH; the results are

@@ -20,9 +20,9 @@ module adc_model #(
     localparam int  MAX_CURVE = 100;
     localparam real PI        = 3.14159265358979;
 
-    // The OTA's differential output swing is not in the parameter file. The
-    // whole circuit rails at about 1.1 V differential in test mode at tt
-    // (dc bench with exit = 1), so the model clips there.
+    // The OTA's output swing is not in the parameter file, so the model clips
+    // at the 1.1 V differential rail that the whole circuit reaches in test
+    // mode at tt (Design review, section 4, RV10).
     localparam real RAIL_V = 1.1;
 
     // ---------------------------------------------------------------- parameter file
@@ -384,12 +384,12 @@ module adc_model #(
         m_oo        = -pole;
         step_matrices(1.0e-9 * step, 0);
 
-        seed    = SEED;
-        segment = 0;
-        vg      = ota_offset;
-        vo      = 0.0;
-        phase   = 0.0;
-        now     = $realtime;
+        seed      = SEED;
+        segment   = 0;
+        vg        = ota_offset;
+        vo        = 0.0;
+        phase     = 0.0;
+        now       = $realtime;
         switching = 0;
         dac_held  = 0.0;
         for (int i = 0; i < UNITS; i++) begin

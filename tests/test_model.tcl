@@ -78,7 +78,7 @@ check_error model_codes_empty     {model::read_codes [file join $cases empty.txt
 # ---------------------------------------------------------------- parameter file
 foreach {label pattern} {
     missing     "*key cfb_f is missing"
-    repeated    "*line 10: key rin_ohm is repeated"
+    repeated    "*line 11: key rin_ohm is repeated"
     garbled     "*key ota_gain: '1e4x' is not a number"
     short_curve "*key curve_points is 16, a whole number from 17*"
     descending  "*key curve_v_06 does not ascend"

@@ -96,14 +96,20 @@ set model::root [case_folder model_no_sources]
 check_error model_compile {model::run $nominal $scratch 4 {dc 0}} "model compile failed: *"
 set model::root $model_root
 
+check_refusal model_sndr_usage {run_post model_sndr.tcl $scratch} "model_sndr: usage: *"
+
 # ---------------------------------------------------------------- nominal runs
 # Ideal transfer with Iu = 0.5 V / 25.6 kohm and Rin + Rs = 8.1 kohm.
 set model_step [expr {0.25 / (2.0 * 0.5 / 25600 * 8100)}]
 set model_positive [case_folder model_positive]
 set model_negative [case_folder model_negative]
 
-check_near model_dc_positive {model::dc_mean $nominal $model_positive  0.25} [expr {2 + $model_step}] 0.02
-check_near model_dc_negative {model::dc_mean $nominal $model_negative -0.25} [expr {2 - $model_step}] 0.02
+set k_positive [model::dc_mean $nominal $model_positive  0.25]
+set k_negative [model::dc_mean $nominal $model_negative -0.25]
+
+check_near  model_dc_positive {set k_positive} [expr {2 + $model_step}] 0.02
+check_near  model_dc_negative {set k_negative} [expr {2 - $model_step}] 0.02
+check_equal model_dc_sign     {expr {$k_positive > 2.5 && $k_negative < 1.5}} 1
 check_near model_printed_a   {model::printed $model_positive a} 1.08507 1e-5
 
 write_file [file join $scratch model_twice model.log] "a = 1\na = 2\n"

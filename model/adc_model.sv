@@ -321,8 +321,8 @@ module adc_model #(
         return noise_density / $sqrt(2.0 * h) * $dist_normal(seed, 0, 1000000) * 1.0e-6;
     endfunction
 
-    // Steps of the clock's own length use the matrices made at the start;
-    // a step cut short by an early edge gets its own.
+    // Steps of the clock's own length use the matrices made at the start,
+    // and a step cut short by an early edge gets its own.
     task advance(input real end_time);
         real stop;
         real h;
@@ -400,7 +400,7 @@ module adc_model #(
         end
         code = 4'b0011;
 
-        // Steps are laid from each rising edge; an edge that comes before the
+        // Steps are laid from each rising edge. An edge that comes before the
         // last step of a clock ends that clock's steps early.
         @(posedge clk);
         forever begin

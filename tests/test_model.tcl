@@ -115,7 +115,7 @@ check_near model_printed_a   {model::printed $model_positive a} 1.08507 1e-5
 write_file [file join $scratch model_twice model.log] "a = 1\na = 2\n"
 check_error model_printed_twice {model::printed [file join $scratch model_twice] a} "*a printed 2 times, once expected"
 
-# The ideal loop at a = 1.085 gives about 70 dB; the specification asks 66.
+# The ideal loop at a = 1.085 gives about 70 dB, and the specification asks 66.
 if {[catch {model::tone_sndr $nominal [case_folder model_tone] 101k -3} tone]} {
     fail model_sndr_nominal "error: $tone"
 } else {

@@ -59,9 +59,9 @@ proc model::amplitude {dbfs} {
 }
 
 # ---------------------------------------------------------------- model runs
-# Input is {dc LEVEL} in volts or {tone FREQUENCY DBFS}; a tone is used at
-# the frequency given, so pass a coherent one. Each run compiles the model
-# afresh into its folder and returns one code a clock.
+# Input is {dc LEVEL} in volts or {tone FREQUENCY DBFS}. A tone is used at
+# exactly the frequency given, which should be a coherent one. Each run
+# compiles the model afresh into its folder and returns one code a clock.
 proc model::run {params folder clocks input {seed 1}} {
     variable root
 

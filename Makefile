@@ -8,7 +8,8 @@ SIM      := signoff sim $(CONFIG)
 COST_DIR ?= build/signoff
 TONE     ?= 101k
 AMP      ?= -3
-PARAMS   ?= tests/cases/model_nominal.params
+PARAMS   ?=
+MODEL_TT := build/model_tt
 
 .PHONY: all test unit signoff cost typical corners testmode testmode-exit tm-smoke core model-sndr \
         review review-dr1 review-dr3 review-dr4 review-dr5 review-dr6 \
@@ -80,9 +81,15 @@ core: layout
 core-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/vco_core.gds doc/vco_core.png
 
-# Model SNDR and spectrum (build/model_sndr/spectrum.png) from a parameter file
+# Model SNDR and spectrum (build/model_sndr/spectrum.png). Without PARAMS the
+# blocks are characterised at tt first, as the model bench does.
 model-sndr:
+ifeq ($(PARAMS),)
+	$(SIM) model --corner tt --out $(MODEL_TT)
+	tclsh tools/model_sndr.tcl $(MODEL_TT)/spec/model/tt/char/model.params $(TONE) $(AMP) build/model_sndr
+else
 	tclsh tools/model_sndr.tcl $(PARAMS) $(TONE) $(AMP) build/model_sndr
+endif
 
 # ---------------------------------------------------------------- design review runs
 # Each writes its figures under build/signoff/adc.sim.BENCH; the results are

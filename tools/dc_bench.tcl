@@ -5,6 +5,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools measure.tcl]
 source [file join $root tools deck.tcl]
+source [file join $root tools characterise.tcl]
+source [file join $root tools model.tcl]
 
 proc setting {name default} {
     set key SIGNOFF_[string toupper $name]
@@ -44,6 +46,20 @@ if {[catch {
         error "dc_post: $output"
     }
     puts $output
+    set circuit [deck::values $output]
+
+    # ---------------------------------------------------------------- model
+    # The model runs from block runs at this corner and at the same input,
+    # and its codes are averaged with the same window.
+    set figures [characterise::run [file join $dir char]]
+    set model_mean [model::dc_mean [file join $dir char model.params] [file join $dir model] \
+        [dict get $overrides vin]]
+    set settings [measure::read_values [file join $dir dc.txt] {vin vref rin rs rref}]
+    dict with settings {}
+    puts [format "model_code_mean = %.6f" $model_mean]
+    puts [format "model_a = %.6g" [dict get $figures a]]
+    puts [format "agreement_mv = %.6g" [model::agreement_mv $model_mean \
+        [dict get $circuit code_mean] $vin $vref $rin $rs $rref]]
 } message]} {
     puts stderr "dc_bench: $message"
     exit 1

@@ -132,6 +132,12 @@ proc curve::coefficient {kv_mhz_per_v iu_ua cfb_pf period} {
     return [expr {16.0 * $kv_mhz_per_v * 1e6 * $iu_ua * 1e-6 * $period ** 2 / ($cfb_pf * 1e-12)}]
 }
 
+# The procedures above serve the characterisation too, which sources this
+# file without running the post script.
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
 measure::run curve_post {
     set values [measure::read_values [measure::signoff_file curve_values.txt] \
         {iu_ua cfb_pf period_s freplica_mhz}]

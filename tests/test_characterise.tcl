@@ -69,22 +69,21 @@ check_near char_level_slow {characterise::level_frequency [ring_crossings 2.5e6 
     110e-9 150e-9 40e-9} 2.5e6 1e3
 check_equal char_level_stopped {characterise::level_frequency {10e-9 20e-9} 40e-9 60e-9 30e-9} 0.0
 
-# ---------------------------------------------------------------- lock reference
+# ---------------------------------------------------------------- lock's beta
 # Replica windows at 31 MHz exp(7 (vlock - 0.86)) while vlock climbs from
-# 0.85 to 0.87: the gain reads 7 /V and the replica at the final vlock.
+# 0.85 to 0.87: the fit reads the rate at any vlock, and a flat vlock
+# leaves only the mean.
 set period 15.625e-9
 set crossings {}
 set vlock_times {}
 set vlock {}
 set phase 0.0
-set t 0.0
-set dt 0.05e-9
 set previous 0.0
+set dt 0.05e-9
 for {set k 0} {$k < 24000} {incr k} {
     set t [expr {$k * $dt}]
     set level [expr {0.85 + 0.02 * min(1.0, $t / 0.9e-6)}]
-    set rate [expr {31e6 * exp(7.0 * ($level - 0.86))}]
-    set phase [expr {$phase + 8.0 * $rate * $dt}]
+    set phase [expr {$phase + 8.0 * 31e6 * exp(7.0 * ($level - 0.86)) * $dt}]
     if {floor($phase) > floor($previous)} {
         lappend crossings [expr {$t - $dt * ($phase - floor($phase)) / ($phase - $previous)}]
     }
@@ -94,20 +93,23 @@ for {set k 0} {$k < 24000} {incr k} {
         lappend vlock $level
     }
 }
-set lock [characterise::lock_reference $crossings $vlock_times $vlock 0 1.19e-6 $period]
-check_near char_lock_gain    {dict get $lock gain} 7.0 0.05
-check_near char_lock_vlock   {dict get $lock vlock} 0.87 1e-4
-check_near char_lock_replica {dict get $lock replica} [expr {31e6 * exp(7.0 * 0.01)}] 2e4
+set fit [characterise::beta_fit $crossings $vlock_times $vlock 0 1.19e-6 $period]
+check_near char_beta_high  {characterise::beta_rate $fit 0.87} [expr {31e6 * exp(0.07)}] 3e4
+check_near char_beta_low   {characterise::beta_rate $fit 0.85} [expr {31e6 * exp(-0.07)}] 3e4
+check_near char_beta_slope {lindex $fit 2} 7.0 0.1
 
-set flat [lrepeat [llength $vlock] 0.86]
-check_equal char_lock_flat {dict get [characterise::lock_reference $crossings $vlock_times $flat 0 1.19e-6 $period] gain} 0.0
-check_error char_lock_short {characterise::lock_reference $crossings $vlock_times $vlock 0 0.1e-6 $period} "*8 needed*"
+set flat [characterise::beta_fit $crossings $vlock_times [lrepeat [llength $vlock] 0.86] 0 1.19e-6 $period]
+check_equal char_beta_flat {lrange $flat 2 3} {0.0 0.0}
+check_error char_beta_short {characterise::beta_fit $crossings $vlock_times $vlock 0 0.1e-6 $period} "*8 needed*"
 
 # ---------------------------------------------------------------- tuning curve
 # A record of the char_curve layout with a 5 ns clock: 80 ns at 30 MHz,
 # then four levels of 40 ns at 24, 20, 16 and 12 MHz with the control
-# falling from +0.3 V in steps of 0.2 V and vlock flat. Levels come back
-# with the control rising.
+# falling from +0.3 V in steps of 0.2 V. Levels come back with the control
+# rising. vlock climbs from 0.85 to 0.87 V and scales both rings by
+# exp(7 (vlock - 0.87)), so the levels and ceiling read as their rates
+# times that at the final vlock, the mean over the last half of this short
+# record (0.865 V); the drift is against the half before (0.855 V).
 proc curve_record {path rates} {
     set names {time dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 vd v(vlock)}
     set rows {}
@@ -120,6 +122,8 @@ proc curve_record {path rates} {
         set index [expr {$t < 80e-9 ? -1 : min(3, int(($t - 80e-9) / 40e-9))}]
         set rate [expr {$index < 0 ? 30e6 : [lindex $rates $index]}]
         set level [expr {$index < 0 ? 1.8 : 0.3 - 0.2 * $index}]
+        set lock  [expr {0.85 + 0.02 * $t / 240e-9}]
+        set beta  [expr {exp(7.0 * ($lock - 0.87))}]
         set row [list $t]
         for {set i 0} {$i < 4} {incr i} {
             lappend row [expr {0.5 * sin(2 * $pi * $main - $i * $pi / 4)}]
@@ -127,10 +131,10 @@ proc curve_record {path rates} {
         for {set i 0} {$i < 4} {incr i} {
             lappend row [expr {0.5 * sin(2 * $pi * $replica - $i * $pi / 4)}]
         }
-        lappend row $level 0.86
+        lappend row $level $lock
         lappend rows $row
-        set main    [expr {$main + $rate * $dt}]
-        set replica [expr {$replica + 31e6 * $dt}]
+        set main    [expr {$main + $rate * $beta * $dt}]
+        set replica [expr {$replica + 31e6 * $beta * $dt}]
     }
     return [write_wave $path $names $rows]
 }
@@ -138,12 +142,14 @@ set folder   [case_folder characterise_curve]
 set record   [curve_record [file join $folder curve_wave.txt] {24e6 20e6 16e6 12e6}]
 set schedule [dict create pre_s 80e-9 dwell_s 40e-9 settle_s 10e-9 end_s 240e-9]
 set curve    [characterise::curve $record $schedule 5e-9 4]
+set final [expr {exp(-0.035)}]
 check_near char_curve_low     {lindex [dict get $curve points] 0 0} -0.3 1e-9
-check_near char_curve_low_hz  {lindex [dict get $curve points] 0 1} 12e6 5e3
+check_near char_curve_low_hz  {lindex [dict get $curve points] 0 1} [expr {12e6 * $final}] 4e4
 check_near char_curve_high    {lindex [dict get $curve points] 3 0} 0.3 1e-3
-check_near char_curve_high_hz {lindex [dict get $curve points] 3 1} 24e6 1e4
-check_near char_curve_ceiling {dict get $curve ceiling} 30e6 1e4
-check_near char_curve_replica {dict get $curve replica} 31e6 1e4
+check_near char_curve_high_hz {lindex [dict get $curve points] 3 1} [expr {24e6 * $final}] 2e4
+check_near char_curve_ceiling {dict get $curve ceiling} [expr {30e6 * $final}] 2e4
+check_near char_curve_replica {dict get $curve replica} [expr {31e6 * $final}] 2e4
+check_near char_curve_drift   {dict get $curve drift} [expr {exp(0.07) - 1.0}] 2e-3
 check_error char_curve_schedule {characterise::curve $record $schedule 5e-9 5} "*end at*"
 check_error char_curve_missing {characterise::curve [file join $cases empty.txt] $schedule 5e-9 4} "*empty*"
 
@@ -239,7 +245,8 @@ check_error char_params_corner_word {params_text [dict replace [nominal_params] 
 
 # ---------------------------------------------------------------- deck preparation
 # A parent cell is inlined without its include of a leaf that the netlist
-# holds, and a kit cell that the netlist lacks is copied from the kit.
+# holds, a leaf that the deck includes is left to the netlist, and a kit
+# cell that the netlist lacks is copied from the kit.
 set folder [case_folder characterise_deck]
 write_file [file join $folder kit sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \
     ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB nfet\n.ends\n\n.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 X A VGND VNB nfet\n.ends\n"
@@ -250,7 +257,7 @@ write_file [file join $folder cells leaf.spice] ".subckt leaf a b\nr1 a b 2k\n.e
 write_file [file join $folder cells parent.spice] \
     ".include leaf.spice\n.subckt parent a b\nx1 a m leaf\nx2 m b vss vss vdd vdd sky130_fd_sc_hd__buf_2\n.ends\n"
 set deck [write_file [file join $folder benches test.sp] \
-    "title\n.include \"\$SIGNOFF_HEADER\"\n.include \"\$SIGNOFF_NETLIST\"\n.include ../cells/parent.spice\nx1 a 0 parent\n.end\n"]
+    "title\n.include \"\$SIGNOFF_HEADER\"\n.include \"\$SIGNOFF_NETLIST\"\n.include ../cells/leaf.spice\n.include ../cells/parent.spice\nx1 a 0 parent\n.end\n"]
 set out [file join $folder out]
 file mkdir $out
 set prepared [measure::read_text [characterise::prepare $deck $out $header $netlist]]

@@ -27,29 +27,34 @@ proc characterise::subckt_names {text} {
     return $names
 }
 
-proc characterise::inline {path known} {
-    set text   [measure::read_text $path]
-    set folder [file dirname $path]
-    set result {}
+# The text of an included file with its own includes resolved, or nothing
+# when the netlist already defines every subcircuit in it.
+proc characterise::included {path known} {
+    set text  [measure::read_text $path]
+    set names [subckt_names $text]
+    if {[llength $names] == 0} {
+        error "$path defines no subcircuit"
+    }
+    set missing 0
+    foreach name $names {
+        if {$name ni $known} {
+            set missing 1
+        }
+    }
+    if {!$missing} {
+        return {}
+    }
+
+    set result [list "* ---- [file tail $path]"]
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
-            set file [file normalize [file join $folder $name]]
-            set names [subckt_names [measure::read_text $file]]
-            if {[llength $names] == 0} {
-                error "$path: $name defines no subcircuit"
+            set inner [included [file normalize [file join [file dirname $path] $name]] $known]
+            if {$inner ne {}} {
+                lappend result $inner
             }
-            set missing 0
-            foreach subckt $names {
-                if {$subckt ni $known} {
-                    set missing 1
-                }
-            }
-            if {$missing} {
-                lappend result "* ---- $name" [inline $file $known]
-            }
-            continue
+        } else {
+            lappend result $line
         }
-        lappend result $line
     }
     return [join $result "\n"]
 }
@@ -101,8 +106,10 @@ proc characterise::prepare {deck folder header netlist} {
             lappend body ".include \"$netlist\""
             incr placeholders
         } elseif {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
-            set file [file normalize [file join [file dirname $deck] $name]]
-            lappend body "* ---- $name" [inline $file $known]
+            set inner [included [file normalize [file join [file dirname $deck] $name]] $known]
+            if {$inner ne {}} {
+                lappend body $inner
+            }
         } else {
             lappend body $line
         }
@@ -427,34 +434,14 @@ proc characterise::level_frequency {crossings from to start} {
     return 0.0
 }
 
-# Least-squares line through x and y lists: returns {mean_x mean_y slope}.
-proc characterise::line_fit {xs ys} {
-    set count [llength $xs]
-    set mean_x 0.0
-    set mean_y 0.0
-    foreach x $xs y $ys {
-        set mean_x [expr {$mean_x + double($x) / $count}]
-        set mean_y [expr {$mean_y + double($y) / $count}]
-    }
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    set slope [expr {$sxx > 0 ? $sxy / $sxx : 0.0}]
-    return [list $mean_x $mean_y $slope $sxx]
-}
-
-# The lock dithers vlock by a few millivolts and moves it as it settles, and
-# both rings follow it through the divider. The replica, always at full
-# steering, is read over every four-clock window of the sweep against the
-# mean vlock of the window, which gives the rings' sensitivity
-# d ln f / d vlock. Every main-ring reading is then referred to the lock's
-# final vlock (its mean over the last 0.3 us, or the last half of a shorter
-# record), and so is the replica's rate. The drift is the change of that
-# mean from the span before.
-proc characterise::lock_reference {replica times vlock from to period} {
+# The lock moves beta, and with it both rings, while it settles and by a
+# few percent as it dithers. vlock, which sets beta, carries no sampler
+# kickback, so the replica, always at full steering, is read over every
+# four-clock window from start to end against the window's mean vlock, and
+# a quadratic in vlock is fitted to the logarithm of its rate. A lock that
+# stays within a millivolt leaves only the mean. Returns the coefficients
+# about the mean vlock.
+proc characterise::beta_fit {replica times vlock from to period} {
     set levels {}
     set rates  {}
     for {set start $from} {$start + 4 * $period <= $to + 1e-15} {set start [expr {$start + 4 * $period}]} {
@@ -466,27 +453,90 @@ proc characterise::lock_reference {replica times vlock from to period} {
         lappend levels [window_mean $times $vlock $start $stop]
         lappend rates  [expr {log($rate)}]
     }
-    if {[llength $levels] < 8} {
-        error "[llength $levels] replica windows, 8 needed"
+    set count [llength $levels]
+    if {$count < 8} {
+        error "$count replica windows, 8 needed"
     }
-    lassign [line_fit $levels $rates] mean_v mean_log gain sxx
+    set mean 0.0
+    foreach level $levels {
+        set mean [expr {$mean + $level / $count}]
+    }
+    set spread 0.0
+    foreach level $levels {
+        set spread [expr {$spread + ($level - $mean) ** 2 / $count}]
+    }
+    set size [expr {sqrt($spread) < 1e-3 ? 1 : 3}]
+    set a [lrepeat $size [lrepeat $size 0.0]]
+    set b [lrepeat $size 0.0]
+    foreach level $levels rate $rates {
+        set x [expr {$level - $mean}]
+        set row [lrange [list 1.0 $x [expr {$x * $x}]] 0 [expr {$size - 1}]]
+        for {set i 0} {$i < $size} {incr i} {
+            for {set j 0} {$j < $size} {incr j} {
+                lset a $i $j [expr {[lindex $a $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lset b $i [expr {[lindex $b $i] + [lindex $row $i] * $rate}]
+        }
+    }
+    set fit [solve $a $b]
+    while {[llength $fit] < 3} {
+        lappend fit 0.0
+    }
+    return [list $mean {*}$fit]
+}
 
-    # A lock that stays within a millivolt leaves the sensitivity unread
-    # and its correction negligible.
-    if {sqrt($sxx / [llength $levels]) < 1e-3} {
-        set gain 0.0
+# Replica rate that the fit gives at a vlock.
+proc characterise::beta_rate {fit level} {
+    lassign $fit mean c0 c1 c2
+    set x [expr {$level - $mean}]
+    return [expr {exp($c0 + $c1 * $x + $c2 * $x * $x)}]
+}
+
+# Solves a small square system a x = b by elimination with partial pivoting.
+proc characterise::solve {a b} {
+    set n [llength $b]
+    for {set i 0} {$i < $n} {incr i} {
+        set pivot $i
+        for {set r [expr {$i + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $a $r $i]) > abs([lindex $a $pivot $i])} {
+                set pivot $r
+            }
+        }
+        if {[lindex $a $pivot $i] == 0} {
+            error "singular system"
+        }
+        set row [lindex $a $i]
+        lset a $i [lindex $a $pivot]
+        lset a $pivot $row
+        set value [lindex $b $i]
+        lset b $i [lindex $b $pivot]
+        lset b $pivot $value
+        for {set r [expr {$i + 1}]} {$r < $n} {incr r} {
+            set factor [expr {[lindex $a $r $i] / [lindex $a $i $i]}]
+            for {set c $i} {$c < $n} {incr c} {
+                lset a $r $c [expr {[lindex $a $r $c] - $factor * [lindex $a $i $c]}]
+            }
+            lset b $r [expr {[lindex $b $r] - $factor * [lindex $b $i]}]
+        }
     }
-    set span   [expr {min(0.3e-6, 0.5 * ($to - $from))}]
-    set tail   [expr {$to - $span}]
-    set final  [window_mean $times $vlock $tail $to]
-    set before [window_mean $times $vlock [expr {$tail - $span}] $tail]
-    return [dict create gain $gain vlock $final drift [expr {$final - $before}] \
-        replica [expr {exp($mean_log + $gain * ($final - $mean_v))}]]
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $b $i]
+        for {set c [expr {$i + 1}]} {$c < $n} {incr c} {
+            set sum [expr {$sum - [lindex $a $i $c] * [lindex $x $c]}]
+        }
+        lset x $i [expr {$sum / [lindex $a $i $i]}]
+    }
+    return $x
 }
 
 # Levels, ceiling and replica from the curve record. The schedule holds
 # pre_s, dwell_s, settle_s and end_s; levels are numbered in time order
-# and returned with the control ascending.
+# and returned with the control ascending. Every main-ring reading is
+# scaled by the replica's rate at the lock's final vlock (its mean over the
+# last 0.3 us, or the last half of a shorter record) over that at the
+# reading's own vlock, so the curve is the one that the final beta gives.
+# The drift is the change of the replica's rate from the span before.
 proc characterise::curve {path schedule period {levels 17} {hysteresis 0.04}} {
     dict with schedule {}
     set wave   [measure::read_wave $path]
@@ -503,17 +553,21 @@ proc characterise::curve {path schedule period {levels 17} {hysteresis 0.04}} {
         error "$path: $levels levels of $dwell_s s after $pre_s s end at $expected s, the run at $end_s s"
     }
 
+    # ---------------------------------------------------------------- lock
     # The rings start during the first two clocks.
-    set lock [lock_reference $replica $times $vlock [expr {2 * $period}] $end_s $period]
-    set gain [dict get $lock gain]
-    set reference [dict get $lock vlock]
+    set fit     [beta_fit $replica $times $vlock [expr {2 * $period}] $end_s $period]
+    set span    [expr {min(0.3e-6, 0.5 * $end_s)}]
+    set tail    [window_mean $times $vlock [expr {$end_s - $span}] $end_s]
+    set before  [window_mean $times $vlock [expr {$end_s - 2 * $span}] [expr {$end_s - $span}]]
+    set final   [beta_rate $fit $tail]
 
-    # ceiling over the last four clocks at full steering
+    # ---------------------------------------------------------------- ceiling
     set from [expr {$pre_s - 4 * $period}]
     set raw  [level_frequency $main $from $pre_s $from]
     set held [window_mean $times $vlock $from $pre_s]
-    set ceiling [expr {$raw * exp(-$gain * ($held - $reference))}]
+    set ceiling [expr {$raw * $final / [beta_rate $fit $held]}]
 
+    # ---------------------------------------------------------------- levels
     set points {}
     for {set i 0} {$i < $levels} {incr i} {
         set start [expr {$pre_s + $i * $dwell_s}]
@@ -524,7 +578,7 @@ proc characterise::curve {path schedule period {levels 17} {hysteresis 0.04}} {
         }
         set held  [window_mean $times $vlock $from $to]
         set level [window_mean $times $vd $from $to]
-        lappend points [list $level [expr {$raw * exp(-$gain * ($held - $reference))}]]
+        lappend points [list $level [expr {$raw * $final / [beta_rate $fit $held]}]]
     }
     set points [lsort -real -index 0 $points]
     set previous -Inf
@@ -534,8 +588,39 @@ proc characterise::curve {path schedule period {levels 17} {hysteresis 0.04}} {
         }
         set previous [lindex $point 0]
     }
-    return [dict create points $points ceiling $ceiling replica [dict get $lock replica] \
-        gain $gain vlock $reference drift [dict get $lock drift]]
+    return [dict create points $points ceiling $ceiling replica $final \
+        drift [expr {$final / [beta_rate $fit $before] - 1.0}] vlock $tail]
+}
+
+# The levels that the INL fit needs: those between codes 0.9 and 3.1 and the
+# nearest running level beyond each end. Levels outside, where the ring
+# stops or runs at full steering, may read a little out of order within the
+# scatter of a short reading, and they carry no weight in the fit. Levels
+# come in MHz with the control ascending; without both ends all are given,
+# so that the fit names what is missing.
+proc characterise::fit_span {levels period} {
+    set f_low  [expr {$curve::code_low  / (8.0 * $period) / 1e6}]
+    set f_high [expr {$curve::code_high / (8.0 * $period) / 1e6}]
+    set high -1
+    set i 0
+    foreach level $levels {
+        if {[lindex $level 1] > $f_high} {
+            set high $i
+            break
+        }
+        incr i
+    }
+    set low -1
+    for {set i 0} {$i < $high} {incr i} {
+        set f [lindex $levels $i 1]
+        if {$f > 0 && $f < $f_low} {
+            set low $i
+        }
+    }
+    if {$low < 0 || $high < 0} {
+        return $levels
+    }
+    return [lrange $levels $low $high]
 }
 
 # ================================================================ parameter file
@@ -666,7 +751,7 @@ proc characterise::run {folder} {
     foreach point [dict get $curve points] {
         lappend levels [list [lindex $point 0] [expr {[lindex $point 1] / 1e6}]]
     }
-    set fit [curve::fit $levels $period]
+    set fit [curve::fit [fit_span $levels $period] $period]
     set iu  [unit_current $units]
     set kv  [dict get $fit kv_mhz_per_v]
     set a   [curve::coefficient $kv [expr {$iu * 1e6}] [expr {$cfb * 1e12}] $period]
@@ -722,9 +807,8 @@ proc characterise::run {folder} {
         dac_fall_ns     [expr {$fall * 1e9}] \
         noise_uvrms     [expr {$noise_vrms * 1e6}] \
         noise_nv_rthz   [expr {$noise * 1e9}] \
-        lock_gain_per_v [dict get $curve gain] \
+        replica_drift_pct [expr {[dict get $curve drift] * 100.0}] \
         vlock_v         [dict get $curve vlock] \
-        vlock_drift_mv  [expr {[dict get $curve drift] * 1e3}] \
         cpu_seconds     $cpu]
     return [dict create params $params figures $figures]
 }

@@ -13,7 +13,9 @@ Tuning curve and ceiling of the main ring with the range lock running
 * seventeen levels from +0.5 V down to -0.5 V differential about 0.55 V.
 * The staircase falls because a ring started at a low current can stay
 * stopped. Levels change on clock edges and last four clocks, of which the
-* last three are read.
+* last three are read. The samplers' kickback moves each ring crossing by
+* up to a nanosecond, so a three-clock reading scatters by about 1.5 %;
+* longer levels do not fit the CI budget.
 .param period = 15.625n
 .param tpre   = {12*period + 0.5n}
 .param dwell  = {4*period}
@@ -21,6 +23,7 @@ Tuning curve and ceiling of the main ring with the range lock running
 .csparam curve_pre_s    = {tpre}
 .csparam curve_dwell_s  = {dwell}
 .csparam curve_settle_s = {settle}
+.csparam curve_end_s    = {tpre + 17*dwell}
 
 * ---------------------------------------------------------------- supplies and reference
 vdd    vdd    0      {vdd}
@@ -78,6 +81,8 @@ xxm2  s2 fm2 0 0 vdd vdd km2 sky130_fd_sc_hd__xor2_1
 xxm3  s3 fm3 0 0 vdd vdd km3 sky130_fd_sc_hd__xor2_1
 
 * ---------------------------------------------------------------- slow nodes and lock, as the ring bench
+* The lock is still settling, and it dithers, through the sweep; vlock is
+* recorded so that every reading can be referred to its final value.
 .ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
 + v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
 + v(ptail)=0.794 v(vlock)=0.836
@@ -96,7 +101,7 @@ set num_threads=1
 save v(xvco.mp0) v(xvco.mn0) v(xvco.mp1) v(xvco.mn1) v(xvco.mp2) v(xvco.mn2) v(xvco.mp3) v(xvco.mn3)
 + v(xvco.rp0) v(xvco.rn0) v(xvco.rp1) v(xvco.rn1) v(xvco.rp2) v(xvco.rn2) v(xvco.rp3) v(xvco.rn3)
 + v(vinp) v(vinn) v(vlock)
-tran 0.25n 1251n 0 1n
+tran 0.25n $&curve_end_s 0 1n
 rusage traniter tranpoints
 
 * ---------------------------------------------------------------- differential phases
@@ -116,7 +121,7 @@ wrdata curve_wave.txt dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 vd v(vlock)
 echo "curve_pre_s = $&curve_pre_s"
 echo "curve_dwell_s = $&curve_dwell_s"
 echo "curve_settle_s = $&curve_settle_s"
-echo "curve_end_s = 1251e-9"
+echo "curve_end_s = $&curve_end_s"
 
 * CPU time of this ngspice process, which rusage does not give in this build
 let cpu_seconds = `ps --no-headers -o times -p $$`

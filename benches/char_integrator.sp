@@ -95,7 +95,8 @@ let gain_db = db(gain)
 meas ac ota_gain find gain at=10
 meas ac ota_ugbw_hz when gain_db=0 fall=1
 
-* The first copy's Cfb plates are fbn on the vgp side and fbp on the vgn side.
+* Cfb's plates are fbn on the vgp side and fbp on the vgn side, and vgn is
+* driven in antiphase. The capacitances are read at the clock frequency.
 let w      = 2*pi*frequency
 let cfb_p  = imag(i(vhfn))/w
 let cfb_n  = -imag(i(vhfp))/w

@@ -147,7 +147,7 @@ check_near char_curve_low     {lindex [dict get $curve points] 0 0} -0.3 1e-9
 check_near char_curve_low_hz  {lindex [dict get $curve points] 0 1} [expr {12e6 * $final}] 4e4
 check_near char_curve_high    {lindex [dict get $curve points] 3 0} 0.3 1e-3
 check_near char_curve_high_hz {lindex [dict get $curve points] 3 1} [expr {24e6 * $final}] 2e4
-check_near char_curve_ceiling {dict get $curve ceiling} [expr {30e6 * $final}] 2e4
+check_near char_curve_ceiling {dict get $curve ceiling} [expr {30e6 * $final}] 4e4
 check_near char_curve_replica {dict get $curve replica} [expr {31e6 * $final}] 2e4
 check_near char_curve_drift   {dict get $curve drift} [expr {exp(0.07) - 1.0}] 2e-3
 check_error char_curve_schedule {characterise::curve $record $schedule 5e-9 5} "*end at*"

@@ -536,7 +536,9 @@ proc characterise::solve {a b} {
 # scaled by the replica's rate at the lock's final vlock (its mean over the
 # last 0.3 us, or the last half of a shorter record) over that at the
 # reading's own vlock, so the curve is the one that the final beta gives.
-# The drift is the change of the replica's rate from the span before.
+# The ceiling is the main ring's rate over the replica's in the last four
+# clocks at full steering, times the same final rate. The drift is the
+# change of the replica's rate from the span before.
 proc characterise::curve {path schedule period {levels 17} {hysteresis 0.04}} {
     dict with schedule {}
     set wave   [measure::read_wave $path]
@@ -562,10 +564,15 @@ proc characterise::curve {path schedule period {levels 17} {hysteresis 0.04}} {
     set final   [beta_rate $fit $tail]
 
     # ---------------------------------------------------------------- ceiling
+    # At full steering both rings run alike and take the same kickback, so
+    # their ratio over one window holds to about 0.02 % while the lock moves.
     set from [expr {$pre_s - 4 * $period}]
     set raw  [level_frequency $main $from $pre_s $from]
-    set held [window_mean $times $vlock $from $pre_s]
-    set ceiling [expr {$raw * $final / [beta_rate $fit $held]}]
+    set held [frequency $replica $from $pre_s]
+    if {$held <= 0} {
+        error "$path: the replica does not run at the end of the full-steering span"
+    }
+    set ceiling [expr {$raw * $final / $held}]
 
     # ---------------------------------------------------------------- levels
     set points {}

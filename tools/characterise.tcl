@@ -556,8 +556,10 @@ proc characterise::curve {path schedule period {levels 17} {hysteresis 0.04}} {
     }
 
     # ---------------------------------------------------------------- lock
-    # The rings start during the first two clocks.
-    set fit     [beta_fit $replica $times $vlock [expr {2 * $period}] $end_s $period]
+    # The fit starts with the staircase. During the full-steering span the
+    # bias and span_ref still settle from their tt start at other corners
+    # and move the replica besides vlock.
+    set fit     [beta_fit $replica $times $vlock $pre_s $end_s $period]
     set span    [expr {min(0.3e-6, 0.5 * $end_s)}]
     set tail    [window_mean $times $vlock [expr {$end_s - $span}] $end_s]
     set before  [window_mean $times $vlock [expr {$end_s - 2 * $span}] [expr {$end_s - $span}]]

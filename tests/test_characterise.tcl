@@ -72,7 +72,8 @@ check_equal char_level_stopped {characterise::level_frequency {10e-9 20e-9} 40e-
 # ---------------------------------------------------------------- lock's beta
 # Replica windows at 31 MHz exp(7 (vlock - 0.86)) while vlock climbs from
 # 0.85 to 0.87: the fit reads the rate at any vlock, and a flat vlock
-# leaves only the mean.
+# leaves only the mean. The same rates against a vlock record squeezed ten
+# times read ten times the slope.
 set period 15.625e-9
 set crossings {}
 set vlock_times {}
@@ -97,6 +98,15 @@ set fit [characterise::beta_fit $crossings $vlock_times $vlock 0 1.19e-6 $period
 check_near char_beta_high  {characterise::beta_rate $fit 0.87} [expr {31e6 * exp(0.07)}] 3e4
 check_near char_beta_low   {characterise::beta_rate $fit 0.85} [expr {31e6 * exp(-0.07)}] 3e4
 check_near char_beta_slope {lindex $fit 2} 7.0 0.1
+
+# vlock within +-1 mV takes a line, which still reads the slope.
+set narrow {}
+foreach level $vlock {
+    lappend narrow [expr {0.86 + 0.1 * ($level - 0.86)}]
+}
+set line [characterise::beta_fit $crossings $vlock_times $narrow 0 1.19e-6 $period]
+check_near char_beta_line  {lindex $line 2} 70.0 1.0
+check_equal char_beta_line_only {lindex $line 3} 0.0
 
 set flat [characterise::beta_fit $crossings $vlock_times [lrepeat [llength $vlock] 0.86] 0 1.19e-6 $period]
 check_equal char_beta_flat {lrange $flat 2 3} {0.0 0.0}

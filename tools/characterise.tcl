@@ -438,9 +438,10 @@ proc characterise::level_frequency {crossings from to start} {
 # few percent as it dithers. vlock, which sets beta, carries no sampler
 # kickback, so the replica, always at full steering, is read over every
 # four-clock window from start to end against the window's mean vlock, and
-# a quadratic in vlock is fitted to the logarithm of its rate. A lock that
-# stays within a millivolt leaves only the mean. Returns the coefficients
-# about the mean vlock.
+# a polynomial in vlock is fitted to the logarithm of its rate: a line where
+# the windows spread by less than 5 mV (a millivolt moves the rings by
+# about 0.75 %), a quadratic above, and only the mean below 0.05 mV.
+# Returns the mean vlock and the coefficients about it.
 proc characterise::beta_fit {replica times vlock from to period} {
     set levels {}
     set rates  {}
@@ -465,7 +466,7 @@ proc characterise::beta_fit {replica times vlock from to period} {
     foreach level $levels {
         set spread [expr {$spread + ($level - $mean) ** 2 / $count}]
     }
-    set size [expr {sqrt($spread) < 1e-3 ? 1 : 3}]
+    set size [expr {sqrt($spread) < 5e-5 ? 1 : (sqrt($spread) < 5e-3 ? 2 : 3)}]
     set a [lrepeat $size [lrepeat $size 0.0]]
     set b [lrepeat $size 0.0]
     foreach level $levels rate $rates {

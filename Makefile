@@ -11,7 +11,7 @@ AMP      ?= -3
 PARAMS   ?=
 MODEL_TT := build/model_tt
 
-.PHONY: all test unit signoff cost typical corners testmode testmode-exit tm-smoke core model-sndr \
+.PHONY: all test unit signoff cost typical corners testmode testmode-exit tm-smoke core model-sndr plots \
         review review-dr1 review-dr3 review-dr4 review-dr5 review-dr6 \
         review-dr7 review-dr9 review-dr2 crossed clean layout core-picture
 
@@ -82,14 +82,25 @@ core-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/vco_core.gds doc/vco_core.png
 
 # Model SNDR and spectrum (build/model_sndr/spectrum.png). Without PARAMS the
-# blocks are characterised at tt first, as the model bench does.
+# blocks are characterised at tt first, as the model bench does; a missed row
+# there does not stop the plot, but a failed characterisation leaves no
+# parameter file and stops it.
 model-sndr:
 ifeq ($(PARAMS),)
-	$(SIM) model --corner tt --out $(MODEL_TT)
+	-$(SIM) model --corner tt --out $(MODEL_TT)
 	tclsh tools/model_sndr.tcl $(MODEL_TT)/spec/model/tt/char/model.params $(TONE) $(AMP) build/model_sndr
 else
 	tclsh tools/model_sndr.tcl $(PARAMS) $(TONE) $(AMP) build/model_sndr
 endif
+
+# The datasheet's spectrum and tuning curves from the model bench's run
+# folders (PLOT_RUNS/CORNER/char/model.params), for example after make test.
+PLOT_RUNS ?= build/signoff/adc/spec/model
+
+plots:
+	tclsh tools/model_sndr.tcl $(PLOT_RUNS)/tt/char/model.params 101k -3 build/plots
+	cp build/plots/spectrum.png doc/model_spectrum.png
+	tclsh tools/curve_plot.tcl doc/tuning_curve.png $(wildcard $(PLOT_RUNS)/*/char/model.params)
 
 # ---------------------------------------------------------------- design review runs
 # Each writes its figures under build/signoff/adc.sim.BENCH; the results are

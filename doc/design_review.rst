@@ -357,8 +357,12 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
    * - RV9
      - ``make typical`` ends with a make error until the model exists.
      - minor
-     - Comes with the model.
-     - Stage 3.
+     - Fixed. The dc bench is a command bench that runs the whole-circuit
+       deck, then characterises the blocks at the same corner and runs the
+       model at the same input, and prints agreement_mv beside error_mv.
+     - dc at tt (``make typical``): function_tt 1.74 / 1.74 mV, agreement
+       3.88 mV (-0.25 V) and 1.67 mV (+0.25 V) against 5 mV, every row met,
+       so the target exits 0.
    * - RV10
      - No run shows the loop recovering from test mode.
      - serious
@@ -416,8 +420,19 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
    * - RV16
      - The tuning-curve bench uses a fixed vlock and an ideal tail.
      - serious
-     - Comes with the model's characterisation.
-     - Stage 3.
+     - Partly fixed. The characterisation's curve deck holds bias,
+       span_ref, the range lock and the replica, with the lock running
+       through the sweep, and refers every reading to the lock's final
+       vlock through a fit of the replica's rate against vlock. It starts
+       from the ring bench's lock point, not from a preset, because the
+       stage-1 lock has none (pending corner_start), and it prints the
+       replica's rate beside a, both held by rows of the project's own
+       configuration (model_replica, model_a).
+     - model bench: replica 30.24 MHz and a = 0.900 at tt, 26.42 MHz and
+       0.837 at ss_cold, 29.31 MHz and 0.714 at ss_hot, 29.97 MHz and 1.027
+       at ff_cold; at ff_hot the lock runs away (77.4 MHz) and the
+       characterisation stops. The replica is outside 30.4 to 31.8 MHz at
+       every corner, and a is below 0.8 at ss_hot.
 
 5. Crossed corners
 ------------------

@@ -445,3 +445,96 @@ and the fix. Figures name the bench and corner that showed them.
    alternate fingers top and bottom, so one finger's gate floated. Fix: two
    one-finger devices.
 
+
+8. Model and characterisation
+-----------------------------
+
+8.1 OTA rail clipped on the wrong quantity
+   Clipping the OTA's target A (vg - Vos) at the rail limited the output's
+   slope to the pole frequency times 1.1 V, so vg sat at 31 mV and +0.25 V
+   read code 2.714 against 2.790 (model, nominal parameters). Fix: the
+   output is clipped and held at the rail.
+
+8.2 Runge-Kutta too slow
+   A Runge-Kutta step at 32 steps a clock took about 4 ms a clock in vvp,
+   43 s for the 9216 clocks of one SNDR. Fix: exact step matrices, about
+   1 ms a clock.
+
+8.3 String parameters in Icarus
+   Icarus 13 does not bind a string parameter of the model to a parent's
+   parameter ("Unable to bind variable"), so neither the model's bench nor
+   the controller's bench built. Fix: the parameter file's path comes in as
+   the macro MODEL_PARAMS.
+
+8.4 First OTA bandwidth of 1.17 GHz
+   The output over the input inside the closed integrator picked up Cfb's
+   feedthrough (characterise, tt). Fix: a driven copy of the integrator
+   loaded by a third copy's Cfb plates; it reads 334.7 MHz against 345 MHz
+   from ota_loop.
+
+8.5 DAC deck too costly
+   The first DAC deck switched the four units in turn at a 20 ps step and
+   cost 86 CPU-seconds (characterise, tt). Fix: a source pair for each unit,
+   all units switching together, and a 0.5 ns step; 6 to 9 CPU-seconds.
+
+8.6 Tuning-curve readings scatter by 1.6 %
+   A level read over three clocks scatters by 1.61 % rms against a 16-clock
+   reading of the same level, because the samplers' kickback moves each
+   ring crossing by up to 1 ns (characterise, tt). Three estimators were
+   tried: least squares over the eight phases (1.61 %), clock-phase terms in
+   each window (0.53 to 0.75 % at four clocks, but 1 % shifts near whole
+   clock ratios), and a clock-synchronous quadrature phase (1.03 to 1.82 %).
+   About 50 clocks a level would reach 0.1 %, some 13 CPU-minutes at tt.
+   Open. A cubic fit through the same readings gives the model nearly the
+   same SNDR (58.1 against 58.6 dB at tt, both with the DAC's fall set
+   equal to its rise), so the scatter is not what limits it.
+
+8.7 Whole-run lock fit gave a 24.5 MHz ceiling
+   Fitting the replica's rate against vlock over the whole run took in the
+   settling of bias and span_ref, and read a 24.5 MHz ceiling at ss_cold
+   (characterise). Fix: the fit runs over the staircase only, and the
+   ceiling is the main ring's rate over the replica's at full steering,
+   times the replica's final rate.
+
+8.8 DAC edges read at their mid-point
+   The model places each DAC step at one time, so the step must carry the
+   edge's charge. Read at the mid-point of the p - n current, the rise and
+   fall differed by 7 ps at tt; read as the time of the step with the same
+   charge, they differ by 44 ps (1.295 against 1.339 ns), because the
+   switches' gate edges inject charge on both sides before the current
+   moves (char_dac, tt). Fix: charge-equivalent times. The model's SNDR at
+   tt went from 58.2 to 56.4 dB, HD2 at -57.5 dBc. The review bench
+   dac_charge reads 0.0081 fC a run at tt on one side, against about 0.8 fC
+   from the charge-equivalent edges; the two readings are not reconciled.
+   Open.
+
+8.9 Model SNDR of 56.4 dB at tt
+   With the corner's own parameters the model reads 56.4 dB at tt (model,
+   tt), against 71.4 dB with the design's nominal values. Setting the DAC's
+   fall equal to its rise gives 58.6 dB (HD2 -61.0 dBc); a straight line
+   through the tuning curve as well gives 66.9 dB. The tuning curve's bend
+   at the lock point (INL 1.26 % of span over codes 0.9 to 3.1 with the
+   lock running, against 0.548 % at vco_curve's forced 31 MHz) and the
+   DAC's edge asymmetry of section 8.8 set the row's miss. Open, with the
+   tuning-curve INL budget.
+
+9. Controller
+-------------
+
+9.1 Reset test counted known outputs
+   The first reset test reported three unknowns at the first edge after
+   reset while printing them as 0, because the outputs were read through a
+   vector initialised in its declaration inside an automatic task, which
+   Icarus did not evaluate again (reset). Fix: each output is tested
+   directly.
+
+9.2 Pin access done twice
+   The stock flow took 306 CPU-seconds, 190 of them in pin access, which
+   detailed routing repeated after global routing (flow). Fix:
+   -no_pin_access through DETAILED_ROUTE_ARGS, the same clean route in 185
+   CPU-seconds.
+
+9.3 Associative arrays in Icarus
+   The logic bench's count of ones a clock did not elaborate as an
+   associative array (logic). Fix: a fixed array over the bench's
+   20,000-clock limit.

@@ -206,6 +206,17 @@ check_near char_dac_swapped_fall {dict get $unit fall_s} 1.2e-9 0.02e-9
 set wave [measure::read_wave [dac_record [file join $folder dead.txt] 1.2e-9 1.5e-9 0.0 19e-6]]
 check_error char_dac_dead {characterise::dac_unit [measure::column $wave 0] [measure::column $wave 1] \
     [measure::column $wave 2] [measure::column $wave 3] 1.8 15.625e-9} "*does not switch*"
+# A step that jumps half way at 1 ns and ramps the rest over 1 ns carries
+# its charge as an ideal step at 1.25 ns, while its mid-point is at 1 ns.
+set edge_times  {0.0 1.0e-9 1.0e-9 2.0e-9 4.0e-9}
+set edge_rising {0.0 0.0 0.5 1.0 1.0}
+check_near char_charge_rising {characterise::charge_time $edge_times $edge_rising 0.0 4.0e-9 0.0 1.0} 1.25e-9 1e-15
+check_near char_charge_falling {
+    characterise::charge_time $edge_times [lmap v $edge_rising {expr {2.0 - 2.0 * $v}}] 0.0 4.0e-9 2.0 0.0
+} 1.25e-9 1e-15
+check_near char_charge_late_window {characterise::charge_time $edge_times $edge_rising 0.5e-9 4.0e-9 0.0 1.0} 1.25e-9 1e-15
+check_error char_charge_short {characterise::charge_time $edge_times $edge_rising 0.0 5.0e-9 0.0 1.0} "*does not cover*"
+check_error char_charge_flat {characterise::charge_time $edge_times $edge_rising 0.0 4.0e-9 1.0 1.0} "*no step*"
 check_error char_dac_missing {characterise::dac_units [file join $cases truncated.txt] 1.8 15.625e-9} "*truncated*"
 
 # ---------------------------------------------------------------- loop coefficient
@@ -284,8 +295,8 @@ write_file $deck "title\n.include \"\$SIGNOFF_HEADER\"\n.include \"\$SIGNOFF_NET
 check_error char_deck_kit_missing {characterise::prepare $deck $out $header $netlist} "*nand9_1 not found*"
 
 # ---------------------------------------------------------------- ngspice logs
-check_equal char_log_clean {characterise::log_errors "Note: all well\nvalue = 1\n"} {}
-check_equal char_log_error {llength [characterise::log_errors "doAnalyses: TRAN:  Timestep too small\n"]} 1
+check_equal char_log_clean {deck::errors "Note: all well\nvalue = 1\n"} {}
+check_equal char_log_error {llength [deck::errors "doAnalyses: TRAN:  Timestep too small\n"]} 1
 check_equal char_log_values {characterise::log_values "a = 1.5\nb = 2\na = 3\n"} {a 3 b 2}
 check_error char_log_absent {characterise::log_value {a 1} b deck} "*b was not printed*"
 check_error char_log_garbled {characterise::log_value {a 1x} a deck} "*not a number*"

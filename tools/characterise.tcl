@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval characterise {
     variable root   [file normalize [file join [file dirname [info script]] ..]]
@@ -18,46 +19,6 @@ namespace eval characterise {
 # of leaves, because the leaves come from the netlist only. Kit cells that
 # the netlist lacks (the clock buffers of clock_delay) are copied from the
 # kit's library.
-
-proc characterise::subckt_names {text} {
-    set names {}
-    foreach {match name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} [string tolower $text]] {
-        lappend names $name
-    }
-    return $names
-}
-
-# The text of an included file with its own includes resolved, or nothing
-# when the netlist already defines every subcircuit in it.
-proc characterise::included {path known} {
-    set text  [measure::read_text $path]
-    set names [subckt_names $text]
-    if {[llength $names] == 0} {
-        error "$path defines no subcircuit"
-    }
-    set missing 0
-    foreach name $names {
-        if {$name ni $known} {
-            set missing 1
-        }
-    }
-    if {!$missing} {
-        return {}
-    }
-
-    set result [list "* ---- [file tail $path]"]
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
-            set inner [included [file normalize [file join [file dirname $path] $name]] $known]
-            if {$inner ne {}} {
-                lappend result $inner
-            }
-        } else {
-            lappend result $line
-        }
-    }
-    return [join $result "\n"]
-}
 
 proc characterise::kit_path {header} {
     variable kit_library
@@ -93,7 +54,7 @@ proc characterise::kit_cells {library names} {
 }
 
 proc characterise::prepare {deck folder header netlist} {
-    set known [subckt_names [measure::read_text $netlist]]
+    set known [deck::subckt_names [measure::read_text $netlist]]
     set text  [measure::read_text $deck]
 
     set body {}
@@ -106,7 +67,7 @@ proc characterise::prepare {deck folder header netlist} {
             lappend body ".include \"$netlist\""
             incr placeholders
         } elseif {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
-            set inner [included [file normalize [file join [file dirname $deck] $name]] $known]
+            set inner [deck::included [file normalize [file join [file dirname $deck] $name]] $known]
             if {$inner ne {}} {
                 lappend body $inner
             }
@@ -120,7 +81,7 @@ proc characterise::prepare {deck folder header netlist} {
     set body [join $body "\n"]
 
     # kit cells used but not defined
-    set defined [concat $known [subckt_names $body]]
+    set defined [concat $known [deck::subckt_names $body]]
     set used {}
     foreach name [regexp -all -inline {sky130_fd_sc_hd__\w+} [string tolower $body]] {
         if {$name ni $defined && $name ni $used} {
@@ -141,37 +102,8 @@ proc characterise::prepare {deck folder header netlist} {
 }
 
 # ================================================================ simulation
-# Lines of an ngspice log that void its results.
-proc characterise::log_errors {text} {
-    set found {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|^Undefined parameter|Too (few|many) parameters for subcircuit|measure.*failed} $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
-}
-
 proc characterise::simulate {deck folder} {
-    set log [file join $folder "[file rootname [file tail $deck]].log"]
-    set here [pwd]
-    cd $folder
-    set status [catch {
-        exec ngspice -b $deck > $log 2>@1
-    } message]
-    cd $here
-    if {![file exists $log]} {
-        error "ngspice did not run $deck: $message"
-    }
-    set text [measure::read_text $log]
-    set errors [log_errors $text]
-    if {[llength $errors] > 0} {
-        error "[file tail $deck]: [lindex $errors 0] (see $log)"
-    }
-    if {$status} {
-        error "[file tail $deck]: ngspice failed: $message (see $log)"
-    }
-    return $text
+    return [deck::run $deck [file join $folder "[file rootname [file tail $deck]].log"]]
 }
 
 # "name = number" lines of a log; a name printed twice keeps its last value.
@@ -301,34 +233,37 @@ proc characterise::window_mean {times values from to} {
     return [expr {$sum / ($to - $from)}]
 }
 
-# Last crossing of a level in the given sense (1 rising, -1 falling) within
-# a window, so a kick that crosses and returns ahead of the step is passed.
-proc characterise::step_time {times values from to level sense} {
-    set found ""
+# Time of the ideal step that carries the same charge as the recorded one:
+# the window's start plus the integral of the share of the step still to
+# come. The model places each DAC step at this time, so its charge is the
+# circuit's even where the edge is not symmetric about its mid-point.
+proc characterise::charge_time {times values from to before after} {
+    if {$before == $after} {
+        error "no step: the levels before and after are equal"
+    }
+    if {[lindex $times 0] > $from || [lindex $times end] < $to} {
+        error [format "the record does not cover %.4g to %.4g s" $from $to]
+    }
+    set sum 0.0
     set count [llength $times]
     for {set k 1} {$k < $count} {incr k} {
+        set t0 [lindex $times [expr {$k - 1}]]
         set t1 [lindex $times $k]
-        if {$t1 <= $from} {
+        if {$t1 <= $from || $t1 <= $t0} {
             continue
         }
-        set t0 [lindex $times [expr {$k - 1}]]
         if {$t0 >= $to} {
             break
         }
-        set v0 [expr {$sense * ([lindex $values [expr {$k - 1}]] - $level)}]
-        set v1 [expr {$sense * ([lindex $values $k] - $level)}]
-        if {$v0 < 0 && $v1 >= 0} {
-            set time [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
-            if {$time >= $from && $time <= $to} {
-                set found $time
-            }
-        }
+        set v0 [lindex $values [expr {$k - 1}]]
+        set v1 [lindex $values $k]
+        set a  [expr {max($t0, $from)}]
+        set b  [expr {min($t1, $to)}]
+        set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+        set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+        set sum [expr {$sum + 0.5 * ($va + $vb - 2.0 * $after) / ($before - $after) * ($b - $a)}]
     }
-    if {$found eq ""} {
-        error [format "no %s crossing of %.4g between %.4g and %.4g s" \
-            [expr {$sense > 0 ? "rising" : "falling"}] $level $from $to]
-    }
-    return $found
+    return [expr {$from + $sum}]
 }
 
 # One unit's currents and delays. Its bit is high in clocks 3 and 5 and low
@@ -365,12 +300,11 @@ proc characterise::dac_unit {times clk ip in vdd period} {
     set rise {}
     set fall {}
     foreach n {3 4 5 6} {
-        set edge  [lindex $edges $n]
+        set edge   [lindex $edges $n]
         set before [expr {$n - 1}]
-        set level [expr {0.5 * ($p($before) - $m($before) + $p($n) - $m($n))}]
-        set sense [expr {$n % 2 ? 1 : -1}]
-        set time  [step_time $times $difference $edge [expr {$edge + 0.4 * $period}] $level $sense]
-        if {$sense > 0} {
+        set time   [charge_time $times $difference $edge [expr {$edge + 0.4 * $period}] \
+            [expr {$p($before) - $m($before)}] [expr {$p($n) - $m($n)}]]
+        if {$n % 2} {
             lappend rise [expr {$time - $edge}]
         } else {
             lappend fall [expr {$time - $edge}]

@@ -50,16 +50,24 @@ if {[catch {
 
     # ---------------------------------------------------------------- model
     # The model runs from block runs at this corner and at the same input,
-    # and its codes are averaged with the same window.
-    set figures [characterise::run [file join $dir char]]
-    set model_mean [model::dc_mean [file join $dir char model.params] [file join $dir model] \
-        [dict get $overrides vin]]
-    set settings [measure::read_values [file join $dir dc.txt] {vin vref rin rs rref}]
-    dict with settings {}
-    puts [format "model_code_mean = %.6f" $model_mean]
-    puts [format "model_a = %.6g" [dict get $figures a]]
-    puts [format "agreement_mv = %.6g" [model::agreement_mv $model_mean \
-        [dict get $circuit code_mean] $vin $vref $rin $rs $rref]]
+    # and its codes are averaged with the same window. Where the blocks
+    # cannot be characterised, no agreement is printed, so its row fails as
+    # not measured while the transistor figures above still stand.
+    if {[catch {
+        set figures [dict get [characterise::run [file join $dir char]] figures]
+        set model_mean [model::dc_mean [file join $dir char model.params] [file join $dir model] \
+            [dict get $overrides vin]]
+    } message]} {
+        puts "note: agreement not measured, the model's characterisation or run at this corner failed:\
+            [string map {"\n" " "} $message]"
+    } else {
+        set settings [measure::read_values [file join $dir dc.txt] {vin vref rin rs rref}]
+        dict with settings {}
+        puts [format "model_code_mean = %.6f" $model_mean]
+        puts [format "model_a = %.6g" [dict get $figures a]]
+        puts [format "agreement_mv = %.6g" [model::agreement_mv $model_mean \
+            [dict get $circuit code_mean] $vin $vref $rin $rs $rref]]
+    }
 } message]} {
     puts stderr "dc_bench: $message"
     exit 1

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval deck {}
 
@@ -15,52 +16,53 @@ namespace eval deck {}
 # the one simulated.
 proc deck::subckt_names {text} {
     set names {}
-    foreach {all name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
-        lappend names [string tolower $name]
+    foreach {match name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} [string tolower $text]] {
+        lappend names $name
     }
     return $names
 }
 
-proc deck::read_file {path} {
-    if {![file readable $path]} {
-        error "$path: file is missing"
+# The text of an included file with its own includes resolved, or nothing
+# when the netlist already defines every subcircuit in it.
+proc deck::included {path known} {
+    set text  [measure::read_text $path]
+    set names [subckt_names $text]
+    if {[llength $names] == 0} {
+        error "$path defines no subcircuit"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+    if {[llength [lmap name $names {expr {$name in $known ? [continue] : $name}}]] == 0} {
+        return {}
+    }
 
-proc deck::inline {path defined {seen {}}} {
-    set lines {}
-    foreach line [split [read_file $path] "\n"] {
-        if {![regexp -nocase {^\s*\.inc\w*\s+['"]?([^'"\s]+)} $line -> name]} {
-            lappend lines $line
-            continue
+    set result [list "* ---- [file tail $path]"]
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
+            set inner [included [file normalize [file join [file dirname $path] $name]] $known]
+            if {$inner ne {}} {
+                lappend result $inner
+            }
+        } else {
+            lappend result $line
         }
-        set target [file normalize [file join [file dirname $path] $name]]
-        if {$target in $seen} {
-            continue
-        }
-        set names [subckt_names [read_file $target]]
-        set missing [lmap one $names {expr {$one in $defined ? [continue] : $one}}]
-        if {[llength $names] > 0 && [llength $missing] == 0} {
-            continue
-        }
-        lappend seen $target
-        lappend lines "* ---- $name" [inline $target $defined $seen]
     }
-    return [join $lines "\n"]
+    return [join $result "\n"]
 }
 
 # Overrides go just ahead of .control, where the last .param wins.
 proc deck::compose {bench header netlist overrides} {
-    set defined [subckt_names [read_file $netlist]]
-    set lines [split [inline $bench $defined] "\n"]
+    set known [subckt_names [measure::read_text $netlist]]
+    set lines [split [measure::read_text $bench] "\n"]
     set title [lindex $lines 0]
     set body {}
     set placed 0
     foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
+            set inner [included [file normalize [file join [file dirname $bench] $name]] $known]
+            if {$inner ne {}} {
+                lappend body $inner
+            }
+            continue
+        }
         if {!$placed && [regexp -nocase {^\s*\.control\M} $line]} {
             foreach {name value} $overrides {
                 lappend body ".param $name = $value"
@@ -85,23 +87,25 @@ proc deck::run {deck log} {
     cd [file dirname [file normalize $deck]]
     set status [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
     cd $here
-    set text [read_file $log]
+    set text [measure::read_text $log]
     if {$status} {
         error "ngspice failed on [file tail $deck]: [string range $message 0 200]; see $log"
     }
-    foreach pattern {
-        {^\s*(Error|ERROR|Fatal|FATAL)\M}
-        {^\s*error:}
-        {Timestep too small}
-        {simulation\(s\) aborted}
-        {^\s*\S+\s*=\s*failed}
-        {measure\s+\S+\s+failed}
-    } {
-        if {[regexp -line -nocase -- $pattern $text line]} {
-            error "[file tail $deck]: '[string trim $line]'; see $log"
-        }
+    if {[llength [set errors [errors $text]]] > 0} {
+        error "[file tail $deck]: '[lindex $errors 0]'; see $log"
     }
     return $text
+}
+
+# Lines of an ngspice log that void its results.
+proc deck::errors {text} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|^Undefined parameter|Too (few|many) parameters for subcircuit|measure.*failed} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
 }
 
 proc deck::values {text} {

@@ -55,6 +55,17 @@ proc measure::cpu_seconds {} {
     return [expr {double($total) / $ticks}]
 }
 
+# ---------------------------------------------------------------- plots
+proc measure::draw {script picture} {
+    file delete -force $picture
+    if {[catch {exec gnuplot $script 2>@1} message]} {
+        error "gnuplot failed: $message"
+    }
+    if {![file exists $picture] || [file size $picture] == 0} {
+        error "$picture: gnuplot wrote no picture"
+    }
+}
+
 # ---------------------------------------------------------------- numbers
 proc measure::number {text where} {
     if {![string is double -strict $text] || ![regexp {^[-+0-9.eE]+$} $text]} {

@@ -11,7 +11,7 @@ measure::run model_bench {
     set dir [measure::environment SIGNOFF_DIR]
 
     # ---------------------------------------------------------------- blocks
-    set figures [characterise::run [file join $dir char]]
+    set figures [dict get [characterise::run [file join $dir char]] figures]
     foreach name {replica_mhz ceiling_mhz kv_mhz_per_v inl_pct iu_ua cfb_pf ota_gain_db ota_ugbw_mhz} {
         measure::report $name [dict get $figures $name]
     }

@@ -54,13 +54,7 @@ measure::run model_sndr {
         "set arrow from 1, graph 0 to 1, graph 1 nohead dashtype 2" \
         "plot '$data' using 1:2 with lines linewidth 1 notitle"] "\n"]
     close $channel
-    file delete -force $picture
-    if {[catch {exec gnuplot $script 2>@1} message]} {
-        error "gnuplot failed: $message"
-    }
-    if {![file exists $picture] || [file size $picture] == 0} {
-        error "$picture: gnuplot wrote no picture"
-    }
+    measure::draw $script $picture
 
     puts "spectrum: $picture"
     measure::report a       $a

@@ -1,0 +1,395 @@
+=======================================
+Current-telemetry ADC for SKY130
+=======================================
+
+1. Design
+---------
+
+The ADC digitises the current-sense amplifier's output of a multiphase buck
+PMIC. It is a second-order continuous-time delta-sigma modulator on sky130A
+with a 64 MHz clock and a 1 MHz band (oversampling ratio 32). An active-RC
+integrator drives a PMOS V-to-I converter, which feeds a four-stage
+pseudo-differential ring oscillator. Four sense-amplifier flip-flops sample
+the ring's phases, kit flip-flops hold the previous sample, and four XOR
+cells give the code (0 to 4). Each XOR output drives one unit of an NMOS
+current-steering DAC back into the integrator's virtual grounds, so the
+ring's rotation scrambles the units.
+
+The design rests on residue suppression. The ring's tuning-curve
+nonlinearity enters the loop after the first integrator and reaches the
+output divided by that integrator's gain at the signal frequency,
+a/(2 pi f T). With the loop coefficient a = 0.941 (vco_curve, tt, Cfb
+2.25 pF) this is 39.6 dB at 101 kHz. The tuning curve bends by 0.548 % of
+span over codes 0.9 to 3.1 with the range lock forced to a 31 MHz replica
+(vco_curve, tt), and by 1.26 % with the lock running at its own point
+(model characterisation, tt), against a budget of 0.5 %.
+
+The DC transfer is set by current balance at the virtual grounds and is a
+resistor ratio:
+
+    k = 2 + Vd / (2 Iu (Rin + Rs)),   Iu = Vref / Rref,   Rref = 3.2 Rin
+
+with Rin = 8 kohm, Rs the 100 ohm source and Vref = 0.5 V, so one code is
+0.316 V and full scale (+-0.5 V differential about 0.9 V) spans codes 0.42
+to 3.58. A range lock holds the ring below half the clock rate by a
+replica path, and span_ref sets the V-to-I span with a switched-capacitor
+resistor, so that a is a capacitor ratio.
+
+Every figure below names its view: schematic (transistors with estimated
+wire loads), extracted (the drawn vco_core), or model (the real-number
+model with the corner's own block parameters). CI's run of commit 8ea6bf7
+(``make test`` on a clean clone) gave the transistor rows, and the
+model, controller and flow rows come from ``signoff sim signoff/adc.toml
+BENCH --corner C`` runs of this stage, named in each table.
+
+2. Ports
+--------
+
+The top level is cells/adc.spice; tm_ctrl is rtl/tm_ctrl.sv. The table
+lists the ports.
+
+============== ========= ===================================================
+Port           Direction Function
+============== ========= ===================================================
+vdd, vss       supply    1.7 to 1.9 V
+vinp, vinn     input     differential input, +-0.5 V about 0.9 V, from 100 ohm
+vref           input     0.5 V reference for the bias generator
+clk            input     64 MHz clock, 100 ps edges
+tm_sel         input     from tm_ctrl: V-to-I gates to the tester pins
+ta, tb         input     tester pins, used while tm_sel is high
+code0..code3   output    DAC bits; the code is their sum, read at mid-period
+rst_n          input     tm_ctrl reset, active low
+test_en        input     tm_ctrl: starts the test-mode sequence
+tester_ready   input     tm_ctrl: the tester's source has settled
+level          output    tm_ctrl: tester level A (0) or B (1)
+sdo, done      output    tm_ctrl: serial counts, A then B, MSB first
+============== ========= ===================================================
+
+3. Operating conditions
+-----------------------
+
+The design is judged at five corners of process, supply, temperature and
+passives, listed below.
+
+========= ======= ====== ====== =================
+Corner    Process Supply Temp   Resistors and MIM
+========= ======= ====== ====== =================
+tt        tt      1.8 V  27 C   typical
+ss_cold   ss      1.7 V  -40 C  high
+ss_hot    ss      1.7 V  125 C  high
+ff_cold   ff      1.9 V  -40 C  low
+ff_hot    ff      1.9 V  125 C  low
+========= ======= ====== ====== =================
+
+4. Performance
+--------------
+
+The table gives each row of the specification with its limit, its minimum,
+typical (tt) and maximum over the corners, and its view. A row marked open
+is listed in signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 10 10
+
+   * - Row
+     - Limit
+     - Min
+     - Typ (tt)
+     - Max
+     - View
+     - State
+   * - function_tt, mV at +-0.25 V
+     - at most 10
+     - 
+     - 1.74
+     - 
+     - schematic
+     - met
+   * - dc_transfer, mV at +-0.25 V
+     - at most 10
+     - 0.54
+     - 1.74
+     - 391.9
+     - schematic
+     - open
+   * - dc_mismatch, mV, worst of 30
+     - at most 10
+     - 
+     - 6.90
+     - 
+     - schematic
+     - met
+   * - noise, uVrms, .noise estimate
+     - at most 50
+     - 36.1
+     - 41.1
+     - 48.3
+     - schematic
+     - met
+   * - power, mW
+     - at most 2.8
+     - 
+     - 1.46
+     - 
+     - schematic
+     - met
+   * - pm_integrator, deg
+     - at least 55
+     - 63.6
+     - 72.7
+     - 74.1
+     - schematic
+     - met
+   * - pm_common_mode, deg
+     - at least 45
+     - 68.2
+     - 72.4
+     - 79.2
+     - schematic
+     - met
+   * - pm_bias, deg
+     - at least 45
+     - 48.7
+     - 55.1
+     - 63.4
+     - schematic
+     - met
+   * - startup, us
+     - at most 2
+     - not measured
+     - not measured
+     - not measured
+     - schematic
+     - open
+   * - ring_ceiling, MHz
+     - at most 32
+     - 21.8
+     - 30.3
+     - 73.9
+     - schematic
+     - open
+   * - testmode_kvco, %
+     - at most 3
+     - 0.08
+     - 0.17
+     - 107.3
+     - schematic
+     - open
+   * - sndr, dB, -3 dBFS at 101.6 kHz
+     - at least 66
+     - 44.0
+     - 56.4
+     - 56.4
+     - model
+     - open
+   * - sndr_stretch, dB
+     - at least 70
+     - 
+     - 56.4
+     - 
+     - model
+     - stretch, unmet
+   * - agreement, mV at +-0.25 V
+     - at most 5
+     - 
+     - 3.88
+     - 
+     - model
+     - open
+   * - logic_bench, failures
+     - 0
+     - 
+     - 0
+     - 
+     - RTL
+     - met
+   * - logic_reset, unknown outputs
+     - 0
+     - 
+     - 0
+     - 
+     - RTL
+     - met
+   * - route_violations
+     - 0
+     - 
+     - 0
+     - 
+     - routed
+     - met
+   * - setup slack, slow and fast, ns
+     - at least 0
+     - 
+     - 3.52 and 8.60
+     - 
+     - routed
+     - met
+   * - hold slack, slow and fast, ns
+     - at least 0
+     - 
+     - 0.583 and 0.139
+     - 
+     - routed
+     - met
+
+The corners of the transistor rows are in the README's results table (CI,
+8ea6bf7). The misses at ff_hot have one cause: the stage-1 range lock,
+started from the tt lock point, runs away there, so dc_transfer reads
+391.9 mV at +0.25 V, the ring reaches 73.9 MHz and the model's
+characterisation stops. The model's SNDR was read at tt, ss_cold, ss_hot
+and ff_cold (model bench, one corner a run): 56.4, 44.0, 54.5 and 45.4 dB.
+Section 5 gives the causes. Agreement was read at tt (dc bench, 3.88 mV at
+-0.25 V and 1.67 mV at +0.25 V); the other corners are read in CI.
+
+5. Model and characterisation
+-----------------------------
+
+model/adc_model.sv is a real-number model of the loop, run in Icarus at 32
+steps a clock. The model bench first characterises the blocks at the
+corner (tools/characterise.tcl, three decks through the corner's header and
+the listed cells): the main ring's tuning curve at 17 levels with bias,
+span_ref, the range lock and the replica running, each DAC unit's currents
+and charge-equivalent edge times, the integrator's Rin, Cfb, virtual-ground
+capacitance, OTA gain, loaded bandwidth and offset, and the input-referred
+noise density from .noise. The model then converts 9216 clocks of a
+-3 dBFS tone on the odd coherent bin nearest 101 kHz, and the SNDR is read
+from 8192 codes after 1024 settling clocks with a Hann window (bins 3 to
+128). The table gives the characterisation at each corner (model bench).
+
+==================== ======== ======== ======== ======== =======================
+Figure               tt       ss_cold  ss_hot   ff_cold  ff_hot
+==================== ======== ======== ======== ======== =======================
+Replica, MHz         30.24    26.42    29.31    29.97    runaway, 77
+a                    0.900    0.837    0.714    1.027    not measured
+Kv, MHz/V            26.71    30.93    28.60    22.42    not measured
+INL, % of span       1.26     2.25     2.24     1.73     not measured
+Iu, uA               19.41    17.49    16.13    23.34    not measured
+Cfb, pF              2.250    2.523    2.523    1.991    not measured
+OTA gain, dB         65.7     67.0     64.6     66.3     not measured
+OTA bandwidth, MHz   334.7    416.7    206.8    536.3    not measured
+SNDR, dB             56.4     44.0     54.5     45.4     not measured
+==================== ======== ======== ======== ======== =======================
+
+With the design's nominal values (tests/cases/model_nominal.params) the
+model reads 71.4 dB. At tt, setting the DAC's fall edge equal to its rise
+gives 58.6 dB, and a straight tuning curve as well gives 66.9 dB, so the
+tuning curve's bend at the lock point and the DAC's 44 ps rise-fall
+difference in charge set the miss (Design failures, sections 8.8 and 8.9).
+The curve's readings scatter by 1.6 % because each level is read over
+three clocks to hold the cost (Design failures, section 8.6). The spectrum
+at tt and the tuning curves at the four corners that run follow.
+
+.. image:: model_spectrum.png
+
+.. image:: tuning_curve.png
+
+6. Test mode
+------------
+
+When test_en rises, tm_ctrl asserts tm_sel, which opens the
+integrator-to-V-to-I gates and closes the tester gates on ta and tb. The
+controller then runs the sequence below, and the tester computes
+Kv = (B - A) fclk / (8 x 256 x (VB - VA)).
+
+==== ============================== ===============================
+Step Controller                     Tester
+==== ============================== ===============================
+1    tm_sel high, level low         set VA = -0.15 V, raise ready
+2    16 clocks, then 256 counted    hold VA
+     (count A)
+3    level high                     drop ready, set VB = +0.15 V,
+                                    raise ready once settled
+4    16 clocks, then 256 counted    hold VB
+     (count B)
+5    done high, 22 bits on sdo      read sdo on the rising edges
+                                    after done, A first, MSB first
+==== ============================== ===============================
+
+The test-mode bench runs this sequence on the core with tm_ctrl in
+d_cosim; Kv from the counts is within 0.08 to 1.19 % of a direct frequency
+measurement at tt, ss_cold, ss_hot and ff_cold and 107.3 % off at ff_hot
+(testmode, schematic core, CI 8ea6bf7). The logic bench runs the same
+sequence in Icarus around the model and checks it clock by clock (section
+8). When test_en falls, the loop converts again within 64 clocks: codes
+within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal at tt
+(``make testmode-exit``).
+
+7. Power
+--------
+
+Power from vdd while converting at tt, 1.8 V and 27 C is 1.45 mW at
+-0.25 V and 1.46 mW at +0.25 V (dc, CI 8ea6bf7). The DAC's 78 uA comes
+from the input source through Rin. The table splits it by block from the
+review benches at tt.
+
+=================================================== ======= ====================
+Block                                               mW      Run
+=================================================== ======= ====================
+OTA with its common-mode loop                       0.841   ota_loop, tt
+Bias generator                                      0.235   bias, tt
+span_ref                                            0.254   span, tt
+Clock buffers and clk_d delay line, loaded          0.033   dac_charge, tt
+phase_decode and DAC driver latches                 0.030   dac_charge, tt
+V-to-I, dividers, rings, samplers and range lock    0.07    the total less the
+                                                            blocks above
+Total while converting at +0.25 V                   1.46    dc, tt, CI 8ea6bf7
+=================================================== ======= ====================
+
+8. Controller
+-------------
+
+tm_ctrl has a self-checking bench around the model (logic), a reset test
+in Icarus (reset), and a script that takes it through the stock OpenROAD
+flow on sky130hd (flow/tm_ctrl, tools/flow.tcl) with the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners and a 5 % derate.
+The table gives their figures (``signoff sim``, one run each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Value
+   * - Logic bench failures
+     - 0 (count A 358, count B 666, Kv 32.08 MHz/V, nominal model)
+   * - Unknown outputs after reset
+     - 0 over four resets with X and random inputs
+   * - Routing violations
+     - 0
+   * - Setup slack, slow and fast
+     - 3.52 and 8.60 ns
+   * - Hold slack, slow and fast
+     - 0.583 and 0.139 ns
+   * - Cells and area
+     - 341 cells, 3719 um2
+
+9. Layout
+---------
+
+vco_core (V-to-I, divider, ring and samplers of the main and replica
+paths) is drawn by layout/vco_core.tcl in Magic from the kit's device
+generators: zero DRC errors in KLayout and Magic, LVS match, 93,624 um2
+(``make core``). The drawn ring nodes carry about 65 fF of wiring, so the
+extracted ring runs 15.9 MHz at tt against 28.0 MHz on the schematic, and
+the whole-circuit rows still simulate the schematic core.
+
+.. image:: vco_core.png
+
+10. Simulation cost
+-------------------
+
+CI runs every row's bench at every corner, the planted faults and the
+controller's flow. The README's cost table gives each run's CPU time from
+CI's own log.
+
+11. Open items
+--------------
+
+The range lock is the principal open item: it sits outside its window at
+every corner and runs away at ff_hot, which leaves startup unmeasured and
+dc_transfer, ring_ceiling, testmode_kvco, sndr and agreement unmet there.
+The model's SNDR is below 66 dB at every corner measured, from the tuning
+curve's bend and the DAC's edge asymmetry. The drawn core's wiring keeps
+the whole circuit on the schematic core. signoff/pending lists every open
+row with its best figure.

@@ -158,16 +158,21 @@ PDK_ROOT and the tools of this machine kind:
 | `make layout` | Draws vco_core with layout/vco_core.tcl in Magic into build/layout/ (GDS and the LVS schematic) |
 | `make core` | `make layout`, then `signoff run signoff/core.toml`: DRC, LVS, extraction and the core's own rows on the drawn vco_core |
 | `make core-picture` | Redraws doc/vco_core.png from the GDS with KLayout |
-| `make model-sndr TONE=101k AMP=-3` | Stage 3; it exits non-zero, naming the missing model |
+| `make model-sndr TONE=101k AMP=-3` | Characterises the blocks at tt, runs the model at any tone and amplitude, prints its SNDR and writes build/model_sndr/spectrum.png; `PARAMS=FILE` runs it from a parameter file instead |
+| `make plots` | Redraws the datasheet's spectrum and tuning curves from the model bench's run folders (PLOT_RUNS, build/signoff/adc/spec/model by default) |
 | `make review` | The runs that cover the design review's findings |
 
 The project needs `signoff`, the sign-off command installed on this machine
 kind (/usr/local/bin/signoff), together with ngspice 45 with XSPICE and
-d_cosim, Icarus Verilog, Magic, Netgen and KLayout, tclsh 8.6 with tcllib,
-and the sky130A kit. The
-measurement code (code decoding and the triangular-weighted mean, the settle
-time, the test-mode count decoding and Kv, the noise sum by block and the
-CPU table of a run) is Tcl in tools/, with its tests in tests/. The decks
+d_cosim, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with the
+stock flow scripts (FLOW_HOME), tclsh 8.6 with tcllib, and the sky130A kit;
+`make model-sndr` and `make plots` also need gnuplot (Debian's gnuplot-nox).
+Only SIGNOFF PASS, the last line of `signoff run`, signs a configuration
+off. The measurement code (code decoding and the triangular-weighted mean,
+the settle time, the test-mode count decoding and Kv, the noise sum by
+block, the characterisation's frequencies, edges and fits, the model's
+coherent bin and SNDR, the flow's report reading and the CPU table of a
+run) is Tcl in tools/, with its tests in tests/. The decks
 read their own CPU time from `ps` (procps), because this ngspice build
 reports wall time under `rusage`.
 

@@ -60,8 +60,15 @@ proc rtl_bench_refusal {args} {
     if {!$status} {
         error "exit 0: $output"
     }
-    return [lindex [split [string trim $output] "\n"] 0]
+    return [lsearch -inline [split [string trim $output] "\n"] "rtl_bench:*"]
 }
+
+# A refused command bench still prints its CPU time for the cost table.
+check_equal rtl_bench_refusal_timed {
+    set ::env(SIGNOFF_DIR) [case_folder rtl_bench]
+    catch {exec [info nameofexecutable] [file join $::root tools rtl_bench.tcl] nosuchbench 2>/dev/null} output
+    regexp -line {^cpu_seconds = [0-9.]+$} $output
+} 1
 
 check_equal rtl_bench_unknown {rtl_bench_refusal nosuchbench} "rtl_bench: usage: rtl_bench.tcl logic|reset"
 check_equal rtl_bench_no_name {rtl_bench_refusal}             "rtl_bench: usage: rtl_bench.tcl logic|reset"

@@ -759,10 +759,12 @@ proc characterise::run {folder} {
 
 # ---------------------------------------------------------------- command bench
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    measure::run characterise {
+    measure::timed_run characterise {
         set result [characterise::run [measure::environment SIGNOFF_DIR]]
         dict for {name value} [dict get $result figures] {
-            measure::report $name $value
+            if {$name ne "cpu_seconds"} {
+                measure::report $name $value
+            }
         }
     }
 }

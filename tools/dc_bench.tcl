@@ -69,6 +69,7 @@ if {[catch {
             [dict get $circuit code_mean] $vin $vref $rin $rs $rref]]
     }
 } message]} {
+    puts [format "cpu_seconds = %.1f" [measure::cpu_seconds]]
     puts stderr "dc_bench: $message"
     exit 1
 }

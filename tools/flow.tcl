@@ -17,7 +17,7 @@ set corners {
     fast sky130_fd_sc_hd__ff_n40C_1v95.lib
 }
 
-measure::run flow {
+measure::timed_run flow {
     set folder  [file normalize [measure::environment SIGNOFF_DIR]]
     set home    [measure::environment FLOW_HOME]
     set liberty [file join [measure::environment PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd lib]
@@ -68,5 +68,4 @@ measure::run flow {
     measure::report hold_fast_ns     [dict get $slack(fast) hold_ns]
     measure::report cells            [dict get $slack(slow) cells]
     measure::report area_um2         [dict get $slack(slow) area_um2]
-    measure::report cpu_seconds      [measure::cpu_seconds]
 }

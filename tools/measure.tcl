@@ -26,6 +26,24 @@ proc measure::run {script body} {
     exit 0
 }
 
+# A command bench runs its body through measure::timed_run, which also
+# prints the CPU time of the bench and its simulators, whether the body
+# succeeds or not, so that the cost of a failed run is still counted.
+proc measure::timed_run {script body} {
+    variable figures
+    set figures {}
+    if {[catch {uplevel #0 $body} message]} {
+        puts [format "cpu_seconds = %.1f" [cpu_seconds]]
+        puts stderr "$script: $message"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.10g" $name $value]
+    }
+    puts [format "cpu_seconds = %.1f" [cpu_seconds]]
+    exit 0
+}
+
 proc measure::report {name value} {
     variable figures
     lappend figures $name [number $value "figure $name"]

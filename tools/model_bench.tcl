@@ -7,7 +7,7 @@ source [file join $root tools measure.tcl]
 source [file join $root tools characterise.tcl]
 source [file join $root tools model.tcl]
 
-measure::run model_bench {
+measure::timed_run model_bench {
     set dir [measure::environment SIGNOFF_DIR]
 
     # ---------------------------------------------------------------- blocks
@@ -23,5 +23,4 @@ measure::run model_bench {
     measure::report a       [dict get $result a]
     measure::report tone_hz [dict get $result tone_hz]
     measure::report sndr_db [dict get $result sndr_db]
-    measure::report cpu_seconds [measure::cpu_seconds]
 }

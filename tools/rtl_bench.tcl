@@ -25,7 +25,7 @@ set benches [dict create \
 
 set bench [lindex $argv 0]
 
-measure::run rtl_bench {
+measure::timed_run rtl_bench {
     if {[llength $argv] != 1 || ![dict exists $benches $bench]} {
         error "usage: rtl_bench.tcl [join [dict keys $benches] |]"
     }
@@ -64,5 +64,4 @@ measure::run rtl_bench {
     foreach name [dict get $setup figures] {
         measure::report $name [dict get $figures $name]
     }
-    measure::report cpu_seconds [measure::cpu_seconds]
 }

@@ -37,10 +37,10 @@ resistor, so that a is a capacitor ratio.
 
 Every figure below names its view: schematic (transistors with estimated
 wire loads), extracted (the drawn vco_core), or model (the real-number
-model with the corner's own block parameters). CI's run of commit 8ea6bf7
-(``make test`` on a clean clone) gave the transistor rows, and the
-model, controller and flow rows come from ``signoff sim signoff/adc.toml
-BENCH --corner C`` runs of this stage, named in each table.
+model with the corner's own block parameters). Unless a table names
+another run, every figure comes from CI's run of commit 7d6f66d (``make
+test`` on a clean clone), and ``signoff sim signoff/adc.toml BENCH
+--corner C`` repeats it.
 
 2. Ports
 --------
@@ -192,9 +192,9 @@ is listed in signoff/pending with its reason.
      - stretch, unmet
    * - agreement, mV at +-0.25 V
      - at most 5
-     - 
+     - 0.38
      - 3.88
-     - 
+     - 4.94
      - model
      - open
    * - logic_bench, failures
@@ -233,14 +233,15 @@ is listed in signoff/pending with its reason.
      - routed
      - met
 
-The corners of the transistor rows are in the README's results table (CI,
-8ea6bf7). The misses at ff_hot have one cause: the stage-1 range lock,
-started from the tt lock point, runs away there, so dc_transfer reads
-391.9 mV at +0.25 V, the ring reaches 73.9 MHz and the model's
-characterisation stops. The model's SNDR was read at tt, ss_cold, ss_hot
-and ff_cold (model bench, one corner a run): 56.4, 44.0, 54.5 and 45.4 dB.
-Section 5 gives the causes. Agreement was read at tt (dc bench, 3.88 mV at
--0.25 V and 1.67 mV at +0.25 V); the other corners are read in CI.
+The README's results table gives every row at every corner. The misses at
+ff_hot have one cause: the stage-1 range lock, started from the tt lock
+point, runs away there, so dc_transfer reads 391.9 mV at +0.25 V, the ring
+reaches 73.9 MHz, and the model's characterisation stops, which leaves
+sndr and agreement without a value there. The model's SNDR is 56.4, 44.0,
+54.5 and 45.4 dB at tt, ss_cold, ss_hot and ff_cold, and section 5 gives
+the causes. Agreement, the model's mean code against the transistors' at
+the same corner and input, is 0.38 to 4.94 mV where it is measured, the
+largest at ss_hot and -0.25 V.
 
 5. Model and characterisation
 -----------------------------
@@ -278,7 +279,9 @@ tuning curve's bend at the lock point and the DAC's 44 ps rise-fall
 difference in charge set the miss (Design failures, sections 8.8 and 8.9).
 The curve's readings scatter by 1.6 % because each level is read over
 three clocks to hold the cost (Design failures, section 8.6). The spectrum
-at tt and the tuning curves at the four corners that run follow.
+at tt and the tuning curves at the four corners that run follow; both
+pictures are drawn by ``make plots`` (tools/model_sndr.tcl and
+tools/curve_plot.tcl) from the model bench's parameter files of CI's run.
 
 .. image:: model_spectrum.png
 
@@ -309,7 +312,7 @@ Step Controller                     Tester
 The test-mode bench runs this sequence on the core with tm_ctrl in
 d_cosim; Kv from the counts is within 0.08 to 1.19 % of a direct frequency
 measurement at tt, ss_cold, ss_hot and ff_cold and 107.3 % off at ff_hot
-(testmode, schematic core, CI 8ea6bf7). The logic bench runs the same
+(testmode, schematic core). The logic bench runs the same
 sequence in Icarus around the model and checks it clock by clock (section
 8). When test_en falls, the loop converts again within 64 clocks: codes
 within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal at tt
@@ -319,9 +322,9 @@ within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal at tt
 --------
 
 Power from vdd while converting at tt, 1.8 V and 27 C is 1.45 mW at
--0.25 V and 1.46 mW at +0.25 V (dc, CI 8ea6bf7). The DAC's 78 uA comes
+-0.25 V and 1.46 mW at +0.25 V (dc). The DAC's 78 uA comes
 from the input source through Rin. The table splits it by block from the
-review benches at tt.
+review benches, each run once at tt with ``signoff sim``.
 
 =================================================== ======= ====================
 Block                                               mW      Run
@@ -333,7 +336,7 @@ Clock buffers and clk_d delay line, loaded          0.033   dac_charge, tt
 phase_decode and DAC driver latches                 0.030   dac_charge, tt
 V-to-I, dividers, rings, samplers and range lock    0.07    the total less the
                                                             blocks above
-Total while converting at +0.25 V                   1.46    dc, tt, CI 8ea6bf7
+Total while converting at +0.25 V                   1.46    dc, tt
 =================================================== ======= ====================
 
 8. Controller
@@ -343,7 +346,7 @@ tm_ctrl has a self-checking bench around the model (logic), a reset test
 in Icarus (reset), and a script that takes it through the stock OpenROAD
 flow on sky130hd (flow/tm_ctrl, tools/flow.tcl) with the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners and a 5 % derate.
-The table gives their figures (``signoff sim``, one run each).
+The table gives their figures.
 
 .. list-table::
    :header-rows: 1
@@ -380,8 +383,26 @@ the whole-circuit rows still simulate the schematic core.
 -------------------
 
 CI runs every row's bench at every corner, the planted faults and the
-controller's flow. The README's cost table gives each run's CPU time from
-CI's own log.
+controller's flow. The table sums the CPU time of each bench over its runs
+from CI's own log (commit 7d6f66d, 8 cores); the README gives every run.
+
+======================================== ============ ================
+Bench                                    CPU-minutes  Longest run
+======================================== ============ ================
+dc, ten runs with characterisation       109.9        15.6 (ff_cold)
+testmode, five runs                      73.6         23.7 (ff_cold)
+startup, five runs                       22.8         6.2 (ff_cold)
+planted faults                           19.5         7.7 (dac_polarity)
+model, five runs                         12.2         3.6 (ff_cold)
+ring, five runs                          11.4         3.4 (ff_cold)
+flow, logic, reset                       3.9          3.8 (flow)
+vco_core sign-off                        3.5          0.7
+All of CI (times)                        261.0
+======================================== ============ ================
+
+The budget is 180 CPU-minutes in all and 12 a run, so CI is over both; the
+CPU time of one run moves by up to 40 % with the host's load, while its
+iteration and point counts do not.
 
 11. Open items
 --------------

@@ -415,8 +415,11 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
    * - RV15
      - The CI budget cannot hold at the measured rates.
      - blocking
-     - Partly fixed, with RV3.
-     - README section 6.
+     - Open. Stage 2 brought CI to 175.2 CPU-minutes; stage 3 adds the
+       characterisation to every dc run, the model bench and the flow.
+     - CI's run of 7d6f66d: 261.0 CPU-minutes in all, testmode at ff_cold
+       23.7 and dc at ff_cold 15.6 CPU-minutes, against 180 and 12 (README
+       section 6).
    * - RV16
      - The tuning-curve bench uses a fixed vlock and an ideal tail.
      - serious

@@ -374,6 +374,13 @@ and the fix. Figures name the bench and corner that showed them.
    vco_curve at tt gave no figures when a meas took its window from an
    expression. Fix: the time is computed into a vector first.
 
+6.13 Cost table stopped on a failed command bench
+   In CI's run of 0806d6b the model bench failed at ff_hot, as the stage-1
+   lock runs away there, and exited without a CPU time, so the cost table
+   refused its command.log and CI failed after a SIGNOFF OPEN. Fix: every
+   command bench prints its CPU time whether it succeeds or not
+   (measure::timed_run), and a test covers a refused run.
+
 7. Layout
 ---------
 

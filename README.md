@@ -10,9 +10,11 @@ differential about 0.9 V.
 The design rests on residue suppression. The VCO's tuning-curve
 nonlinearity reaches the output divided by the first integrator's gain at
 the signal frequency, a/(2 pi f T), which is 39 dB at 101 kHz and 30 dB at
-303 kHz for a = 0.9. The tuning curve measured on the schematic (bench
-vco_curve, tt) bends by 0.70 % of span over codes 0.9 to 3.1, and the
-integrator is what keeps that bend out of the codes.
+303 kHz for a = 0.9. The tuning curve measured on the schematic bends by
+0.548 % of span over codes 0.9 to 3.1 with the replica forced to 31 MHz
+(vco_curve, tt) and by 1.26 % with the range lock running at its own point
+(model characterisation, tt), and the integrator is what keeps that bend
+out of the codes. The datasheet is doc/datasheet.rst.
 
 Only `signoff`'s verdict signs the design off: the last line of
 `signoff run` must read SIGNOFF PASS. The design ends with SIGNOFF OPEN
@@ -79,45 +81,77 @@ level (case R1).
 
 ## 2. Results
 
-Every figure below comes from the schematic with estimated wire loads: the
+The transistor rows come from the schematic with estimated wire loads: the
 drawn vco_core is signed off alone (section 5) but is not yet simulated in
-the whole circuit, and the model does not exist yet. The rows of the
-specification were read from `make test` on a clean clone of commit
-8ea6bf7 (CI's own run, `signoff run signoff/adc.toml`, which ended with
-SIGNOFF OPEN), and `signoff sim signoff/adc.toml BENCH --corner C` repeats
-any of them. The table gives each row at each corner.
+the whole circuit. The model rows come from the real-number model with the
+block parameters that the model bench and the dc bench characterise at the
+same corner. Every figure was read from `make test` on a clean clone of
+commit 7d6f66d (CI's own run, `signoff run signoff/adc.toml`, which ended
+with SIGNOFF OPEN), and `signoff sim signoff/adc.toml BENCH --corner C`
+repeats any of them. The table gives each row at each corner.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench | Status |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 1.74 / 1.74 | | | | | dc | met |
-| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 1.74 / 1.74 | 0.54 / 2.97 | 2.20 / 0.92 | 1.29 / 0.83 | 13.5 / 391.9 | dc | missed at ff_hot; schematic only |
-| dc_mismatch (mV, worst of 30) | at most 10 | 6.90 (sample 17) | | | | | offset | met |
-| noise (uVrms, .noise estimate) | at most 50 | 41.1 | 41.4 | 48.3 | 36.1 | 41.3 | noise | met |
-| power (mW, -0.25 / +0.25 V) | at most 2.8 | 1.45 / 1.46 | | | | | dc | met |
-| pm_integrator (deg) | at least 55 | 72.7 | 63.6 | 74.1 | 69.4 | 64.1 | stability | met |
-| pm_common_mode (deg) | at least 45 | 72.4 | 79.2 | 75.6 | 68.9 | 68.2 | stability | met |
-| pm_bias (deg) | at least 45 | 55.1 | 48.7 | 60.2 | 51.5 | 63.4 | stability | met |
-| startup (us) | at most 2 | not measured | not measured | not measured | not measured | not measured | startup | missed |
-| ring_ceiling (MHz, main at full steering) | at most 32 | 30.3 | 21.8 | 28.7 | 30.0 | 73.9 | ring | missed at ff_hot |
-| testmode_kvco (%) | at most 3 | 0.17 | 1.19 | 0.08 | 0.13 | 107.3 | testmode | missed at ff_hot; schematic only |
-| sndr, sndr_stretch, agreement | model rows | | | | | | model | not built (stage 3) |
-| logic and flow rows | controller rows | | | | | | | not built (stage 3) |
+| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 1.74 / 1.74 | | | | | dc, schematic | met |
+| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 1.74 / 1.74 | 0.54 / 2.97 | 2.20 / 0.92 | 1.29 / 0.83 | 13.5 / 391.9 | dc, schematic | missed at ff_hot; schematic only |
+| dc_mismatch (mV, worst of 30) | at most 10 | 6.90 (sample 17) | | | | | offset, schematic | met |
+| noise (uVrms, .noise estimate) | at most 50 | 41.1 | 41.4 | 48.3 | 36.1 | 41.3 | noise, schematic | met |
+| power (mW, -0.25 / +0.25 V) | at most 2.8 | 1.45 / 1.46 | | | | | dc, schematic | met |
+| pm_integrator (deg) | at least 55 | 72.7 | 63.6 | 74.1 | 69.4 | 64.1 | stability, schematic | met |
+| pm_common_mode (deg) | at least 45 | 72.4 | 79.2 | 75.6 | 68.9 | 68.2 | stability, schematic | met |
+| pm_bias (deg) | at least 45 | 55.1 | 48.7 | 60.2 | 51.5 | 63.4 | stability, schematic | met |
+| startup (us) | at most 2 | not measured | not measured | not measured | not measured | not measured | startup, schematic | missed |
+| ring_ceiling (MHz, main at full steering) | at most 32 | 30.3 | 21.8 | 28.7 | 30.0 | 73.9 | ring, schematic | missed at ff_hot |
+| testmode_kvco (%) | at most 3 | 0.17 | 1.19 | 0.08 | 0.13 | 107.3 | testmode, schematic | missed at ff_hot; schematic only |
+| sndr (dB, -3 dBFS, 101.6 kHz) | at least 66 | 56.4 | 44.0 | 54.5 | 45.4 | not measured | model | missed |
+| sndr_stretch (dB) | at least 70, stretch | 56.4 | | | | | model | missed, gates nothing |
+| agreement (mV, -0.25 / +0.25 V) | at most 5 | 3.88 / 1.67 | 2.51 / 0.38 | 4.94 / 0.76 | 1.75 / 0.46 | not measured | dc, model against schematic | missed at ff_hot |
+| model_replica (MHz, project's row) | 30.4 to 31.8 | 30.24 | 26.42 | 29.31 | 29.97 | not measured | model | missed |
+| model_a (project's row) | 0.8 to 1.05 | 0.900 | 0.837 | 0.714 | 1.027 | not measured | model | missed at ss_hot and ff_hot |
+| logic_bench (failures) | 0 | 0 | | | | | logic, RTL around the model | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | | | reset, RTL | met |
+| route_violations | 0 | 0 | | | | | flow, routed | met |
+| setup slack, slow / fast (ns) | at least 0 | 3.52 / 8.60 | | | | | flow, routed | met |
+| hold slack, slow / fast (ns) | at least 0 | 0.583 / 0.139 | | | | | flow, routed | met |
 
-The misses at ff_hot share one cause: the dc, ring and testmode benches
-start the stage-1 range lock from the tt lock point, which aliases there,
-and the lock runs away. The start-up bench now reads each quantity once a
-clock and checks the replica's window at the end of the record, and the
-stage-1 lock, which climbs from zero at its small step, leaves the replica
-outside its window at every corner there (below 15 MHz or stopped at tt,
-ss_hot and ff_cold, aliased at 64.3 and 128.1 MHz at ss_cold and ff_hot),
-so no corner is measured. Three reworked locks that answer both did not
-land (Design failures, sections 2.3 and 2.7 to 2.11), and signoff/pending
-carries both.
+The misses at ff_hot share one cause: the dc, ring, testmode and model
+benches start the stage-1 range lock from the tt lock point, which aliases
+there, and the lock runs away. The model bench's characterisation then
+finds the ring stopped below code 0.9 and stops, so the model rows and
+agreement have no value at ff_hot. The start-up bench reads each quantity
+once a clock and checks the replica's window at the end of the record, and
+the stage-1 lock, which climbs from zero at its small step, leaves the
+replica outside its window at every corner, so no corner is measured.
+Three reworked locks that answer both did not land (Design failures,
+sections 2.3 and 2.7 to 2.11), and signoff/pending carries both.
 
-Since the last landing, Cfb went from 3.0 to 2.25 pF (a = 0.941 at tt), the
-dc deck runs at trtol 7 (Design failures, section 6.9), and the ring bench
-drives the main path to full steering, where it runs within 0.2 % of the
-replica at tt, ss_hot and ff_cold and 2.3 % below it at ss_cold (ring, CI).
+The model's SNDR is below 66 dB at every corner where it runs. At tt the
+corner's own parameters give 56.4 dB against 71.4 dB with the design's
+nominal values: the DAC's charge-equivalent fall edge lies 44 ps after its
+rise, and without that the model reads 58.6 dB; a straight tuning curve as
+well gives 66.9 dB (Design failures, sections 8.8 and 8.9). The tuning
+curve's bend with the lock running at its own point (1.26 to 2.25 % INL)
+is the largest cause, and the tuning-curve INL budget carries it.
+
+The model (model/adc_model.sv, Icarus at 32 steps a clock) takes every
+parameter from block runs at the same corner: tools/characterise.tcl runs
+three decks through the corner's header and the listed cells (the tuning
+curve at 17 levels with bias, span_ref, the range lock and the replica
+running, each DAC unit's currents and charge-equivalent edges, and the
+integrator's Rin, Cfb, virtual-ground capacitance, OTA gain, bandwidth,
+offset and .noise density) and writes a parameter file that the model
+reads. The model bench then runs a -3 dBFS tone, and the dc bench runs the
+model at its own input for agreement. The datasheet (section 5) gives the
+characterisation at each corner.
+
+Three planted faults run in CI, each a patch applied to a copy. With the
+DAC's outputs wired to the wrong virtual grounds (dac_polarity) the whole
+circuit reads 304.9 and 382.8 mV off (function_tt). With the DAC unit
+source typed 11.8 um wide against the 10.8 um of the nbias device that it
+copies (unit_width), every unit carries about 9 % more than Iu, which the
+characterisation carries into the model, and dc_mismatch reads 18.3 to
+25.6 mV. The model's own rows (sndr, agreement) cannot catch a fault while
+they miss without one. The logic fault is described in section 4.
 
 Block figures from the review runs (Design review, sections 3 to 5) are
 given in the next table, each from the schematic.
@@ -195,6 +229,16 @@ codes within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal at tt,
 averaged from 64 clocks after tm_sel fell, with the integrator leaving a
 1.1 V differential rail.
 
+The controller has its own checks: a self-checking bench in Icarus around
+the model, which plays the tester and compares the shifted counts with its
+own sums over the same clocks (logic); a reset test that counts unknown
+outputs after resets with unknown and random inputs (reset); and a script
+that takes tm_ctrl through the stock OpenROAD flow on sky130hd and times it
+at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a
+5 % derate (flow, tools/flow.tcl). The planted logic fault
+(tests/faults/shift_order.patch) shifts count B out first, and the logic
+bench catches it.
+
 ## 5. Layout
 
 vco_core is drawn by one Magic Tcl script, layout/vco_core.tcl, from the
@@ -233,38 +277,47 @@ drawn, signoff/adc.toml keeps simulating the schematic of vco_core.
 
 The whole-circuit transient is the costly part of every run. Each
 transient deck prints its own CPU time (cpu_seconds) with its Newton
-iterations and time points, and after `signoff run` the Makefile prints the
-table of every run with `tools/cost.tcl`; .ci/run ends with the shell's
-`times`. The figures below are read from CI's own log of `make test` on a
-clean clone of commit 8ea6bf7, on this machine kind with 8 cores and one
-ngspice thread a run. The table gives the CPU-minutes of each run at each
-corner.
+iterations and time points, and each command bench prints the CPU time of
+itself and its simulators, also when it fails. After `signoff run` the
+Makefile prints the table of every run with `tools/cost.tcl`, and .ci/run
+ends with the shell's `times`. The figures below are read from CI's own log
+of `make test` on a clean clone of commit 7d6f66d, on this machine kind
+with 8 cores and one ngspice thread a run. The table gives the CPU-minutes
+of each run at each corner; dc and model include the characterisation of
+the blocks at the corner (about 1.2 to 2.5 CPU-minutes a run).
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|---|
-| dc, -0.25 V | 0.5 us pre-roll and 161 clocks, 3.0 us | 6.27 | 7.17 | 5.80 | 9.43 | 6.27 | |
-| dc, +0.25 V | as above | 6.43 | 6.97 | 5.78 | 9.88 | 6.00 | 70.0 |
-| testmode | 9.75 us | 10.92 | 11.20 | 10.35 | 16.58 | 10.73 | 59.8 |
-| startup | 1 us ramp and 3.3 us | 3.45 | 3.90 | 2.93 | 5.53 | 3.63 | 19.4 |
-| ring | 2 us | 1.83 | 1.88 | 1.77 | 3.15 | 1.85 | 10.5 |
-| planted fault dac_polarity, dc at tt | 3.0 us, two runs | 3.70 / 3.78 | | | | | 7.5 |
-| core_phase, extracted vco_core (core.toml) | 64 samples | 0.50 | 0.48 | 0.47 | 0.52 | 0.53 | 2.5 |
-| planted layout fault, core_phase | as above | 0.62 | 0.53 | 0.53 | 0.62 | 0.57 | 2.9 |
-| offset (30 samples), noise, stability, DRC, LVS, extraction | operating point, AC, layout checks | untimed | | | | | |
+| dc, -0.25 V | 0.5 us pre-roll and 161 clocks (3.0 us), then the characterisation and the model | 10.35 | 10.71 | 9.12 | 14.96 | 9.41 | 54.5 |
+| dc, +0.25 V | as above | 10.14 | 11.19 | 9.47 | 15.61 | 8.98 | 55.4 |
+| testmode | 9.75 us | 12.12 | 13.32 | 11.83 | 23.73 | 12.63 | 73.6 |
+| startup | 1 us ramp and 3.3 us | 4.20 | 4.77 | 3.65 | 6.15 | 4.00 | 22.8 |
+| model | characterisation (1.25 us of curve), 9216 model clocks | 2.30 | 2.05 | 2.05 | 3.59 | 2.18 | 12.2 |
+| ring | 2 us | 2.23 | 2.15 | 2.02 | 3.35 | 1.65 | 11.4 |
+| planted fault dac_polarity, dc at tt | two runs | 7.65 / 7.70 | | | | | 15.4 |
+| flow (stock OpenROAD flow, no corners) | | 3.76 | | | | | 3.8 |
+| logic, reset, planted fault shift_order | Icarus | 0.16, 0.01, 0.15 | | | | | 0.3 |
+| core_phase, extracted vco_core (core.toml) | 64 samples | 0.72 | 0.65 | 0.70 | 0.73 | 0.70 | 3.5 |
+| planted layout fault, core_phase | as above | 0.83 | 0.72 | 0.80 | 0.83 | 0.83 | 4.0 |
+| offset (30 samples, and the unit_width fault), noise, stability, DRC, LVS, extraction | operating point, AC, layout checks | untimed | | | | | |
 
-The timed runs add up to 172.6 CPU-minutes, and the whole of CI took 175.2
-CPU-minutes (user and system time from `times`) and 34 minutes of wall time
-on 8 cores, inside the budget of 180 with little margin. The test-mode run
-at ff_cold (16.6 CPU-minutes) exceeds the 12-minute limit of one run, which
-signoff/pending carries. The CI run of the commit before (c1ab6d7, the
-same circuits and benches but an older start-up measure) took 186.0
-CPU-minutes while another simulation job shared the machine, with the same
-iteration and point counts, so the total moves with the machine's load. The ff_cold runs cost most because the
-kit's dfxtp_1 and the DAC's switching double the Newton iterations a time
-point at ff and -40 C, which no simulator option cuts without moving the
-figures (Design failures, section 6.8). Every run also spends about 30
-CPU-seconds reading the kit's models. A whole-circuit run is 897 BSIM4
-devices, of which vco_core holds 314, range_lock 215 and phase_decode 136.
+The timed runs add up to 256.9 CPU-minutes, and the whole of CI took 261.0
+CPU-minutes (user and system time from `times`) and 56 minutes of wall
+time on 8 cores, against a budget of 180, so the budget is missed by 81
+CPU-minutes. Nine runs exceed the 12-minute limit of one run: testmode at
+every corner but ss_hot (23.7 at ff_cold) and dc at ff_cold (15.0 and
+15.6). On a 2-core machine CI would not finish inside its 120 minutes.
+The same simulations, with the same iteration and point counts, cost 232
+CPU-minutes in CI's run of the commit before (0806d6b, which stopped at the
+cost table on a failed model run that printed no CPU time), and the
+stage-2 part of them cost 175.2 CPU-minutes in CI's run of 8ea6bf7, so the
+CPU time of one run moves by up to 40 % with the load on the host (Design
+failures, section 6.11); the iteration and point counts do not. Stage 3
+added about 50 CPU-minutes at this load: the characterisation in each of
+the ten dc runs and the two dc runs of the dac_polarity fault, the model
+bench at five corners, and the flow. The ff_cold runs cost most because
+the kit's dfxtp_1 and the DAC's switching double the Newton iterations
+there (Design failures, section 6.8). signoff/pending carries the budget.
 
 ## 7. Open items
 
@@ -283,5 +336,9 @@ whole-circuit run, more than CI's budget can carry. The ring itself stops
 below about 5 uA at ff_hot (section 4.7), and at ss_cold the loop does not
 convert -0.48 V. The drawn vco_core passes its own sign-off, but its ring
 nodes carry about 65 fF of wiring and run 43 % slower than the schematic,
-so the whole-circuit rows still simulate the schematic. The model and the
-controller's bench and flow come next.
+so the whole-circuit rows still simulate the schematic.
+
+Every part of the specification is now built. The model reads its SNDR
+below 66 dB at every corner where it runs, from the tuning curve's bend at
+the lock point and the DAC's edge asymmetry (Design failures, sections 8.8
+and 8.9), and CI costs more than its budget of 180 CPU-minutes (section 6).

@@ -511,9 +511,14 @@ and the fix. Figures name the bench and corner that showed them.
    switches' gate edges inject charge on both sides before the current
    moves (char_dac, tt). Fix: charge-equivalent times. The model's SNDR at
    tt went from 58.2 to 56.4 dB, HD2 at -57.5 dBc. The review bench
-   dac_charge reads 0.0081 fC a run at tt on one side, against about 0.8 fC
-   from the charge-equivalent edges; the two readings are not reconciled.
-   Open.
+   dac_charge reads 0.0081 fC a run at tt on one side, while the p side of
+   char_dac, integrated over whole clocks, carries 0.61 and 0.88 fC more
+   than Iu T in its two one-clock runs (31 and 45 ps of Iu, CI's run of
+   7d6f66d). dac_charge toggles one unit at a time and char_dac all four
+   together, so the run charge depends on how many units switch in the same
+   clock, which points at coupling between the units through their shared
+   lines (nbias, ncas, clk_d). Open: the shared lines are to be checked
+   with units switching together.
 
 8.9 Model SNDR of 56.4 dB at tt
    With the corner's own parameters the model reads 56.4 dB at tt (model,

@@ -360,9 +360,9 @@ that gave it (``signoff sim signoff/adc.toml BENCH --corner C``).
      - Fixed. The dc bench is a command bench that runs the whole-circuit
        deck, then characterises the blocks at the same corner and runs the
        model at the same input, and prints agreement_mv beside error_mv.
-     - dc at tt (``make typical``): function_tt 1.74 / 1.74 mV, agreement
-       3.88 mV (-0.25 V) and 1.67 mV (+0.25 V) against 5 mV, every row met,
-       so the target exits 0.
+     - ``make typical`` on a fresh clone of 89c4d39 exits 0 in 8 minutes
+       20 s (dc at tt): function_tt 1.74 / 1.74 mV, agreement 3.88 mV
+       (-0.25 V) and 1.67 mV (+0.25 V) against 5 mV, every row met.
    * - RV10
      - No run shows the loop recovering from test mode.
      - serious

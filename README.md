@@ -181,7 +181,7 @@ PDK_ROOT and the tools of this machine kind:
 
 | Command | What it does |
 |---|---|
-| `make typical` | The whole circuit at tt, printing the mean codes at +-0.25 V and their error against the resistor-ratio ideal |
+| `make typical` | The whole circuit at tt, printing the mean codes at +-0.25 V, their error against the resistor-ratio ideal, the power, and the model's agreement at the same corner |
 | `make test` | What CI runs: the measurement tests, then `signoff run` on each configuration in signoff/ |
 | `make corners` | The dc, stability, noise and startup benches at every corner |
 | `make testmode` | The test-mode bench at tt: tm_ctrl in d_cosim counting the VCO at two tester levels |

@@ -275,8 +275,10 @@ SNDR, dB             56.4     44.0     54.5     45.4     not measured
 With the design's nominal values (tests/cases/model_nominal.params) the
 model reads 71.4 dB. At tt, setting the DAC's fall edge equal to its rise
 gives 58.6 dB, and a straight tuning curve as well gives 66.9 dB, so the
-tuning curve's bend at the lock point and the DAC's 44 ps rise-fall
-difference in charge set the miss (Design failures, sections 8.8 and 8.9).
+tuning curve's bend at the lock point sets the miss (Design failures,
+section 8.9). At tt the characterisation reads the DAC's fall edge 44 ps
+after its rise because its deck runs at loose tolerances; the same deck at
+reltol 1e-4 reads 2 ps or less (Design failures, section 8.8).
 The curve's readings scatter by 1.6 % because each level is read over
 three clocks to hold the cost (Design failures, section 8.6). The spectrum
 at tt and the tuning curves at the four corners that run follow; both
@@ -411,6 +413,7 @@ The range lock is the principal open item: it sits outside its window at
 every corner and runs away at ff_hot, which leaves startup unmeasured and
 dc_transfer, ring_ceiling, testmode_kvco, sndr and agreement unmet there.
 The model's SNDR is below 66 dB at every corner measured, from the tuning
-curve's bend and the DAC's edge asymmetry. The drawn core's wiring keeps
+curve's bend, and the characterisation's DAC deck needs a tighter
+tolerance. The drawn core's wiring keeps
 the whole circuit on the schematic core. signoff/pending lists every open
 row with its best figure.

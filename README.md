@@ -127,11 +127,13 @@ sections 2.3 and 2.7 to 2.11), and signoff/pending carries both.
 
 The model's SNDR is below 66 dB at every corner where it runs. At tt the
 corner's own parameters give 56.4 dB against 71.4 dB with the design's
-nominal values: the DAC's charge-equivalent fall edge lies 44 ps after its
-rise, and without that the model reads 58.6 dB; a straight tuning curve as
-well gives 66.9 dB (Design failures, sections 8.8 and 8.9). The tuning
-curve's bend with the lock running at its own point (1.26 to 2.25 % INL)
-is the largest cause, and the tuning-curve INL budget carries it.
+nominal values. The characterisation reads the DAC's fall edge 44 ps
+after its rise, which its deck's loose tolerances cause (a tighter run of
+the same deck reads 2 ps or less), and without it the model reads 58.6 dB;
+a straight tuning curve as well gives 66.9 dB (Design failures, sections
+8.8 and 8.9). The tuning curve's bend with the lock running at its own
+point (1.26 to 2.25 % INL) is the cause, and the tuning-curve INL budget
+carries it.
 
 The model (model/adc_model.sv, Icarus at 32 steps a clock) takes every
 parameter from block runs at the same corner: tools/characterise.tcl runs
@@ -340,5 +342,6 @@ so the whole-circuit rows still simulate the schematic.
 
 Every part of the specification is now built. The model reads its SNDR
 below 66 dB at every corner where it runs, from the tuning curve's bend at
-the lock point and the DAC's edge asymmetry (Design failures, sections 8.8
-and 8.9), and CI costs more than its budget of 180 CPU-minutes (section 6).
+the lock point (Design failures, section 8.9), its DAC characterisation
+needs a tighter tolerance (section 8.8), and CI costs more than its budget
+of 180 CPU-minutes (section 6).

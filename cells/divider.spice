@@ -1,26 +1,33 @@
 * ------------------------------------------------------------------------------
-* divider.spice    Lock-controlled current divider ahead of the ring
+* divider.spice    Lock-controlled current dividers of both VCO paths
 * ------------------------------------------------------------------------------
 
-.subckt divider iin iring idump vlock vdd vss
+.subckt divider iin_main iin_rep iring_main iring_rep idump vlock vdd vss
 
 * ---------------------------------------------------------------- ring gate level
-* The ring branch gate sits at vdd/6, low enough that iin stays within the
-* saturation range of the V-to-I output at full steering.
+* One string sets the ring-side gate of both pairs, so its error is common
+* to the main and replica paths.
 xrt   vdd   vc      vss  sky130_fd_pr__res_high_po W=0.35 L=330   $ 5 uA string
 xrb   vc    vss     vss  sky130_fd_pr__res_high_po W=0.35 L=66    $ sets vc near 0.3 V
 
 * ---------------------------------------------------------------- lock level shift
-* The follower lowers vlock by one lvt threshold, so the lock point sits near
-* the middle of the pump range instead of at its floor.
+* One follower drives the dump-side gate of both pairs, so its offset moves
+* the main and replica ratios together.
 xfol  vdd   vlock   vd   vss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5 nf=1 ad=1.16  as=1.16   pd=8.58 ps=8.58   $ wide, small and steady level shift
-xfl   vd    vdd     vss  vss  sky130_fd_pr__nfet_01v8     W=0.5  L=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ long load, a few uA of follower bias; W=0.42 L=20 misbehaves at ss, 125 C
+xfl   vd    vdd     vss  vss  sky130_fd_pr__nfet_01v8     W=0.5  L=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ long load, a few uA of follower bias
 
-* ---------------------------------------------------------------- steering pair
-* Equal devices split exactly in half whatever the current when vd equals vc.
-xmr   iring vc      iin  iin  sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ long channel, ratio holds at 0.2 V drop
-xmd   idump vd      iin  iin  sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ matches the ring branch
+* ---------------------------------------------------------------- main pair
+xmrm  iring_main vc iin_main iin_main sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ long channel, ratio holds at 0.2 V drop
+xmdm  idump      vd iin_main iin_main sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ matches the ring branch
 
-cwi   iin   vss 5f   $ wire estimate
+* ---------------------------------------------------------------- replica pair
+xmrr  iring_rep  vc iin_rep  iin_rep  sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ as the main pair
+xmdr  idump      vd iin_rep  iin_rep  sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ as the main pair
+
+* ---------------------------------------------------------------- wires
+cwim  iin_main vss 5f   $ wire estimate
+cwir  iin_rep  vss 5f
+cwvc  vc       vss 5f
+cwvd  vd       vss 5f
 
 .ends divider

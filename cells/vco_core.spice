@@ -7,13 +7,14 @@
 .include ring.spice
 .include saff.spice
 
-.subckt vco_core vdd vss clk inp inn ta tb tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3
+.subckt vco_core vdd vss clk inp inn ta tb tm_sel ptail vlock s0 s1 s2 s3 rp rn mp mn
 
 * ---------------------------------------------------------------- main path
 xvm   vdd vss inp inn ta tb tm_sel ptail imain vtoi
-xdm   imain vmain vss vlock vdd vss divider
-xrm   vmain vss mp0 mp1 mp2 mp3 mn0 mn1 mn2 mn3 ring
-xsm0  vdd vss clk mp0 mn0 s0 sb0 saff
+* Phase 0 of each ring leaves the core for the lock: the replica's to its
+* comparator, the main ring's to a matching dummy input.
+xrm   vmain vss mp mp1 mp2 mp3 mn mn1 mn2 mn3 ring
+xsm0  vdd vss clk mp mn s0 sb0 saff
 xsm1  vdd vss clk mp1 mn1 s1 sb1 saff
 xsm2  vdd vss clk mp2 mn2 s2 sb2 saff
 xsm3  vdd vss clk mp3 mn3 s3 sb3 saff
@@ -22,12 +23,14 @@ xsm3  vdd vss clk mp3 mn3 s3 sb3 saff
 * The dump-side gate sits at vdd and the iout-side gate at vss, so the whole
 * tail reaches the replica divider however far the pair leaves saturation.
 xvr   vdd vss vdd vss vdd vss vss ptail irep vtoi
-xdr   irep vrep vss vlock vdd vss divider
-xrr   vrep vss rp0 rp1 rp2 rp3 rn0 rn1 rn2 rn3 ring
-xsr0  vdd vss clk rp0 rn0 r0 rb0 saff
+xrr   vrep vss rp rp1 rp2 rp3 rn rn1 rn2 rn3 ring
+xsr0  vdd vss clk rp rn r0 rb0 saff
 xsr1  vdd vss clk rp1 rn1 r1 rb1 saff
 xsr2  vdd vss clk rp2 rn2 r2 rb2 saff
 xsr3  vdd vss clk rp3 rn3 r3 rb3 saff
+
+* ---------------------------------------------------------------- dividers
+xdiv  imain irep vmain vrep vss vlock vdd vss divider
 
 * ---------------------------------------------------------------- complement loads
 * q drives a flip-flop D and an XOR input (6.1 fF); three inverter inputs

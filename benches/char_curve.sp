@@ -67,8 +67,8 @@ vtm    tm_sel 0      0
 xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
 xclock vdd 0 clk clk_buf clk_d clock_delay
 xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
-xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
-xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
+xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 rp rn mp mn vco_core
+xlock  vdd 0 clk_buf nbias pbias rp rn mp mn vlock range_lock
 
 * ---------------------------------------------------------------- next-stage load
 xfm0  clk_buf s0 0 0 vdd vdd fm0 sky130_fd_sc_hd__dfxtp_1
@@ -80,36 +80,29 @@ xxm1  s1 fm1 0 0 vdd vdd km1 sky130_fd_sc_hd__xor2_1
 xxm2  s2 fm2 0 0 vdd vdd km2 sky130_fd_sc_hd__xor2_1
 xxm3  s3 fm3 0 0 vdd vdd km3 sky130_fd_sc_hd__xor2_1
 
-* ---------------------------------------------------------------- slow nodes and lock, as the ring bench
-* The lock is still settling, and it dithers, through the sweep; vlock is
-* recorded so that every reading can be referred to its final value.
-.ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
-+ v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
-+ v(ptail)=0.794 v(vlock)=0.836
-+ v(xlock.vh)={vdd}
-
-* ---------------------------------------------------------------- defined ring start
-.ic v(xvco.mp0)=0.5 v(xvco.mn0)=0   v(xvco.mp1)=0   v(xvco.mn1)=0.5
-.ic v(xvco.mp2)=0.5 v(xvco.mn2)=0   v(xvco.mp3)=0   v(xvco.mn3)=0.5
-.ic v(xvco.rp0)=0.5 v(xvco.rn0)=0   v(xvco.rp1)=0   v(xvco.rn1)=0.5
-.ic v(xvco.rp2)=0.5 v(xvco.rn2)=0   v(xvco.rp3)=0   v(xvco.rn3)=0.5
+* ---------------------------------------------------------------- start
+* The bias, span, lock and replica nodes start from the state in which the
+* lock settled alone at this corner (tools/characterise.tcl), and the main
+* ring from a defined phase.
+.ic v(mp)=0.5 v(mn)=0 v(xvco.mp1)=0 v(xvco.mn1)=0.5
++ v(xvco.mp2)=0.5 v(xvco.mn2)=0 v(xvco.mp3)=0 v(xvco.mn3)=0.5
 
 .options klu bypass=1 reltol=3e-3 trtol=20
 
 .control
 set num_threads=1
-save v(xvco.mp0) v(xvco.mn0) v(xvco.mp1) v(xvco.mn1) v(xvco.mp2) v(xvco.mn2) v(xvco.mp3) v(xvco.mn3)
-+ v(xvco.rp0) v(xvco.rn0) v(xvco.rp1) v(xvco.rn1) v(xvco.rp2) v(xvco.rn2) v(xvco.rp3) v(xvco.rn3)
+save v(mp) v(mn) v(xvco.mp1) v(xvco.mn1) v(xvco.mp2) v(xvco.mn2) v(xvco.mp3) v(xvco.mn3)
++ v(rp) v(rn) v(xvco.rp1) v(xvco.rn1) v(xvco.rp2) v(xvco.rn2) v(xvco.rp3) v(xvco.rn3)
 + v(vinp) v(vinn) v(vlock)
 tran 0.25n $&curve_end_s 0 1n
 rusage traniter tranpoints
 
 * ---------------------------------------------------------------- differential phases
-let dm0 = v(xvco.mp0) - v(xvco.mn0)
+let dm0 = v(mp) - v(mn)
 let dm1 = v(xvco.mp1) - v(xvco.mn1)
 let dm2 = v(xvco.mp2) - v(xvco.mn2)
 let dm3 = v(xvco.mp3) - v(xvco.mn3)
-let dr0 = v(xvco.rp0) - v(xvco.rn0)
+let dr0 = v(rp) - v(rn)
 let dr1 = v(xvco.rp1) - v(xvco.rn1)
 let dr2 = v(xvco.rp2) - v(xvco.rn2)
 let dr3 = v(xvco.rp3) - v(xvco.rn3)

@@ -61,14 +61,10 @@ rtb    tbs    tb     1k
 xdut   vdd 0 vinp vinn vref clk tm_sel ta tb code0 code1 code2 code3 adc
 
 * ---------------------------------------------------------------- slow nodes
-* Bias, span and lock start near their settled values, with the start hold
-* already released, so the run needs only a short pre-roll.
-.ic v(xdut.vr)=0.498 v(xdut.nbias)=0.933 v(xdut.ncas)=1.23 v(xdut.pbias)=0.261
-+ v(xdut.vocm)=0.550 v(xdut.xbias.pg)=0.385 v(xdut.xbias.cs)=1.10
-+ v(xdut.xspan.vx)=0.403 v(xdut.srep)=0.402 v(xdut.ptail)=0.794
-+ v(xdut.vgp)=0.584 v(xdut.vgn)=0.584 v(xdut.outp)=0.55 v(xdut.outn)=0.55
-+ v(xdut.vlock)=0.836
-+ v(xdut.xlock.vh)={vdd}
+* The bias, span, lock and replica nodes start from the state in which the
+* lock settled alone at this corner (tools/dc_bench.tcl); the integrator
+* starts balanced.
+.ic v(xdut.vgp)=0.584 v(xdut.vgn)=0.584 v(xdut.outp)=0.55 v(xdut.outn)=0.55
 
 * trtol is kept at 7. At 20 the time step stepped over the delay line's
 * edge, so clk_d rose 0.3 ns early in two clocks of three and a DAC latch,

@@ -35,24 +35,24 @@ vtm    tm_sel 0      0
 xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
 xclock vdd 0 clk clk_buf clk_d clock_delay
 xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
-xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
-xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
+xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 rp rn mp mn vco_core
+xlock  vdd 0 clk_buf nbias pbias rp rn mp mn vlock range_lock
 
-* ---------------------------------------------------------------- slow nodes
-.ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
-+ v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
-+ v(ptail)=0.794 v(vlock)=0.836
-+ v(xlock.vh)={vdd}
+* ---------------------------------------------------------------- start
+* The bias, span, lock and replica nodes start from the state in which the
+* lock settled alone at this corner (tools/locked_bench.tcl), and the main
+* ring from rest.
+.ic v(mp)=0 v(mn)=0
 
 .options klu bypass=1 reltol=3e-3 trtol=20
 
 .control
 set num_threads=1
-save v(xvco.mp0) v(xvco.mn0) v(xvco.rp0) v(xvco.rn0) v(vlock)
+save v(mp) v(mn) v(rp) v(rn) v(vlock)
 tran 0.25n 2u 0 1n
 rusage traniter tranpoints
-let main = v(xvco.mp0) - v(xvco.mn0)
-let replica = v(xvco.rp0) - v(xvco.rn0)
+let main = v(mp) - v(mn)
+let replica = v(rp) - v(rn)
 meas tran th1 when main=0 rise=1 from=0.6u
 meas tran th9 when main=0 rise=9 from=0.6u
 let tl1 = 0

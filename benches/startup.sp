@@ -1,6 +1,6 @@
 Start-up on a supply ramp
 * ------------------------------------------------------------------------------
-* startup.sp        Bias, span and lock start-up on a supply ramp
+* startup.sp        Bias and span start-up on a supply ramp
 * ------------------------------------------------------------------------------
 
 .include ../cells/bias.spice
@@ -48,39 +48,32 @@ vtm    tm_sel 0      0
 xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
 xclock vdd 0 clk clk_buf clk_d clock_delay
 xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
-xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
-xlock  vdd 0 clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
+xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 rp rn mp mn vco_core
+xlock  vdd 0 clk_buf nbias pbias rp rn mp mn vlock range_lock
 
 * ---------------------------------------------------------------- defined ring start
-.ic v(xvco.mp0)=0 v(xvco.mn0)=0 v(xvco.rp0)=0 v(xvco.rn0)=0
+.ic v(mp)=0 v(mn)=0 v(rp)=0 v(rn)=0 v(vlock)=0
 
 .options klu bypass=1 reltol=3e-3 trtol=20
 
 .control
 set num_threads=1
-save v(vdd) v(vr) v(srep) v(vlock) v(ready) v(xvco.rp0) v(xvco.rn0)
+save v(vdd) v(vr) v(srep) v(vlock) v(ready)
 tran 1n $&tstop_cs
 rusage traniter tranpoints
 
-* ---------------------------------------------------------------- replica at the end
-let replica = v(xvco.rp0) - v(xvco.rn0)
-meas tran tr1  when replica=0 rise=1  from=$&tfinal_cs
-meas tran tr9  when replica=0 rise=9  from=$&tfinal_cs
-let replica_mhz = 8/(tr9 - tr1)/1e6
 meas tran ready_at when v(ready)=0.9 rise=1
 echo "period $&period_cs" > startup_clock.txt
 echo "first_edge $&edge_cs" >> startup_clock.txt
 echo "final_start $&tfinal_cs" >> startup_clock.txt
-echo "replica_mhz $&replica_mhz" >> startup_clock.txt
 
 * linearize starts a new plot, so every figure above is written out first.
 let ibias = v(vr)
 let ispan = v(srep)
-let lock  = v(vlock)
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vdd) ibias ispan lock
+wrdata startup.txt v(vdd) ibias ispan
 
 * CPU time of this ngspice process, which rusage does not give in this build
 let cpu_seconds = `ps --no-headers -o times -p $$`

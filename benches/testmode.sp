@@ -65,11 +65,11 @@ vinp   inp    0      0.55
 vinn   inn    0      0.55
 
 * ---------------------------------------------------------------- device
-xbias  vdd 0 vref nbias ncas pbias vocm ready_b vr vr bias
+xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
 xclock vdd 0 clk clk_buf clk_d clock_delay
 xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
-xvco   vdd 0 clk_buf inp inn ta tb tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
-xlock  vdd 0 clk_buf ready_b nbias r0 r1 r2 r3 vlock range_lock
+xvco   vdd 0 clk_buf inp inn ta tb tm_sel ptail vlock s0 s1 s2 s3 rp rn mp mn vco_core
+xlock  vdd 0 clk_buf nbias pbias rp rn mp mn vlock range_lock
 xdec   vdd 0 clk_buf s0 s1 s2 s3 code0 code1 code2 code3 phase_decode
 
 * ---------------------------------------------------------------- controller in d_cosim
@@ -83,11 +83,11 @@ adac   [ddone dsdo dlevel dsel] [done sdo level tm_sel] to_volts
 .model to_volts dac_bridge out_low = 0 out_high = {vdd} t_rise = {edge} t_fall = {edge}
 .model tm_ctrl  d_cosim simulation = "ivlng" delay = 100p sim_args = ["tm_ctrl.vvp"]
 
-* ---------------------------------------------------------------- slow nodes
-.ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
-+ v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
-+ v(ptail)=0.794 v(vlock)=0.836
-+ v(xlock.vh)={vdd}
+* ---------------------------------------------------------------- start
+* The bias, span, lock and replica nodes start from the state in which the
+* lock settled alone at this corner (tools/locked_bench.tcl), and the main
+* ring from rest.
+.ic v(mp)=0 v(mn)=0
 
 .options klu bypass=1 reltol=3e-3 trtol=20
 
@@ -112,7 +112,7 @@ fclose $model
 * present, which doubles the time points; xtrtol keeps the deck's own value.
 * tmax is given, because the print step would otherwise cap the time step.
 set xtrtol=20
-save v(clk_buf) v(sdo) v(done) v(level) v(xvco.mp0) v(xvco.mn0)
+save v(clk_buf) v(sdo) v(done) v(level) v(mp) v(mn)
 tran 0.25n $&tstop_cs 0 1n
 rusage traniter tranpoints
 
@@ -122,7 +122,7 @@ meas tran tlevel when v(level)=0.9 rise=1
 meas tran tdone  when v(done)=0.9 rise=1
 let ta_from = tlevel - 250*15.625n
 let tb_from = tdone - 250*15.625n
-let main = v(xvco.mp0) - v(xvco.mn0)
+let main = v(mp) - v(mn)
 meas tran ta1  when main=0 rise=1  from=$&ta_from
 meas tran ta31 when main=0 rise=31 from=$&ta_from
 meas tran tb1  when main=0 rise=1  from=$&tb_from

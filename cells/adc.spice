@@ -25,8 +25,8 @@ xint    vdd vss vinp vinn outp outn vgp vgn vocm pbias outp outn integrator
 
 * ---------------------------------------------------------------- quantizer
 xspan   vdd vss clk_buf pbias ptail srep srep span_ref
-xvco    vdd vss clk_buf outp outn ta tb tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
-xlock   vdd vss clk_buf ready nbias r0 r1 r2 r3 vlock range_lock
+xvco    vdd vss clk_buf outp outn ta tb tm_sel ptail vlock s0 s1 s2 s3 rp rn mp mn vco_core
+xlock   vdd vss clk_buf nbias pbias rp rn mp mn vlock range_lock
 xdecode vdd vss clk_buf s0 s1 s2 s3 code0 code1 code2 code3 phase_decode
 
 * ---------------------------------------------------------------- feedback DAC

@@ -54,3 +54,18 @@ check_error deck_run_broken {
         "broken\nx1 a 0 nothing\n.control\nop\n.endc\n.end\n"
     deck::run [file join $deck_folder broken.sp] [file join $deck_folder broken.log]
 } {*broken.sp*}
+
+# ---------------------------------------------------------------- measures that may fail
+set failed_log "Error: measure  tl1  when(WHEN) : out of interval\n meas tran tl1 when v(a)=1 rise=1 failed!\ntl1 = 0\n"
+check_equal deck_may_fail_listed {
+    deck::errors $failed_log {tl1 tl3}
+} {}
+check_equal deck_may_fail_other {
+    llength [deck::errors $failed_log {tl3}]
+} 2
+check_equal deck_may_fail_not_other_errors {
+    deck::errors "Error: no such vector foo\n" {tl1}
+} {{Error: no such vector foo}}
+check_equal deck_error_line {
+    deck::errors "tl1 = 0\nError: no such vector foo\nerror_mv = 1.5\n"
+} {{Error: no such vector foo}}

@@ -70,7 +70,7 @@ proc startup_case {name columns {vdd_scale 1.0} {clock {}}} {
     }
     write_wave [file join $folder startup.txt] $names $rows
     set values [dict create period $::period first_edge $::first_edge \
-        final_start [expr {$::record_end - 0.5e-6}] replica_mhz 31.0]
+        final_start [expr {$::record_end - 0.5e-6}]]
     write_values [file join $folder startup_clock.txt] [dict merge $values $clock]
     return $folder
 }
@@ -85,7 +85,6 @@ set first_order [run_post startup_post.tcl [startup_case first_order {
 set answer [expected_us [expr {0.85e-6 + $tau * log(100)}]]
 check_near startup_exponential {figure $first_order settle_ibias_us} $answer 1e-6
 check_near startup_worst_one   {figure $first_order settle_us}       $answer 1e-6
-check_near startup_replica     {figure $first_order replica_mhz}     31.0   1e-9
 
 # Twice the step against its final value gives a band of 2 % of the step.
 set falling [run_post startup_post.tcl [startup_case falling {
@@ -162,12 +161,6 @@ set record_end $old_end
 check_refusal startup_short_record {run_post startup_post.tcl $short} \
     "startup_post: startup.txt: record ends 2.65 us after 1.7 V, 3 us needed"
 
-foreach {label rate} {slow_replica 30.2 fast_replica 32.0} {
-    check_refusal startup_$label [list run_post startup_post.tcl \
-        [startup_case $label [list $fast] 1.0 [list replica_mhz $rate]]] \
-        "startup_post: startup_clock.txt: replica at $rate MHz at the end, outside 30.4 to 31.8 MHz"
-}
-
 check_refusal startup_zero_period {run_post startup_post.tcl \
     [startup_case zero_period [list $fast] 1.0 {period 0}]} \
     "startup_post: startup_clock.txt: period must be positive*"
@@ -180,14 +173,14 @@ check_refusal startup_flat_zero {run_post startup_post.tcl \
     [startup_case flat_zero {{vlock {0.0}}}]} \
     "startup_post: startup.txt: vlock final value is zero*"
 
-set no_replica [startup_case no_replica [list $fast]]
-write_values [file join $no_replica startup_clock.txt] {period 15.625e-9 first_edge 0.5e-9 final_start 3.5e-6}
-check_refusal startup_no_replica {run_post startup_post.tcl $no_replica} \
-    "startup_post: *startup_clock.txt: no value for replica_mhz"
+set no_final [startup_case no_final [list $fast]]
+write_values [file join $no_final startup_clock.txt] {period 15.625e-9 first_edge 0.5e-9}
+check_refusal startup_no_final {run_post startup_post.tcl $no_final} \
+    "startup_post: *startup_clock.txt: no value for final_start"
 
-write_values [file join $no_replica startup_clock.txt] {period 15.625e-9 first_edge 0.5e-9 final_start 3.5e-6 replica_mhz 31.0x}
-check_refusal startup_garbled_replica {run_post startup_post.tcl $no_replica} \
-    "startup_post: *(replica_mhz): '31.0x' is not a number"
+write_values [file join $no_final startup_clock.txt] {period 15.625e-9 first_edge 0.5e-9 final_start 3.5e-6x}
+check_refusal startup_garbled_final {run_post startup_post.tcl $no_final} \
+    "startup_post: *(final_start): '3.5e-6x' is not a number"
 
 set raw_name [startup_case raw_name {{v(vlock) {0.6}}}]
 check_refusal startup_raw_name {run_post startup_post.tcl $raw_name} \
@@ -195,7 +188,7 @@ check_refusal startup_raw_name {run_post startup_post.tcl $raw_name} \
 
 set supply_only [case_folder startup_supply_only]
 write_wave [file join $supply_only startup.txt] {time vdd} {{0 0} {1e-6 1.8}}
-write_values [file join $supply_only startup_clock.txt] {period 15.625e-9 first_edge 0.5e-9 final_start 0.5e-6 replica_mhz 31.0}
+write_values [file join $supply_only startup_clock.txt] {period 15.625e-9 first_edge 0.5e-9 final_start 0.5e-6}
 check_refusal startup_supply_only {run_post startup_post.tcl $supply_only} \
     "startup_post: startup.txt: no monitored column*"
 

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] prelock.tcl]
 
 namespace eval characterise {
     variable root   [file normalize [file join [file dirname [info script]] ..]]
@@ -639,17 +640,26 @@ proc characterise::write_params {path params {comment {}}} {
 # ================================================================ characterisation
 source [file join [file dirname [info script]] curve_post.tcl]
 
-proc characterise::deck {name folder} {
+# start holds .ic lines that go in ahead of the deck's .control section.
+proc characterise::deck {name folder {start {}}} {
     variable root
     set header  [measure::environment SIGNOFF_HEADER]
     set netlist [measure::environment SIGNOFF_NETLIST]
     set path [prepare [file join $root benches $name.sp] $folder $header $netlist]
+    if {[llength $start]} {
+        set text [prelock::insert [measure::read_text $path] $start]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
     return [log_values [simulate $path $folder]]
 }
 
 # Runs the three decks at the corner of this signoff run in folder, writes
-# folder/model.params and returns the parameters and the figures.
-proc characterise::run {folder} {
+# folder/model.params and returns the parameters and the figures. settled is
+# a lock state from prelock::settle at the same corner, or empty to settle
+# the lock here.
+proc characterise::run {folder {settled {}}} {
     variable period
     variable rs
     set corner [measure::environment SIGNOFF_CORNER]
@@ -682,7 +692,13 @@ proc characterise::run {folder} {
     set units [dac_units [file join $folder dac_wave.txt] $vdd_v $period]
 
     # ---------------------------------------------------------------- tuning curve
-    set log [deck char_curve $folder]
+    # The curve deck starts from the state in which the lock settled alone.
+    variable root
+    if {$settled eq {}} {
+        set settled [prelock::settle $root [file join $folder prelock] \
+            [measure::environment SIGNOFF_HEADER] [measure::environment SIGNOFF_NETLIST]]
+    }
+    set log [deck char_curve $folder [prelock::ic_lines [dict get $settled state] ""]]
     set cpu [expr {$cpu + [log_value $log cpu_seconds char_curve]}]
     set schedule [dict create]
     foreach name {pre_s dwell_s settle_s end_s} {

@@ -7,6 +7,7 @@ source [file join $root tools measure.tcl]
 source [file join $root tools deck.tcl]
 source [file join $root tools characterise.tcl]
 source [file join $root tools model.tcl]
+source [file join $root tools prelock.tcl]
 
 proc setting {name default} {
     set key SIGNOFF_[string toupper $name]
@@ -22,10 +23,18 @@ proc setting {name default} {
 if {[catch {
     set dir [measure::environment SIGNOFF_DIR]
 
+    set header  [measure::environment SIGNOFF_HEADER]
+    set netlist [measure::environment SIGNOFF_NETLIST]
+
+    # ---------------------------------------------------------------- lock alone
+    set settled [prelock::settle $root [file join $dir prelock] $header $netlist]
+    puts [format "prelock_replica_mhz = %.4f" [dict get $settled replica_mhz]]
+    puts [format "prelock_us = %.2f" [dict get $settled simulated_us]]
+
     # ---------------------------------------------------------------- transistors
     set overrides [list vin [setting vin ""] overload [setting overload 0] exit [setting exit 0]]
-    set text [deck::compose [file join $root benches dc.sp] \
-        [measure::environment SIGNOFF_HEADER] [measure::environment SIGNOFF_NETLIST] $overrides]
+    set text [deck::compose [file join $root benches dc.sp] $header $netlist $overrides]
+    set text [prelock::insert $text [prelock::ic_lines [dict get $settled state] xdut.]]
     set channel [open [file join $dir dc_run.sp] w]
     puts $channel $text
     close $channel
@@ -54,7 +63,7 @@ if {[catch {
     # cannot be characterised, no agreement is printed, so its row fails as
     # not measured while the transistor figures above still stand.
     if {[catch {
-        set figures [dict get [characterise::run [file join $dir char]] figures]
+        set figures [dict get [characterise::run [file join $dir char] $settled] figures]
         set model_mean [model::dc_mean [file join $dir char model.params] [file join $dir model] \
             [dict get $overrides vin]]
     } message]} {

@@ -81,7 +81,7 @@ proc deck::compose {bench header netlist overrides} {
 # ngspice runs in the deck's folder, where the deck writes its records. It
 # keeps going after many faults, so its log is searched for the lines that
 # void a run, as well as its exit status.
-proc deck::run {deck log} {
+proc deck::run {deck log {may_fail {}}} {
     set here [pwd]
     set log [file normalize $log]
     cd [file dirname [file normalize $deck]]
@@ -91,17 +91,22 @@ proc deck::run {deck log} {
     if {$status} {
         error "ngspice failed on [file tail $deck]: [string range $message 0 200]; see $log"
     }
-    if {[llength [set errors [errors $text]]] > 0} {
+    if {[llength [set errors [errors $text $may_fail]]] > 0} {
         error "[file tail $deck]: '[lindex $errors 0]'; see $log"
     }
     return $text
 }
 
-# Lines of an ngspice log that void its results.
-proc deck::errors {text} {
+# Lines of an ngspice log that void its results. A measure named in may_fail
+# may fail, because the deck gives it a value of its own beforehand.
+proc deck::errors {text {may_fail {}}} {
     set found {}
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|^Undefined parameter|Too (few|many) parameters for subcircuit|measure.*failed} $line]} {
+        if {[regexp {^\s*(?:Error: measure\s+(\S+)\s|meas\s+\S+\s+(\S+)\s.*failed!)} $line -> first second]
+                && "$first$second" in $may_fail} {
+            continue
+        }
+        if {[regexp {^\s*((Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|^Undefined parameter|Too (few|many) parameters for subcircuit|measure.*failed|^\s*meas\s.*failed!} $line]} {
             lappend found [string trim $line]
         }
     }

@@ -8,8 +8,6 @@ set supply_level  1.7
 set tolerance     0.01
 set record_after  3.0e-6
 set final_samples 8
-set replica_low   30.4
-set replica_high  31.8
 
 # Each quantity is read once a clock, a sixteenth of a period ahead of the
 # rising edge, so switched-capacitor and pump ripple sit at a fixed phase and
@@ -62,7 +60,7 @@ measure::run startup_post {
         }
     }
     set clock [measure::read_values [measure::signoff_file startup_clock.txt] \
-        {period first_edge final_start replica_mhz}]
+        {period first_edge final_start}]
     dict with clock {}
     if {$period <= 0} {
         error "startup_clock.txt: period must be positive, found $period"
@@ -77,11 +75,6 @@ measure::run startup_post {
     if {$after < $record_after - 1.0e-12} {
         error [format "startup.txt: record ends %.3g us after %s V, %.3g us needed" \
             [expr {$after * 1e6}] $supply_level [expr {$record_after * 1e6}]]
-    }
-
-    # ---------------------------------------------------------------- replica window
-    if {$replica_mhz < $replica_low || $replica_mhz > $replica_high} {
-        error "startup_clock.txt: replica at $replica_mhz MHz at the end, outside $replica_low to $replica_high MHz"
     }
 
     # ---------------------------------------------------------------- settling
@@ -114,6 +107,5 @@ measure::run startup_post {
         set worst [expr {max($worst, $micro)}]
         incr index
     }
-    measure::report replica_mhz $replica_mhz
     measure::report settle_us $worst
 }

@@ -1,46 +1,0 @@
-Range-lock pump drift
-* ------------------------------------------------------------------------------
-* lock_pump.sp        Range-lock pump drift against replica rate
-* ------------------------------------------------------------------------------
-
-.include ../cells/range_lock.spice
-
-* ---------------------------------------------------------------- conditions
-* fr is the rate of the stand-in replica; 31 MHz is the lock point, below it
-* the pump must push vlock up and above it pull it down.
-.param fr     = 31e6
-.param period = 15.625n
-
-* ---------------------------------------------------------------- supply, clock, bias stand-in
-vdd    vdd    0      {vdd}
-vclk   clks   0      pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
-rclk   clks   clk    50
-vrdy   ready  0      pwl(0 0 10n 0 10.1n {vdd})
-inb    vdd    nbias  19.53u
-xnb    nbias  nbias  0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ---------------------------------------------------------------- replica stand-in
-* Four phases an eighth of a cycle apart, sampled by flip-flops as the saffs
-* sample the replica ring.
-vw0    w0     0      pulse(0 {vdd} {0.3n + 0/8/fr} 100p 100p {0.5/fr - 100p} {1/fr})
-vw1    w1     0      pulse(0 {vdd} {0.3n + 1/8/fr} 100p 100p {0.5/fr - 100p} {1/fr})
-vw2    w2     0      pulse(0 {vdd} {0.3n + 2/8/fr} 100p 100p {0.5/fr - 100p} {1/fr})
-vw3    w3     0      pulse(0 {vdd} {0.3n + 3/8/fr} 100p 100p {0.5/fr - 100p} {1/fr})
-xs0    clk w0 0 0 vdd vdd r0 sky130_fd_sc_hd__dfxtp_1
-xs1    clk w1 0 0 vdd vdd r1 sky130_fd_sc_hd__dfxtp_1
-xs2    clk w2 0 0 vdd vdd r2 sky130_fd_sc_hd__dfxtp_1
-xs3    clk w3 0 0 vdd vdd r3 sky130_fd_sc_hd__dfxtp_1
-
-* ---------------------------------------------------------------- device
-xdut   vdd 0 clk ready nbias r0 r1 r2 r3 vlock range_lock
-cdiv   vlock  0      20f
-
-.control
-set num_threads=1
-tran 50p 1.5u
-meas tran v1 find v(vlock) at=0.7u
-meas tran v2 find v(vlock) at=1.45u
-let drift_v_per_us = (v2 - v1)/0.75
-print drift_v_per_us
-.endc
-.end

@@ -1,70 +1,160 @@
 * ------------------------------------------------------------------------------
-* range_lock.spice        Replica-code range lock driving vlock
+* range_lock.spice     Frequency lock of the replica ring
 * ------------------------------------------------------------------------------
-.subckt range_lock vdd vss clk ready nbias r0 r1 r2 r3 vlock
+.subckt range_lock vdd vss clk nbias pbias rp rn mp mn vlock
 
-* ---------------------------------------------------------------- replica code
-* The replica samples come from vco_core. A full code (all four bits) means
-* the replica advanced four transitions in the clock.
-Xhold0  clk    r0     vss vss vdd vdd p0     sky130_fd_sc_hd__dfxtp_1
-Xhold1  clk    r1     vss vss vdd vdd p1     sky130_fd_sc_hd__dfxtp_1
-Xhold2  clk    r2     vss vss vdd vdd p2     sky130_fd_sc_hd__dfxtp_1
-Xhold3  clk    r3     vss vss vdd vdd p3     sky130_fd_sc_hd__dfxtp_1
-Xdiff0  r0     p0     vss vss vdd vdd c0     sky130_fd_sc_hd__xor2_1
-Xdiff1  r1     p1     vss vss vdd vdd c1     sky130_fd_sc_hd__xor2_1
-Xdiff2  r2     p2     vss vss vdd vdd c2     sky130_fd_sc_hd__xor2_1
-Xdiff3  r3     p3     vss vss vdd vdd c3     sky130_fd_sc_hd__xor2_1
-Xfull   c0 c1 c2 c3 vss vss vdd vdd full     sky130_fd_sc_hd__and4_1
-Xfullb  full   vss vss vdd vdd fullb         sky130_fd_sc_hd__inv_1
+* ---------------------------------------------------------------- replica comparator
+xct    ct     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ tail, Iu as the pbias diode
+xc1    cd     rp     ct     ct   sky130_fd_pr__pfet_01v8_lvt W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ lvt, ring phase sits 0 to 1 V
+xc2    co     rn     ct     ct   sky130_fd_pr__pfet_01v8_lvt W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched to xc1
+xc3    cd     cd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=4     L=1     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ lvt and wide, VGS below the pair's source
+xc4    co     cd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=4     L=1     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ mirror output
+xc5    cs     co     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt, co reaches only 0.5 V at ff_hot
+xc6    cs     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ load, Iu
+xcinv  cs     vss vss vdd vdd cmp           sky130_fd_sc_hd__inv_1
 
-* ---------------------------------------------------------------- pump window
-* One pulse a clock, opened by the falling clk when the code is settled and
-* closed by the delayed clk, so a stopped clock moves no charge.
-Xclkb   clk    vss vss vdd vdd clkb          sky130_fd_sc_hd__clkinv_1
-Xdly1   clk    vss vss vdd vdd clkd1         sky130_fd_sc_hd__dlygate4sd3_1
-Xdly2   clkd1  vss vss vdd vdd clkd2         sky130_fd_sc_hd__dlygate4sd3_1
-Xwin    clkb   clkd2  vss vss vdd vdd window sky130_fd_sc_hd__and2_1
+* ---------------------------------------------------------------- main ring dummy
+* The same first stage and gain-stage gate, so mp and mn carry exactly the
+* load of rp and rn. Nothing downstream uses it.
+xdt    dt     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xct
+xd1    dd     mp     dt     dt   sky130_fd_pr__pfet_01v8_lvt W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xc1
+xd2    do     mn     dt     dt   sky130_fd_pr__pfet_01v8_lvt W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xc2
+xd3    dd     dd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=4     L=1     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xc3
+xd4    do     dd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=4     L=1     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xc4
+xd5    ds     do     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ as xc5
+xd6    ds     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xc6
 
-* ---------------------------------------------------------------- start hold
-* vlock is held at zero until ready, and then for about sixteen clocks while
-* each pump window adds one step to vh. The alias detector empties vh, so a
-* runaway lock is discharged and starts again.
-Xrst    ready  aliasb vss vss vdd vdd rst    sky130_fd_sc_hd__nand2_1
-Xwinb   window vss vss vdd vdd windowb       sky130_fd_sc_hd__inv_1
-XMt1    ht     pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ timer source, Iu/12
-XMt2    vh     windowb ht    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer switch, one step a window
-XMt3    vh     rst    vss    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer reset
-XCt     vh     vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about 1/16 of the trip level a step
-Xrunb   vh     vss vss vdd vdd runb          sky130_fd_sc_hd__inv_1
-Xrun    runb   vss vss vdd vdd run           sky130_fd_sc_hd__inv_1
+* ---------------------------------------------------------------- packet phases
+* b plates reach the virtual ground on the phase, a plates step one gate
+* delay later, so each step lands while its b plate is on vg.
+xrdly  cmp    vss vss vdd vdd cmpd          sky130_fd_sc_hd__dlygate4sd3_1
+xrb    cmp    vss vss vdd vdd cmpb          sky130_fd_sc_hd__inv_1
+xrdb   cmpd   vss vss vdd vdd cmpdb         sky130_fd_sc_hd__inv_1
+xkdly  clk    vss vss vdd vdd clkd          sky130_fd_sc_hd__dlygate4sd3_1
+xkb    clk    vss vss vdd vdd clkb          sky130_fd_sc_hd__inv_1
+xkdb   clkd   vss vss vdd vdd clkdb         sky130_fd_sc_hd__inv_1
 
-* ---------------------------------------------------------------- pump control
-Xdnon   window full   run  vss vss vdd vdd dnon sky130_fd_sc_hd__and3_1
-Xupon   window fullb  run  vss vss vdd vdd upb  sky130_fd_sc_hd__nand3_1
+* ---------------------------------------------------------------- packet level
+* A follower, because each packet draws up to 90 fC from vq within a
+* nanosecond and must be settled at the end of its phase.
+xqi    vqg    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ Iu
+xrq    vqg    vss    vss  sky130_fd_pr__res_high_po W=1 L=150  $ 48 kohm, vqg near 0.95 V
+xqf    vdd    vqg    vq     vss  sky130_fd_pr__nfet_01v8_lvt W=8     L=0.5   nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ follower, 2 kohm against the packet
+xqs    vq     nbias  vss    vss  sky130_fd_pr__nfet_01v8    W=10.8  L=10.8  nf=1 ad=3.132  as=3.132  pd=22.18  ps=22.18  $ follower sink, Iu as the nbias unit
+xcq    vq     vss    sky130_fd_pr__cap_mim_m3_1 W=15 L=15  $ 0.46 pF, first charge of a packet
 
-* ---------------------------------------------------------------- pump
-* A full code pulls one unit, any other code pushes seven, so the replica
-* settles where seven clocks in eight are full (mean code 3.875, 31 MHz). The
-* ratio enters the lock point only through p(full), which makes it forgiving.
-XMd1    idn    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.65 L=6    nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ down unit, about Iu/12 off the large nbias device
-XMd2    vlock  dnon   idn    vss  sky130_fd_pr__nfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ down switch, small for low injection
-XMr1    pref   nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.65 L=6    nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ up reference, as the down unit
-XMr2    pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, low VSD so the source reaches 1.4 V
-XMu1    iup    pref   vdd    vdd  sky130_fd_pr__pfet_01v8   W=14   L=1    nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ up source, seven units
-XMu2    vlock  upb    iup    vdd  sky130_fd_pr__pfet_01v8   W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ up switch
-XMh     vlock  hold   vss    vss  sky130_fd_pr__nfet_01v8   W=1    L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold discharge
-Xholdn  runb   vss vss vdd vdd hold          sky130_fd_sc_hd__buf_1
-XCl     vlock  vss    sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, about 6 mV a seven-unit step
+* ---------------------------------------------------------------- clock packet, C2
+* Fifteen units. The integrator's input sits at vss, so the b plates rest
+* on vss between packets and the packet charge returns to a stiff node.
+* The a plate falls from vq while b is on vg, so each clock draws C2 vq
+* from vg and raises the integrator.
+xk1    kb     clk    vg     vss  sky130_fd_pr__nfet_01v8    W=0.84  L=0.15  nf=1 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ b to vg
+xk1d   vg     clkb   vg     vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ half of xk1, takes back its injection
+xk2    kb     clkb   vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ b to vss
+xk3    ka     clkdb  vq     vss  sky130_fd_pr__nfet_01v8    W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ a to vq
+xk4    ka     clkd   vss    vss  sky130_fd_pr__nfet_01v8    W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ a to vss
+xck0   ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2   $ unit, the kit's smallest
+xck1   ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck2   ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck3   ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck4   ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck5   ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck6   ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck7   ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck8   ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck9   ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck10  ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck11  ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck12  ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck13  ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xck14  ka     kb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* ---------------------------------------------------------------- alias detector
-* Lock points lie below 1.4 V, so vlock one threshold above the inverter's
-* trip point (about 1.5 V) means the replica ran past half the clock and the
-* pump is running away.
-XMa1    vdd    vlock  vsh    vss  sky130_fd_pr__nfet_01v8   W=1    L=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, shifts vlock down one VGS
-XMa2    vsh    nbias  vss    vss  sky130_fd_pr__nfet_01v8   W=0.65 L=6    nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ follower load, as the down unit
-Xalias  vsh    vss vss vdd vdd aliasb        sky130_fd_sc_hd__inv_1
+* ---------------------------------------------------------------- replica packet, C1
+* Thirty-one units, stepped the other way, so each replica cycle pushes
+* C1 vq into vg and lowers the integrator.
+xr1    rb     cmp    vg     vss  sky130_fd_pr__nfet_01v8    W=0.84  L=0.15  nf=1 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ as xk1
+xr1d   vg     cmpb   vg     vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ as xk1d
+xr2    rb     cmpb   vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ as xk2
+xr3    ra     cmpd   vq     vss  sky130_fd_pr__nfet_01v8    W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xk3
+xr4    ra     cmpdb  vss    vss  sky130_fd_pr__nfet_01v8    W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ as xk4
+xcr0   ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr1   ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr2   ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr3   ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr4   ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr5   ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr6   ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr7   ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr8   ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr9   ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr10  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr11  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr12  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr13  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr14  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr15  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr16  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr17  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr18  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr19  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr20  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr21  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr22  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr23  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr24  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr25  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr26  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr27  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr28  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr29  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+xcr30  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+
+* ---------------------------------------------------------------- integrator
+* Two stages with inputs at vss, so vi spans about 0.15 V to vdd - 0.2 V.
+* The lvt loads sit in weak inversion below the pair's source, and the
+* second stage runs at their current density to keep the offset low.
+xot    ot     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ tail, Iu
+xo1    od     vg     ot     ot   sky130_fd_pr__pfet_01v8_lvt W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ long, raises the source above the loads
+xo2    o1     vss    ot     ot   sky130_fd_pr__pfet_01v8_lvt W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched to xo1
+xo3    od     od     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8     L=1     nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ wide load diode, low VGS
+xo4    o1     od     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8     L=1     nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ load mirror
+xo5    vi     o1     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=16    L=1     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ gain stage, Iu at the loads' density
+xo6    vi     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ gain-stage load, Iu
+xcc    o1     vi     sky130_fd_pr__cap_mim_m3_1 W=17 L=17  $ 0.6 pF Miller
+* Cint sets the step that one replica packet gives vlock, about 11 mV, or
+* 2 to 4 % of the replica's rate across the corners.
+xci0   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, the generator's largest
+xci1   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xci2   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xci3   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* ---------------------------------------------------------------- filter
+xrf    vi     vlock  vss  sky130_fd_pr__res_high_po W=0.35 L=175  $ 160 kohm
+xcf    vlock  vss    sky130_fd_pr__cap_mim_m3_1 W=22 L=22  $ 1 pF, pole near 1 MHz
+
+* ---------------------------------------------------------------- stall detector
+* Two timers ramp from small currents, one while cmp is low and one while
+* it is high, and each is emptied by the other level. A replica stopped in
+* either state trips one of them after about four clocks. With vlock above
+* about 1.1 V as well, vi is tied to vg and the integrator is discharged.
+xs1    vtl    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=8     nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/16 ramp
+xs2    vtl    cmp    vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ empties vtl while cmp is high
+xctl   vtl    vss    sky130_fd_pr__cap_mim_m3_1 W=6 L=6    $ 77 fF, trips near 60 ns
+xs3    vth    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=8     nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/16 ramp
+xs4    vth    cmpb   vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ empties vth while cmp is low
+xcth   vth    vss    sky130_fd_pr__cap_mim_m3_1 W=6 L=6    $ as xctl
+xtlb   vtl    vss vss vdd vdd tlb           sky130_fd_sc_hd__inv_1
+xthb   vth    vss vss vdd vdd thb           sky130_fd_sc_hd__inv_1
+xrun   tlb    thb    vss vss vdd vdd running sky130_fd_sc_hd__and2_1
+xh1    hib    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=8     nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/16 pull-up
+xh2    hib    vlock  vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=4     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, takes Iu/16 near 1.1 V
+xsn    running hib   vss vss vdd vdd stall  sky130_fd_sc_hd__nor2_1
+xsd    vi     stall  vg     vss  sky130_fd_pr__nfet_01v8    W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ discharges Cint
 
 * ---------------------------------------------------------------- wiring
-Cwv     vlock  vss    30f   $ wire estimate, to both dividers
-Cwi     window vss    5f    $ wire estimate
+cwv    vlock  vss    30f   $ wire estimate, to the divider
+cwg    vg     vss    10f   $ wire estimate
+cwr    rb     vss    3f    $ wire estimate
+cwk    kb     vss    3f    $ wire estimate
+cwc    cmp    vss    5f    $ wire estimate
 .ends range_lock

@@ -1,0 +1,188 @@
+# ------------------------------------------------------------------------------
+# lock_post.tcl        Range lock acquisition, ripple and final rate
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval lock {
+    variable window_low  30.4e6
+    variable window_high 31.8e6
+    variable pattern     [expr {31 * 15.625e-9}]
+    variable hold        1.0e-6
+    variable hysteresis  0.1
+    variable starts      {low high latched}
+}
+
+# ---------------------------------------------------------------- replica cycles
+# A cycle runs from one rising zero crossing of the differential phase to the
+# next. A crossing counts only after the phase has been below -hysteresis,
+# so small wiggles of a stopped ring or near an edge add no cycle. The
+# stretch after the last crossing counts as a cycle too, so a replica that
+# stops reads as slow rather than as its last rate.
+proc lock::rising_crossings {times values} {
+    variable hysteresis
+    set edges {}
+    set armed 0
+    set count [llength $times]
+    for {set k 1} {$k < $count} {incr k} {
+        set v1 [lindex $values $k]
+        if {$v1 < -$hysteresis} {
+            set armed 1
+            continue
+        }
+        set v0 [lindex $values [expr {$k - 1}]]
+        if {$armed && $v0 < 0.0 && $v1 >= 0.0} {
+            set t0 [lindex $times [expr {$k - 1}]]
+            set t1 [lindex $times $k]
+            lappend edges [expr {$t0 + ($t1 - $t0) * (-$v0) / ($v1 - $v0)}]
+            set armed 0
+        }
+    }
+    return $edges
+}
+
+proc lock::cycles {times values} {
+    set cycles {}
+    set previous [lindex $times 0]
+    foreach edge [rising_crossings $times $values] {
+        lappend cycles [list $previous $edge]
+        set previous $edge
+    }
+    lappend cycles [list $previous [lindex $times end] open]
+    return $cycles
+}
+
+# The open cycle at the end is inside the window only if it is already
+# longer than nothing and shorter than the slowest rate allowed.
+proc lock::inside {cycle} {
+    variable window_low
+    variable window_high
+    lassign $cycle start end open
+    set length [expr {$end - $start}]
+    if {$open eq "open"} {
+        return [expr {$length < 1.0 / $window_low}]
+    }
+    if {$length <= 0} {
+        return 0
+    }
+    set rate [expr {1.0 / $length}]
+    return [expr {$rate >= $window_low && $rate <= $window_high}]
+}
+
+# ---------------------------------------------------------------- acquisition
+# The lock is acquired at the end of the last cycle outside the window. The
+# first cycle starts at the record's start, so a replica that is inside the
+# window from the first edge has still taken that long.
+proc lock::acquire_time {times values name} {
+    variable hold
+    set cycles [cycles $times $values]
+    set entry ""
+    for {set index [expr {[llength $cycles] - 1}]} {$index >= 0} {incr index -1} {
+        set cycle [lindex $cycles $index]
+        if {![inside $cycle]} {
+            set entry [lindex $cycle 1]
+            break
+        }
+    }
+    if {$entry eq ""} {
+        set entry [lindex $times 0]
+    }
+    set end [lindex $times end]
+    if {$end - $entry < $hold} {
+        error [format "replica_%s never enters 30.4 to 31.8 MHz to stay (last left it at %.3f us, record ends at %.3f us)" \
+            $name [expr {$entry * 1e6}] [expr {$end * 1e6}]]
+    }
+    return [expr {$entry - [lindex $times 0]}]
+}
+
+# ---------------------------------------------------------------- locked pattern
+# Rates of the closed cycles that end within the last 31 clocks, where the
+# packet pattern repeats once.
+proc lock::last_pattern {times values} {
+    variable pattern
+    set start [expr {[lindex $times end] - $pattern}]
+    set rates {}
+    foreach cycle [cycles $times $values] {
+        lassign $cycle first last open
+        if {$open ne "open" && $first >= $start} {
+            lappend rates [expr {1.0 / ($last - $first)}]
+        }
+    }
+    if {[llength $rates] < 4} {
+        error "fewer than four replica cycles in the last 31 clocks"
+    }
+    return $rates
+}
+
+proc lock::ripple_pct {rates} {
+    set low  [tcl::mathfunc::min {*}$rates]
+    set high [tcl::mathfunc::max {*}$rates]
+    set mean [expr {[tcl::mathop::+ {*}$rates] / [llength $rates]}]
+    return [expr {100.0 * ($high - $low) / $mean}]
+}
+
+proc lock::mean_rate {rates} {
+    set periods 0.0
+    foreach rate $rates {
+        set periods [expr {$periods + 1.0 / $rate}]
+    }
+    return [expr {[llength $rates] / $periods}]
+}
+
+# Time average of a column over the last 31 clocks, by the trapezoid rule.
+proc lock::tail_mean {times values} {
+    variable pattern
+    set start [expr {[lindex $times end] - $pattern}]
+    if {$start < [lindex $times 0]} {
+        error "record shorter than 31 clocks"
+    }
+    set area  0.0
+    set count [llength $times]
+    for {set k 1} {$k < $count} {incr k} {
+        set t1 [lindex $times $k]
+        if {$t1 <= $start} {
+            continue
+        }
+        set t0 [lindex $times [expr {$k - 1}]]
+        set v0 [lindex $values [expr {$k - 1}]]
+        set v1 [lindex $values $k]
+        if {$t0 < $start} {
+            set v0 [expr {$v0 + ($v1 - $v0) * ($start - $t0) / ($t1 - $t0)}]
+            set t0 $start
+        }
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$area / $pattern}]
+}
+
+# ---------------------------------------------------------------- figures
+proc lock::figures {path} {
+    variable starts
+    set wave [measure::read_wave $path]
+    set times [measure::column $wave 0]
+    set worst_acquire 0.0
+    set worst_ripple  0.0
+    foreach name $starts {
+        set replica [measure::column $wave [measure::column_index $wave replica_$name]]
+        set control [measure::column $wave [measure::column_index $wave vlock_$name]]
+        set acquire [expr {[acquire_time $times $replica $name] * 1e6}]
+        set rates   [last_pattern $times $replica]
+        set ripple  [ripple_pct $rates]
+        if {$name eq "latched"} {
+            measure::report latched_acquire_us $acquire
+        } else {
+            measure::report acquire_${name}_us $acquire
+            set worst_acquire [expr {max($worst_acquire, $acquire)}]
+            set worst_ripple  [expr {max($worst_ripple, $ripple)}]
+        }
+        measure::report replica_${name}_mhz [expr {[mean_rate $rates] / 1e6}]
+        measure::report vlock_${name} [tail_mean $times $control]
+        measure::report ripple_${name}_pct $ripple
+    }
+    measure::report acquire_us $worst_acquire
+    measure::report ripple_pct $worst_ripple
+}
+
+measure::run lock_post {
+    lock::figures [measure::signoff_file lock.txt]
+}

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* vtoi.spice       Degenerated PMOS V-to-I converter with test gates
+* vtoi.spice       Linear PMOS V-to-I with source-following loops
 * ------------------------------------------------------------------------------
 
 .subckt vtoi vdd vss inp inn ta tb tm_sel ptail iout
@@ -11,9 +11,9 @@ xsn   tm_selb tm_sel vss  vss  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 nf=1 ad=0.1
 * ---------------------------------------------------------------- input gates
 * The NMOS half carries the 0.3 V to 0.8 V gate range, the PMOS half only its
 * upper end, so the NMOS is the wider one.
-xgan  inp   tm_selb ga   vss  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ TG pole near 1 GHz into the pair gate
+xgan  inp   tm_selb ga   vss  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ TG pole near 1 GHz into the sense gate
 xgap  inp   tm_sel  ga   vdd  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ passes the upper end only
-xgbn  inn   tm_selb gb   vss  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ TG pole near 1 GHz into the pair gate
+xgbn  inn   tm_selb gb   vss  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ TG pole near 1 GHz into the sense gate
 xgbp  inn   tm_sel  gb   vdd  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ passes the upper end only
 
 * ---------------------------------------------------------------- tester gates
@@ -23,20 +23,47 @@ xtbn  tb    tm_sel  gb   vss  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58
 xtbp  tb    tm_selb gb   vdd  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ as the input gate
 
 * ---------------------------------------------------------------- tail
-xtail tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=80   L=0.5  nf=1 ad=23.2  as=23.2  pd=160.6 ps=160.6  $ VDSAT near 0.12 V at 30 uA, fits 0.15 V at ss_cold
+* Four matched units, so the main and replica tails differ by well under
+* 0.5 % and the VDSAT stays near 0.12 V at ss_cold.
+xt1   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=50   L=2    nf=1 ad=14.5  as=14.5  pd=100.58 ps=100.58 $ 20 uA a unit
+xt2   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=50   L=2    nf=1 ad=14.5  as=14.5  pd=100.58 ps=100.58 $ 20 uA a unit
+xt3   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=50   L=2    nf=1 ad=14.5  as=14.5  pd=100.58 ps=100.58 $ 20 uA a unit
+xt4   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=50   L=2    nf=1 ad=14.5  as=14.5  pd=100.58 ps=100.58 $ 20 uA a unit
 
-* ---------------------------------------------------------------- degenerated pair
+* ---------------------------------------------------------------- follower bias
+* Ib of 2 uA a side, 2.5 % of the tail, copied from the tail's own gate.
+xbp   nb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=5    L=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ a tenth of a tail unit, 4 uA
+xbd   nb    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=4    nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode
+xba   ya    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=1    L=4    nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ Ib, side a
+xbb   yb    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=1    L=4    nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ Ib, side b
+
+* ---------------------------------------------------------------- degeneration
 * Side a (gate from inp) dumps to vss; side b (gate from inn) is iout, so iout
 * rises with inp - inn.
-xra   tail  sa      vss  sky130_fd_pr__res_high_po W=1 L=40   $ Rdeg, Itail x Rdeg near 0.40 V at 30 uA
-xrb   tail  sb      vss  sky130_fd_pr__res_high_po W=1 L=40   $ Rdeg, matched to side a
-xma   vss   ga      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ weak inversion keeps 1/gm small against Rdeg
-xmb   iout  gb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ matched to side a
+xra   tail  sa      vss  sky130_fd_pr__res_high_po W=2 L=27   $ Rdeg, Itail x Rdeg near 0.40 V at 80 uA
+xrb   tail  sb      vss  sky130_fd_pr__res_high_po W=2 L=27   $ Rdeg, matched to side a
+
+* ---------------------------------------------------------------- side a loop
+* The sense device holds Ib, so its source follows its gate, and the pass
+* device takes the rest of the side's current. The loop divides the sense
+* device's 1/gm by its gain.
+xsa   ya    ga      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=1   L=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ sense, Vsg near 0.8 V at ss_cold
+xna   za    ya      vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8   L=1   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ inverting stage
+xla   za    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=10  L=2   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ Ic, 4 uA from vdd
+xpa   vss   za      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=30  L=0.35 nf=1 ad=8.7  as=8.7  pd=60.58 ps=60.58  $ pass, into the dump
+xca   za    ya      sky130_fd_pr__cap_mim_m3_1 W=14 L=14   $ Miller, 0.4 pF
+
+* ---------------------------------------------------------------- side b loop
+xsb   yb    gb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=1   L=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ as side a
+xnb   zb    yb      vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8   L=1   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as side a
+xlb   zb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=10  L=2   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ as side a
+xpb   iout  zb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=30  L=0.35 nf=1 ad=8.7  as=8.7  pd=60.58 ps=60.58  $ pass, into the divider
+xcb   zb    yb      sky130_fd_pr__cap_mim_m3_1 W=14 L=14   $ as side a
 
 * ---------------------------------------------------------------- wires
 cwga  ga    vss 3f   $ wire estimate
 cwgb  gb    vss 3f
-cwt   tail  vss 5f
+cwt   tail  vss 10f
 cwo   iout  vss 5f
 
 .ends vtoi

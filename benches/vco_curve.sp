@@ -80,7 +80,7 @@ vtm    tm_sel 0      0
 xbias  vdd 0 vref nbias ncas pbias vocm ready vr vr bias
 xclock vdd 0 clk clk_buf clk_d clock_delay
 xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
-xdut   vdd 0 clk_buf vinp vinn tpin tpin tm_sel ptail vlock s0 s1 s2 s3 r0 r1 r2 r3 vco_core
+xdut   vdd 0 clk_buf vinp vinn tpin tpin tm_sel ptail vlock s0 s1 s2 s3 rp rn mp mn vco_core
 
 * ---------------------------------------------------------------- unit current
 * One DAC unit, its bit held high, sinks Iu from a source at the virtual
@@ -108,21 +108,13 @@ xxm0  s0 fm0 0 0 vdd vdd km0 sky130_fd_sc_hd__xor2_1
 xxm1  s1 fm1 0 0 vdd vdd km1 sky130_fd_sc_hd__xor2_1
 xxm2  s2 fm2 0 0 vdd vdd km2 sky130_fd_sc_hd__xor2_1
 xxm3  s3 fm3 0 0 vdd vdd km3 sky130_fd_sc_hd__xor2_1
-xfr0  clk_buf r0 0 0 vdd vdd fr0 sky130_fd_sc_hd__dfxtp_1
-xfr1  clk_buf r1 0 0 vdd vdd fr1 sky130_fd_sc_hd__dfxtp_1
-xfr2  clk_buf r2 0 0 vdd vdd fr2 sky130_fd_sc_hd__dfxtp_1
-xfr3  clk_buf r3 0 0 vdd vdd fr3 sky130_fd_sc_hd__dfxtp_1
-xxr0  r0 fr0 0 0 vdd vdd kr0 sky130_fd_sc_hd__xor2_1
-xxr1  r1 fr1 0 0 vdd vdd kr1 sky130_fd_sc_hd__xor2_1
-xxr2  r2 fr2 0 0 vdd vdd kr2 sky130_fd_sc_hd__xor2_1
-xxr3  r3 fr3 0 0 vdd vdd kr3 sky130_fd_sc_hd__xor2_1
 
 * ---------------------------------------------------------------- phase probes
-edm0  dm0   0    xdut.mp0 xdut.mn0 1
+edm0  dm0   0    mp       mn       1
 edm1  dm1   0    xdut.mp1 xdut.mn1 1
 edm2  dm2   0    xdut.mp2 xdut.mn2 1
 edm3  dm3   0    xdut.mp3 xdut.mn3 1
-edr0  dr0   0    xdut.rp0 xdut.rn0 1
+edr0  dr0   0    rp       rn       1
 edr1  dr1   0    xdut.rp1 xdut.rn1 1
 edr2  dr2   0    xdut.rp2 xdut.rn2 1
 edr3  dr3   0    xdut.rp3 xdut.rn3 1
@@ -130,10 +122,10 @@ edr3  dr3   0    xdut.rp3 xdut.rn3 1
 * ---------------------------------------------------------------- slow nodes and defined start
 .ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
 + v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
-+ v(ptail)=0.794
-.ic v(xdut.mp0)=0.5 v(xdut.mn0)=0   v(xdut.mp1)=0   v(xdut.mn1)=0.5
++ v(ptail)=0.62
+.ic v(mp)=0.5       v(mn)=0         v(xdut.mp1)=0   v(xdut.mn1)=0.5
 .ic v(xdut.mp2)=0.5 v(xdut.mn2)=0   v(xdut.mp3)=0   v(xdut.mn3)=0.5
-.ic v(xdut.rp0)=0.5 v(xdut.rn0)=0   v(xdut.rp1)=0   v(xdut.rn1)=0.5
+.ic v(rp)=0.5       v(rn)=0         v(xdut.rp1)=0   v(xdut.rn1)=0.5
 .ic v(xdut.rp2)=0.5 v(xdut.rn2)=0   v(xdut.rp3)=0   v(xdut.rn3)=0.5
 
 .options klu bypass=1 reltol=3e-3 trtol=20

@@ -8,7 +8,7 @@
 * One string sets the ring-side gate of both pairs, so its error is common
 * to the main and replica paths.
 xrt   vdd   vc      vss  sky130_fd_pr__res_high_po W=0.35 L=330   $ 5 uA string
-xrb   vc    vss     vss  sky130_fd_pr__res_high_po W=0.35 L=66    $ sets vc near 0.3 V
+xrb   vc    vss     vss  sky130_fd_pr__res_high_po W=0.35 L=44    $ sets vc near 0.2 V
 
 * ---------------------------------------------------------------- lock level shift
 * One follower drives the dump-side gate of both pairs, so its offset moves
@@ -17,12 +17,12 @@ xfol  vdd   vlock   vd   vss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5 nf=1 ad=1
 xfl   vd    vdd     vss  vss  sky130_fd_pr__nfet_01v8     W=0.5  L=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ long load, a few uA of follower bias
 
 * ---------------------------------------------------------------- main pair
-xmrm  iring_main vc iin_main iin_main sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ long channel, ratio holds at 0.2 V drop
-xmdm  idump      vd iin_main iin_main sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ matches the ring branch
+xmrm  iring_main vc iin_main iin_main sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ 320 um2 for matching, weak inversion for headroom
+xmdm  idump      vd iin_main iin_main sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ matches the ring branch
 
 * ---------------------------------------------------------------- replica pair
-xmrr  iring_rep  vc iin_rep  iin_rep  sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ as the main pair
-xmdr  idump      vd iin_rep  iin_rep  sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ as the main pair
+xmrr  iring_rep  vc iin_rep  iin_rep  sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ as the main pair
+xmdr  idump      vd iin_rep  iin_rep  sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ as the main pair
 
 * ---------------------------------------------------------------- wires
 cwim  iin_main vss 5f   $ wire estimate

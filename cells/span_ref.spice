@@ -28,8 +28,14 @@ XM5     cs     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=2    nf=1 a
 XCc     og     vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.2 pF dominant pole of the span loop
 
 * ---------------------------------------------------------------- tail mirror
-XMc     ptail  og     vss    vss  sky130_fd_pr__nfet_01v8   W=16   L=1    nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ converts the servo output to tail current
-XMd     ptail  ptail  vdd    vdd  sky130_fd_pr__pfet_01v8   W=80   L=0.5  nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ diode, same as the V-to-I tail
-XMr     rtop   ptail  vdd    vdd  sky130_fd_pr__pfet_01v8   W=80   L=0.5  nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ replica tail
-XRdeg   rtop   vss    vss    sky130_fd_pr__res_high_po W=1 L=40 $ replica of Rdeg
+* The diode and the replica are each one unit of the V-to-I's four-unit
+* tail, and the replica's Rdeg is four of its Rdeg in series, so the tail
+* gets four times the replica's current at the same Itail x Rdeg.
+XMc     ptail  og     vss    vss  sky130_fd_pr__nfet_01v8   W=16   L=1    nf=1 ad=4.64 as=4.64 pd=32.58  ps=32.58  $ converts the servo output to tail current
+XMd     ptail  ptail  vdd    vdd  sky130_fd_pr__pfet_01v8   W=50   L=2    nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ diode, one tail unit
+XMr     rtop   ptail  vdd    vdd  sky130_fd_pr__pfet_01v8   W=50   L=2    nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ replica tail, one unit
+XRdeg1  rtop   rd1    vss    sky130_fd_pr__res_high_po W=2 L=27 $ replica of Rdeg
+XRdeg2  rd1    rd2    vss    sky130_fd_pr__res_high_po W=2 L=27 $ replica of Rdeg
+XRdeg3  rd2    rd3    vss    sky130_fd_pr__res_high_po W=2 L=27 $ replica of Rdeg
+XRdeg4  rd3    vss    vss    sky130_fd_pr__res_high_po W=2 L=27 $ replica of Rdeg
 .ends span_ref

@@ -47,17 +47,17 @@ xrb   tail  sb      vss  sky130_fd_pr__res_high_po W=2 L=27   $ Rdeg, matched to
 * The sense device holds Ib, so its source follows its gate, and the pass
 * device takes the rest of the side's current. The loop divides the sense
 * device's 1/gm by its gain.
-xsa   ya    ga      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=1   L=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ sense, Vsg near 0.8 V at ss_cold
+xsa   ya    ga      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1   nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ sense, Vsg near 0.8 V at ss_cold
 xna   za    ya      vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8   L=1   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ inverting stage
 xla   za    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=10  L=2   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ Ic, 4 uA from vdd
-xpa   vss   za      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=30  L=0.35 nf=1 ad=8.7  as=8.7  pd=60.58 ps=60.58  $ pass, into the dump
+xpa   vss   za      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=80  L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pass, into the dump
 xca   za    ya      sky130_fd_pr__cap_mim_m3_1 W=14 L=14   $ Miller, 0.4 pF
 
 * ---------------------------------------------------------------- side b loop
-xsb   yb    gb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=1   L=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ as side a
+xsb   yb    gb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1   nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ as side a
 xnb   zb    yb      vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8   L=1   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as side a
 xlb   zb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=10  L=2   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ as side a
-xpb   iout  zb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=30  L=0.35 nf=1 ad=8.7  as=8.7  pd=60.58 ps=60.58  $ pass, into the divider
+xpb   iout  zb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=80  L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pass, into the divider
 xcb   zb    yb      sky130_fd_pr__cap_mim_m3_1 W=14 L=14   $ as side a
 
 * ---------------------------------------------------------------- wires

@@ -40,18 +40,39 @@ check_near curve_line_kv     {figure $line kv_mhz_per_v} 25.0 1e-6
 check_near curve_line_inl    {figure $line inl_pct}      0.0  1e-6
 check_near curve_line_levels {figure $line fit_levels}   11   0
 check_near curve_line_a      {figure $line a}            0.79345703125 1e-6
+check_near curve_line_dev    {figure $line curve_dev_pct} 0.0  1e-6
 
 set other [run_post curve_post.tcl [curve_case other [curve_levels 25.0] {iu_ua 39.0 cfb_pf 3.2}]]
 check_near curve_other_a {figure $other a} [expr {0.79345703125 * 2.0 * 2.4 / 3.2}] 1e-6
 
 # ---------------------------------------------------------------- bow
 # A bow q vd^2 leaves q (vd^2 - mean vd^2) after the fit; the largest is at
-# the ends, q (0.09765625 - 0.0390625), over the 32 MHz span.
-set up   [run_post curve_post.tcl [curve_case bow_up   [curve_levels 25.0  2.0]]]
-set down [run_post curve_post.tcl [curve_case bow_down [curve_levels 25.0 -2.0]]]
-check_near curve_bow_up_inl   {figure $up   inl_pct} [expr {100 * 2.0 * 0.05859375 / 32}] 1e-6
-check_near curve_bow_down_inl {figure $down inl_pct} [expr {100 * 2.0 * 0.05859375 / 32}] 1e-6
+# the ends, over the 32 MHz span. Over codes 0.9 to 3.1 (eleven levels) that
+# is q (0.09765625 - 0.0390625), over codes 0.5 to 3.5 (fifteen levels)
+# q (0.19140625 - 0.07291667).
+set up   [run_post curve_post.tcl [curve_case bow_up   [curve_levels 25.0  1.0]]]
+set down [run_post curve_post.tcl [curve_case bow_down [curve_levels 25.0 -1.0]]]
+check_near curve_bow_up_inl   {figure $up   inl_pct} [expr {100 * 1.0 * 0.05859375 / 32}] 1e-6
+check_near curve_bow_down_inl {figure $down inl_pct} [expr {100 * 1.0 * 0.05859375 / 32}] 1e-6
 check_near curve_bow_kv       {figure $up   kv_mhz_per_v} 25.0 1e-6
+check_near curve_bow_up_dev   {figure $up   curve_dev_pct} [expr {100 * (0.19140625 - 0.875 / 12) / 32}] 1e-6
+check_near curve_bow_down_dev {figure $down curve_dev_pct} [expr {100 * (0.19140625 - 0.875 / 12) / 32}] 1e-6
+check_near curve_bow_levels   {figure $up   dev_levels} 15 0
+
+# ---------------------------------------------------------------- deviation window
+# A bump d at vd = -0.4375 lies inside codes 0.5 to 3.5 but outside 0.9 to
+# 3.1. Among fifteen levels (Sxx = 1.09375) it leaves d (1 - 1/15 - 0.175)
+# at its own level. With a smaller bump of the other sign at the far end the
+# worst residual is 0.2 (1 - 1/15 - 0.175) - 0.1 (0.175 - 1/15), whichever
+# end holds the larger bump.
+set edge [run_post curve_post.tcl [curve_case dev_edge [curve_levels 25.0 0.0 {1 0.2}]]]
+check_near curve_dev_edge     {figure $edge curve_dev_pct} [expr {100 * 0.2 * (14.0 / 15 - 0.175) / 32}] 1e-6
+check_near curve_dev_edge_inl {figure $edge inl_pct} 0.0 1e-6
+set pair_low  [run_post curve_post.tcl [curve_case dev_low  [curve_levels 25.0 0.0 {1 0.2 15 -0.1}]]]
+set pair_high [run_post curve_post.tcl [curve_case dev_high [curve_levels 25.0 0.0 {1 -0.1 15 0.2}]]]
+set pair_expected [expr {100 * (0.2 * (14.0 / 15 - 0.175) - 0.1 * (0.175 - 1.0 / 15)) / 32}]
+check_near curve_dev_pair_low  {figure $pair_low  curve_dev_pct} $pair_expected 1e-6
+check_near curve_dev_pair_high {figure $pair_high curve_dev_pct} $pair_expected 1e-6
 
 # ---------------------------------------------------------------- single bump
 # A bump d at vd = x among eleven levels leaves d (1 - 1/11 - x^2/Sxx), with
@@ -64,9 +85,10 @@ check_near curve_bump_low  {figure $low  inl_pct} $bump_expected 1e-6
 check_near curve_bump_high {figure $high inl_pct} $bump_expected 1e-6
 check_near curve_bump_dip  {figure $dip  inl_pct} $bump_expected 1e-6
 
-# Levels outside codes 0.9 to 3.1 stay out of the fit.
-set outside [run_post curve_post.tcl [curve_case outside [curve_levels 25.0 0.0 {0 1.0 16 -1.0}]]]
-check_near curve_outside_inl {figure $outside inl_pct} 0.0 1e-6
+# Levels outside both windows stay out of both fits.
+set outside [run_post curve_post.tcl [curve_case outside [curve_levels 25.0 0.0 {0 -0.5 16 0.5}]]]
+check_near curve_outside_inl {figure $outside inl_pct}       0.0 1e-6
+check_near curve_outside_dev {figure $outside curve_dev_pct} 0.0 1e-6
 
 # ---------------------------------------------------------------- refusals
 # A ring that stops below 9 MHz, or never passes code 3.1, leaves the window
@@ -75,6 +97,8 @@ check_refusal curve_stopped {run_post curve_post.tcl [curve_case stopped [curve_
     "curve_post: no running level below code 0.9, the ring stops above 7.2 MHz"
 check_refusal curve_capped {run_post curve_post.tcl [curve_case capped [curve_levels 25.0 0.0 {14 -25.375 15 -26.9375 16 -28.5}]]} \
     "curve_post: no level above code 3.1 (24.8 MHz)"
+check_refusal curve_no_floor {run_post curve_post.tcl [curve_case no_floor [curve_levels 25.0 0.0 {0 1.0}]]} \
+    "curve_post: no running level below code 0.5, the ring stops above 4 MHz"
 check_refusal curve_dip_down {run_post curve_post.tcl [curve_case dip_down [curve_levels 25.0 0.0 {9 -1.6}]]} \
     "curve_post: the frequency falls from 16.0 to 15.9625 MHz at vd = 0.0625 V"
 

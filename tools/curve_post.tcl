@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# curve_post.tcl        Kv, INL and loop coefficient from the tuning curve
+# curve_post.tcl        Kv, INL, deviation and a from the tuning curve
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] measure.tcl]
@@ -10,6 +10,8 @@ namespace eval curve {
     variable code_low     0.9
     variable code_high    3.1
     variable codes        4
+    variable dev_low      0.5
+    variable dev_high     3.5
     variable ceiling_low  30.4
     variable ceiling_high 31.8
 }
@@ -51,17 +53,15 @@ proc curve::read_curve {path} {
 
 # ---------------------------------------------------------------- straight-line fit
 # Least-squares line through the levels whose frequency lies between codes
-# 0.9 and 3.1 (k = 8 f T). INL is the largest residual in percent of the
+# low and high (k = 8 f T). The worst residual is given in percent of the
 # span of codes 0 to 4.
-proc curve::fit {levels period} {
+proc curve::line {levels period low high} {
     variable least_fit
-    variable code_low
-    variable code_high
     variable codes
 
-    set f_low  [expr {$code_low  / (8.0 * $period) / 1e6}]
-    set f_high [expr {$code_high / (8.0 * $period) / 1e6}]
-    set span   [expr {$codes     / (8.0 * $period) / 1e6}]
+    set f_low  [expr {$low   / (8.0 * $period) / 1e6}]
+    set f_high [expr {$high  / (8.0 * $period) / 1e6}]
+    set span   [expr {$codes / (8.0 * $period) / 1e6}]
 
     # The running ring must reach past both ends of the window, or the
     # levels that a stopped ring leaves out would narrow it unseen.
@@ -88,14 +88,14 @@ proc curve::fit {levels period} {
         }
     }
     if {!$below} {
-        error "no running level below code $code_low, the ring stops above [format %.4g $f_low] MHz"
+        error "no running level below code $low, the ring stops above [format %.4g $f_low] MHz"
     }
     if {!$above} {
-        error "no level above code $code_high ([format %.4g $f_high] MHz)"
+        error "no level above code $high ([format %.4g $f_high] MHz)"
     }
     set count [expr {[llength $points] / 2}]
     if {$count < $least_fit} {
-        error "$count levels between codes $code_low and $code_high, $least_fit needed"
+        error "$count levels between codes $low and $high, $least_fit needed"
     }
 
     set sum_x 0.0
@@ -122,8 +122,24 @@ proc curve::fit {levels period} {
             set worst $residual
         }
     }
-    return [dict create kv_mhz_per_v $slope inl_pct [expr {100.0 * $worst / $span}] \
-        fit_levels $count]
+    return [dict create slope $slope worst_pct [expr {100.0 * $worst / $span}] count $count]
+}
+
+# Kv and INL over codes 0.9 to 3.1, the window of the characterisation.
+proc curve::fit {levels period} {
+    variable code_low
+    variable code_high
+    set line [line $levels $period $code_low $code_high]
+    return [dict create kv_mhz_per_v [dict get $line slope] inl_pct [dict get $line worst_pct] \
+        fit_levels [dict get $line count]]
+}
+
+# Deviation over codes 0.5 to 3.5, the swing of a -3 dBFS tone.
+proc curve::deviation {levels period} {
+    variable dev_low
+    variable dev_high
+    set line [line $levels $period $dev_low $dev_high]
+    return [dict create curve_dev_pct [dict get $line worst_pct] dev_levels [dict get $line count]]
 }
 
 # ---------------------------------------------------------------- loop coefficient
@@ -155,10 +171,13 @@ measure::run curve_post {
 
     set levels [curve::read_curve [measure::signoff_file curve.txt]]
     set fit    [curve::fit $levels $period_s]
+    set dev    [curve::deviation $levels $period_s]
     set a      [curve::coefficient [dict get $fit kv_mhz_per_v] $iu_ua $cfb_pf $period_s]
 
-    measure::report kv_mhz_per_v [dict get $fit kv_mhz_per_v]
-    measure::report inl_pct      [dict get $fit inl_pct]
-    measure::report fit_levels   [dict get $fit fit_levels]
-    measure::report a            $a
+    measure::report kv_mhz_per_v  [dict get $fit kv_mhz_per_v]
+    measure::report inl_pct       [dict get $fit inl_pct]
+    measure::report fit_levels    [dict get $fit fit_levels]
+    measure::report a             $a
+    measure::report curve_dev_pct [dict get $dev curve_dev_pct]
+    measure::report dev_levels    [dict get $dev dev_levels]
 }

@@ -46,7 +46,7 @@ rclk   clks   clk    50
 * vlock is kicked 0.6 V up for the first 0.1 us of every run, because a ring
 * started from rest at a low current can stay stalled (at ff_hot up to about
 * 43 MHz), while a running ring carries on down to a lower rate.
-vlk    vlks   vkick  0.871
+vlk    vlks   vkick  0.5  
 vkick  vkick  0      pwl(0 0.6 0.1u 0.6 0.12u 0)
 rlk    vlks   vlock  1k
 clock  vlock  0      4p
@@ -145,7 +145,7 @@ save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 v(ptail) v(xdut.vmain) v(xdut.vrep)
 * bracket, a step is held to 0.1 V, and an estimate outside the bracket is
 * replaced by its middle. A finer target is lost in the 0.03 MHz scatter of
 * a 0.3 us reading.
-let vtry   = 0.871
+let vtry   = 0.5
 let vlow   = 0.3
 let vhigh  = $&vdd_cs
 let vprev  = 0

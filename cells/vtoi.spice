@@ -31,11 +31,11 @@ xt3   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=50   L=2    nf=1 ad=14.5
 xt4   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=50   L=2    nf=1 ad=14.5  as=14.5  pd=100.58 ps=100.58 $ 20 uA a unit
 
 * ---------------------------------------------------------------- follower bias
-* Ib of 2 uA a side, 2.5 % of the tail, copied from the tail's own gate.
-xbp   nb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=5    L=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ a tenth of a tail unit, 4 uA
+* Ib of 3 uA a side, under 4 % of the tail, copied from the tail's own gate.
+xbp   nb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=5    L=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ a tenth of a tail unit, 2 uA
 xbd   nb    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=4    nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode
-xba   ya    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=1    L=4    nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ Ib, side a
-xbb   yb    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=1    L=4    nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ Ib, side b
+xba   ya    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=3    L=4    nf=1 ad=0.87  as=0.87  pd=6.58   ps=6.58   $ Ib, side a
+xbb   yb    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=3    L=4    nf=1 ad=0.87  as=0.87  pd=6.58   ps=6.58   $ Ib, side b
 
 * ---------------------------------------------------------------- degeneration
 * Side a (gate from inp) dumps to vss; side b (gate from inn) is iout, so iout
@@ -47,18 +47,18 @@ xrb   tail  sb      vss  sky130_fd_pr__res_high_po W=2 L=27   $ Rdeg, matched to
 * The sense device holds Ib, so its source follows its gate, and the pass
 * device takes the rest of the side's current. The loop divides the sense
 * device's 1/gm by its gain.
-xsa   ya    ga      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1   nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ sense, Vsg near 0.8 V at ss_cold
+xsa   ya    ga      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=4   L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ sense, Vsg near 0.75 V at ss_cold
 xna   za    ya      vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8   L=1   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ inverting stage
-xla   za    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=10  L=2   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ Ic, 4 uA from vdd
+xla   za    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=40  L=2   nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ Ic, 16 uA from vdd
 xpa   vss   za      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=80  L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pass, into the dump
-xca   za    ya      sky130_fd_pr__cap_mim_m3_1 W=14 L=14   $ Miller, 0.4 pF
+xca   za    ya      sky130_fd_pr__cap_mim_m3_1 W=4 L=4     $ Miller, settles a 0.3 V step in 4 ns
 
 * ---------------------------------------------------------------- side b loop
-xsb   yb    gb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1   nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ as side a
+xsb   yb    gb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=4   L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ as side a
 xnb   zb    yb      vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8   L=1   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as side a
-xlb   zb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=10  L=2   nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ as side a
+xlb   zb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=40  L=2   nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as side a
 xpb   iout  zb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=80  L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pass, into the divider
-xcb   zb    yb      sky130_fd_pr__cap_mim_m3_1 W=14 L=14   $ as side a
+xcb   zb    yb      sky130_fd_pr__cap_mim_m3_1 W=4 L=4     $ as side a
 
 * ---------------------------------------------------------------- wires
 cwga  ga    vss 3f   $ wire estimate

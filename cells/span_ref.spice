@@ -25,15 +25,15 @@ XM2     d2     vx     cs     cs   sky130_fd_pr__pfet_01v8_lvt W=10  L=1    nf=1 
 XM3     d2     d2     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2   L=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load diode
 XM4     og     d2     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2   L=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load mirror
 XM5     cs     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8   W=2    L=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, Iu/2
-XCc     og     vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.2 pF dominant pole of the span loop
+XCc     og     vss    sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF dominant pole of the span loop, below the ptail pole of the 80 uA tails
 
 * ---------------------------------------------------------------- tail mirror
 * The diode and the replica are each one unit of the V-to-I's four-unit
 * tail, and the replica's Rdeg is four of its Rdeg in series, so the tail
 * gets four times the replica's current at the same Itail x Rdeg.
 XMc     ptail  og     vss    vss  sky130_fd_pr__nfet_01v8   W=16   L=1    nf=1 ad=4.64 as=4.64 pd=32.58  ps=32.58  $ converts the servo output to tail current
-XMd     ptail  ptail  vdd    vdd  sky130_fd_pr__pfet_01v8   W=50   L=2    nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ diode, one tail unit
-XMr     rtop   ptail  vdd    vdd  sky130_fd_pr__pfet_01v8   W=50   L=2    nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ replica tail, one unit
+XMd     ptail  ptail  vdd    vdd  sky130_fd_pr__pfet_01v8   W=25   L=1    nf=1 ad=7.25 as=7.25 pd=50.58  ps=50.58  $ diode, one tail unit
+XMr     rtop   ptail  vdd    vdd  sky130_fd_pr__pfet_01v8   W=25   L=1    nf=1 ad=7.25 as=7.25 pd=50.58  ps=50.58  $ replica tail, one unit
 XRdeg1  rtop   rd1    vss    sky130_fd_pr__res_high_po W=2 L=27 $ replica of Rdeg
 XRdeg2  rd1    rd2    vss    sky130_fd_pr__res_high_po W=2 L=27 $ replica of Rdeg
 XRdeg3  rd2    rd3    vss    sky130_fd_pr__res_high_po W=2 L=27 $ replica of Rdeg

@@ -23,16 +23,17 @@ xtbn  tb    tm_sel  gb   vss  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58
 xtbp  tb    tm_selb gb   vdd  sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ as the input gate
 
 * ---------------------------------------------------------------- tail
-* Four matched units, so the main and replica tails differ by well under
-* 0.5 % and the VDSAT stays near 0.12 V at ss_cold.
-xt1   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=50   L=2    nf=1 ad=14.5  as=14.5  pd=100.58 ps=100.58 $ 20 uA a unit
-xt2   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=50   L=2    nf=1 ad=14.5  as=14.5  pd=100.58 ps=100.58 $ 20 uA a unit
-xt3   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=50   L=2    nf=1 ad=14.5  as=14.5  pd=100.58 ps=100.58 $ 20 uA a unit
-xt4   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=50   L=2    nf=1 ad=14.5  as=14.5  pd=100.58 ps=100.58 $ 20 uA a unit
+* Four matched units, so the main and replica tails differ by about 0.2 %
+* and the VDSAT stays near 0.12 V at ss_cold. Their gates load ptail, the
+* span servo's slowest node after its own, so they are kept to 25 um2 each.
+xt1   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=25   L=1    nf=1 ad=7.25  as=7.25  pd=50.58  ps=50.58  $ 20 uA a unit
+xt2   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=25   L=1    nf=1 ad=7.25  as=7.25  pd=50.58  ps=50.58  $ 20 uA a unit
+xt3   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=25   L=1    nf=1 ad=7.25  as=7.25  pd=50.58  ps=50.58  $ 20 uA a unit
+xt4   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=25   L=1    nf=1 ad=7.25  as=7.25  pd=50.58  ps=50.58  $ 20 uA a unit
 
 * ---------------------------------------------------------------- follower bias
 * Ib of 3 uA a side, under 4 % of the tail, copied from the tail's own gate.
-xbp   nb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=5    L=2    nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ a tenth of a tail unit, 2 uA
+xbp   nb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ a twelfth of a tail unit
 xbd   nb    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=4    nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode
 xba   ya    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=3    L=4    nf=1 ad=0.87  as=0.87  pd=6.58   ps=6.58   $ Ib, side a
 xbb   yb    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=3    L=4    nf=1 ad=0.87  as=0.87  pd=6.58   ps=6.58   $ Ib, side b
@@ -49,14 +50,14 @@ xrb   tail  sb      vss  sky130_fd_pr__res_high_po W=2 L=27   $ Rdeg, matched to
 * device's 1/gm by its gain.
 xsa   ya    ga      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=4   L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ sense, Vsg near 0.75 V at ss_cold
 xna   za    ya      vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8   L=1   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ inverting stage
-xla   za    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=40  L=2   nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ Ic, 16 uA from vdd
+xla   za    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=20  L=1   nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ Ic, 16 uA from vdd
 xpa   vss   za      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=80  L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pass, into the dump
 xca   za    ya      sky130_fd_pr__cap_mim_m3_1 W=4 L=4     $ Miller, settles a 0.3 V step in 4 ns
 
 * ---------------------------------------------------------------- side b loop
 xsb   yb    gb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=4   L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ as side a
 xnb   zb    yb      vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8   L=1   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as side a
-xlb   zb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=40  L=2   nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as side a
+xlb   zb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=20  L=1   nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ as side a
 xpb   iout  zb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=80  L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pass, into the divider
 xcb   zb    yb      sky130_fd_pr__cap_mim_m3_1 W=4 L=4     $ as side a
 

@@ -199,5 +199,21 @@ let ptail_v = v(ptail)
 let ncas_v  = v(ncas)
 print ptail_v ncas_v
 print vtoi_min_sat_mv divider_min_sat_mv
+
+* ---------------------------------------------------------------- ring current range
+* The replica path over vlock from vss to vdd: the whole tail and the share
+* of it that the divider can put into the ring.
+alter vtm = 0
+save all @m.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xvrep.xpb.msky130_fd_pr__pfet_01v8_lvt[id]
+dc vlk 0 $&vdd_cs 0.02
+let iring_ua  = 1e6*abs(@m.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id])
+let irep_ua   = 1e6*abs(@m.xvrep.xpb.msky130_fd_pr__pfet_01v8_lvt[id])
+let beta      = iring_ua/irep_ua
+let beta_min  = vecmin(beta)
+let beta_max  = vecmax(beta)
+let iring_min_ua = vecmin(iring_ua)
+let iring_max_ua = vecmax(iring_ua)
+let irep_ua_mean = mean(irep_ua)
+print beta_min beta_max iring_min_ua iring_max_ua irep_ua_mean
 .endc
 .end

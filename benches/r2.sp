@@ -31,8 +31,11 @@ rclk   clks   clk    50
 
 * ---------------------------------------------------------------- lock stand-in
 * The search below sets vlock through the lock's loop impedance (1 kohm and
-* 4 pF), as in the tuning-curve bench.
-vlk    vlks   0      0.9
+* 4 pF), as in the tuning-curve bench. vlock is kicked 0.6 V up for the
+* first 20 ns of every run, because a ring started at a low current can stay
+* stalled.
+vlk    vlks   vkick  0.45
+vkick  vkick  0      pwl(0 0.6 20n 0.6 25n 0)
 rlk    vlks   vlock  1k
 clock  vlock  0      4p
 
@@ -94,9 +97,10 @@ save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3
 * run gives the beta that would put it at 31.0 MHz. The next vlock is a
 * secant on the logit of beta, the first step taking 5 per volt for the
 * follower and the pair in weak inversion. The first run starts from a fixed
-* 0.6 V, and the search stops once the replica is within 0.3 MHz of 31.0 MHz,
-* since the ratio moves by far less than its spread over that distance.
-let vtry   = 0.6
+* 0.45 V, and the search stops once the replica is within 0.3 MHz of
+* 31.0 MHz, since the ratio moves by far less than its spread over that
+* distance.
+let vtry   = 0.45
 let vprev  = 0
 let lprev  = 0
 let search = 0
@@ -210,10 +214,18 @@ let tail_pct    = 100*itail_main_ua/itail_rep_ua
 let follow_pct  = 100*(iout_main_ua/itail_main_ua)/(iout_rep_ua/itail_rep_ua)
 let divider_pct = 100*(iring_main_ua/iout_main_ua)/(iring_rep_ua/iout_rep_ua)
 let ring_pct    = 100*(fmain_mhz/iring_main_ua)/(freplica_mhz/iring_rep_ua)
-let main_mhz    = $&target_cs*fmain_mhz/freplica_mhz
 print vlock_v freplica_mhz fmain_mhz itail_main_ua itail_rep_ua iout_main_ua iout_rep_ua
 print iring_main_ua iring_rep_ua beta_rep
-print ratio_pct tail_pct follow_pct divider_pct ring_pct main_mhz
+print ratio_pct tail_pct follow_pct divider_pct ring_pct
+
+* A replica that the search left outside 30.7 to 31.3 MHz gives no ceiling,
+* so the row fails for want of its figure.
+if abs(freplica_mhz - $&target_cs) lt 0.3
+  let main_mhz = $&target_cs*fmain_mhz/freplica_mhz
+  print main_mhz
+else
+  echo "r2: replica at $&freplica_mhz MHz with vlock at $&vlock_v V, outside the search window"
+end
 
 rusage traniter tranpoints
 * CPU time of this ngspice process, which rusage does not give in this build

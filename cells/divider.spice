@@ -14,7 +14,7 @@ xrb   vc    vss     vss  sky130_fd_pr__res_high_po W=0.35 L=44    $ sets vc near
 * One follower drives the dump-side gate of both pairs, so its offset moves
 * the main and replica ratios together.
 xfol  vdd   vlock   vd   vss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5 nf=1 ad=1.16  as=1.16   pd=8.58 ps=8.58   $ wide, small and steady level shift
-xfl   vd    vdd     vss  vss  sky130_fd_pr__nfet_01v8     W=0.5  L=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ long load, a few uA of follower bias
+xfl   vd    vdd     vss  vss  sky130_fd_pr__nfet_01v8     W=0.5  L=8  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 12 uA, holds vd against ring kickback through the dump gates
 
 * ---------------------------------------------------------------- main pair
 xmrm  iring_main vc iin_main iin_main sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ 320 um2 for matching, weak inversion for headroom

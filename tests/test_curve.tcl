@@ -90,6 +90,11 @@ set outside [run_post curve_post.tcl [curve_case outside [curve_levels 25.0 0.0 
 check_near curve_outside_inl {figure $outside inl_pct}       0.0 1e-6
 check_near curve_outside_dev {figure $outside curve_dev_pct} 0.0 1e-6
 
+# Two levels at full steering, above both windows, may read out of order.
+set plateau [run_post curve_post.tcl [curve_case plateau [curve_levels 25.0 0.0 {15 3.1625 16 1.5}]]]
+check_near curve_plateau_kv  {figure $plateau kv_mhz_per_v}  25.0 1e-6
+check_near curve_plateau_dev {figure $plateau curve_dev_pct} 0.0  1e-6
+
 # ---------------------------------------------------------------- refusals
 # A ring that stops below 9 MHz, or never passes code 3.1, leaves the window
 # short, and a curve that falls is no tuning curve.
@@ -103,7 +108,7 @@ check_refusal curve_dip_down {run_post curve_post.tcl [curve_case dip_down [curv
     "curve_post: the frequency falls from 16.0 to 15.9625 MHz at vd = 0.0625 V"
 
 check_refusal curve_falling {run_post curve_post.tcl [curve_case falling [curve_levels -25.0]]} \
-    "curve_post: the frequency falls from 28.5 to 26.9375 MHz at vd = -0.4375 V"
+    "curve_post: the frequency falls from 25.375 to 23.8125 MHz at vd = -0.3125 V"
 check_refusal curve_flat {run_post curve_post.tcl [curve_case flat [curve_levels 80.0]]} \
     "curve_post: 3 levels between codes 0.9 and 3.1, 5 needed"
 check_refusal curve_slow_replica {run_post curve_post.tcl [curve_case slow [curve_levels 25.0] {freplica_mhz 24.8}]} \

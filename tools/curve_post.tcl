@@ -64,14 +64,17 @@ proc curve::line {levels period low high} {
     set span   [expr {$codes / (8.0 * $period) / 1e6}]
 
     # The running ring must reach past both ends of the window, or the
-    # levels that a stopped ring leaves out would narrow it unseen.
+    # levels that a stopped ring leaves out would narrow it unseen. Levels at
+    # full steering read the same rate within their scatter, so only a fall
+    # that touches the window is refused.
     set points  {}
     set below   0
     set above   0
     set running -Inf
     foreach level $levels {
         lassign $level vd f
-        if {$f > 0 && $f <= $running} {
+        set touches [expr {($f >= $f_low && $f <= $f_high) || ($running >= $f_low && $running <= $f_high)}]
+        if {$f > 0 && $f <= $running && $touches} {
             error "the frequency falls from $running to $f MHz at vd = $vd V"
         }
         if {$f > 0} {

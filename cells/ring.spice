@@ -1,64 +1,61 @@
 * ------------------------------------------------------------------------------
-* ring.spice       Four-stage pseudo-differential current-fed ring
+* ring.spice       Four-stage resistor-coupled current-fed ring
 * ------------------------------------------------------------------------------
 
 .subckt ring vring vss p0 p1 p2 p3 n0 n1 n2 n3
 
 * ---------------------------------------------------------------- stage 0
 * The halves cross over into stage 0, so four stages give an odd inversion.
-xpp0   p0    n3    vring vring sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ wide drive keeps ring node low
-xnp0   p0    n3    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ half the PMOS width, equal edges
-xpn0   n0    p3    vring vring sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ wide drive keeps ring node low
-xnn0   n0    p3    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ half the PMOS width, equal edges
-xpc0p  p0    n0    vring vring sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ latch at a quarter of drive
-xnc0p  p0    n0    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch at a quarter of drive
-xpc0n  n0    p0    vring vring sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ latch at a quarter of drive
-xnc0n  n0    p0    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch at a quarter of drive
-xcp0  p0    vss   sky130_fd_pr__cap_mim_m3_1 W=4 L=4   $ linear share of node charge
-xcn0  n0    vss   sky130_fd_pr__cap_mim_m3_1 W=4 L=4   $ linear share of node charge
-cwp0  p0    vss   2f   $ wire estimate
-cwn0  n0    vss   2f   $ wire estimate
+* Each coupling resistor comes from the other half's input, which is in
+* phase with this stage's output, so it adds to the differential gain and
+* takes from the common-mode gain that would latch the ring. R and C set
+* both ends of the range: below about 1/(10 R C) the swing collapses and the
+* rate stops falling, and above about 8 V / R the ring latches from rest.
+xpp0  p0  n3  vring vring sky130_fd_pr__pfet_01v8_lvt W=4 L=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ L=1, at 0.35 the lvt |VT| drop at ff_hot stalls the ring
+xnp0  p0  n3  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ trip point near half of vring over the corners
+xpn0  n0  p3  vring vring sky130_fd_pr__pfet_01v8_lvt W=4 L=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnn0  n0  p3  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp0  p3  p0  vss   sky130_fd_pr__res_high_po W=0.35 L=130  $ 131 kohm at tt
+xrn0  n3  n0  vss   sky130_fd_pr__res_high_po W=0.35 L=130
+xcp0  p0  vss   sky130_fd_pr__cap_mim_m3_1 W=8 L=8  $ 128 fF, about two thirds of the node
+xcn0  n0  vss   sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+cwp0  p0  vss   10f  $ wire estimate
+cwn0  n0  vss   10f  $ wire estimate
 
 * ---------------------------------------------------------------- stage 1
-xpp1   p1    p0    vring vring sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ wide drive keeps ring node low
-xnp1   p1    p0    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ half the PMOS width, equal edges
-xpn1   n1    n0    vring vring sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ wide drive keeps ring node low
-xnn1   n1    n0    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ half the PMOS width, equal edges
-xpc1p  p1    n1    vring vring sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ latch at a quarter of drive
-xnc1p  p1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch at a quarter of drive
-xpc1n  n1    p1    vring vring sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ latch at a quarter of drive
-xnc1n  n1    p1    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch at a quarter of drive
-xcp1  p1    vss   sky130_fd_pr__cap_mim_m3_1 W=4 L=4   $ linear share of node charge
-xcn1  n1    vss   sky130_fd_pr__cap_mim_m3_1 W=4 L=4   $ linear share of node charge
-cwp1  p1    vss   2f   $ wire estimate
-cwn1  n1    vss   2f   $ wire estimate
+xpp1  p1  p0  vring vring sky130_fd_pr__pfet_01v8_lvt W=4 L=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnp1  p1  p0  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn1  n1  n0  vring vring sky130_fd_pr__pfet_01v8_lvt W=4 L=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnn1  n1  n0  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp1  n0  p1  vss   sky130_fd_pr__res_high_po W=0.35 L=130
+xrn1  p0  n1  vss   sky130_fd_pr__res_high_po W=0.35 L=130
+xcp1  p1  vss   sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+xcn1  n1  vss   sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+cwp1  p1  vss   10f  $ wire estimate
+cwn1  n1  vss   10f  $ wire estimate
 
 * ---------------------------------------------------------------- stage 2
-xpp2   p2    p1    vring vring sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ wide drive keeps ring node low
-xnp2   p2    p1    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ half the PMOS width, equal edges
-xpn2   n2    n1    vring vring sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ wide drive keeps ring node low
-xnn2   n2    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ half the PMOS width, equal edges
-xpc2p  p2    n2    vring vring sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ latch at a quarter of drive
-xnc2p  p2    n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch at a quarter of drive
-xpc2n  n2    p2    vring vring sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ latch at a quarter of drive
-xnc2n  n2    p2    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch at a quarter of drive
-xcp2  p2    vss   sky130_fd_pr__cap_mim_m3_1 W=4 L=4   $ linear share of node charge
-xcn2  n2    vss   sky130_fd_pr__cap_mim_m3_1 W=4 L=4   $ linear share of node charge
-cwp2  p2    vss   2f   $ wire estimate
-cwn2  n2    vss   2f   $ wire estimate
+xpp2  p2  p1  vring vring sky130_fd_pr__pfet_01v8_lvt W=4 L=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnp2  p2  p1  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn2  n2  n1  vring vring sky130_fd_pr__pfet_01v8_lvt W=4 L=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnn2  n2  n1  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp2  n1  p2  vss   sky130_fd_pr__res_high_po W=0.35 L=130
+xrn2  p1  n2  vss   sky130_fd_pr__res_high_po W=0.35 L=130
+xcp2  p2  vss   sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+xcn2  n2  vss   sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+cwp2  p2  vss   10f  $ wire estimate
+cwn2  n2  vss   10f  $ wire estimate
 
 * ---------------------------------------------------------------- stage 3
-xpp3   p3    p2    vring vring sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ wide drive keeps ring node low
-xnp3   p3    p2    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ half the PMOS width, equal edges
-xpn3   n3    n2    vring vring sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ wide drive keeps ring node low
-xnn3   n3    n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ half the PMOS width, equal edges
-xpc3p  p3    n3    vring vring sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ latch at a quarter of drive
-xnc3p  p3    n3    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch at a quarter of drive
-xpc3n  n3    p3    vring vring sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ latch at a quarter of drive
-xnc3n  n3    p3    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ latch at a quarter of drive
-xcp3  p3    vss   sky130_fd_pr__cap_mim_m3_1 W=4 L=4   $ linear share of node charge
-xcn3  n3    vss   sky130_fd_pr__cap_mim_m3_1 W=4 L=4   $ linear share of node charge
-cwp3  p3    vss   2f   $ wire estimate
-cwn3  n3    vss   2f   $ wire estimate
+xpp3  p3  p2  vring vring sky130_fd_pr__pfet_01v8_lvt W=4 L=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnp3  p3  p2  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn3  n3  n2  vring vring sky130_fd_pr__pfet_01v8_lvt W=4 L=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnn3  n3  n2  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp3  n2  p3  vss   sky130_fd_pr__res_high_po W=0.35 L=130
+xrn3  p2  n3  vss   sky130_fd_pr__res_high_po W=0.35 L=130
+xcp3  p3  vss   sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+xcn3  n3  vss   sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+cwp3  p3  vss   10f  $ wire estimate
+cwn3  n3  vss   10f  $ wire estimate
 
 .ends ring

@@ -123,8 +123,9 @@ review-dr5:
 	$(SIM) ota_loop --corner tt,ss_cold
 
 review-dr6:
-	$(SIM) startup --corner tt,ff_hot --at tclk=2u --out build/review/dr6_late_clock
-	$(SIM) startup --corner tt,ff_hot --at tgap=0.5u --out build/review/dr6_clock_gap
+	$(SIM) startup --corner ff_hot,ss_cold --at tclk=2u --out build/review/dr6_late_clock
+	$(SIM) startup --corner ff_hot,ss_cold --at tgap=0.5u --out build/review/dr6_clock_gap
+	$(SIM) dc --corner ff_hot,ss_cold --at gap=1 --out build/review/dr6_conversion_gap
 
 review-dr7:
 	$(SIM) saff --corner tt,ss_cold

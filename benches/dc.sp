@@ -16,10 +16,13 @@ Whole-circuit DC transfer and test-mode exit
 .param vover    = 0.6
 .param tover    = {1u*overload}
 .param exit     = 0
+.param gap      = 0
+.param tgapat   = 0.2u
+.param tgap     = 0.5u
 .param vcm      = 0.9
 .param vrefv    = 0.5
 .param period   = 15.625n
-.param tpre     = {0.5u + 1u*overload}
+.param tpre     = {0.5u + 1u*overload + 2u*gap}
 .csparam vin_cs    = {vin}
 .csparam vdd_cs    = {vdd}
 .csparam vref_cs   = {vrefv}
@@ -44,7 +47,12 @@ vinn   vinns  0      pwl(0 {vcm - (tover > 0 ? vover : vin)/2} {max(tover, 1p)} 
 rinn   vinns  vinn   100
 
 * ---------------------------------------------------------------- clock, 50 ohm and 100 ps edges
-vclk   clks   0      pulse(0 {vdd} 0.5n 100p 100p {period/2 - 100p} {period})
+* With gap = 1 the clock stops for 0.5 us, 0.2 us into the run, and the
+* pre-roll grows by 2 us, so the codes are read from 2.3 us after it resumes.
+* The gate's corner times stay increasing when gap is zero.
+vcku   cku    0      pulse(0 1 0.5n 100p 100p {period/2 - 100p} {period})
+vgate  gate   0      pwl(0 1 {tgapat} 1 {tgapat + 1p} {1 - gap} {tgapat + tgap} {1 - gap} {tgapat + tgap + 1p} 1)
+bclk   clks   0      v = v(cku)*v(gate)*{vdd}
 rclk   clks   clk    50
 
 * ---------------------------------------------------------------- test pins, parked

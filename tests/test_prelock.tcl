@@ -47,9 +47,9 @@ check_error prelock_rate_kicked_rest {
 # ---------------------------------------------------------------- state
 set prelock_folder [case_folder prelock]
 check_equal prelock_state_last_row {
-    write_wave [file join $prelock_folder state.txt] {time vlock xlock.vint v1#branch xbias.pg} {
-        {0.0 0.10 0.50 1e-6 0.38}
-        {15.625e-9 0.91 0.62 2e-6 0.39}
+    write_wave [file join $prelock_folder state.txt] {time vlock xlock.vint time v1#branch xbias.pg} {
+        {0.0 0.10 0.50 0.0 1e-6 0.38}
+        {15.625e-9 0.91 0.62 15.625e-9 2e-6 0.39}
     }
     set final [prelock::read_state [file join $prelock_folder state.txt]]
     set values [lmap {name value} [dict get $final state] {format %s=%.3f $name $value}]
@@ -62,6 +62,14 @@ check_error prelock_state_garbled {
     write_file [file join $prelock_folder garbled.txt] " time vlock\n 0.0 0.1\n 1e-9 zero\n"
     prelock::read_state [file join $prelock_folder garbled.txt]
 } {*not a number*}
+check_error prelock_state_short_row {
+    write_file [file join $prelock_folder short.txt] " time vlock rp\n 0.0 0.1 0.2\n 1e-9 0.1\n"
+    prelock::read_state [file join $prelock_folder short.txt]
+} {*2 fields, the header has 3*}
+check_error prelock_state_header_only {
+    write_file [file join $prelock_folder header.txt] " time vlock\n"
+    prelock::read_state [file join $prelock_folder header.txt]
+} {*no row after the header*}
 check_error prelock_state_currents_only {
     write_wave [file join $prelock_folder currents.txt] {time v1#branch} {{0.0 1e-6} {1e-9 2e-6}}
     prelock::read_state [file join $prelock_folder currents.txt]

@@ -32,7 +32,8 @@ if {[catch {
     puts [format "prelock_us = %.2f" [dict get $settled simulated_us]]
 
     # ---------------------------------------------------------------- transistors
-    set overrides [list vin [setting vin ""] overload [setting overload 0] exit [setting exit 0]]
+    set overrides [list vin [setting vin ""] overload [setting overload 0] exit [setting exit 0] \
+        gap [setting gap 0]]
     set text [deck::compose [file join $root benches dc.sp] $header $netlist $overrides]
     set text [prelock::insert $text [prelock::ic_lines [dict get $settled state] xdut.]]
     set channel [open [file join $dir dc_run.sp] w]

@@ -58,13 +58,25 @@ proc prelock::rate_mhz {times values hysteresis} {
 
 # ---------------------------------------------------------------- state
 # The last row of a linearized record of every vector, as a dict of node
-# voltages. Branch currents and device-internal nodes are left out.
+# voltages. wrdata of all vectors repeats the time column ahead of the
+# branch currents, so the header is read here rather than as a waveform.
+# Branch currents and device-internal nodes are left out.
 proc prelock::read_state {path} {
-    set wave  [measure::read_wave $path]
-    set names [dict get $wave names]
-    set row   [lindex [dict get $wave rows] end]
+    set lines [measure::read_lines $path]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} {
+        error "$path: header does not start with time"
+    }
+    if {[llength $lines] < 2} {
+        error "$path: no row after the header"
+    }
+    set row [regexp -all -inline {\S+} [lindex $lines end]]
+    if {[llength $row] != [llength $names]} {
+        error "$path: last row has [llength $row] fields, the header has [llength $names]"
+    }
     set state [dict create]
-    foreach name [lrange $names 1 end] value [lrange $row 1 end] {
+    foreach name [lrange $names 1 end] text [lrange $row 1 end] {
+        set value [measure::number $text "$path, last row ($name)"]
         if {[string first # $name] >= 0 || $name eq "time"} {
             continue
         }
@@ -77,7 +89,7 @@ proc prelock::read_state {path} {
     if {[dict size $state] == 0} {
         error "$path: no node voltage in the record"
     }
-    return [dict create time [lindex $row 0] state $state]
+    return [dict create time [measure::number [lindex $row 0] "$path, last row (time)"] state $state]
 }
 
 proc prelock::pick {state patterns} {

@@ -18,10 +18,10 @@ Range lock acquisition and ripple
 .csparam tstop_cs = {tstop}
 
 * ---------------------------------------------------------------- replica path with its lock
-* The replica path of vco_core built from its leaf cells, with the same
-* loads on the replica ring. The main V-to-I sits at full steering and its
-* ring is left out; a 10 kohm stand-in takes the main pair's ring current,
-* and the lock's dummy input sees a fixed level.
+* The replica path of vco_core is built from its leaf cells, with the same
+* loads on the replica ring. The main V-to-I sits at full steering, but its
+* ring is left out to save time. A 10 kohm stand-in takes the main pair's
+* ring current, and the lock's dummy input sees a fixed level.
 .subckt lock_path vdd vss clk nbias pbias ptail mfix vlock
 xvm   vdd vss vdd vss vdd vss vss ptail imain vtoi
 xvr   vdd vss vdd vss vdd vss vss ptail irep vtoi
@@ -97,22 +97,22 @@ xc     vdd 0 clk_buf nbias pbias ptail mfix vlock_c lock_path
 
 .control
 set num_threads=1
+
+* ---------------------------------------------------------------- run
 save v(xa.rp) v(xa.rn) v(xb.rp) v(xb.rn) v(xc.rp) v(xc.rn) v(vlock_a) v(vlock_b) v(vlock_c)
-+ v(xa.xlock.vi) v(xb.xlock.vi) v(xc.xlock.vi) v(xb.xlock.stall) v(xa.xlock.vg) v(xa.xlock.vq) v(xc.xlock.stall)
 tran 0.25n $&tstop_cs 0 1n
 rusage traniter tranpoints
 
-let replica_a = v(xa.rp) - v(xa.rn)
-let replica_b = v(xb.rp) - v(xb.rn)
-let replica_c = v(xc.rp) - v(xc.rn)
-let lock_a = v(vlock_a)
-let lock_b = v(vlock_b)
-let lock_c = v(vlock_c)
+* ---------------------------------------------------------------- record for lock_post
+let replica_low = v(xa.rp) - v(xa.rn)
+let replica_high = v(xb.rp) - v(xb.rn)
+let replica_latched = v(xc.rp) - v(xc.rn)
+let vlock_low = v(vlock_a)
+let vlock_high = v(vlock_b)
+let vlock_latched = v(vlock_c)
 set wr_singlescale
 set wr_vecnames
-wrdata lock.txt replica_a replica_b replica_c lock_a lock_b lock_c
-wrdata peek.txt v(xa.xlock.vi) v(xb.xlock.vi) v(xc.xlock.vi) v(xb.xlock.stall) v(xa.xlock.vg) v(xa.xlock.vq) v(xc.xlock.stall)
-echo "period 15.625e-9" > lock_clock.txt
+wrdata lock.txt replica_low replica_high replica_latched vlock_low vlock_high vlock_latched
 
 * CPU time of this ngspice process, which rusage does not give in this build
 let cpu_seconds = `ps --no-headers -o times -p $$`

@@ -35,13 +35,17 @@ xkb    clk    vss vss vdd vdd clkb          sky130_fd_sc_hd__inv_1
 xkdb   clkd   vss vss vdd vdd clkdb         sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- packet level
-* A follower, because each packet draws up to 90 fC from vq within a
-* nanosecond and must be settled at the end of its phase.
+* A follower at 2 Iu with a large reservoir, because each packet draws up
+* to 140 fC from vq and the clock's a plate must recharge within 7 ns.
+* The string's taps set the integrator's clamp and the stall detector's
+* vlock level, 0.15 V below it.
 xqi    vqg    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ Iu
-xrq    vqg    vss    vss  sky130_fd_pr__res_high_po W=1 L=150  $ 48 kohm, vqg near 0.95 V
-xqf    vdd    vqg    vq     vss  sky130_fd_pr__nfet_01v8_lvt W=8     L=0.5   nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ follower, 2 kohm against the packet
-xqs    vq     nbias  vss    vss  sky130_fd_pr__nfet_01v8    W=10.8  L=10.8  nf=1 ad=3.132  as=3.132  pd=22.18  ps=22.18  $ follower sink, Iu as the nbias unit
-xcq    vq     vss    sky130_fd_pr__cap_mim_m3_1 W=15 L=15  $ 0.46 pF, first charge of a packet
+xrq1   vqg    vtap   vss  sky130_fd_pr__res_high_po W=1 L=125  $ 41 kohm, vqg near 1.14 V
+xrq2   vtap   vsense vss  sky130_fd_pr__res_high_po W=1 L=23   $ 7.5 kohm, vtap near 0.35 V
+xrq3   vsense vss    vss  sky130_fd_pr__res_high_po W=1 L=32   $ 10 kohm, vsense near 0.2 V
+xqf    vdd    vqg    vq     vss  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ follower, 1.2 kohm against the packet
+xqs    vq     nbias  vss    vss  sky130_fd_pr__nfet_01v8    W=21.6  L=10.8  nf=1 ad=6.264  as=6.264  pd=43.78  ps=43.78  $ follower sink, 2 Iu from nbias
+xcq    vq     vss    sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, dips 20 to 40 mV a packet
 
 * ---------------------------------------------------------------- clock packet, C2
 * Fifteen units. The integrator's input sits at vss, so the b plates rest
@@ -112,21 +116,27 @@ xcr30  ra     rb     sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * ---------------------------------------------------------------- integrator
 * Two stages with inputs at vss, so vi spans about 0.15 V to vdd - 0.2 V.
 * The lvt loads sit in weak inversion below the pair's source, and the
-* second stage runs at their current density to keep the offset low.
-xot    ot     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ tail, Iu
-xo1    od     vg     ot     ot   sky130_fd_pr__pfet_01v8_lvt W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ long, raises the source above the loads
-xo2    o1     vss    ot     ot   sky130_fd_pr__pfet_01v8_lvt W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched to xo1
-xo3    od     od     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8     L=1     nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ wide load diode, low VGS
-xo4    o1     od     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=8     L=1     nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ load mirror
-xo5    vi     o1     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=16    L=1     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ gain stage, Iu at the loads' density
-xo6    vi     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ gain-stage load, Iu
+* second stage runs at their current density to keep the offset low. Its
+* 4 Iu sets the output pole, which sees Cg through Cint, so a clock packet
+* settles within its 7 ns phase.
+xot    ot     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=8     L=2     nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ tail, 2 Iu
+xo1    od     vg     ot     ot   sky130_fd_pr__pfet_01v8_lvt W=8     L=1     nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lvt, gm for a 3 ns recovery
+xo2    o1     vss    ot     ot   sky130_fd_pr__pfet_01v8_lvt W=8     L=1     nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ matched to xo1
+xo3    od     od     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=16    L=1     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ wide load diode, low VGS
+xo4    o1     od     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=16    L=1     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ load mirror
+xo5    vi     o1     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=64    L=1     nf=1 ad=18.56  as=18.56  pd=128.58 ps=128.58 $ gain stage, 4 Iu at the loads' density
+xo6    vi     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=16    L=2     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ gain-stage load, 4 Iu
 xcc    o1     vi     sky130_fd_pr__cap_mim_m3_1 W=17 L=17  $ 0.6 pF Miller
-* Cint sets the step that one replica packet gives vlock, about 11 mV, or
-* 2 to 4 % of the replica's rate across the corners.
+xcg    vg     vss    sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, cuts each packet's kick on vg threefold
+* The clamp holds vi near 1.25 V (1.1 to 1.35 V over the corners), where the
+* divider already gives the ring the whole tail, so a start from vdd does
+* not slew through a flat range of the replica's rate.
+xcl    vss    vtap   vi     vi   sky130_fd_pr__pfet_01v8_lvt W=2     L=0.5   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ clamp, conducts above vtap + |VT|
+* Cint (5.5 pF) sets the step that one replica packet gives vlock, about
+* 24 mV at tt, or 5 to 9 % of the replica's rate across the corners.
 xci0   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, the generator's largest
 xci1   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 xci2   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-xci3   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * ---------------------------------------------------------------- filter
 xrf    vi     vlock  vss  sky130_fd_pr__res_high_po W=0.35 L=175  $ 160 kohm
@@ -135,8 +145,9 @@ xcf    vlock  vss    sky130_fd_pr__cap_mim_m3_1 W=22 L=22  $ 1 pF, pole near 1 M
 * ---------------------------------------------------------------- stall detector
 * Two timers ramp from small currents, one while cmp is low and one while
 * it is high, and each is emptied by the other level. A replica stopped in
-* either state trips one of them after about four clocks. With vlock above
-* about 1.1 V as well, vi is tied to vg and the integrator is discharged.
+* either state trips one of them after about four clocks. With vlock in
+* the top of its range as well, vi is tied to vg and the integrator is
+* discharged until vlock has fallen out of it.
 xs1    vtl    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=8     nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/16 ramp
 xs2    vtl    cmp    vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ empties vtl while cmp is high
 xctl   vtl    vss    sky130_fd_pr__cap_mim_m3_1 W=6 L=6    $ 77 fF, trips near 60 ns
@@ -146,8 +157,9 @@ xcth   vth    vss    sky130_fd_pr__cap_mim_m3_1 W=6 L=6    $ as xctl
 xtlb   vtl    vss vss vdd vdd tlb           sky130_fd_sc_hd__inv_1
 xthb   vth    vss vss vdd vdd thb           sky130_fd_sc_hd__inv_1
 xrun   tlb    thb    vss vss vdd vdd running sky130_fd_sc_hd__and2_1
-xh1    hib    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=8     nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/16 pull-up
-xh2    hib    vlock  vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=4     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, takes Iu/16 near 1.1 V
+xh1    up     vsense vlock  vlock sky130_fd_pr__pfet_01v8_lvt W=0.42  L=1     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ conducts 0.15 V below the clamp, as xcl does
+xh2    up     nbias  vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=8     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak pull-down, about 1 uA
+xhb    up     vss vss vdd vdd hib           sky130_fd_sc_hd__inv_1
 xsn    running hib   vss vss vdd vdd stall  sky130_fd_sc_hd__nor2_1
 xsd    vi     stall  vg     vss  sky130_fd_pr__nfet_01v8    W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ discharges Cint
 

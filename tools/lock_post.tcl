@@ -10,6 +10,7 @@ namespace eval lock {
     variable pattern     [expr {31 * 15.625e-9}]
     variable hold        1.0e-6
     variable hysteresis  0.1
+    variable target      31.0e6
     variable starts      {low high latched}
 }
 
@@ -18,7 +19,8 @@ namespace eval lock {
 # next. A crossing counts only after the phase has been below -hysteresis,
 # so small wiggles of a stopped ring or near an edge add no cycle. The
 # stretch after the last crossing counts as a cycle too, so a replica that
-# stops reads as slow rather than as its last rate.
+# stops reads as slow rather than as its last rate. The lead stretch before
+# the first crossing counts for the entry but not as a rate.
 proc lock::rising_crossings {times values} {
     variable hysteresis
     set edges {}
@@ -44,22 +46,24 @@ proc lock::rising_crossings {times values} {
 proc lock::cycles {times values} {
     set cycles {}
     set previous [lindex $times 0]
+    set kind lead
     foreach edge [rising_crossings $times $values] {
-        lappend cycles [list $previous $edge]
+        lappend cycles [list $previous $edge $kind]
         set previous $edge
+        set kind closed
     }
     lappend cycles [list $previous [lindex $times end] open]
     return $cycles
 }
 
-# The open cycle at the end is inside the window only if it is already
-# longer than nothing and shorter than the slowest rate allowed.
+# The open cycle at the end is inside the window while it is shorter than
+# one cycle at the slowest rate allowed.
 proc lock::inside {cycle} {
     variable window_low
     variable window_high
-    lassign $cycle start end open
+    lassign $cycle start end kind
     set length [expr {$end - $start}]
-    if {$open eq "open"} {
+    if {$kind eq "open"} {
         return [expr {$length < 1.0 / $window_low}]
     }
     if {$length <= 0} {
@@ -103,8 +107,8 @@ proc lock::last_pattern {times values} {
     set start [expr {[lindex $times end] - $pattern}]
     set rates {}
     foreach cycle [cycles $times $values] {
-        lassign $cycle first last open
-        if {$open ne "open" && $first >= $start} {
+        lassign $cycle first last kind
+        if {$kind eq "closed" && $first >= $start} {
             lappend rates [expr {1.0 / ($last - $first)}]
         }
     }
@@ -114,19 +118,91 @@ proc lock::last_pattern {times values} {
     return $rates
 }
 
-proc lock::ripple_pct {rates} {
-    set low  [tcl::mathfunc::min {*}$rates]
-    set high [tcl::mathfunc::max {*}$rates]
-    set mean [expr {[tcl::mathop::+ {*}$rates] / [llength $rates]}]
-    return [expr {100.0 * ($high - $low) / $mean}]
-}
-
 proc lock::mean_rate {rates} {
     set periods 0.0
     foreach rate $rates {
         set periods [expr {$periods + 1.0 / $rate}]
     }
     return [expr {[llength $rates] / $periods}]
+}
+
+proc lock::spread_pct {rates} {
+    set low  [tcl::mathfunc::min {*}$rates]
+    set high [tcl::mathfunc::max {*}$rates]
+    return [expr {100.0 * ($high - $low) / [mean_rate $rates]}]
+}
+
+# ---------------------------------------------------------------- slope against vlock
+# Running integral of a column by the trapezoid rule.
+proc lock::integral {times values} {
+    set sums [list 0.0]
+    set sum 0.0
+    set count [llength $times]
+    for {set k 1} {$k < $count} {incr k} {
+        set sum [expr {$sum + 0.5 * ([lindex $values $k] + [lindex $values [expr {$k - 1}]]) *
+            ([lindex $times $k] - [lindex $times [expr {$k - 1}]])}]
+        lappend sums $sum
+    }
+    return $sums
+}
+
+# Least-squares line of each cycle's rate against vlock averaged over the
+# same cycle, over the cycles within 15 % of the target. The approach from
+# either rail crosses that band, so the slope comes from the same run.
+proc lock::slope {times values control} {
+    variable target
+    set starts {}
+    set ends   {}
+    set rates  {}
+    foreach cycle [cycles $times $values] {
+        lassign $cycle first last kind
+        if {$kind ne "closed"} {
+            continue
+        }
+        set rate [expr {1.0 / ($last - $first)}]
+        if {abs($rate - $target) <= 0.15 * $target} {
+            lappend starts $first
+            lappend ends   $last
+            lappend rates  $rate
+        }
+    }
+    if {[llength $rates] < 8} {
+        error "fewer than eight cycles within 15 % of the target to read the slope"
+    }
+    set sums   [integral $times $control]
+    set levels {}
+    foreach first $starts last $ends low [measure::sample $times $sums $starts] \
+        high [measure::sample $times $sums $ends] {
+        lappend levels [expr {($high - $low) / ($last - $first)}]
+    }
+    set count [llength $rates]
+    set mean_level [expr {[tcl::mathop::+ {*}$levels] / $count}]
+    set mean_rate  [expr {[tcl::mathop::+ {*}$rates] / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach level $levels rate $rates {
+        set sxx [expr {$sxx + ($level - $mean_level) ** 2}]
+        set sxy [expr {$sxy + ($level - $mean_level) * ($rate - $mean_rate)}]
+    }
+    if {sqrt($sxx / $count) < 0.005} {
+        error "vlock spans less than 5 mV over the cycles near the target, so the slope is unread"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# Peak to peak of a column over the last 31 clocks.
+proc lock::tail_span {times values} {
+    variable pattern
+    set start [expr {[lindex $times end] - $pattern}]
+    set low  Inf
+    set high -Inf
+    foreach time $times value $values {
+        if {$time >= $start} {
+            set low  [expr {min($low, $value)}]
+            set high [expr {max($high, $value)}]
+        }
+    }
+    return [expr {$high - $low}]
 }
 
 # Time average of a column over the last 31 clocks, by the trapezoid rule.
@@ -156,6 +232,10 @@ proc lock::tail_mean {times values} {
 }
 
 # ---------------------------------------------------------------- figures
+# The ripple is vlock's peak to peak over the last pattern times the rate's
+# slope against vlock, as a share of the final rate. The cycle-to-cycle
+# spread of the replica's own rate, which the samplers' kickback sets, is
+# printed beside it.
 proc lock::figures {path} {
     variable starts
     set wave [measure::read_wave $path]
@@ -167,17 +247,21 @@ proc lock::figures {path} {
         set control [measure::column $wave [measure::column_index $wave vlock_$name]]
         set acquire [expr {[acquire_time $times $replica $name] * 1e6}]
         set rates   [last_pattern $times $replica]
-        set ripple  [ripple_pct $rates]
+        set final   [mean_rate $rates]
         if {$name eq "latched"} {
             measure::report latched_acquire_us $acquire
         } else {
+            set slope  [slope $times $replica $control]
+            set ripple [expr {100.0 * [tail_span $times $control] * abs($slope) / $final}]
             measure::report acquire_${name}_us $acquire
+            measure::report slope_${name}_mhz_per_v [expr {$slope / 1e6}]
+            measure::report ripple_${name}_pct $ripple
             set worst_acquire [expr {max($worst_acquire, $acquire)}]
             set worst_ripple  [expr {max($worst_ripple, $ripple)}]
         }
-        measure::report replica_${name}_mhz [expr {[mean_rate $rates] / 1e6}]
+        measure::report replica_${name}_mhz [expr {$final / 1e6}]
         measure::report vlock_${name} [tail_mean $times $control]
-        measure::report ripple_${name}_pct $ripple
+        measure::report spread_${name}_pct [spread_pct $rates]
     }
     measure::report acquire_us $worst_acquire
     measure::report ripple_pct $worst_ripple

@@ -79,17 +79,20 @@ proc lock_case {name low high latched args} {
 
 # ---------------------------------------------------------------- known answer
 # The low start ramps into the window, leaves it at 0.8 us and returns at
-# 1.2 us, so only the last entry counts. The high start ramps down and
-# enters near 0.8 us, the latched one runs from 0.5 us. Each answer is good
-# to one cycle.
+# 1.2 us, so only the last entry counts. The high start ramps down to
+# 32 MHz by 0.8 us, the latched one runs from 0.5 us. Entry is read on
+# groups of eight cycles: the group's mean enters the window six cycles
+# after the step from 29 MHz (1.38 us), three after the ramp (0.93 us), and
+# the latched replica's first group without the stopped stretch ends seven
+# cycles after its first edge (0.75 us). Each answer is good to one cycle.
 set low_known     {0.6e-6 {20e6 31e6} 0.8e-6 31.0e6 1.2e-6 29.0e6 3.1e-6 31.0e6}
 set high_known    {0.8e-6 {45e6 32e6} 3.1e-6 31.0e6}
 set latched_known {0.5e-6 0.0 3.1e-6 31.0e6}
 set known [run_post lock_post.tcl [lock_case known $low_known $high_known $latched_known]]
-check_near lock_known_low      {figure $known acquire_low_us}          1.2   0.04
-check_near lock_known_high     {figure $known acquire_high_us}         0.8   0.04
-check_near lock_known_worst    {figure $known acquire_us}              1.2   0.04
-check_near lock_known_latched  {figure $known latched_acquire_us}      0.5   0.04
+check_near lock_known_low      {figure $known acquire_low_us}          1.38  0.03
+check_near lock_known_high     {figure $known acquire_high_us}         0.93  0.03
+check_near lock_known_worst    {figure $known acquire_us}              1.38  0.03
+check_near lock_known_latched  {figure $known latched_acquire_us}      0.75  0.03
 check_near lock_known_rate     {figure $known replica_low_mhz}         31.0  0.01
 check_near lock_known_vlock    {figure $known vlock_high}              0.6   1e-6
 check_near lock_known_slope    {figure $known slope_low_mhz_per_v}     100.0 0.5
@@ -117,8 +120,10 @@ set late_high  {1.4e-6 {50e6 32e6} 3.1e-6 31.0e6}
 set early_low  {0.9e-6 {20e6 30e6} 3.1e-6 31.0e6}
 set first  [run_post lock_post.tcl [lock_case low_late  $late_low  $early_high $latched_known]]
 set second [run_post lock_post.tcl [lock_case high_late $early_low $late_high  $latched_known]]
-check_near lock_worst_low_late  {figure $first  acquire_us} 1.5 0.04
-check_near lock_worst_high_late {figure $second acquire_us} 1.4 0.04
+# A step from about 30 MHz enters after five cycles, a step from 32 MHz
+# after three.
+check_near lock_worst_low_late  {figure $first  acquire_us} 1.64 0.03
+check_near lock_worst_high_late {figure $second acquire_us} 1.51 0.03
 
 set low_wide  [run_post lock_post.tcl [lock_case low_wide $low_known $high_known $latched_known \
     ripples {1.0e-3 0.5e-3 0.0}]]
@@ -143,9 +148,9 @@ set wiggle [run_post lock_post.tcl [lock_case wiggle $high_known $high_known {3.
     amplitudes {0.5 0.5 0.05}]]
 check_refusal lock_never_wiggle  {set wiggle}  "*replica_latched never enters*"
 
-# A jump from 45 MHz straight to the target leaves no approach to read
+# A replica that starts straight at the target leaves no approach to read
 # the slope on.
-set jump [run_post lock_post.tcl [lock_case jump $low_known {0.8e-6 45e6 3.1e-6 31.0e6} $latched_known]]
+set jump [run_post lock_post.tcl [lock_case jump $low_known $latched_known $latched_known]]
 check_refusal lock_slope_unread {set jump} "*slope is unread*"
 
 # ---------------------------------------------------------------- bad input

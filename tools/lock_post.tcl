@@ -10,6 +10,7 @@ namespace eval lock {
     variable pattern     [expr {31 * 15.625e-9}]
     variable hold        1.0e-6
     variable hysteresis  0.1
+    variable group       8
     variable target      31.0e6
     variable starts      {low high latched}
 }
@@ -74,18 +75,27 @@ proc lock::inside {cycle} {
 }
 
 # ---------------------------------------------------------------- acquisition
-# The lock is acquired at the end of the last cycle outside the window. The
-# first cycle starts at the record's start, so a replica that is inside the
-# window from the first edge has still taken that long.
+# The window holds the replica's mean rate, while the samplers' kickback
+# spreads single cycles by several percent, so entry is judged on groups of
+# eight cycles (about 0.26 us). The lock is acquired at the end of the last
+# group outside the window. The first group starts at the record's start,
+# so a replica that is inside the window from its first edge has still
+# taken that long, and the open stretch at the end is judged alone.
 proc lock::acquire_time {times values name} {
     variable hold
+    variable group
     set cycles [cycles $times $values]
+    set closed [lrange $cycles 0 end-1]
     set entry ""
-    for {set index [expr {[llength $cycles] - 1}]} {$index >= 0} {incr index -1} {
-        set cycle [lindex $cycles $index]
-        if {![inside $cycle]} {
-            set entry [lindex $cycle 1]
-            break
+    if {![inside [lindex $cycles end]]} {
+        set entry [lindex $times end]
+    }
+    for {set index [expr {[llength $closed] - 1}]} {$entry eq "" && $index >= 0} {incr index -1} {
+        set first [lindex $closed [expr {max(0, $index - $group + 1)}] 0]
+        set last  [lindex $closed $index 1]
+        set count [expr {min($group, $index + 1)}]
+        if {![inside [list $first [expr {$first + ($last - $first) / $count}] closed]]} {
+            set entry $last
         }
     }
     if {$entry eq ""} {
@@ -184,8 +194,9 @@ proc lock::slope {times values control} {
         set sxx [expr {$sxx + ($level - $mean_level) ** 2}]
         set sxy [expr {$sxy + ($level - $mean_level) * ($rate - $mean_rate)}]
     }
-    if {sqrt($sxx / $count) < 0.005} {
-        error "vlock spans less than 5 mV over the cycles near the target, so the slope is unread"
+    set span [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
+    if {$span < 0.01} {
+        error "vlock spans less than 10 mV over the cycles near the target, so the slope is unread"
     }
     return [expr {$sxy / $sxx}]
 }

@@ -133,7 +133,8 @@ xcg    vg     vss    sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, cuts each p
 * not slew through a flat range of the replica's rate.
 xcl    vss    vtap   vi     vi   sky130_fd_pr__pfet_01v8_lvt W=2     L=0.5   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ clamp, conducts above vtap + |VT|
 * Cint (5.5 pF) sets the step that one replica packet gives vlock, about
-* 24 mV at tt, or 5 to 9 % of the replica's rate across the corners.
+* 23 mV at tt. The replica's slope of 95 to 330 MHz/V makes that 5 to 16 %
+* of its rate a packet, well above the intended 3 %.
 xci0   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, the generator's largest
 xci1   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 xci2   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30

@@ -6,9 +6,10 @@
 
 * ---------------------------------------------------------------- ring gate level
 * One string sets the ring-side gate of both pairs, so its error is common
-* to the main and replica paths.
-xrt   vdd   vc      vss  sky130_fd_pr__res_high_po W=0.35 L=330   $ 5 uA string
-xrb   vc    vss     vss  sky130_fd_pr__res_high_po W=0.35 L=44    $ sets vc near 0.2 V
+* to the main and replica paths. The string runs at 15 uA so that vc, loaded
+* by 6 pF of pair gates, recovers from ring kickback within about 70 ns.
+xrt   vdd   vc      vss  sky130_fd_pr__res_high_po W=0.35 L=110   $ 15 uA string
+xrb   vc    vss     vss  sky130_fd_pr__res_high_po W=0.35 L=14.6  $ sets vc near 0.2 V
 
 * ---------------------------------------------------------------- lock level shift
 * One follower drives the dump-side gate of both pairs, so its offset moves

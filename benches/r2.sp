@@ -11,8 +11,8 @@ Main ring against replica at full steering under mismatch
 * ---------------------------------------------------------------- conditions
 .param period  = 15.625n
 .param target  = 31.0
-.param tstop   = 0.16u
-.param tread   = 0.06u
+.param tstop   = 0.18u
+.param tread   = 0.08u
 .param hyst    = 0.04
 .csparam target_cs = {target}
 .csparam tstop_cs  = {tstop}
@@ -32,10 +32,10 @@ rclk   clks   clk    50
 * ---------------------------------------------------------------- lock stand-in
 * The search below sets vlock through the lock's loop impedance (1 kohm and
 * 4 pF), as in the tuning-curve bench. vlock is kicked 0.6 V up for the
-* first 20 ns of every run, because a ring started at a low current can stay
+* first 10 ns of every run, because a ring started at a low current can stay
 * stalled.
 vlk    vlks   vkick  0.45
-vkick  vkick  0      pwl(0 0.6 20n 0.6 25n 0)
+vkick  vkick  0      pwl(0 0.6 10n 0.6 12n 0)
 rlk    vlks   vlock  1k
 clock  vlock  0      4p
 
@@ -92,7 +92,7 @@ save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3
 + @m.xdut.xdiv.xmrm.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * ================================================================ lock search
-* Each run is 0.16 us and read over its last 0.1 us, both rings together.
+* Each run is 0.18 us and read over its last 0.1 us, both rings together.
 * The replica's rate is taken as proportional to its ring current, so each
 * run gives the beta that would put it at 31.0 MHz. The next vlock is a
 * secant on the logit of beta, the first step taking 5 per volt for the
@@ -165,7 +165,8 @@ while search < 5
     * a stopped replica is taken at a tenth of its target
     let want = beta*$&target_cs/max(fnow, 0.1*$&target_cs)
     let want = min(max(want, 0.005), 0.995)
-    let lnow = ln(beta/(1 - beta))
+    let clipped = min(max(beta, 0.005), 0.995)
+    let lnow = ln(clipped/(1 - clipped))
     let slope = 5
     if (search gt 0) and (abs(vtry - vprev) gt 1e-3) and (abs(lnow - lprev) gt 1e-3)
       let slope = (lnow - lprev)/(vtry - vprev)

@@ -215,5 +215,9 @@ let iring_min_ua = vecmin(iring_ua)
 let iring_max_ua = vecmax(iring_ua)
 let irep_ua_mean = mean(irep_ua)
 print beta_min beta_max iring_min_ua iring_max_ua irep_ua_mean
+
+* CPU time of this ngspice process, which rusage does not give in this build
+let cpu_seconds = `ps --no-headers -o times -p $$`
+print cpu_seconds
 .endc
 .end

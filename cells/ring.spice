@@ -10,7 +10,8 @@
 * phase with this stage's output, so it adds to the differential gain and
 * takes from the common-mode gain that would latch the ring. R and C set
 * both ends of the range: below about 1/(10 R C) the swing collapses and the
-* rate stops falling, and above about 8 V / R the ring latches from rest.
+* rate stops falling, and from rest the ring latches once I R passes about
+* 10 V.
 xpp0  p0  n3  vring vring sky130_fd_pr__pfet_01v8_lvt W=4 L=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ L=1, at 0.35 the lvt |VT| drop at ff_hot stalls the ring
 xnp0  p0  n3  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ trip point near half of vring over the corners
 xpn0  n0  p3  vring vring sky130_fd_pr__pfet_01v8_lvt W=4 L=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

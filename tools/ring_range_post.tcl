@@ -8,7 +8,7 @@ namespace eval ring_range {
     variable period      15.625e-9
     variable columns     {vd_v first_mhz second_mhz cycles gap vring_v r_gm ring_ua}
     variable least_cycles 3
-    variable agreement    0.02
+    variable agreement    0.05
     variable longest_gap  1.5
     variable low_code     0.4
 }

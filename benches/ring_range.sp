@@ -31,7 +31,7 @@ rclk   clks   clk    50
 * ---------------------------------------------------------------- lock stand-in
 * The search below sets vlock, standing in for the frequency lock. 1 kohm and
 * 4 pF give the source the impedance of the lock's loop capacitor.
-vlk    vlks   0      1.05
+vlk    vlks   0      0.85
 rlk    vlks   vlock  1k
 clock  vlock  0      4p
 
@@ -72,8 +72,9 @@ xxm3  s3 fm3 0 0 vdd vdd km3 sky130_fd_sc_hd__xor2_1
 * ---------------------------------------------------------------- ring copy for R gm
 * A copy of the ring with all its nodes joined is eight inverters biased at
 * their trip point, the ring's operating point at rest, with no latched
-* solution for Newton to find. It is fed only during the operating points
-* below, with the current that the main ring drew.
+* solution for Newton to find. It is fed only in a short run after each
+* level, with the current that the main ring drew, and read at its start.
+* A plain op would lose the slow nodes' .ic and misplace span_ref.
 igm    0      vgm    0
 xgm    vgm 0 gnode gnode gnode gnode gnode gnode gnode gnode ring
 
@@ -114,6 +115,7 @@ save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 v(xvco.vmain) v(xvco.vrep)
 + v(xspan.vx) v(srep) v(ptail) v(xspan.og)
 + @m.xvco.xdiv.xmrm.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xvco.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xgm.xpp0.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xgm.xnp0.msky130_fd_pr__nfet_01v8_lvt[gm]
 
 * Crossings are read at +-40 mV of each differential phase, so a ring resting
 * at its trip point, which the clock's kickback crosses once a clock, reads
@@ -121,9 +123,9 @@ save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 v(xvco.vmain) v(xvco.vrep)
 
 * ================================================================ replica at 31 MHz
 * A safeguarded secant on ln(f) finds the vlock that puts the replica within
-* 0.5 MHz of 31.0 MHz in three runs at most, read over the last 0.2 us of
-* a 0.35 us run.
-let vtry   = 1.05
+* 0.5 MHz of 31.0 MHz in four runs at most, read over the last 0.15 us of
+* a 0.3 us run.
+let vtry   = 0.85
 let vlow   = 0.2
 let vhigh  = $&vdd_cs
 let vprev  = 0
@@ -131,9 +133,9 @@ let fprev  = 0
 let search = 0
 let fnow   = 0
 let vnext  = 0
-while search < 3
+while search < 4
   alter vlk = $&vtry
-  tran 0.5n 0.35u 0 0.5n
+  tran 0.5n 0.3u 0 0.5n
   let np = length(time)
   let t0 = time[0,np-2]
   let t1 = time[1,np-1]
@@ -188,6 +190,7 @@ while search < 3
   + v(xspan.vx) v(srep) v(ptail) v(xspan.og)
   + @m.xvco.xdiv.xmrm.msky130_fd_pr__pfet_01v8_lvt[id]
   + @m.xvco.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @m.xgm.xpp0.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xgm.xnp0.msky130_fd_pr__nfet_01v8_lvt[gm]
 
   * A ring that stops above a vlock where it ran has latched, so it reads
   * as too fast.
@@ -198,7 +201,7 @@ while search < 3
     let vhigh = vtry
   end
   if abs(fnow - $&target_cs) lt 0.5
-    let search = 3
+    let search = 4
   else
     let vnext = 0.5*(vlow + vhigh)
     if (fnow gt 0) and (fprev gt 0) and (abs(fnow - fprev) gt 1e-3)
@@ -238,11 +241,11 @@ let vd_list[1]  = 0.0
 let vd_list[2]  = -0.15
 let share[3]    = 0.12
 let share[4]    = 0.07
-let end_list[0] = 0.45u
-let end_list[1] = 0.55u
-let end_list[2] = 0.9u
-let end_list[3] = 1.2u
-let end_list[4] = 1.4u
+let end_list[0] = 0.4u
+let end_list[1] = 0.5u
+let end_list[2] = 0.8u
+let end_list[3] = 1.1u
+let end_list[4] = 1.3u
 let level_ua = vector(nlevel)
 let target   = 0
 let vd_hi    = 0
@@ -267,10 +270,11 @@ let iring      = 0
 let rgm        = 0
 let gstage     = 0
 let rcouple    = 0
+let gcopy      = 0
 let level      = 0
 while level le nlevel
   * place a lower level at its share of the top current
-  if level ge 3
+  if (level ge 3) and (level lt nlevel)
     let target = share[level]*level_ua[0]
     let vd_hi = vd_list[level-1]
     let i_hi  = level_ua[level-1]
@@ -279,7 +283,7 @@ while level le nlevel
     let probe = 0
     let vd_best = vd_hi
     let i_best  = i_hi
-    while probe < 4
+    while probe < 3
       let vd_try = vd_lo + (target - i_lo)*(vd_hi - vd_lo)/(i_hi - i_lo)
       if (vd_try - vd_lo lt 0.1*(vd_hi - vd_lo)) or (vd_hi - vd_try lt 0.1*(vd_hi - vd_lo))
         let vd_try = 0.5*(vd_lo + vd_hi)
@@ -306,7 +310,7 @@ while level le nlevel
       end
       let probe = probe + 1
       if abs(i_try - target) lt 0.1*target
-        let probe = 4
+        let probe = 3
       end
     end
     let vd_list[level] = vd_best
@@ -322,7 +326,7 @@ while level le nlevel
   else
     * replica given the whole tail
     let vd = 0
-    let tend = 0.4u
+    let tend = 0.35u
     alter vlk = $&vdd_cs
     set phases = ( dr0 dr1 dr2 dr3 )
   end
@@ -390,8 +394,9 @@ while level le nlevel
   if level lt nlevel
     let level_ua[level] = iring
     alter igm = $&iring*1e-6
-    op
-    let gstage = @m.xgm.xpp0.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xgm.xnp0.msky130_fd_pr__nfet_01v8_lvt[gm]
+    tran 0.5n 2n 0 0.5n
+    let gcopy = @m.xgm.xpp0.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xgm.xnp0.msky130_fd_pr__nfet_01v8_lvt[gm]
+    let gstage = gcopy[0]
     let rcouple = @r.xgm.xrp0.rbody[resistance] + @r.xgm.xrp0.rhead[resistance]
     let rgm = gstage*rcouple
     destroy
@@ -408,6 +413,8 @@ while level le nlevel
   end
   let level = level + 1
 end
+
+rusage traniter tranpoints
 
 * CPU time of this ngspice process, which rusage does not give in this build
 let cpu_seconds = `ps --no-headers -o times -p $$`

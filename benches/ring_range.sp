@@ -158,6 +158,9 @@ while search < 4
     end
   end
   let fnow = cyc/(span + (span eq 0))/1e6
+  * crossings bunched by a ring that stops read far above any ring rate
+  let fnow = fnow*(fnow lt 80)
+
   * carry the slow nodes into the next run
   let carry = v(vr)[np-1]
   alterparam ic_vr    = $&carry
@@ -208,7 +211,7 @@ while search < 4
       let vnext = vtry + (ln($&target_cs) - ln(fnow))*(vtry - vprev)/(ln(fnow) - ln(fprev))
     end
     if search eq 0
-      let vnext = vtry + 0.05*(1 - 2*(fnow gt $&target_cs))
+      let vnext = vtry + 0.1*(1 - 2*(fnow gt $&target_cs))
     end
     if abs(vnext - vtry) gt 0.25
       let vnext = vtry + 0.25*(vnext - vtry)/abs(vnext - vtry)
@@ -281,8 +284,12 @@ while level le nlevel
     let vd_lo = -0.6
     let i_lo  = 0
     let probe = 0
-    let vd_best = vd_hi
+    let vd_best = vd_hi - 0.02
     let i_best  = i_hi
+    * a level already below its share moves a step down
+    if i_hi le target
+      let probe = 3
+    end
     while probe < 3
       let vd_try = vd_lo + (target - i_lo)*(vd_hi - vd_lo)/(i_hi - i_lo)
       if (vd_try - vd_lo lt 0.1*(vd_hi - vd_lo)) or (vd_hi - vd_try lt 0.1*(vd_hi - vd_lo))
@@ -326,7 +333,7 @@ while level le nlevel
   else
     * replica given the whole tail
     let vd = 0
-    let tend = 0.35u
+    let tend = 0.45u
     alter vlk = $&vdd_cs
     set phases = ( dr0 dr1 dr2 dr3 )
   end

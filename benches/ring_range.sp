@@ -123,8 +123,8 @@ save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 v(xvco.vmain) v(xvco.vrep)
 
 * ================================================================ replica at 31 MHz
 * A safeguarded secant on ln(f) finds the vlock that puts the replica within
-* 0.5 MHz of 31.0 MHz in four runs at most, read over the last 0.15 us of
-* a 0.3 us run.
+* 0.5 MHz of 31.0 MHz in four runs at most, read over the last 0.13 us of
+* a 0.25 us run.
 let vtry   = 0.85
 let vlow   = 0.2
 let vhigh  = $&vdd_cs
@@ -135,7 +135,7 @@ let fnow   = 0
 let vnext  = 0
 while search < 4
   alter vlk = $&vtry
-  tran 0.5n 0.3u 0 0.5n
+  tran 0.5n 0.25u 0 0.5n
   let np = length(time)
   let t0 = time[0,np-2]
   let t1 = time[1,np-1]
@@ -144,7 +144,7 @@ while search < 4
   foreach node dr0 dr1 dr2 dr3
     let y0 = v($node)[0,np-2]
     let y1 = v($node)[1,np-1]
-    let inside = t0 ge 0.15u
+    let inside = t0 ge 0.12u
     foreach sense 1 -1
       let edge = $sense*$&hyst_cs
       let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
@@ -246,9 +246,9 @@ let share[3]    = 0.12
 let share[4]    = 0.07
 let end_list[0] = 0.4u
 let end_list[1] = 0.5u
-let end_list[2] = 0.8u
-let end_list[3] = 1.1u
-let end_list[4] = 1.3u
+let end_list[2] = 0.7u
+let end_list[3] = 1.0u
+let end_list[4] = 1.1u
 let level_ua = vector(nlevel)
 let target   = 0
 let vd_hi    = 0
@@ -333,7 +333,7 @@ while level le nlevel
   else
     * replica given the whole tail
     let vd = 0
-    let tend = 0.45u
+    let tend = 0.4u
     alter vlk = $&vdd_cs
     set phases = ( dr0 dr1 dr2 dr3 )
   end

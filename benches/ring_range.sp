@@ -413,6 +413,10 @@ while level le nlevel
   if level lt nlevel
     echo "$&vd $&first_mhz $&second_mhz $&cycles $&gap $&vring $&rgm $&iring" >> levels.txt
     echo "level $&level: vd $&vd V, $&first_mhz and $&second_mhz MHz, $&cycles cycles, ring $&vring V $&iring uA, R gm $&rgm"
+    * the range ends at a stopped level, so the levels below it are skipped
+    if (first_mhz eq 0) and (second_mhz eq 0)
+      let level = nlevel - 1
+    end
   else
     echo "vd_v first_mhz second_mhz cycles gap vring_v r_gm ring_ua" > tail.txt
     echo "$&vd $&first_mhz $&second_mhz $&cycles $&gap $&vring $&rgm $&iring" >> tail.txt

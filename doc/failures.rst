@@ -552,3 +552,90 @@ and the fix. Figures name the bench and corner that showed them.
    The logic bench's count of ones a clock did not elaborate as an
    associative array (logic). Fix: a fixed array over the bench's
    20,000-clock limit.
+
+10. Second design of the VCO path
+---------------------------------
+
+10.1 Packets reset into a resistor-fed level
+   The frequency lock's first integrator returned the b plates of its
+   packet capacitors to a resistor-fed common-mode level. Each return step
+   dumped C vq into that node and moved it by about 50 mV, so the packets
+   were not exact and vlock collapsed (lock, tt). Fix: the integrator's
+   input sits at vss, and the b plates rest on vss between packets.
+
+10.2 Stall detector reset by a one-gate pulse
+   The first stall detector was emptied by an edge pulse one dlygate delay
+   (about 0.4 ns) wide, which missed edges, so it fired on a running loop
+   (lock, tt). Fix: two timers, each emptied by one level of the
+   comparator's output.
+
+10.3 Lock comparator stuck at ff_hot
+   The replica swings only 0 to 0.5 V at ff_hot, and the comparator's NMOS
+   mirror loads needed more VGS than the pair's source left them (lock,
+   ff_hot). Fix: lvt loads, W = 4 um, L = 1 um.
+
+10.4 Stall detector tripped during acquisition
+   The upper-half sensor on vlock, a long nfet against Iu/16, switched at
+   0.7 to 0.8 V, inside the lock's normal range, so the detector fired
+   while the loop acquired (lock, ss_cold). Fix: an lvt PMOS sensor tied to
+   the integrator clamp's reference, 0.15 V below the clamp.
+
+10.5 Lock point 5.5 to 10 % low
+   The first frequency lock settled the replica at 27.7 to 29.3 MHz against
+   30.97 MHz at every corner where it ran (lock, five corners). Run open,
+   the clock packet read 3.4 % short and the replica packet 1.3 % short,
+   which explains only 2.4 % of it.
+
+10.6 V-to-I follower loop too slow
+   The first local loop of each V-to-I side (1 uA of follower bias into a
+   0.4 pF Miller capacitor) took over 50 ns to follow a 0.3 V step (scratch
+   step run, tt). A diode load on its second stage before that let the
+   current run away at ff_hot. Fix: Ib of about 3.5 uA, a 16 uA current
+   source as the second stage's load and a 32 fF Miller capacitor; a 0.16 V
+   step now reaches 90 % in 3 to 5 ns.
+
+10.7 Span loop margin with two 80 uA tails
+   With both V-to-I tails of 80 uA on ptail, the span loop's phase margin
+   fell to 14 to 45 degrees (span_ref with two vtoi loads, scratch runs).
+   Fix: tail units of 25 um2 and a 5 pF servo capacitor, 53 to 73 degrees.
+
+10.8 Ring kickback held the divider's level shift up
+   With vlock at vss the replica divider's ratio stopped falling near 0.17,
+   because the samplers' kickback through the ring held vd up behind a weak
+   follower load (r2, tt). Fix: a follower load of about 12 uA.
+
+10.9 Divider in moderate inversion
+   At the 80 uA tail the divider's pairs (pfet_01v8_lvt W = 160 um,
+   L = 2 um) are in moderate inversion, so their ratio depends on the
+   current: at tt, at one vlock, 0.095 at 10 uA, 0.14 at 40 uA and 0.18 at
+   80 uA (headroom sweep). Weak inversion at this current would need a W/L
+   of about 1300, whose gate capacitance puts a pole inside the loop.
+
+10.10 Ring PMOS at L = 0.35 um stalled the ring at ff_hot
+   With pfet_01v8_lvt at L = 0.35 um the resistor-coupled ring's PMOS leaked
+   0.94 uA at zero gate drive at ff_hot, its trip point sat at 0.9 of vring
+   and its stage gain at 1.4, so it stopped below 8 uA (ideal feed, ff_hot).
+   Fix: L = 1 um.
+
+10.11 Wider ring stages latched early
+   Stages of 8/1 and 4/0.35 latched from rest at 30 uA at ss_cold (ideal
+   feed). Fix: PMOS 4/1 and NMOS 2/0.5.
+
+10.12 Ring started at its trip point latched
+   Started at the trip point with a small kick, the ring latched from 40 uA
+   at ss_cold and 60 uA at ff_hot. Started from rest with its feed released
+   from 0 V it runs to 60 to 100 uA (ideal feed). Fix: ring_range starts
+   every level from rest.
+
+10.13 Ring starved by the divider at rest
+   A resistor-coupled ring at rest sits at its trip point and needs vring of
+   about 0.82 V (tt), 0.89 V (ff_cold) and 1.13 V (ss_cold) to draw even a
+   small current, while the divider's ring-side gate sat near 0.2 V, so its
+   ring-side device left saturation and the ring never started at low
+   current (ring_range: ff_cold stopped already at mid-scale, tt below
+   19 uA).
+
+10.14 ngspice parses a list of values as a subtraction
+   `compose values 0.0 -0.2` gave one value of -0.2 (ring_range). Fix: each
+   element is set on its own. `reset` also drops the save list, so every
+   reset is followed by its save.

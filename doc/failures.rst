@@ -381,6 +381,14 @@ and the fix. Figures name the bench and corner that showed them.
    command bench prints its CPU time whether it succeeds or not
    (measure::timed_run), and a test covers a refused run.
 
+6.14 ngspice's Error lines were never caught
+   The command benches' log check matched "Error" followed by \b, which a
+   Tcl regular expression reads as a backspace, not a word boundary, so a
+   line such as "Error: no such vector" passed unnoticed unless another
+   pattern matched it (tests of deck.tcl). Fix: \y, with a test of a plain
+   Error line; a measure that a deck gives its own value first is named in
+   the bench's may-fail list.
+
 7. Layout
 ---------
 

@@ -11,8 +11,6 @@ namespace eval prelock {
     variable first_us      2.0
     variable next_us       1.0
     variable most_runs     6
-    variable window_low    30.4
-    variable window_high   31.8
     variable drift_mv      2.0
     variable hysteresis    0.04
 
@@ -170,14 +168,14 @@ proc prelock::insert {text lines} {
 
 # ---------------------------------------------------------------- settling run
 # Runs the replica path and lock from power-up, then on from the state of
-# each run, until the replica holds its window over the last 31 clocks and
-# vlock moved by less than drift_mv over them. Returns the carried state.
+# each run, until the replica runs and vlock moved by less than drift_mv
+# over the last 31 clocks. Where the lock settles is the lock bench's row,
+# not a condition here, so a lock off its window still gives the whole
+# circuit the state it would reach. Returns the carried state.
 proc prelock::settle {root dir header netlist} {
     variable first_us
     variable next_us
     variable most_runs
-    variable window_low
-    variable window_high
     variable drift_mv
     variable hysteresis
     variable carried
@@ -214,7 +212,7 @@ proc prelock::settle {root dir header netlist} {
         set final [read_state [file join $dir prelock_state_$run.txt]]
         set start [drop [dict get $final state] $driven]
 
-        if {$rate >= $window_low && $rate <= $window_high && $drift < $drift_mv} {
+        if {$rate > 0 && $drift < $drift_mv} {
             return [dict create state [pick $start $carried] replica_mhz $rate \
                 vlock [lindex $lock end] runs $run simulated_us $total]
         }

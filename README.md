@@ -33,16 +33,26 @@ from vgn when it is low, so the code k (0 to 4) obeys
 and the gain is a resistor ratio. The block diagram follows.
 
 ```
-          100R   Rin (8k)                Cfb (2.25 pF)
+          100R   Rin (8k)                Cfb (3.4 pF)
   vinp ---/\/\---/\/\---+ vgp    +--------||--------+
   vinn ---/\/\---/\/\---+ vgn    |                  |
                         +------ ota ----------------+--> vtoi --> divider --> ring --> 4 saff --> s[3:0]
-                        |                              ^ ptail     ^ vlock               |
-                        |                           span_ref    range_lock <-- r[3:0] <-- replica path
+                        |                              ^ ptail     ^ vlock    | mp mn
+                        |                           span_ref    range_lock <--+-- rp rn <-- replica path
                         |                                                                v
                         +<==== dac: 4 dac_unit, driver latch on clk_d <==== code[3:0] == phase_decode
       vref --> bias (Rref = 3.2 Rin) --> nbias ncas pbias vocm ready       clk --> clock_delay --> clk_buf, clk_d
 ```
+
+The range lock is a frequency-locked loop. A comparator turns phase 0 of
+the replica ring (rp, rn) into a full-swing clock, and each of its cycles
+takes a packet C1 vq out of an integrator while each clock cycle puts C2 vq
+in, so the loop settles where the replica runs at fclk C2 / C1 = 64 MHz x
+15/31 = 30.97 MHz. The detector's output rises with the replica's rate at
+every rate, so no alias detector, preset or start hold is needed. A matching
+comparator input loads phase 0 of the main ring (mp, mn). The main and
+replica dividers share one level shift from vlock and one ring-side gate
+string, so the main ring at full steering copies the replica.
 
 The blocks are one subcircuit a file in cells/. The leaves are listed in
 signoff/adc.toml, and the levels above them (integrator, dac, vco_core,
@@ -54,16 +64,16 @@ The table below lists the blocks and their ports.
 |---|---|---|
 | bias | V/R loop (lvt OTA, pass device, Rref of 16 units), unit outputs, start-up trickle, ready detector | vdd vss vref nbias ncas pbias vocm ready vr vfb |
 | ota | Two-stage Miller OTA, lvt input pair of 150 um2 a device, resistive common-mode sensing | vdd vss inp inn outp outn vocm pbias |
-| integrator | ota, Rin of 5 units a side, Cfb 2.25 pF a side, Cfb plates brought out | vdd vss vinp vinn outp outn vgp vgn vocm pbias fbp fbn |
+| integrator | ota, Rin of 5 units a side, Cfb 3.4 pF a side, Cfb plates brought out | vdd vss vinp vinn outp outn vgp vgn vocm pbias fbp fbn |
 | dac_unit | Clocked driver latch, matched switch drivers, switch pair, lvt cascode, unit source of 117 um2 | vdd vss clk_d sel ioutp ioutn nbias ncas |
 | dac | Four separate dac_unit | vdd vss clk_d sel0..sel3 ioutp ioutn nbias ncas |
-| span_ref | Switched-capacitor resistor carrying Iu, servo onto a replica tail and Rdeg | vdd vss clk pbias ptail rtop rsense |
-| vtoi | Degenerated lvt pair, Rdeg in res_high_po, test gates under tm_sel | vdd vss inp inn ta tb tm_sel ptail iout |
-| divider | lvt steering pair, ratio beta set by vlock | iin iring idump vlock vdd vss |
-| ring | Four pseudo-differential lvt stages, cross-coupled halves | vring vss p0..p3 n0..n3 |
+| span_ref | Switched-capacitor resistor carrying Iu, servo onto one tail unit and four Rdeg | vdd vss clk pbias ptail rtop rsense |
+| vtoi | Degenerated pair whose sources follow their gates through local loops, tail of four units, Rdeg in res_high_po, test gates under tm_sel | vdd vss inp inn ta tb tm_sel ptail iout |
+| divider | Main and replica lvt steering pairs with one shared level shift and gate string, ratio beta set by vlock | iin_main iin_rep iring_main iring_rep idump vlock vdd vss |
+| ring | Four pseudo-differential lvt stages, halves coupled by feed-forward res_high_po resistors, explicit node capacitors | vring vss p0..p3 n0..n3 |
 | saff | PMOS StrongARM with a NOR SR latch | vdd vss clk inp inn q qb |
-| vco_core | Main and replica paths (vtoi, divider, ring, four saff each) | vdd vss clk inp inn ta tb tm_sel ptail vlock s0..s3 r0..r3 |
-| range_lock | Replica code decode, pulse-gated pump, 4 pF loop capacitor, start hold, alias detector | vdd vss clk ready nbias r0..r3 vlock |
+| vco_core | Main and replica paths (vtoi, ring, four saff each) and the shared divider | vdd vss clk inp inn ta tb tm_sel ptail vlock s0..s3 rp rn mp mn |
+| range_lock | Comparator on the replica's phase 0 and a matching dummy on the main ring's, switched-capacitor charge balance (C2/C1 = 15/31), integrator, RC filter, stall detector | vdd vss clk nbias pbias rp rn mp mn vlock |
 | phase_decode | Four dfxtp_1 holding the previous sample, four xor2_1 | vdd vss clk s0..s3 code0..code3 |
 | clock_delay | Kit clock buffer and the clk_d delay line | vdd vss clk clk_buf clk_d |
 | adc | Top level | vdd vss vinp vinn vref clk tm_sel ta tb code0..code3 |
@@ -74,8 +84,9 @@ brings out rtop and rsense, and the integrator brings out its Cfb plates
 fbp and fbn, which the top level joins, so that the stability bench can
 open those loops on the cells themselves. span_ref takes pbias, because its
 switched-capacitor node is fed from a PMOS source. range_lock takes nbias
-and the replica samples r[3:0] from vco_core, which holds the only replica
-path (case R4 of the design review). divider adds vdd and vss. tm_ctrl adds
+and pbias for its comparator, packet level and integrator, and phase 0 of
+both rings from vco_core, which holds the only replica path (case R4 of the
+design review). divider adds vdd and vss. tm_ctrl adds
 tester_ready, which the tester raises once its source has settled at each
 level (case R1).
 

@@ -70,9 +70,11 @@ xdut   vdd 0 vinp vinn vref clk tm_sel ta tb code0 code1 code2 code3 adc
 
 * ---------------------------------------------------------------- slow nodes
 * The bias, span, lock and replica nodes start from the state in which the
-* lock settled alone at this corner (tools/dc_bench.tcl); the integrator
-* starts balanced.
+* lock settled alone at this corner (tools/dc_bench.tcl), the integrator
+* balanced, and the main ring from rest with a 20 mV seed on phase 0.
 .ic v(xdut.vgp)=0.584 v(xdut.vgn)=0.584 v(xdut.outp)=0.55 v(xdut.outn)=0.55
++ v(xdut.xvco.vmain)=0 v(xdut.mp)=0.02 v(xdut.mn)=0 v(xdut.xvco.mp1)=0 v(xdut.xvco.mn1)=0
++ v(xdut.xvco.mp2)=0 v(xdut.xvco.mn2)=0 v(xdut.xvco.mp3)=0 v(xdut.xvco.mn3)=0
 
 * trtol is kept at 7. At 20 the time step stepped over the delay line's
 * edge, so clk_d rose 0.3 ns early in two clocks of three and a DAC latch,

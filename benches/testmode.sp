@@ -85,9 +85,10 @@ adac   [ddone dsdo dlevel dsel] [done sdo level tm_sel] to_volts
 
 * ---------------------------------------------------------------- start
 * The bias, span, lock and replica nodes start from the state in which the
-* lock settled alone at this corner (tools/locked_bench.tcl), and the main
-* ring from rest.
-.ic v(mp)=0 v(mn)=0
+* lock settled alone at this corner (tools/locked_bench.tcl). The main ring
+* starts from rest, its feed at 0 V and a 20 mV seed on phase 0.
+.ic v(xvco.vmain)=0 v(mp)=0.02 v(mn)=0 v(xvco.mp1)=0 v(xvco.mn1)=0
++ v(xvco.mp2)=0 v(xvco.mn2)=0 v(xvco.mp3)=0 v(xvco.mn3)=0
 
 .options klu bypass=1 reltol=3e-3 trtol=20
 

@@ -11,13 +11,15 @@ Main ring against replica at full steering under mismatch
 * ---------------------------------------------------------------- conditions
 .param period  = 15.625n
 .param target  = 31.0
-.param tstop   = 0.18u
+.param tstop   = 0.15u
 .param tread   = 0.08u
 .param hyst    = 0.04
+.param swing   = 0.3
 .csparam target_cs = {target}
 .csparam tstop_cs  = {tstop}
 .csparam tread_cs  = {tread}
 .csparam hyst_cs   = {hyst}
+.csparam swing_cs  = {swing}
 .csparam vdd_cs    = {vdd}
 
 * ---------------------------------------------------------------- supplies and reference
@@ -31,11 +33,8 @@ rclk   clks   clk    50
 
 * ---------------------------------------------------------------- lock stand-in
 * The search below sets vlock through the lock's loop impedance (1 kohm and
-* 4 pF), as in the tuning-curve bench. vlock is kicked 0.6 V up for the
-* first 10 ns of every run, because a ring started at a low current can stay
-* stalled.
-vlk    vlks   vkick  0.45
-vkick  vkick  0      pwl(0 0.6 10n 0.6 12n 0)
+* 4 pF).
+vlk    vlks   0      0.8
 rlk    vlks   vlock  1k
 clock  vlock  0      4p
 
@@ -83,7 +82,7 @@ edr3  dr3   0    xdut.rp3 xdut.rn3 1
 
 .control
 set num_threads=1
-save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3
+save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 vlks
 + @m.xdut.xvm.xt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvm.xt2.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xvm.xt3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvm.xt4.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xvr.xt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvr.xt2.msky130_fd_pr__pfet_01v8[id]
@@ -92,29 +91,71 @@ save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3
 + @m.xdut.xdiv.xmrm.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * ================================================================ lock search
-* Each run is 0.18 us and read over its last 0.1 us, both rings together.
-* The replica's rate is taken as proportional to its ring current, so each
-* run gives the beta that would put it at 31.0 MHz. The next vlock is a
-* secant on the logit of beta, the first step taking 5 per volt for the
-* follower and the pair in weak inversion. The first run starts from a fixed
-* 0.45 V, and the search stops once the replica is within 0.3 MHz of
-* 31.0 MHz, since the ratio moves by far less than its spread over that
-* distance.
-let vtry   = 0.45
-let vprev  = 0
-let lprev  = 0
+* A dc sweep maps vlock to the replica ring's current with the rings resting
+* at their trip points, which is below the running ring's current but rises
+* with it. Each short run reads the replica's rate, and the next point on the
+* map follows from a secant of ln f on the log of the mapped current. The
+* first step takes a slope of 0.3, near that of the tt map. Four runs at most, each 0.15 us and read over
+* its last 0.07 us. A ring whose differential phases swing less
+* than 0.3 V over the window reads as stopped, whatever its crossings.
+
+* made before the first analysis, so that every run's plot sees them
+let map_n  = 61
+let map_v  = vector(61)
+let map_i  = vector(61)
+let ifirst = 0
+let itry   = 0
+let iprev  = 0
+let inow   = 0
+let inext  = 0
+let fprev  = 0
 let search = 0
+let runs   = 0
 let fnow   = 0
 let fmain  = 0
-let beta   = 0
-let vmeas  = 0
-while search < 5
-  if vmeas gt 0
+let vtry   = 0
+let point  = 0
+let slope  = 1
+let icap   = 0
+let gap    = 0
+let w      = 0
+let stopped_rep  = 0
+let stopped_main = 0
+let mapstep = $&vdd_cs/60
+
+dc vlk 0 $&vdd_cs $&mapstep
+let point = 0
+while point lt map_n
+  let map_v[point] = v(vlks)[point]
+  let map_i[point] = abs(@m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id][point])
+  let point = point + 1
+end
+let ifirst = 0.25*mean(abs(@m.xdut.xvr.xpb.msky130_fd_pr__pfet_01v8_lvt[id]))
+let itry = ifirst
+destroy
+
+while search < 4
+  * vlock for itry on the map, linear between its points
+  let vtry = map_v[map_n - 1]
+  let point = map_n - 1
+  while point gt 0
+    if (map_i[point - 1] le itry) and (map_i[point] gt itry)
+      let gap = map_i[point] - map_i[point - 1]
+      let w = (itry - map_i[point - 1])/(gap + (gap eq 0))
+      let vtry = map_v[point - 1] + w*(map_v[point] - map_v[point - 1])
+    end
+    let point = point - 1
+  end
+  if itry lt map_i[0]
+    let vtry = map_v[0]
+  end
+
+  if runs gt 0
     destroy
   end
   alter vlk = $&vtry
-  let vmeas = vtry
   tran 0.5n $&tstop_cs 0 0.5n
+  let runs = runs + 1
 
   * both rings over the read window
   let np = length(time)
@@ -125,9 +166,12 @@ while search < 5
   let spanm = 0
   let cycr = 0
   let spanr = 0
+  let swingm = 10
+  let swingr = 10
   foreach node dm0 dm1 dm2 dm3
     let y0 = v($node)[0,np-2]
     let y1 = v($node)[1,np-1]
+    let swingm = min(swingm, vecmax(y0*inside - 10*(1 - inside)) - vecmin(y0*inside + 10*(1 - inside)))
     foreach sense 1 -1
       let edge = $sense*$&hyst_cs
       let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
@@ -141,6 +185,7 @@ while search < 5
   foreach node dr0 dr1 dr2 dr3
     let y0 = v($node)[0,np-2]
     let y1 = v($node)[1,np-1]
+    let swingr = min(swingr, vecmax(y0*inside - 10*(1 - inside)) - vecmin(y0*inside + 10*(1 - inside)))
     foreach sense 1 -1
       let edge = $sense*$&hyst_cs
       let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
@@ -151,33 +196,33 @@ while search < 5
       let spanr = spanr + use*(vecmax(tx*w) - vecmin(tx*w + (1 - w)))
     end
   end
-  let fnow = cycr/(spanr + (spanr eq 0))/1e6
-  let fmain = cycm/(spanm + (spanm eq 0))/1e6
+  let stopped_rep  = (swingr lt $&swing_cs) or (cycr lt 4)
+  let stopped_main = (swingm lt $&swing_cs) or (cycm lt 4)
+  let fnow  = (1 - stopped_rep)*cycr/(spanr + (spanr eq 0))/1e6
+  let fmain = (1 - stopped_main)*cycm/(spanm + (spanm eq 0))/1e6
   let wr = inside*(t1 - t0)
-  let iring = @m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id]
-  let iout = @m.xdut.xvr.xpb.msky130_fd_pr__pfet_01v8_lvt[id]
-  let beta = abs(mean(wr*iring[0,np-2])/mean(wr*iout[0,np-2]))
-  echo "search $&search: vlock $&vtry V, replica $&fnow MHz, main $&fmain MHz, beta $&beta"
+  let iring = abs(@m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id])
+  let inow = mean(wr*iring[0,np-2])/mean(wr)
+  let icap = itry
+  echo "search $&search: vlock $&vtry V, replica ring $&inow A, replica $&fnow MHz (swing $&swingr V), main $&fmain MHz (swing $&swingm V)"
 
   if abs(fnow - $&target_cs) lt 0.3
-    let search = 5
+    let search = 4
   else
-    * a stopped replica is taken at a tenth of its target
-    let want = beta*$&target_cs/max(fnow, 0.1*$&target_cs)
-    let want = min(max(want, 0.005), 0.995)
-    let clipped = min(max(beta, 0.005), 0.995)
-    let lnow = ln(clipped/(1 - clipped))
-    let slope = 5
-    if (search gt 0) and (abs(vtry - vprev) gt 1e-3) and (abs(lnow - lprev) gt 1e-3)
-      let slope = (lnow - lprev)/(vtry - vprev)
+    * a stopped replica asks for half again its current
+    let inext = 1.5*icap
+    if stopped_rep eq 0
+      let slope = 0.3
+      if (fprev gt 0) and (abs(ln(icap/iprev)) gt 1e-3) and (abs(ln(fnow/fprev)) gt 1e-3)
+        let slope = ln(fnow/fprev)/ln(icap/iprev)
+      end
+      let slope = min(max(slope, 0.3), 3)
+      let inext = icap*exp(ln($&target_cs/fnow)/slope)
     end
-    let slope = max(slope, 2)
-    let vnext = vtry + (ln(want/(1 - want)) - lnow)/slope
-    let vnext = min(max(vnext, vtry - 0.3), vtry + 0.3)
-    let vnext = min(max(vnext, 0), $&vdd_cs)
-    let vprev = vtry
-    let lprev = lnow
-    let vtry = vnext
+    let inext = min(max(inext, 0.5*icap), 2*icap)
+    let iprev = icap
+    let fprev = fnow
+    let itry = inext
     let search = search + 1
   end
 end
@@ -186,7 +231,8 @@ end
 * The ratio is split into the tails, the rest of the V-to-I (its follower
 * bias), the dividers' beta and the rings' own rate per current, so the
 * four shares multiply to the whole.
-let vlock_v = vmeas
+let vlock_v = vtry
+let search_runs = runs
 let fmain_mhz = fmain
 let freplica_mhz = fnow
 meas tran itm1 avg @m.xdut.xvm.xt1.msky130_fd_pr__pfet_01v8[id] from=$&tread_cs to=$&tstop_cs
@@ -215,13 +261,16 @@ let tail_pct    = 100*itail_main_ua/itail_rep_ua
 let follow_pct  = 100*(iout_main_ua/itail_main_ua)/(iout_rep_ua/itail_rep_ua)
 let divider_pct = 100*(iring_main_ua/iout_main_ua)/(iring_rep_ua/iout_rep_ua)
 let ring_pct    = 100*(fmain_mhz/iring_main_ua)/(freplica_mhz/iring_rep_ua)
-print vlock_v freplica_mhz fmain_mhz itail_main_ua itail_rep_ua iout_main_ua iout_rep_ua
+print vlock_v search_runs freplica_mhz fmain_mhz itail_main_ua itail_rep_ua iout_main_ua iout_rep_ua
 print iring_main_ua iring_rep_ua beta_rep
 print ratio_pct tail_pct follow_pct divider_pct ring_pct
 
-* A replica that the search left outside 30.7 to 31.3 MHz gives no ceiling,
-* so the row fails for want of its figure.
-if abs(freplica_mhz - $&target_cs) lt 0.3
+* A replica that the search left outside 30.7 to 31.3 MHz, or a stopped
+* main ring, gives no ceiling, so the row fails for want of its figure.
+if stopped_main
+  echo "r2: main ring stopped with the replica at $&freplica_mhz MHz"
+end
+if (abs(freplica_mhz - $&target_cs) lt 0.3) and (stopped_main eq 0)
   let main_mhz = $&target_cs*fmain_mhz/freplica_mhz
   print main_mhz
 else

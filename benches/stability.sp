@@ -6,6 +6,7 @@ Loop gain of the integrator loops
 .include ../cells/integrator.spice
 .include ../cells/bias.spice
 .include ../cells/span_ref.spice
+.include ../cells/vtoi.spice
 
 * ---------------------------------------------------------------- supplies and bias stand-in
 VDD      vdd      0      {vdd}
@@ -107,8 +108,13 @@ XSPAN    vdd 0 clk_s pbias ptail_s rtop_s rsense_s span_ref
 RSC      xspan.vx 0      20.5k
 VSPROBE  rtop_s   rsense_s dc 0 ac 0
 ISPROBE  0        rsense_s dc 0 ac 0
-XTAILS   tl_s     ptail_s vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XRTAILS  tl_s     0       0   sky130_fd_pr__res_high_po W=1 L=40
+
+* ptail loads the main and replica V-to-I cells, as in vco_core.
+VMIDS    mid_s    0      0.55
+XVMS     vdd 0 mid_s mid_s mid_s mid_s 0 ptail_s imain_s vtoi
+XVRS     vdd 0 vdd 0 vdd 0 0 ptail_s irep_s vtoi
+VOMS     imain_s  0      0.9
+VORS     irep_s   0      0.9
 
 .nodeset v(xbias.pg)=0.40 v(vr_b)=0.5 v(xbias.cs)=1.1 v(nbias_b)=0.98 v(pbias_b)=0.27
 
@@ -159,6 +165,10 @@ let ugf_vr_mhz = {$plot_b2}.ugf_vr_mhz
 let pm_bias_deg = 0.5*(pm_vr_deg + pm_span_deg - abs(pm_vr_deg - pm_span_deg))
 let ugf_span_mhz = ugf_span/1e6
 print pm_vr_deg ugf_vr_mhz pm_span_deg ugf_span_mhz pm_bias_deg
+
+* CPU time of this ngspice process, which rusage does not give in this build
+let cpu_seconds = `ps --no-headers -o times -p $$`
+print cpu_seconds
 .endc
 
 .end

@@ -32,11 +32,18 @@ xt3   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=25   L=1    nf=1 ad=7.25
 xt4   tail  ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=25   L=1    nf=1 ad=7.25  as=7.25  pd=50.58  ps=50.58  $ 20 uA a unit
 
 * ---------------------------------------------------------------- follower bias
-* Ib of 3 uA a side, under 4 % of the tail, copied from the tail's own gate.
-xbp   nb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ a twelfth of a tail unit
+* Ib of 0.6 uA a side sinks each sense device's drain, and a source of about
+* 3.2 uA into each source node puts it back. The extra 2.6 uA keeps a side's
+* loop closed while its Rdeg current reverses, which at ss takes a 0.32 V
+* input, and iout gains it as a fixed offset that the replica shares. Ib is
+* kept small because the off side's sense device, only about 0.1 V below its
+* Ib at full steering, leaks a share of it out of the main path.
+xbp   nb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=1    L=1    nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 0.8 uA, a 25th of a tail unit
 xbd   nb    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=2    L=4    nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode
-xba   ya    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=3    L=4    nf=1 ad=0.87  as=0.87  pd=6.58   ps=6.58   $ Ib, side a
-xbb   yb    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=3    L=4    nf=1 ad=0.87  as=0.87  pd=6.58   ps=6.58   $ Ib, side b
+xba   ya    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=0.8  L=4    nf=1 ad=0.232 as=0.232 pd=2.18   ps=2.18   $ Ib, side a
+xbb   yb    nb      vss  vss  sky130_fd_pr__nfet_01v8 W=0.8  L=4    nf=1 ad=0.232 as=0.232 pd=2.18   ps=2.18   $ Ib, side b
+xia   sa    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=4    L=1    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ Ib plus 2.6 uA into side a
+xib   sb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8 W=4    L=1    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ Ib plus 2.6 uA into side b
 
 * ---------------------------------------------------------------- degeneration
 * Side a (gate from inp) dumps to vss; side b (gate from inn) is iout, so iout
@@ -48,14 +55,14 @@ xrb   tail  sb      vss  sky130_fd_pr__res_high_po W=2 L=27   $ Rdeg, matched to
 * The sense device holds Ib, so its source follows its gate, and the pass
 * device takes the rest of the side's current. The loop divides the sense
 * device's 1/gm by its gain.
-xsa   ya    ga      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=4   L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ sense, Vsg near 0.75 V at ss_cold
+xsa   ya    ga      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=1   L=2   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ sense, narrow so Vsg clears the divider node at tt
 xna   za    ya      vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8   L=1   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ inverting stage
 xla   za    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=20  L=1   nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ Ic, 16 uA from vdd
 xpa   vss   za      sa   sa   sky130_fd_pr__pfet_01v8_lvt W=80  L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pass, into the dump
-xca   za    ya      sky130_fd_pr__cap_mim_m3_1 W=4 L=4     $ Miller, settles a 0.3 V step in 4 ns
+xca   za    ya      sky130_fd_pr__cap_mim_m3_1 W=4 L=4     $ Miller
 
 * ---------------------------------------------------------------- side b loop
-xsb   yb    gb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=4   L=1   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ as side a
+xsb   yb    gb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=1   L=2   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ as side a
 xnb   zb    yb      vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8   L=1   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as side a
 xlb   zb    ptail   vdd  vdd  sky130_fd_pr__pfet_01v8     W=20  L=1   nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ as side a
 xpb   iout  zb      sb   sb   sky130_fd_pr__pfet_01v8_lvt W=80  L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pass, into the divider

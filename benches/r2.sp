@@ -72,7 +72,7 @@ edr3  dr3   0    xdut.rp3 xdut.rn3 1
 * ---------------------------------------------------------------- slow nodes and defined start
 .ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
 + v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
-+ v(ptail)=0.62
++ v(ptail)=0.65 v(xspan.og)=0.66
 .ic v(mp)=0.5       v(mn)=0         v(xdut.mp1)=0   v(xdut.mn1)=0.5
 .ic v(xdut.mp2)=0.5 v(xdut.mn2)=0   v(xdut.mp3)=0   v(xdut.mn3)=0.5
 .ic v(rp)=0.5       v(rn)=0         v(xdut.rp1)=0   v(xdut.rn1)=0.5
@@ -82,7 +82,7 @@ edr3  dr3   0    xdut.rp3 xdut.rn3 1
 
 .control
 set num_threads=1
-save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 vlks
+save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3
 + @m.xdut.xvm.xt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvm.xt2.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xvm.xt3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvm.xt4.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xvr.xt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvr.xt2.msky130_fd_pr__pfet_01v8[id]
@@ -91,65 +91,41 @@ save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 vlks
 + @m.xdut.xdiv.xmrm.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * ================================================================ lock search
-* A dc sweep maps vlock to the replica ring's current with the rings resting
-* at their trip points, which is below the running ring's current but rises
-* with it. Each short run reads the replica's rate, and the next point on the
-* map follows from a secant of ln f on the log of the mapped current. The
-* first step takes a slope of 0.3, near that of the tt map. Four runs at most, each 0.15 us and read over
-* its last 0.07 us. A ring whose differential phases swing less
-* than 0.3 V over the window reads as stopped, whatever its crossings.
+* Each short run reads both rings and the replica divider's beta. The next
+* ring current follows from a secant of ln f on ln I (a slope of 0.8 for the
+* first step), and the vlock for it from a secant of logit(beta) on vlock (a
+* slope of 6 per volt for the first step, as read at tt). The first run
+* starts from half the supply. A stopped replica moves logit(beta) by one, up if it holds less than half
+* of its current, else down. Runs stop once the replica is within 0.3 MHz of
+* 31.0 MHz, five at most, each 0.15 us and read over its last 0.07 us. A
+* ring whose differential phases swing less than 0.3 V over the window, or
+* that gives fewer than four cycles, reads as stopped.
 
 * made before the first analysis, so that every run's plot sees them
-let map_n  = 61
-let map_v  = vector(61)
-let map_i  = vector(61)
-let ifirst = 0
-let itry   = 0
+let vtry   = 0
+let vprev  = 0
+let lprev  = 0
+let lnow   = 0
+let lwant  = 0
 let iprev  = 0
 let inow   = 0
-let inext  = 0
+let iwant  = 0
+let ioutr  = 0
+let beta   = 0
 let fprev  = 0
 let search = 0
 let runs   = 0
 let fnow   = 0
 let fmain  = 0
-let vtry   = 0
-let point  = 0
-let slope  = 1
-let icap   = 0
-let gap    = 0
-let w      = 0
+let fslope = 0.8
+let vslope = 6
+let bwant  = 0
 let stopped_rep  = 0
 let stopped_main = 0
-let mapstep = $&vdd_cs/60
 
-dc vlk 0 $&vdd_cs $&mapstep
-let point = 0
-while point lt map_n
-  let map_v[point] = v(vlks)[point]
-  let map_i[point] = abs(@m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id][point])
-  let point = point + 1
-end
-let ifirst = 0.25*mean(abs(@m.xdut.xvr.xpb.msky130_fd_pr__pfet_01v8_lvt[id]))
-let itry = ifirst
-destroy
+let vtry = 0.5*$&vdd_cs
 
-while search < 4
-  * vlock for itry on the map, linear between its points
-  let vtry = map_v[map_n - 1]
-  let point = map_n - 1
-  while point gt 0
-    if (map_i[point - 1] le itry) and (map_i[point] gt itry)
-      let gap = map_i[point] - map_i[point - 1]
-      let w = (itry - map_i[point - 1])/(gap + (gap eq 0))
-      let vtry = map_v[point - 1] + w*(map_v[point] - map_v[point - 1])
-    end
-    let point = point - 1
-  end
-  if itry lt map_i[0]
-    let vtry = map_v[0]
-  end
-
+while search < 5
   if runs gt 0
     destroy
   end
@@ -201,28 +177,34 @@ while search < 4
   let fnow  = (1 - stopped_rep)*cycr/(spanr + (spanr eq 0))/1e6
   let fmain = (1 - stopped_main)*cycm/(spanm + (spanm eq 0))/1e6
   let wr = inside*(t1 - t0)
-  let iring = abs(@m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id])
-  let inow = mean(wr*iring[0,np-2])/mean(wr)
-  let icap = itry
-  echo "search $&search: vlock $&vtry V, replica ring $&inow A, replica $&fnow MHz (swing $&swingr V), main $&fmain MHz (swing $&swingm V)"
+  let inow  = mean(wr*abs(@m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id][0,np-2]))/mean(wr)
+  let ioutr = mean(wr*abs(@m.xdut.xvr.xpb.msky130_fd_pr__pfet_01v8_lvt[id][0,np-2]))/mean(wr)
+  let beta  = min(max(inow/ioutr, 0.002), 0.998)
+  let lnow  = ln(beta/(1 - beta))
+  echo "search $&search: vlock $&vtry V, replica ring $&inow A of $&ioutr A, replica $&fnow MHz (swing $&swingr V), main $&fmain MHz (swing $&swingm V)"
 
-  if abs(fnow - $&target_cs) lt 0.3
-    let search = 4
+  if (stopped_rep eq 0) and (abs(fnow - $&target_cs) lt 0.3)
+    let search = 5
   else
-    * a stopped replica asks for half again its current
-    let inext = 1.5*icap
-    if stopped_rep eq 0
-      let slope = 0.3
-      if (fprev gt 0) and (abs(ln(icap/iprev)) gt 1e-3) and (abs(ln(fnow/fprev)) gt 1e-3)
-        let slope = ln(fnow/fprev)/ln(icap/iprev)
+    if stopped_rep
+      let lwant = lnow + 1 - 2*(beta gt 0.5)
+    else
+      if (fprev gt 0) and (abs(ln(inow/iprev)) gt 1e-3) and (abs(ln(fnow/fprev)) gt 1e-3)
+        let fslope = min(max(ln(fnow/fprev)/ln(inow/iprev), 0.3), 3)
       end
-      let slope = min(max(slope, 0.3), 3)
-      let inext = icap*exp(ln($&target_cs/fnow)/slope)
+      let iwant = inow*exp(ln($&target_cs/fnow)/fslope)
+      let bwant = min(max(iwant/ioutr, 0.002), 0.998)
+      let lwant = ln(bwant/(1 - bwant))
     end
-    let inext = min(max(inext, 0.5*icap), 2*icap)
-    let iprev = icap
+    if (runs gt 1) and (abs(vtry - vprev) gt 1e-3) and (abs(lnow - lprev) gt 1e-3)
+      let vslope = min(max((lnow - lprev)/(vtry - vprev), 5), 80)
+    end
+    let vprev = vtry
+    let lprev = lnow
+    let iprev = inow
     let fprev = fnow
-    let itry = inext
+    let vtry = vtry + min(max((lwant - lnow)/vslope, -0.3), 0.3)
+    let vtry = min(max(vtry, 0), $&vdd_cs)
     let search = search + 1
   end
 end

@@ -21,11 +21,17 @@ proc curve_levels {kv {bow 0.0} {bumps {}}} {
     return $levels
 }
 
-proc curve_case {name levels {values {}}} {
+proc curve_case {name levels {values {}} {stopped {}}} {
     set folder [case_folder curve_$name]
     set text "vd_v f_mhz\n"
+    set index 0
     foreach level $levels {
-        append text [format "%.6f %.9f\n" {*}$level]
+        if {$index in $stopped} {
+            append text [format "%.6f stopped\n" [lindex $level 0]]
+        } else {
+            append text [format "%.6f %.9f\n" {*}$level]
+        }
+        incr index
     }
     write_file [file join $folder curve.txt] $text
     write_values [file join $folder curve_values.txt] [dict merge [dict create \
@@ -94,6 +100,18 @@ check_near curve_outside_dev {figure $outside curve_dev_pct} 0.0 1e-6
 set plateau [run_post curve_post.tcl [curve_case plateau [curve_levels 25.0 0.0 {15 3.1625 16 1.5}]]]
 check_near curve_plateau_kv  {figure $plateau kv_mhz_per_v}  25.0 1e-6
 check_near curve_plateau_dev {figure $plateau curve_dev_pct} 0.0  1e-6
+
+# ---------------------------------------------------------------- stopped levels
+# A ring stopped at the lowest level, below a running one, is left out. With
+# 28 MHz/V codes 0.5 to 3.5 hold the thirteen levels within +-0.375 V, where
+# a bow of 1 MHz/V^2 leaves 0.140625 - 0.0546875 at the ends.
+set floor [run_post curve_post.tcl [curve_case floor [curve_levels 28.0 1.0] {} {0}]]
+check_near curve_floor_dev    {figure $floor curve_dev_pct} [expr {100 * 0.0859375 / 32}] 1e-6
+check_near curve_floor_levels {figure $floor dev_levels} 13 0
+check_refusal curve_latched {run_post curve_post.tcl [curve_case latched [curve_levels 25.0] {} {16}]} \
+    "curve_post: the main ring stops at vd = 0.5 V, above a running level"
+check_refusal curve_gap {run_post curve_post.tcl [curve_case gap [curve_levels 25.0] {} {0 8}]} \
+    "curve_post: the main ring stops at vd = 0.0 V, above a running level"
 
 # ---------------------------------------------------------------- refusals
 # A ring that stops below 9 MHz, or never passes code 3.1, leaves the window

@@ -17,7 +17,8 @@ namespace eval curve {
 }
 
 # ---------------------------------------------------------------- curve file
-# A header line "vd_v f_mhz", then one level a line, vd increasing.
+# A header line "vd_v f_mhz", then one level a line, vd increasing. The deck
+# writes "stopped" for a level whose main ring stopped or latched.
 proc curve::read_curve {path} {
     variable least_levels
     set lines [measure::read_lines $path]
@@ -37,7 +38,10 @@ proc curve::read_curve {path} {
             error "$path line $number: expected 'vd f', found '$line'"
         }
         set vd [measure::number [lindex $fields 0] "$path line $number"]
-        set f  [measure::number [lindex $fields 1] "$path line $number"]
+        set f [lindex $fields 1]
+        if {$f ne "stopped"} {
+            set f [measure::number $f "$path line $number"]
+        }
         if {$vd <= $previous} {
             error "$path line $number: vd does not increase"
         }
@@ -66,13 +70,20 @@ proc curve::line {levels period low high} {
     # The running ring must reach past both ends of the window, or the
     # levels that a stopped ring leaves out would narrow it unseen. Levels at
     # full steering read the same rate within their scatter, so only a fall
-    # that touches the window is refused.
+    # that touches the window is refused. A ring may stop only below its
+    # lowest running level; a stop above one is a latch.
     set points  {}
     set below   0
     set above   0
     set running -Inf
     foreach level $levels {
         lassign $level vd f
+        if {$f eq "stopped"} {
+            if {$running > -Inf} {
+                error "the main ring stops at vd = $vd V, above a running level"
+            }
+            continue
+        }
         set touches [expr {($f >= $f_low && $f <= $f_high) || ($running >= $f_low && $running <= $f_high)}]
         if {$f > 0 && $f <= $running && $touches} {
             error "the frequency falls from $running to $f MHz at vd = $vd V"

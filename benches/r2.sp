@@ -189,7 +189,7 @@ while search < 5
     if stopped_rep
       let lwant = lnow + 1 - 2*(beta gt 0.5)
     else
-      if (fprev gt 0) and (abs(ln(inow/iprev)) gt 1e-3) and (abs(ln(fnow/fprev)) gt 1e-3)
+      if (fprev gt 0) and (abs(ln(inow/(iprev + (iprev eq 0)))) gt 1e-3) and (abs(ln(fnow/(fprev + (fprev eq 0)))) gt 1e-3)
         let fslope = min(max(ln(fnow/fprev)/ln(inow/iprev), 0.3), 3)
       end
       let iwant = inow*exp(ln($&target_cs/fnow)/fslope)
@@ -238,11 +238,14 @@ let iring_main_ua = abs(1e6*irm)
 let iring_rep_ua  = abs(1e6*irr)
 let beta_rep      = iring_rep_ua/iout_rep_ua
 
-let ratio_pct   = 100*fmain_mhz/freplica_mhz
+* a stopped ring's zero is kept out of the divisions, and its figure is then
+* left unprinted below
+let fdiv        = freplica_mhz + (freplica_mhz eq 0)
+let ratio_pct   = 100*fmain_mhz/fdiv
 let tail_pct    = 100*itail_main_ua/itail_rep_ua
 let follow_pct  = 100*(iout_main_ua/itail_main_ua)/(iout_rep_ua/itail_rep_ua)
 let divider_pct = 100*(iring_main_ua/iout_main_ua)/(iring_rep_ua/iout_rep_ua)
-let ring_pct    = 100*(fmain_mhz/iring_main_ua)/(freplica_mhz/iring_rep_ua)
+let ring_pct    = 100*(fmain_mhz/iring_main_ua)/(fdiv/iring_rep_ua)
 print vlock_v search_runs freplica_mhz fmain_mhz itail_main_ua itail_rep_ua iout_main_ua iout_rep_ua
 print iring_main_ua iring_rep_ua beta_rep
 print ratio_pct tail_pct follow_pct divider_pct ring_pct
@@ -253,7 +256,7 @@ if stopped_main
   echo "r2: main ring stopped with the replica at $&freplica_mhz MHz"
 end
 if (abs(freplica_mhz - $&target_cs) lt 0.3) and (stopped_main eq 0)
-  let main_mhz = $&target_cs*fmain_mhz/freplica_mhz
+  let main_mhz = $&target_cs*fmain_mhz/fdiv
   print main_mhz
 else
   echo "r2: replica at $&freplica_mhz MHz with vlock at $&vlock_v V, outside the search window"

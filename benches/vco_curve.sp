@@ -18,14 +18,18 @@ vco_core tuning curve at the corner's ceiling
 .param target  = 31.0
 .param tpre    = 0.4u
 .param dwell   = 0.3u
-.param tsearch = 0.6u
+.param tsearch = 0.15u
+.param tsread  = 0.08u
 .param hyst    = 0.04
+.param swing   = 0.3
 .csparam period_cs  = {period}
 .csparam ramp_cs    = {ramp}
 .csparam target_cs  = {target}
 .csparam tpre_cs    = {tpre}
 .csparam dwell_cs   = {dwell}
-.csparam tsearch_cs = {tsearch}
+.csparam tstop_cs   = {tsearch}
+.csparam tread_cs   = {tsread}
+.csparam swing_cs   = {swing}
 .csparam hyst_cs    = {hyst}
 .csparam tend_cs    = {tpre + 17*dwell}
 .csparam vdd_cs     = {vdd}
@@ -43,11 +47,7 @@ rclk   clks   clk    50
 * vlock comes from a source that the search below sets, standing in for the
 * range lock until the lock cell sets it in the characterisation. Its 1 kohm
 * and 4 pF give the source the impedance of the lock's loop capacitor.
-* vlock is kicked 0.6 V up for the first 0.1 us of every run, because a ring
-* started from rest at a low current can stay stalled (at ff_hot up to about
-* 43 MHz), while a running ring carries on down to a lower rate.
-vlk    vlks   vkick  0.5  
-vkick  vkick  0      pwl(0 0.6 0.1u 0.6 0.12u 0)
+vlk    vlks   0      0.9
 rlk    vlks   vlock  1k
 clock  vlock  0      4p
 
@@ -122,7 +122,7 @@ edr3  dr3   0    xdut.rp3 xdut.rn3 1
 * ---------------------------------------------------------------- slow nodes and defined start
 .ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
 + v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
-+ v(ptail)=0.62
++ v(ptail)=0.65 v(xspan.og)=0.66
 .ic v(mp)=0.5       v(mn)=0         v(xdut.mp1)=0   v(xdut.mn1)=0.5
 .ic v(xdut.mp2)=0.5 v(xdut.mn2)=0   v(xdut.mp3)=0   v(xdut.mn3)=0.5
 .ic v(rp)=0.5       v(rn)=0         v(xdut.rp1)=0   v(xdut.rn1)=0.5
@@ -134,85 +134,130 @@ edr3  dr3   0    xdut.rp3 xdut.rn3 1
 set num_threads=1
 save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 v(ptail) v(xdut.vmain) v(xdut.vrep)
 + vgup#branch vgun#branch vcg1#branch vcg2#branch
++ @m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xvr.xpb.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * ================================================================ ceiling search
-* Crossings are taken at +-40 mV of the differential phase. A ring that
-* stalls at low current rests at its trip point, where the clock's kickback
-* alone crosses zero once a clock.
-*
-* A safeguarded secant on ln(f) finds the vlock that puts the replica within
-* 0.05 MHz of 31.0 MHz in eight short runs at most. Every result narrows a
-* bracket, a step is held to 0.1 V, and an estimate outside the bracket is
-* replaced by its middle. A finer target is lost in the 0.03 MHz scatter of
-* a 0.3 us reading.
-let vtry   = 0.5
-let vlow   = 0.3
-let vhigh  = $&vdd_cs
+* Each short run reads both rings and the replica divider's beta. The next
+* ring current follows from a secant of ln f on ln I (a slope of 0.8 for the
+* first step), and the vlock for it from a secant of logit(beta) on vlock (a
+* slope of 6 per volt for the first step, as read at tt). The first run
+* starts from half the supply. A stopped replica moves logit(beta) by one, up if it holds less than half
+* of its current, else down. Runs stop once the replica is within 0.3 MHz of
+* 31.0 MHz, five at most, each 0.15 us and read over its last 0.07 us. A
+* ring whose differential phases swing less than 0.3 V over the window, or
+* that gives fewer than four cycles, reads as stopped.
+
+* made before the first analysis, so that every run's plot sees them
+let vtry   = 0
 let vprev  = 0
+let lprev  = 0
+let lnow   = 0
+let lwant  = 0
+let iprev  = 0
+let inow   = 0
+let iwant  = 0
+let ioutr  = 0
+let beta   = 0
 let fprev  = 0
 let search = 0
+let runs   = 0
 let fnow   = 0
-let vnext  = 0
-while search < 8
-  alter vlk = $&vtry
-  tran 0.5n $&tsearch_cs 0 0.5n
+let fmain  = 0
+let fslope = 0.8
+let vslope = 6
+let bwant  = 0
+let stopped_rep  = 0
+let stopped_main = 0
 
-  * replica rate over the last 0.3 us
+let vtry = 0.5*$&vdd_cs
+
+while search < 5
+  if runs gt 0
+    destroy
+  end
+  alter vlk = $&vtry
+  tran 0.5n $&tstop_cs 0 0.5n
+  let runs = runs + 1
+
+  * both rings over the read window
   let np = length(time)
   let t0 = time[0,np-2]
   let t1 = time[1,np-1]
-  let cyc = 0
-  let span = 0
-  foreach node dr0 dr1 dr2 dr3
+  let inside = (t0 ge $&tread_cs) and (t0 lt $&tstop_cs)
+  let cycm = 0
+  let spanm = 0
+  let cycr = 0
+  let spanr = 0
+  let swingm = 10
+  let swingr = 10
+  foreach node dm0 dm1 dm2 dm3
     let y0 = v($node)[0,np-2]
     let y1 = v($node)[1,np-1]
-    let inside = (t0 ge $&tsearch_cs - 0.3u) and (t0 lt $&tsearch_cs)
+    let swingm = min(swingm, vecmax(y0*inside - 10*(1 - inside)) - vecmin(y0*inside + 10*(1 - inside)))
     foreach sense 1 -1
       let edge = $sense*$&hyst_cs
       let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
       let tx = t0 + (t1 - t0)*(y0 - edge)/(y0 - y1 + (y0 eq y1))
       let n = mean(w)*length(w)
-      let first = vecmin(tx*w + (1 - w))
-      let last = vecmax(tx*w)
       let use = n ge 2
-      let cyc = cyc + use*(n - 1)
-      let span = span + use*(last - first)
+      let cycm = cycm + use*(n - 1)
+      let spanm = spanm + use*(vecmax(tx*w) - vecmin(tx*w + (1 - w)))
     end
   end
-  let fnow = cyc/(span + (span eq 0))/1e6
-  destroy
+  foreach node dr0 dr1 dr2 dr3
+    let y0 = v($node)[0,np-2]
+    let y1 = v($node)[1,np-1]
+    let swingr = min(swingr, vecmax(y0*inside - 10*(1 - inside)) - vecmin(y0*inside + 10*(1 - inside)))
+    foreach sense 1 -1
+      let edge = $sense*$&hyst_cs
+      let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
+      let tx = t0 + (t1 - t0)*(y0 - edge)/(y0 - y1 + (y0 eq y1))
+      let n = mean(w)*length(w)
+      let use = n ge 2
+      let cycr = cycr + use*(n - 1)
+      let spanr = spanr + use*(vecmax(tx*w) - vecmin(tx*w + (1 - w)))
+    end
+  end
+  let stopped_rep  = (swingr lt $&swing_cs) or (cycr lt 4)
+  let stopped_main = (swingm lt $&swing_cs) or (cycm lt 4)
+  let fnow  = (1 - stopped_rep)*cycr/(spanr + (spanr eq 0))/1e6
+  let fmain = (1 - stopped_main)*cycm/(spanm + (spanm eq 0))/1e6
+  let wr = inside*(t1 - t0)
+  let inow  = mean(wr*abs(@m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id][0,np-2]))/mean(wr)
+  let ioutr = mean(wr*abs(@m.xdut.xvr.xpb.msky130_fd_pr__pfet_01v8_lvt[id][0,np-2]))/mean(wr)
+  let beta  = min(max(inow/ioutr, 0.002), 0.998)
+  let lnow  = ln(beta/(1 - beta))
+  echo "search $&search: vlock $&vtry V, replica ring $&inow A of $&ioutr A, replica $&fnow MHz (swing $&swingr V), main $&fmain MHz (swing $&swingm V)"
 
-  * next estimate
-  echo "search $&search: vlock $&vtry V, replica $&fnow MHz"
-  if fnow lt $&target_cs
-    let vlow = vtry
+  if (stopped_rep eq 0) and (abs(fnow - $&target_cs) lt 0.3)
+    let search = 5
   else
-    let vhigh = vtry
-  end
-  if abs(fnow - $&target_cs) lt 0.05
-    let search = 8
-  else
-    let vnext = 0.5*(vlow + vhigh)
-    if (fnow gt 0) and (fprev gt 0) and (abs(fnow - fprev) gt 1e-3)
-      let vnext = vtry + (ln($&target_cs) - ln(fnow))*(vtry - vprev)/(ln(fnow) - ln(fprev))
+    if stopped_rep
+      let lwant = lnow + 1 - 2*(beta gt 0.5)
+    else
+      if (fprev gt 0) and (abs(ln(inow/(iprev + (iprev eq 0)))) gt 1e-3) and (abs(ln(fnow/(fprev + (fprev eq 0)))) gt 1e-3)
+        let fslope = min(max(ln(fnow/fprev)/ln(inow/iprev), 0.3), 3)
+      end
+      let iwant = inow*exp(ln($&target_cs/fnow)/fslope)
+      let bwant = min(max(iwant/ioutr, 0.002), 0.998)
+      let lwant = ln(bwant/(1 - bwant))
     end
-    if search eq 0
-      let vnext = vtry + 0.04*(1 - 2*(fnow gt $&target_cs))
-    end
-    if abs(vnext - vtry) gt 0.1
-      let vnext = vtry + 0.1*(vnext - vtry)/abs(vnext - vtry)
-    end
-    if (vnext le vlow) or (vnext ge vhigh)
-      let vnext = 0.5*(vlow + vhigh)
+    if (runs gt 1) and (abs(vtry - vprev) gt 1e-3) and (abs(lnow - lprev) gt 1e-3)
+      let vslope = min(max((lnow - lprev)/(vtry - vprev), 5), 80)
     end
     let vprev = vtry
+    let lprev = lnow
+    let iprev = inow
     let fprev = fnow
-    let vtry = vnext
+    let vtry = vtry + min(max((lwant - lnow)/vslope, -0.3), 0.3)
+    let vtry = min(max(vtry, 0), $&vdd_cs)
     let search = search + 1
   end
 end
+
 let vlock_v = vtry
 echo "vlock_v = $&vlock_v"
+destroy
 
 * ================================================================ sweep
 alter vlk = $&vtry
@@ -244,17 +289,22 @@ let freplica_mhz = cyc/(span + (span eq 0))/1e6
 echo "freplica_mhz = $&freplica_mhz"
 
 * ---------------------------------------------------------------- main path level by level
+* A level whose phases swing less than 0.3 V, or that gives fewer than four
+* cycles, is written as stopped.
 let fl = vector(17)
+let stop = vector(17)
 let level = 0
 while level < 17
   let ta = $&tpre_cs + level*$&dwell_cs + 0.1u
   let tb = $&tpre_cs + (level + 1)*$&dwell_cs
   let cyc = 0
   let span = 0
+  let swingl = 10
   foreach node dm0 dm1 dm2 dm3
     let y0 = v($node)[0,np-2]
     let y1 = v($node)[1,np-1]
     let inside = (t0 ge ta) and (t0 lt tb)
+    let swingl = min(swingl, vecmax(y0*inside - 10*(1 - inside)) - vecmin(y0*inside + 10*(1 - inside)))
     foreach sense 1 -1
       let edge = $sense*$&hyst_cs
       let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
@@ -268,6 +318,7 @@ while level < 17
     end
   end
   let fl[level] = cyc/(span + (span eq 0))/1e6
+  let stop[level] = (swingl lt $&swing_cs) or (cyc lt 4)
   let level = level + 1
 end
 
@@ -277,8 +328,13 @@ let level = 16
 while level ge 0
   let vd = 0.5 - level*0.0625
   let f = fl[level]
-  echo "$&vd $&f" >> curve.txt
-  echo "level $&level: vd $&vd V, main $&f MHz"
+  if stop[level]
+    echo "$&vd stopped" >> curve.txt
+    echo "level $&level: vd $&vd V, main stopped"
+  else
+    echo "$&vd $&f" >> curve.txt
+    echo "level $&level: vd $&vd V, main $&f MHz"
+  end
   let level = level - 1
 end
 

@@ -289,10 +289,12 @@ let freplica_mhz = cyc/(span + (span eq 0))/1e6
 echo "freplica_mhz = $&freplica_mhz"
 
 * ---------------------------------------------------------------- main path level by level
-* A level whose phases swing less than 0.3 V, or that gives fewer than four
-* cycles, is written as stopped.
+* A level whose phases swing less than 0.3 V is written as stopped, which
+* covers a ring resting at its trip point and one latched at the rails. A
+* running ring too slow to give a whole cycle in the window reads zero.
 let fl = vector(17)
 let stop = vector(17)
+let sw = vector(17)
 let level = 0
 while level < 17
   let ta = $&tpre_cs + level*$&dwell_cs + 0.1u
@@ -318,7 +320,8 @@ while level < 17
     end
   end
   let fl[level] = cyc/(span + (span eq 0))/1e6
-  let stop[level] = (swingl lt $&swing_cs) or (cyc lt 4)
+  let stop[level] = swingl lt $&swing_cs
+  let sw[level] = swingl
   let level = level + 1
 end
 
@@ -328,12 +331,13 @@ let level = 16
 while level ge 0
   let vd = 0.5 - level*0.0625
   let f = fl[level]
+  let swing_v = sw[level]
   if stop[level]
     echo "$&vd stopped" >> curve.txt
-    echo "level $&level: vd $&vd V, main stopped"
+    echo "level $&level: vd $&vd V, main stopped (swing $&swing_v V)"
   else
     echo "$&vd $&f" >> curve.txt
-    echo "level $&level: vd $&vd V, main $&f MHz"
+    echo "level $&level: vd $&vd V, main $&f MHz (swing $&swing_v V)"
   end
   let level = level - 1
 end

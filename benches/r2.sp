@@ -11,13 +11,15 @@ Main ring against replica at full steering under mismatch
 * ---------------------------------------------------------------- conditions
 .param period  = 15.625n
 .param target  = 31.0
-.param tstop   = 0.18u
+.param tstop   = 0.15u
 .param tread   = 0.08u
 .param hyst    = 0.04
+.param swing   = 0.3
 .csparam target_cs = {target}
 .csparam tstop_cs  = {tstop}
 .csparam tread_cs  = {tread}
 .csparam hyst_cs   = {hyst}
+.csparam swing_cs  = {swing}
 .csparam vdd_cs    = {vdd}
 
 * ---------------------------------------------------------------- supplies and reference
@@ -31,11 +33,8 @@ rclk   clks   clk    50
 
 * ---------------------------------------------------------------- lock stand-in
 * The search below sets vlock through the lock's loop impedance (1 kohm and
-* 4 pF), as in the tuning-curve bench. vlock is kicked 0.6 V up for the
-* first 10 ns of every run, because a ring started at a low current can stay
-* stalled.
-vlk    vlks   vkick  0.45
-vkick  vkick  0      pwl(0 0.6 10n 0.6 12n 0)
+* 4 pF).
+vlk    vlks   0      0.8
 rlk    vlks   vlock  1k
 clock  vlock  0      4p
 
@@ -73,7 +72,7 @@ edr3  dr3   0    xdut.rp3 xdut.rn3 1
 * ---------------------------------------------------------------- slow nodes and defined start
 .ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
 + v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
-+ v(ptail)=0.62
++ v(ptail)=0.65 v(xspan.og)=0.66
 .ic v(mp)=0.5       v(mn)=0         v(xdut.mp1)=0   v(xdut.mn1)=0.5
 .ic v(xdut.mp2)=0.5 v(xdut.mn2)=0   v(xdut.mp3)=0   v(xdut.mn3)=0.5
 .ic v(rp)=0.5       v(rn)=0         v(xdut.rp1)=0   v(xdut.rn1)=0.5
@@ -92,29 +91,47 @@ save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3
 + @m.xdut.xdiv.xmrm.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * ================================================================ lock search
-* Each run is 0.18 us and read over its last 0.1 us, both rings together.
-* The replica's rate is taken as proportional to its ring current, so each
-* run gives the beta that would put it at 31.0 MHz. The next vlock is a
-* secant on the logit of beta, the first step taking 5 per volt for the
-* follower and the pair in weak inversion. The first run starts from a fixed
-* 0.45 V, and the search stops once the replica is within 0.3 MHz of
-* 31.0 MHz, since the ratio moves by far less than its spread over that
-* distance.
-let vtry   = 0.45
+* Each short run reads both rings and the replica divider's beta. The next
+* ring current follows from a secant of ln f on ln I (a slope of 0.8 for the
+* first step), and the vlock for it from a secant of logit(beta) on vlock (a
+* slope of 6 per volt for the first step, as read at tt). The first run
+* starts from half the supply. A stopped replica moves logit(beta) by one, up if it holds less than half
+* of its current, else down. Runs stop once the replica is within 0.3 MHz of
+* 31.0 MHz, five at most, each 0.15 us and read over its last 0.07 us. A
+* ring whose differential phases swing less than 0.3 V over the window, or
+* that gives fewer than four cycles, reads as stopped.
+
+* made before the first analysis, so that every run's plot sees them
+let vtry   = 0
 let vprev  = 0
 let lprev  = 0
+let lnow   = 0
+let lwant  = 0
+let iprev  = 0
+let inow   = 0
+let iwant  = 0
+let ioutr  = 0
+let beta   = 0
+let fprev  = 0
 let search = 0
+let runs   = 0
 let fnow   = 0
 let fmain  = 0
-let beta   = 0
-let vmeas  = 0
+let fslope = 0.8
+let vslope = 6
+let bwant  = 0
+let stopped_rep  = 0
+let stopped_main = 0
+
+let vtry = 0.5*$&vdd_cs
+
 while search < 5
-  if vmeas gt 0
+  if runs gt 0
     destroy
   end
   alter vlk = $&vtry
-  let vmeas = vtry
   tran 0.5n $&tstop_cs 0 0.5n
+  let runs = runs + 1
 
   * both rings over the read window
   let np = length(time)
@@ -125,9 +142,12 @@ while search < 5
   let spanm = 0
   let cycr = 0
   let spanr = 0
+  let swingm = 10
+  let swingr = 10
   foreach node dm0 dm1 dm2 dm3
     let y0 = v($node)[0,np-2]
     let y1 = v($node)[1,np-1]
+    let swingm = min(swingm, vecmax(y0*inside - 10*(1 - inside)) - vecmin(y0*inside + 10*(1 - inside)))
     foreach sense 1 -1
       let edge = $sense*$&hyst_cs
       let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
@@ -141,6 +161,7 @@ while search < 5
   foreach node dr0 dr1 dr2 dr3
     let y0 = v($node)[0,np-2]
     let y1 = v($node)[1,np-1]
+    let swingr = min(swingr, vecmax(y0*inside - 10*(1 - inside)) - vecmin(y0*inside + 10*(1 - inside)))
     foreach sense 1 -1
       let edge = $sense*$&hyst_cs
       let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
@@ -151,33 +172,39 @@ while search < 5
       let spanr = spanr + use*(vecmax(tx*w) - vecmin(tx*w + (1 - w)))
     end
   end
-  let fnow = cycr/(spanr + (spanr eq 0))/1e6
-  let fmain = cycm/(spanm + (spanm eq 0))/1e6
+  let stopped_rep  = (swingr lt $&swing_cs) or (cycr lt 4)
+  let stopped_main = (swingm lt $&swing_cs) or (cycm lt 4)
+  let fnow  = (1 - stopped_rep)*cycr/(spanr + (spanr eq 0))/1e6
+  let fmain = (1 - stopped_main)*cycm/(spanm + (spanm eq 0))/1e6
   let wr = inside*(t1 - t0)
-  let iring = @m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id]
-  let iout = @m.xdut.xvr.xpb.msky130_fd_pr__pfet_01v8_lvt[id]
-  let beta = abs(mean(wr*iring[0,np-2])/mean(wr*iout[0,np-2]))
-  echo "search $&search: vlock $&vtry V, replica $&fnow MHz, main $&fmain MHz, beta $&beta"
+  let inow  = mean(wr*abs(@m.xdut.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id][0,np-2]))/mean(wr)
+  let ioutr = mean(wr*abs(@m.xdut.xvr.xpb.msky130_fd_pr__pfet_01v8_lvt[id][0,np-2]))/mean(wr)
+  let beta  = min(max(inow/ioutr, 0.002), 0.998)
+  let lnow  = ln(beta/(1 - beta))
+  echo "search $&search: vlock $&vtry V, replica ring $&inow A of $&ioutr A, replica $&fnow MHz (swing $&swingr V), main $&fmain MHz (swing $&swingm V)"
 
-  if abs(fnow - $&target_cs) lt 0.3
+  if (stopped_rep eq 0) and (abs(fnow - $&target_cs) lt 0.3)
     let search = 5
   else
-    * a stopped replica is taken at a tenth of its target
-    let want = beta*$&target_cs/max(fnow, 0.1*$&target_cs)
-    let want = min(max(want, 0.005), 0.995)
-    let clipped = min(max(beta, 0.005), 0.995)
-    let lnow = ln(clipped/(1 - clipped))
-    let slope = 5
-    if (search gt 0) and (abs(vtry - vprev) gt 1e-3) and (abs(lnow - lprev) gt 1e-3)
-      let slope = (lnow - lprev)/(vtry - vprev)
+    if stopped_rep
+      let lwant = lnow + 1 - 2*(beta gt 0.5)
+    else
+      if (fprev gt 0) and (abs(ln(inow/(iprev + (iprev eq 0)))) gt 1e-3) and (abs(ln(fnow/(fprev + (fprev eq 0)))) gt 1e-3)
+        let fslope = min(max(ln(fnow/fprev)/ln(inow/iprev), 0.3), 3)
+      end
+      let iwant = inow*exp(ln($&target_cs/fnow)/fslope)
+      let bwant = min(max(iwant/ioutr, 0.002), 0.998)
+      let lwant = ln(bwant/(1 - bwant))
     end
-    let slope = max(slope, 2)
-    let vnext = vtry + (ln(want/(1 - want)) - lnow)/slope
-    let vnext = min(max(vnext, vtry - 0.3), vtry + 0.3)
-    let vnext = min(max(vnext, 0), $&vdd_cs)
+    if (runs gt 1) and (abs(vtry - vprev) gt 1e-3) and (abs(lnow - lprev) gt 1e-3)
+      let vslope = min(max((lnow - lprev)/(vtry - vprev), 5), 80)
+    end
     let vprev = vtry
     let lprev = lnow
-    let vtry = vnext
+    let iprev = inow
+    let fprev = fnow
+    let vtry = vtry + min(max((lwant - lnow)/vslope, -0.3), 0.3)
+    let vtry = min(max(vtry, 0), $&vdd_cs)
     let search = search + 1
   end
 end
@@ -186,7 +213,8 @@ end
 * The ratio is split into the tails, the rest of the V-to-I (its follower
 * bias), the dividers' beta and the rings' own rate per current, so the
 * four shares multiply to the whole.
-let vlock_v = vmeas
+let vlock_v = vtry
+let search_runs = runs
 let fmain_mhz = fmain
 let freplica_mhz = fnow
 meas tran itm1 avg @m.xdut.xvm.xt1.msky130_fd_pr__pfet_01v8[id] from=$&tread_cs to=$&tstop_cs
@@ -210,19 +238,25 @@ let iring_main_ua = abs(1e6*irm)
 let iring_rep_ua  = abs(1e6*irr)
 let beta_rep      = iring_rep_ua/iout_rep_ua
 
-let ratio_pct   = 100*fmain_mhz/freplica_mhz
+* a stopped ring's zero is kept out of the divisions, and its figure is then
+* left unprinted below
+let fdiv        = freplica_mhz + (freplica_mhz eq 0)
+let ratio_pct   = 100*fmain_mhz/fdiv
 let tail_pct    = 100*itail_main_ua/itail_rep_ua
 let follow_pct  = 100*(iout_main_ua/itail_main_ua)/(iout_rep_ua/itail_rep_ua)
 let divider_pct = 100*(iring_main_ua/iout_main_ua)/(iring_rep_ua/iout_rep_ua)
-let ring_pct    = 100*(fmain_mhz/iring_main_ua)/(freplica_mhz/iring_rep_ua)
-print vlock_v freplica_mhz fmain_mhz itail_main_ua itail_rep_ua iout_main_ua iout_rep_ua
+let ring_pct    = 100*(fmain_mhz/iring_main_ua)/(fdiv/iring_rep_ua)
+print vlock_v search_runs freplica_mhz fmain_mhz itail_main_ua itail_rep_ua iout_main_ua iout_rep_ua
 print iring_main_ua iring_rep_ua beta_rep
 print ratio_pct tail_pct follow_pct divider_pct ring_pct
 
-* A replica that the search left outside 30.7 to 31.3 MHz gives no ceiling,
-* so the row fails for want of its figure.
-if abs(freplica_mhz - $&target_cs) lt 0.3
-  let main_mhz = $&target_cs*fmain_mhz/freplica_mhz
+* A replica that the search left outside 30.7 to 31.3 MHz, or a stopped
+* main ring, gives no ceiling, so the row fails for want of its figure.
+if stopped_main
+  echo "r2: main ring stopped with the replica at $&freplica_mhz MHz"
+end
+if (abs(freplica_mhz - $&target_cs) lt 0.3) and (stopped_main eq 0)
+  let main_mhz = $&target_cs*fmain_mhz/fdiv
   print main_mhz
 else
   echo "r2: replica at $&freplica_mhz MHz with vlock at $&vlock_v V, outside the search window"

@@ -8,7 +8,10 @@
 # the column stops at +0.5 with no crossing. Each vlock column follows its
 # rate on a line of 100 MHz/V through 0.6 V at 31 MHz until 1.2 us, then
 # holds 0.6 V with a ripple of the given amplitude at 2.06 MHz, while the
-# rate may still spread as the samplers' kickback spreads it.
+# rate may still spread as the samplers' kickback spreads it. Each packet
+# column is high for the half cycle that starts a tenth of a cycle after
+# the replica's rising crossing, and a chattering one also for a short
+# pulse in the other half.
 set lock_step  0.5e-9
 set lock_end   3.0e-6
 set lock_slope 100e6
@@ -49,11 +52,13 @@ proc alternating {low high} {
 }
 
 proc lock_case {name low high latched args} {
-    set options [dict merge {ripples {0.0 0.0 0.0} amplitudes {0.5 0.5 0.5} columns {}} $args]
+    set options [dict merge {ripples {0.0 0.0 0.0} amplitudes {0.5 0.5 0.5} chatter {0 0 0} swing 1.8 \
+        columns {}} $args]
     dict with options {}
     set folder [case_folder lock_$name]
     if {$columns eq ""} {
-        set columns {time replica_low replica_high replica_latched vlock_low vlock_high vlock_latched}
+        set columns {time replica_low replica_high replica_latched vlock_low vlock_high vlock_latched
+            packet_low packet_high packet_latched}
     }
     set profiles [list $low $high $latched]
     set phases {0.25 0.25 0.25}
@@ -62,16 +67,20 @@ proc lock_case {name low high latched args} {
     for {set k 0} {$k <= $steps} {incr k} {
         set t      [expr {$k * $::lock_step}]
         set row    [list $t]
-        set levels {}
-        set next   {}
-        foreach profile $profiles phase $phases amplitude $amplitudes ripple $ripples {
+        set levels  {}
+        set packets {}
+        set next    {}
+        foreach profile $profiles phase $phases amplitude $amplitudes ripple $ripples extra $chatter {
             set rate [profile_rate $profile $t]
             lappend row [expr {$amplitude * sin(2.0 * acos(-1) * $phase)}]
             lappend levels [profile_vlock $rate $t $ripple]
+            set share [expr {$phase - 0.1 - floor($phase - 0.1)}]
+            set high  [expr {$share < 0.5 || ($extra && $share >= 0.7 && $share < 0.75)}]
+            lappend packets [expr {$high ? $swing : 0.0}]
             lappend next [expr {$phase + $rate * $::lock_step}]
         }
         set phases $next
-        lappend rows [lrange [concat $row $levels] 0 [expr {[llength $columns] - 1}]]
+        lappend rows [lrange [concat $row $levels $packets] 0 [expr {[llength $columns] - 1}]]
     }
     write_wave [file join $folder lock.txt] $columns $rows
     return $folder
@@ -98,6 +107,23 @@ check_near lock_known_vlock    {figure $known vlock_high}              0.6   1e-
 check_near lock_known_slope    {figure $known slope_low_mhz_per_v}     100.0 0.5
 check_near lock_known_slope_hi {figure $known slope_high_mhz_per_v}    100.0 0.5
 check_near lock_known_flat     {figure $known ripple_pct}              0.0   0.001
+check_near lock_known_packets  {figure $known packets_low_per_cycle}   1.0   0.02
+
+# ---------------------------------------------------------------- packets per cycle
+# A comparator that toggles twice more in every cycle gives two packets a
+# cycle, on either start.
+set chatter_low  [run_post lock_post.tcl [lock_case chatter_low $low_known $high_known $latched_known \
+    chatter {1 0 0}]]
+set chatter_high [run_post lock_post.tcl [lock_case chatter_high $low_known $high_known $latched_known \
+    chatter {0 1 0}]]
+check_near lock_chatter_low       {figure $chatter_low  packets_low_per_cycle}  2.0 0.02
+check_near lock_chatter_low_clean {figure $chatter_low  packets_high_per_cycle} 1.0 0.02
+check_near lock_chatter_high      {figure $chatter_high packets_high_per_cycle} 2.0 0.02
+check_near lock_chatter_high_lat  {figure $chatter_high packets_latched_per_cycle} 1.0 0.03
+
+# A packet column that never swings cannot be counted.
+set flat [run_post lock_post.tcl [lock_case flat $low_known $high_known $latched_known swing 0.1]]
+check_refusal lock_packets_flat {set flat} "*never swings*"
 
 # ---------------------------------------------------------------- ripple
 # 1 mV peak to peak on vlock at 100 MHz/V is 0.1 MHz, 0.323 % of 31 MHz.
@@ -163,4 +189,4 @@ check_refusal lock_garbled_file {run_post lock_post.tcl $garbled} "*not a number
 
 set short [run_post lock_post.tcl [lock_case short $high_known $high_known $latched_known \
     columns {time replica_low replica_high replica_latched vlock_low vlock_high}]]
-check_refusal lock_missing_column {set short} "*no column named vlock_latched*"
+check_refusal lock_missing_column {set short} "*no column named packet_low*"

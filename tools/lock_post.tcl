@@ -242,6 +242,31 @@ proc lock::tail_mean {times values} {
     return [expr {$area / $pattern}]
 }
 
+# ---------------------------------------------------------------- packets per cycle
+# Comparator rising edges between the replica's first and last rising
+# crossings, over the cycles between them. A comparator that chatters near
+# a crossing reads above one.
+proc lock::packets_per_cycle {times replica packet name} {
+    set low  [tcl::mathfunc::min {*}$packet]
+    set high [tcl::mathfunc::max {*}$packet]
+    if {$high - $low < 0.5} {
+        error "packet_$name never swings, so its packets are uncounted"
+    }
+    set crossings [rising_crossings $times $replica]
+    if {[llength $crossings] < 9} {
+        error "fewer than eight replica cycles to count packet_$name against"
+    }
+    set first [lindex $crossings 0]
+    set last  [lindex $crossings end]
+    set count 0
+    foreach edge [measure::rising_edges $times $packet [expr {0.5 * ($low + $high)}] $first] {
+        if {$edge < $last} {
+            incr count
+        }
+    }
+    return [expr {double($count) / ([llength $crossings] - 1)}]
+}
+
 # ---------------------------------------------------------------- figures
 # The ripple is vlock's peak to peak over the last pattern times the rate's
 # slope against vlock, as a share of the final rate. The cycle-to-cycle
@@ -256,6 +281,7 @@ proc lock::figures {path} {
     foreach name $starts {
         set replica [measure::column $wave [measure::column_index $wave replica_$name]]
         set control [measure::column $wave [measure::column_index $wave vlock_$name]]
+        set packet  [measure::column $wave [measure::column_index $wave packet_$name]]
         set acquire [expr {[acquire_time $times $replica $name] * 1e6}]
         set rates   [last_pattern $times $replica]
         set final   [mean_rate $rates]
@@ -273,6 +299,7 @@ proc lock::figures {path} {
         measure::report replica_${name}_mhz [expr {$final / 1e6}]
         measure::report vlock_${name} [tail_mean $times $control]
         measure::report spread_${name}_pct [spread_pct $rates]
+        measure::report packets_${name}_per_cycle [packets_per_cycle $times $replica $packet $name]
     }
     measure::report acquire_us $worst_acquire
     measure::report ripple_pct $worst_ripple

@@ -14,7 +14,7 @@ Range lock acquisition and ripple
 
 * ---------------------------------------------------------------- conditions
 .param period = 15.625n
-.param tstop  = 6.5u
+.param tstop  = 4.5u
 .csparam tstop_cs = {tstop}
 
 * ---------------------------------------------------------------- replica path with its lock
@@ -76,11 +76,11 @@ xc     vdd 0 clk_buf nbias pbias ptail mfix vlock_c lock_path
 .ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
 + v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
 + v(ptail)=0.794
-.ic v(vlock_a)=0     v(xa.xlock.vi)=0     v(xa.xlock.vg)=0
+.ic v(vlock_a)=0     v(xa.xlock.vf)=0     v(xa.xlock.vi)=0     v(xa.xlock.vg)=0
 + v(xa.xlock.vtl)=0 v(xa.xlock.vth)=0
 + v(xa.rp)=0   v(xa.rp1)=0.6 v(xa.rp2)=0   v(xa.rp3)=0.6
 + v(xa.rn)=0.6 v(xa.rn1)=0   v(xa.rn2)=0.6 v(xa.rn3)=0
-.ic v(vlock_b)={vdd} v(xb.xlock.vi)={vdd} v(xb.xlock.vg)=0
+.ic v(vlock_b)={vdd} v(xb.xlock.vf)={vdd} v(xb.xlock.vi)={vdd} v(xb.xlock.vg)=0
 + v(xb.xlock.vtl)=0 v(xb.xlock.vth)=0
 + v(xb.rp)=0   v(xb.rp1)=0.6 v(xb.rp2)=0   v(xb.rp3)=0.6
 + v(xb.rn)=0.6 v(xb.rn1)=0   v(xb.rn2)=0.6 v(xb.rn3)=0
@@ -88,18 +88,18 @@ xc     vdd 0 clk_buf nbias pbias ptail mfix vlock_c lock_path
 * ---------------------------------------------------------------- latched replica
 * Common-mode latch: both halves of a stage hold the same level, alternating
 * from stage to stage, which the four stages keep without a transition.
-.ic v(vlock_c)={vdd} v(xc.xlock.vi)={vdd} v(xc.xlock.vg)=0
+.ic v(vlock_c)={vdd} v(xc.xlock.vf)={vdd} v(xc.xlock.vi)={vdd} v(xc.xlock.vg)=0
 + v(xc.xlock.vtl)=0 v(xc.xlock.vth)=0
 + v(xc.rp)=0.9 v(xc.rp1)=0 v(xc.rp2)=0.9 v(xc.rp3)=0
 + v(xc.rn)=0.9 v(xc.rn1)=0 v(xc.rn2)=0.9 v(xc.rn3)=0
 
-.options klu bypass=1 reltol=3e-3 trtol=20
+.options klu bypass=1 reltol=3e-3 trtol=20 abstol=1e-10 vntol=1e-5
 
 .control
 set num_threads=1
 
 * ---------------------------------------------------------------- run
-save v(xa.rp) v(xa.rn) v(xb.rp) v(xb.rn) v(xc.rp) v(xc.rn) v(vlock_a) v(vlock_b) v(vlock_c)
+save v(xa.rp) v(xa.rn) v(xb.rp) v(xb.rn) v(xc.rp) v(xc.rn) v(vlock_a) v(vlock_b) v(vlock_c) v(xa.xlock.cmp) v(xb.xlock.cmp) v(xc.xlock.cmp)
 tran 0.25n $&tstop_cs 0 1n
 rusage traniter tranpoints
 
@@ -110,9 +110,12 @@ let replica_latched = v(xc.rp) - v(xc.rn)
 let vlock_low = v(vlock_a)
 let vlock_high = v(vlock_b)
 let vlock_latched = v(vlock_c)
+let packet_low = v(xa.xlock.cmp)
+let packet_high = v(xb.xlock.cmp)
+let packet_latched = v(xc.xlock.cmp)
 set wr_singlescale
 set wr_vecnames
-wrdata lock.txt replica_low replica_high replica_latched vlock_low vlock_high vlock_latched
+wrdata lock.txt replica_low replica_high replica_latched vlock_low vlock_high vlock_latched packet_low packet_high packet_latched
 
 * CPU time of this ngspice process, which rusage does not give in this build
 let cpu_seconds = `ps --no-headers -o times -p $$`

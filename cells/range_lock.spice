@@ -4,25 +4,30 @@
 .subckt range_lock vdd vss clk nbias pbias rp rn mp mn vlock
 
 * ---------------------------------------------------------------- replica comparator
+* The cross-coupled loads give about 35 mV of hysteresis, so a sampler's kick
+* near a crossing of the replica phase cannot toggle cmp twice. One replica
+* cycle then gives exactly one packet.
 xct    ct     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ tail, Iu as the pbias diode
-xc1    cd     rp     ct     ct   sky130_fd_pr__pfet_01v8_lvt W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ lvt, ring phase sits 0 to 1 V
-xc2    co     rn     ct     ct   sky130_fd_pr__pfet_01v8_lvt W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched to xc1
-xc3    cd     cd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=4     L=1     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ lvt and wide, VGS below the pair's source
-xc4    co     cd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=4     L=1     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ mirror output
-xc5    cs     co     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt, co reaches only 0.5 V at ff_hot
+xc1    cd     rp     ct     ct   sky130_fd_pr__pfet_01v8_lvt W=8     L=0.5   nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lvt and wide, the tail keeps headroom over a 0.5 V crossing at ss_cold
+xc2    co     rn     ct     ct   sky130_fd_pr__pfet_01v8_lvt W=8     L=0.5   nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ matched to xc1
+xc3    cd     cd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=1     nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ diode load
+xc4    co     co     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=1     nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ diode load
+xc7    cd     co     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=6     L=1     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ cross load, three times the diode, trips at half the tail
+xc8    co     cd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=6     L=1     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ cross load
+xc5    cs     co     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt, co reaches only 0.45 V at ff_hot
 xc6    cs     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ load, Iu
 xcinv  cs     vss vss vdd vdd cmp           sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- main ring dummy
-* The same first stage and gain-stage gate, so mp and mn carry exactly the
-* load of rp and rn. Nothing downstream uses it.
+* The same input stage, so mp and mn carry the load of rp and rn. Nothing
+* downstream uses it, so it has no output stage.
 xdt    dt     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xct
-xd1    dd     mp     dt     dt   sky130_fd_pr__pfet_01v8_lvt W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xc1
-xd2    do     mn     dt     dt   sky130_fd_pr__pfet_01v8_lvt W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xc2
-xd3    dd     dd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=4     L=1     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xc3
-xd4    do     dd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=4     L=1     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xc4
-xd5    ds     do     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ as xc5
-xd6    ds     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as xc6
+xd1    dd     mp     dt     dt   sky130_fd_pr__pfet_01v8_lvt W=8     L=0.5   nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ as xc1
+xd2    do     mn     dt     dt   sky130_fd_pr__pfet_01v8_lvt W=8     L=0.5   nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ as xc2
+xd3    dd     dd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=1     nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ as xc3
+xd4    do     do     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=1     nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ as xc4
+xd7    dd     do     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=6     L=1     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ as xc7
+xd8    do     dd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=6     L=1     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ as xc8
 
 * ---------------------------------------------------------------- packet phases
 * b plates reach the virtual ground on the phase, a plates step one gate
@@ -35,17 +40,20 @@ xkb    clk    vss vss vdd vdd clkb          sky130_fd_sc_hd__inv_1
 xkdb   clkd   vss vss vdd vdd clkdb         sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- packet level
-* A follower at 2 Iu with a large reservoir, because each packet draws up
-* to 140 fC from vq and the clock's a plate must recharge within 7 ns.
-* The string's taps set the integrator's clamp and the stall detector's
-* vlock level, 0.15 V below it.
+* vq sits near 0.5 V. Both trains carry the integrator's offset as an
+* error of 2 Vos / vq in the lock point, because one train draws its charge
+* from vg and the other pushes it in, so vq is kept as high as the NMOS
+* a-plate switches still pass fully at ss_cold and 1.7 V. A follower at
+* 2 Iu with a reservoir recharges each a plate within its off phase. The
+* string's taps also set the integrator's clamp and the stall detector's
+* level.
 xqi    vqg    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ Iu
 xrq1   vqg    vtap   vss  sky130_fd_pr__res_high_po W=1 L=125  $ 41 kohm, vqg near 1.14 V
-xrq2   vtap   vsense vss  sky130_fd_pr__res_high_po W=1 L=23   $ 7.5 kohm, vtap near 0.35 V
-xrq3   vsense vss    vss  sky130_fd_pr__res_high_po W=1 L=32   $ 10 kohm, vsense near 0.2 V
-xqf    vdd    vqg    vq     vss  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ follower, 1.2 kohm against the packet
+xrq2   vtap   vstall vss  sky130_fd_pr__res_high_po W=1 L=11.5 $ 3.8 kohm, vtap near 0.35 V
+xrq3   vstall vss    vss  sky130_fd_pr__res_high_po W=1 L=43.5 $ 14 kohm, vstall near 0.28 V
+xqf    vdd    vqg    vq     vss  sky130_fd_pr__nfet_01v8_lvt W=16    L=0.5   nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ follower, 1 kohm against the packet
 xqs    vq     nbias  vss    vss  sky130_fd_pr__nfet_01v8    W=21.6  L=10.8  nf=1 ad=6.264  as=6.264  pd=43.78  ps=43.78  $ follower sink, 2 Iu from nbias
-xcq    vq     vss    sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, dips 20 to 40 mV a packet
+xcq    vq     vss    sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, dips about 30 mV a packet
 
 * ---------------------------------------------------------------- clock packet, C2
 * Fifteen units. The integrator's input sits at vss, so the b plates rest
@@ -127,38 +135,48 @@ xo4    o1     od     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=16    L=1     nf=
 xo5    vi     o1     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=64    L=1     nf=1 ad=18.56  as=18.56  pd=128.58 ps=128.58 $ gain stage, 4 Iu at the loads' density
 xo6    vi     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=16    L=2     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ gain-stage load, 4 Iu
 xcc    o1     vi     sky130_fd_pr__cap_mim_m3_1 W=17 L=17  $ 0.6 pF Miller
-xcg    vg     vss    sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, cuts each packet's kick on vg threefold
+* Cg takes each packet's kick, so vg moves by only a few mV. Larger kicks
+* are rectified by the input pair into an offset on vg, which the lock
+* point takes as 2 Vos / vq.
+xcg0   vg     vss    sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 5.4 pF in three
+xcg1   vg     vss    sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xcg2   vg     vss    sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * The clamp holds vi near 1.25 V (1.1 to 1.35 V over the corners), where the
 * divider already gives the ring the whole tail, so a start from vdd does
 * not slew through a flat range of the replica's rate.
 xcl    vss    vtap   vi     vi   sky130_fd_pr__pfet_01v8_lvt W=2     L=0.5   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ clamp, conducts above vtap + |VT|
-* Cint (5.5 pF) sets the step that one replica packet gives vlock, about
-* 23 mV at tt. The replica's slope of 95 to 330 MHz/V makes that 5 to 16 %
-* of its rate a packet, well above the intended 3 %.
-xci0   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, the generator's largest
+* Cint sets the step that one replica packet gives vi, about 17 mV at tt,
+* or 3.5 % of the replica's rate at its slope there of 62 MHz/V. From vss
+* the clock packets alone raise vi by about 0.5 V/us.
+xci0   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 3.6 pF in two
 xci1   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-xci2   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * ---------------------------------------------------------------- filter
-xrf    vi     vlock  vss  sky130_fd_pr__res_high_po W=0.35 L=175  $ 160 kohm
-xcf    vlock  vss    sky130_fd_pr__cap_mim_m3_1 W=22 L=22  $ 1 pF, pole near 1 MHz
+* Two RC sections, poles near 1.2 and 3 MHz, take the 2.06 MHz packet
+* pattern down about eightfold while the loop's crossover stays below
+* 0.5 MHz at the steepest corner.
+xrf1   vi     vf     vss  sky130_fd_pr__res_high_po W=0.35 L=87.5 $ 80 kohm
+xcf1   vf     vss    sky130_fd_pr__cap_mim_m3_1 W=22 L=22  $ 1 pF
+xrf2   vf     vlock  vss  sky130_fd_pr__res_high_po W=0.35 L=350  $ 320 kohm, four times xrf1
+xcf2   vlock  vss    sky130_fd_pr__cap_mim_m3_1 W=11 L=11  $ 0.25 pF, a quarter of xcf1
 
 * ---------------------------------------------------------------- stall detector
 * Two timers ramp from small currents, one while cmp is low and one while
 * it is high, and each is emptied by the other level. A replica stopped in
-* either state trips one of them after about four clocks. With vlock in
-* the top of its range as well, vi is tied to vg and the integrator is
-* discharged until vlock has fallen out of it.
-xs1    vtl    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=8     nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/16 ramp
+* either state trips one of them after about 250 ns, longer than a half
+* cycle of the slowest running replica. With vf above every corner's lock
+* point as well, a little below the clamp, vi is tied to vg and the
+* integrator is discharged until vf has fallen out of that range.
+xs1    vtl    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=32    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/64 ramp
 xs2    vtl    cmp    vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ empties vtl while cmp is high
-xctl   vtl    vss    sky130_fd_pr__cap_mim_m3_1 W=6 L=6    $ 77 fF, trips near 60 ns
-xs3    vth    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=8     nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/16 ramp
+xctl   vtl    vss    sky130_fd_pr__cap_mim_m3_1 W=6 L=6    $ 77 fF, trips near 250 ns
+xs3    vth    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=32    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/64 ramp
 xs4    vth    cmpb   vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ empties vth while cmp is low
 xcth   vth    vss    sky130_fd_pr__cap_mim_m3_1 W=6 L=6    $ as xctl
 xtlb   vtl    vss vss vdd vdd tlb           sky130_fd_sc_hd__inv_1
 xthb   vth    vss vss vdd vdd thb           sky130_fd_sc_hd__inv_1
 xrun   tlb    thb    vss vss vdd vdd running sky130_fd_sc_hd__and2_1
-xh1    up     vsense vlock  vlock sky130_fd_pr__pfet_01v8_lvt W=0.42  L=1     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ conducts 0.15 V below the clamp, as xcl does
+xh1    up     vstall vf     vf    sky130_fd_pr__pfet_01v8_lvt W=0.42  L=1     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ conducts about 0.07 V below the clamp
 xh2    up     nbias  vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=8     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak pull-down, about 1 uA
 xhb    up     vss vss vdd vdd hib           sky130_fd_sc_hd__inv_1
 xsn    running hib   vss vss vdd vdd stall  sky130_fd_sc_hd__nor2_1

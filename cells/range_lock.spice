@@ -4,9 +4,9 @@
 .subckt range_lock vdd vss clk nbias pbias rp rn mp mn vlock
 
 * ---------------------------------------------------------------- replica comparator
-* The cross-coupled loads give about 35 mV of hysteresis, so a sampler's kick
-* near a crossing of the replica phase cannot toggle cmp twice. One replica
-* cycle then gives exactly one packet.
+* Cross-coupled loads of three times the diodes give the comparator
+* hysteresis, so a sampler's kick near a crossing of the replica phase
+* cannot toggle cmp twice and each replica cycle gives one packet.
 xct    ct     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ tail, Iu as the pbias diode
 xc1    cd     rp     ct     ct   sky130_fd_pr__pfet_01v8_lvt W=8     L=0.5   nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lvt and wide, the tail keeps headroom over a 0.5 V crossing at ss_cold
 xc2    co     rn     ct     ct   sky130_fd_pr__pfet_01v8_lvt W=8     L=0.5   nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ matched to xc1
@@ -152,9 +152,8 @@ xci0   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 3.6 pF in two
 xci1   vi     vg     sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * ---------------------------------------------------------------- filter
-* Two RC sections, poles near 1.2 and 3 MHz, take the 2.06 MHz packet
-* pattern down about eightfold while the loop's crossover stays below
-* 0.5 MHz at the steepest corner.
+* Two RC sections, poles near 1.2 and 3 MHz, against the 2.06 MHz packet
+* pattern.
 xrf1   vi     vf     vss  sky130_fd_pr__res_high_po W=0.35 L=87.5 $ 80 kohm
 xcf1   vf     vss    sky130_fd_pr__cap_mim_m3_1 W=22 L=22  $ 1 pF
 xrf2   vf     vlock  vss  sky130_fd_pr__res_high_po W=0.35 L=350  $ 320 kohm, four times xrf1
@@ -167,12 +166,12 @@ xcf2   vlock  vss    sky130_fd_pr__cap_mim_m3_1 W=11 L=11  $ 0.25 pF, a quarter 
 * cycle of the slowest running replica. With vf above every corner's lock
 * point as well, a little below the clamp, vi is tied to vg and the
 * integrator is discharged until vf has fallen out of that range.
-xs1    vtl    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=32    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/64 ramp
+xs1    vtl    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=8     nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/16 ramp
 xs2    vtl    cmp    vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ empties vtl while cmp is high
-xctl   vtl    vss    sky130_fd_pr__cap_mim_m3_1 W=6 L=6    $ 77 fF, trips near 250 ns
-xs3    vth    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=32    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/64 ramp
+xctl   vtl    vss    sky130_fd_pr__cap_mim_m3_1 W=12 L=12  $ 0.3 pF, trips near 250 ns
+xs3    vth    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=8     nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/16 ramp
 xs4    vth    cmpb   vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ empties vth while cmp is low
-xcth   vth    vss    sky130_fd_pr__cap_mim_m3_1 W=6 L=6    $ as xctl
+xcth   vth    vss    sky130_fd_pr__cap_mim_m3_1 W=12 L=12  $ as xctl
 xtlb   vtl    vss vss vdd vdd tlb           sky130_fd_sc_hd__inv_1
 xthb   vth    vss vss vdd vdd thb           sky130_fd_sc_hd__inv_1
 xrun   tlb    thb    vss vss vdd vdd running sky130_fd_sc_hd__and2_1

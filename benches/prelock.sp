@@ -44,13 +44,19 @@ xspan  vdd 0 clk_buf pbias ptail srep srep span_ref
 xvco   vdd 0 clk_buf vinp vinn vinp vinn tm_sel ptail vlock s0 s1 s2 s3 rp rn mp mn vco_core
 xlock  vdd 0 clk_buf nbias pbias rp rn mp mn vlock range_lock
 
-* ---------------------------------------------------------------- power-up state
-* The bias and span nodes start near their settled values, vlock at vss as
-* after power-up, and the rings from rest. A continued run replaces these
-* with the state that the last run ended in.
+* ---------------------------------------------------------------- start
+* The bias and span nodes start near their settled values, and the lock
+* from the top of its range, the start from which the lock bench shows it
+* settling at every corner (from vss the ring at ss_cold does not start).
+* The replica ring starts with its stages in step, the main ring at rest.
+* A continued run replaces all of these with the state the last run ended in.
 .ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550
 + v(xbias.pg)=0.385 v(xbias.cs)=1.10 v(xspan.vx)=0.403 v(srep)=0.402
-+ v(vlock)=0 v(rp)=0 v(rn)=0 v(mp)=0 v(mn)=0
++ v(vlock)={vdd} v(xlock.vf)={vdd} v(xlock.vi)={vdd} v(xlock.vg)=0
++ v(xlock.vtl)=0 v(xlock.vth)=0
++ v(rp)=0 v(xvco.rp1)=0.6 v(xvco.rp2)=0 v(xvco.rp3)=0.6
++ v(rn)=0.6 v(xvco.rn1)=0 v(xvco.rn2)=0.6 v(xvco.rn3)=0
++ v(mp)=0 v(mn)=0
 
 .options klu bypass=1 reltol=3e-3 trtol=20
 

@@ -647,3 +647,70 @@ and the fix. Figures name the bench and corner that showed them.
    `compose values 0.0 -0.2` gave one value of -0.2 (ring_range). Fix: each
    element is set on its own. `reset` also drops the save list, so every
    reset is followed by its save.
+
+10.15 Lock packets four times too small
+   The second lock's first packets assumed about 8 fF a unit capacitor; the
+   kit's 2 um x 2 um unit is about 4 fF, and the packet level sat at 0.21 V,
+   so the integrator moved at 0.25 V/us and had not settled after 6.5 us
+   (lock, tt). Fix: Cint from 5.5 to 3.6 pF and the packet level's follower
+   gate on a 1.14 V tap, vq 0.437 V at tt.
+
+10.16 Lock point still 6.5 to 15 % low
+   With comparator hysteresis, the higher packet level and a second filter
+   pole, the replica settles at 28.9 MHz (tt), 26.2 (ss_hot), 30.6 to 30.9
+   (ff_cold) and 27.4 MHz (ff_hot) against 30.97 (lock, four corners). The
+   comparator gives one edge a replica cycle at every corner (the bench
+   counts them), so chatter is not the cause. The integrator's input sits
+   about -4.9 mV off vss, which each train's charge carries with opposite
+   sign (2 Vos/vq, about 2 % at tt); a further 4 % at tt, 11.5 % at ff_hot
+   and 15 % at ss_hot does not depend on vq and is not explained. Open.
+
+10.17 Lock at ss_cold held at its clamp
+   At ss_cold the replica needs vlock of about 1.4 V on the 1.7 V supply for
+   30 MHz, above the integrator's clamp, and started from vss the ring did
+   not run at any vlock up to about 0.9 V (lock, ss_cold). The whole-circuit
+   benches therefore start the lock pre-run from the top of its range, from
+   which the lock bench settles at every corner. Open.
+
+10.18 False stall on a slowly running ring
+   With 60 ns timers the stall detector fired while the ring started slowly
+   at tt and at ss_cold, and pulled vlock from 0.81 to 0.68 V (lock, tt).
+   Fix: timers of about 250 ns with 0.3 pF capacitors, since pfet_01v8 has
+   no model at L = 32 um. One false trip remains at tt.
+
+10.19 V-to-I side loop open at code 3.5 at ss
+   At ss Itail x Rdeg is about 0.305 V, below the 0.32 V that the headroom
+   bench applies at code 3.5, so the dump side's Rdeg current reversed, its
+   sense device ran short and the side's loop saturated (headroom, ss_cold
+   -116 mV, ss_hot -154 mV). Fix: about 3.2 uA fed into each source node
+   from ptail, Ib of 0.6 uA, sense devices W = 1 um, L = 2 um; 320 to 617 mV.
+
+10.20 Main path 1.3 to 3 % below the replica
+   The off side's sense device leaked 1 to 3 uA at full steering (scratch
+   deck, five corners). Fix: the smaller Ib and sense device of 10.19, -0.44
+   to -0.87 %. The rest is the tail's channel-length modulation, and at ff
+   full steering at 0.5 V barely exceeds Itail x Rdeg.
+
+10.21 R2 search on a dc map
+   At dc, span_ref's switched-capacitor node floats to vdd, so a dc map of
+   the replica against vlock gave a meaningless tail (r2, tt). Fix: a secant
+   search in short transient runs from vdd/2, with ngspice's evaluation of
+   every branch of an if guarded against division by zero.
+
+10.22 Tuning curve bent by 6.5 % of span
+   On the resistor-coupled ring and the shared divider the curve leaves its
+   best line by 6.5 % of span at tt over the running levels (concave, with
+   the ring stopped below about 8.7 MHz) (vco_curve, tt, read from the
+   levels after the post refused). The ring's rate goes as I^0.75 to I^0.79
+   and the divider's ring-side devices are in triode at every corner
+   (headroom, -141 to -261 mV). Open.
+
+10.23 Folded divider, not kept
+   Folding the divider's ring-side output through NMOS and PMOS mirrors,
+   with pairs of W/L 1280, kept the pairs saturated at tt, ss_cold and
+   ff_cold (+68 to +242 mV) and held beta flat to about 1 % from 5 to
+   110 uA near beta 0.45, but near 0.9 beta still fell 23 to 34 %, and at
+   ff_hot the dump-side diode stopped beta below 0.59 while the lock needs
+   about 0.30, so the replica could not be brought down to 31 MHz (headroom
+   and ring_range, five corners, branch 2c-ringdiv). Not merged; the
+   design keeps the unfolded shared divider.

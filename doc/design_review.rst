@@ -485,3 +485,120 @@ ss_cold_hv, ss_cold_lowrc and ff_cold_highrc the main ring stays at 20.5 to
 same fault as ring_ceiling at ff_hot and waits on the reworked lock. The saff bench first read q falling after
 the trip at ss_hot and ss_hot_lowrc, which was its own window, not the
 latch (Design failures, section 6.7).
+
+6. Review of stages 2 and 3
+---------------------------
+
+The review of stages 2 and 3 traced the model's SNDR, the runaway at
+ff_hot, the unmeasured start-up and the CI cost to the VCO path's
+architecture, and gave it a second design: a frequency-locked range lock, a
+V-to-I whose sources follow their gates, a shared divider and a
+resistor-coupled ring. The table lists findings RV17 to RV28 as far as the
+second design's first stage (2b) covers them; RV20, RV22, RV23 and RV28
+belong to the stage that follows (2c). Runs named "helper run" were made
+with ``signoff sim signoff/adc.toml BENCH --corner C`` on the block's own
+branch, before the blocks were merged; runs named "integrated" were made on
+the merged cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run, result
+   * - RV17
+     - The stage-1 lock runs away at ff_hot and leaves start-up unmeasured;
+       a detector that samples the replica with clk reads an alias as slow.
+     - blocking
+     - Built: range_lock is a frequency-locked loop. A comparator with
+       hysteresis on the replica's phase 0 gives one packet C1 vq a replica
+       cycle, each clock gives C2 vq (15 and 31 unit capacitors), an
+       integrator with its input at vss and a two-pole filter drive vlock.
+       No alias detector, preset or hold. The old lock and its pump bench
+       are gone. Open: the lock settles 6.5 to 15 % low (Design failures,
+       section 10.16).
+     - lock, helper run on the merged cells: replica 28.9 MHz (tt), 30.0 at
+       its clamp (ss_cold), 26.2 (ss_hot), 30.6 to 30.9 (ff_cold), 27.4
+       (ff_hot); one comparator edge a replica cycle at every corner; no
+       runaway at any corner.
+   * - RV18
+     - The curve's bend, three quarters of it from the V-to-I pair, holds
+       the model at 56 dB.
+     - blocking
+     - Built: each V-to-I side's source follows its gate through a local
+       loop (sense device at a fixed Ib, inverting stage, pass device), tail
+       of four 20 uA units, Rdeg about 5 kohm a side, Ib 0.6 uA, about
+       3.2 uA fed into each source node; Cfb raised to 3.4 pF for the smaller
+       span. Open: the whole curve bends by 6.5 % of span at tt from the ring
+       and the divider (Design failures, section 10.22); the model's SNDR
+       against the deviation is not rerun yet.
+     - V-to-I alone (scratch dc sweep, 15 to 88 % of its range): +0.005 /
+       -0.013 % of tail at tt, at most 0.135 % at ff_hot, against +0.57 /
+       -1.06 % before. vco_curve prints curve_dev_pct and a row holds it
+       at 1.0 %; no corner gave the figure yet (vco_curve, helper run).
+   * - RV19
+     - The ring couples its halves by latches and stops at low current.
+     - blocking
+     - Built: feed-forward res_high_po coupling (131 kohm at tt) from the
+       other half's previous node, 128 fF MIM a node, pfet_01v8_lvt W = 4
+       L = 1 and nfet_01v8_lvt W = 2 L = 0.5. Three attempts recorded
+       (Design failures, section 10); none spans codes 0.4 to 3.9 at every
+       corner: the running window is about 10:1 and moves 1.6 times between
+       ss and ff. The resistor coupling stays, since the latch ring stopped
+       below code 3.3 at ff_hot.
+     - ring_range, helper run on the 80 uA V-to-I: lowest steady code 2.13
+       (tt), 0.73 (ss_cold), 0.78 (ss_hot), 3.89 (ff_cold), 1.01 (ff_hot)
+       against 0.4; the ring alone from an ideal feed runs tt 4.1 to 47,
+       ss_cold 3.5 to 32.5, ss_hot 3.2 to 40.5, ff_cold 6.0 to 54.8, ff_hot
+       5.7 to 61.5 MHz.
+   * - RV21
+     - The drawn core is too large and slow.
+     - serious
+     - Not started in this stage. The drawn core is the first design's, so
+       signoff/core.toml's LVS, extraction and rows stand in the pending
+       list until it is redrawn.
+     - make core: LVS fails on the unlabelled ports rp, rn, mp and mn.
+   * - RV24
+     - The lock's time constant is fixed by its packet step, and the same
+       acquisition would have to fit every whole-circuit run.
+     - blocking
+     - Built: the lock has its own bench and rows (lock_acquire at most
+       6 us, lock_ripple at most 0.5 %). Every whole-circuit bench (dc,
+       ring, testmode, the characterisation's curve) first runs the replica
+       path and lock alone at the corner (benches/prelock.sp through
+       tools/prelock.tcl) until vlock moves less than 2 mV over 31 clocks,
+       and starts from that state; no lock point is typed in. The start-up
+       row is read on the bias and span_ref currents alone.
+     - startup, integrated, tt: 1.41 us (met). Lock pre-run, integrated,
+       tt: settled in 3 us. Ripple read by hand from the lock bench: 0.40
+       to 3.0 % (ff_cold), 0.76 to 1.27 % (ff_hot) against 0.5 %; the rows
+       are not measured, because the lock never enters its window.
+   * - RV25
+     - A resistor-coupled ring can latch at high current, and a latched
+       replica would hold vlock at its rail.
+     - blocking
+     - Built: a stall detector (two timers of about 250 ns, emptied by
+       opposite levels of the comparator) discharges the integrator once
+       when vlock is in its upper range. The replica does latch at the whole
+       tail at ff_cold (and at tt and ss_cold behind the folded divider).
+     - lock, latched start (vlock at vdd, ring given a latched .ic):
+       recovers at tt, ss_cold, ss_hot, ff_cold and ff_hot (helper run).
+   * - RV26
+     - Main and replica paths matched only to 6 to 8 % sigma.
+     - blocking
+     - Built: one level shift and one ring-side gate string serve both
+       dividers; R2 (benches/r2.sp) finds each sample's replica at 31 MHz by
+       a bounded secant search and tables each block's share.
+     - r2, 30 samples at tt (helper run): main ring 30.52 to 31.18 MHz
+       (limit 32), ratio sigma 0.55 %: tails 0.85 %, V-to-I follower bias
+       0.30 %, divider 0.55 %, rings 0.21 %; 26 to 37 CPU-s a sample.
+   * - RV27
+     - Strong inversion over codes 0.4 to 3.9 does not fit 1.0 V at ss_cold.
+     - serious
+     - Open: R gm at code 3.9 is 24.9 (ss_cold) and 10.2 (ff_hot), far
+       outside the small-signal window; code 0.4 is not reached; the ring
+       node at code 3.9 at ss_cold is 1.089 V.
+     - ring_range, helper run (figures as in RV19).

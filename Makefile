@@ -13,7 +13,8 @@ MODEL_TT := build/model_tt
 
 .PHONY: all test unit signoff cost typical corners testmode testmode-exit tm-smoke core model-sndr plots \
         review review-dr1 review-dr3 review-dr4 review-dr5 review-dr6 \
-        review-dr7 review-dr9 review-dr2 crossed clean layout core-picture
+        review-dr7 review-dr9 review-dr2 review-rv18 review-rv19 review-rv24 review-rv26 \
+        crossed clean layout core-picture
 
 all: test
 
@@ -105,7 +106,8 @@ plots:
 # ---------------------------------------------------------------- design review runs
 # Each writes its figures under build/signoff/adc.sim.BENCH; the results are
 # recorded in the design review document.
-review: review-dr1 review-dr2 review-dr3 review-dr4 review-dr5 review-dr6 review-dr7 review-dr9
+review: review-dr1 review-dr2 review-dr3 review-dr4 review-dr5 review-dr6 review-dr7 review-dr9 \
+        review-rv18 review-rv19 review-rv24 review-rv26
 
 review-dr1:
 	$(SIM) headroom
@@ -134,12 +136,25 @@ review-dr9:
 	$(SIM) dc --corner tt,ss_cold --at vin=-0.48,0.48 --out build/review/dr9_full_scale
 	$(SIM) dc --corner tt,ss_cold --at overload=1 --out build/review/dr9_overload
 
+# The second VCO design's own benches, which rows of signoff/adc.toml also read
+review-rv18:
+	$(SIM) vco_curve headroom
+
+review-rv19:
+	$(SIM) ring_range
+
+review-rv24:
+	$(SIM) lock
+
+review-rv26:
+	$(SIM) r2 --corner tt --samples 30 -j 2
+
 # Each block's shortest bench at the crossed corners of review/crossed.toml,
 # outside CI; the figures are read from build/crossed.
 CROSSED := ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc
 
 crossed:
-	@for bench in bias headroom ota_loop stability noise dac_unit span saff ring; do \
+	@for bench in bias headroom ota_loop stability noise dac_unit span saff ring lock ring_range; do \
 	  signoff sim review/crossed.toml $$bench --corner $(CROSSED) --out build/crossed/$$bench || exit 1; \
 	done
 

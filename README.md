@@ -283,8 +283,15 @@ risers of ring stages 1 and 2 in the script; core_phase_step catches it at
 every corner (step errors 0.53 to 4.00). The extraction puts about 65 fF of
 wiring on each ring node against the 2 fF estimate of the schematic, so the
 drawn ring runs 15.9 MHz at tt where the schematic runs 28.0 MHz
-(core_phase, tt, extracted against schematic). Until a more compact ring is
-drawn, signoff/adc.toml keeps simulating the schematic of vco_core.
+(core_phase, tt, extracted against schematic).
+
+The drawing and the figures above are of the first design of the VCO path.
+The second design (frequency lock, linear V-to-I, shared divider,
+resistor-coupled ring, phase 0 of both rings brought out) is not drawn yet,
+so `make core` now fails LVS on the unlabelled ports rp, rn, mp and mn, and
+the core's extraction, rows and planted fault stand in signoff/pending
+until the core is redrawn. signoff/adc.toml simulates the schematic of
+vco_core.
 
 ## 6. Simulation cost
 
@@ -338,21 +345,15 @@ signoff/pending lists every row that is not met at every corner, with its
 best figure, and every part of the specification not built yet. CI prints
 it after `signoff run`.
 
-The largest open item is still the range lock. It must recover from every
-start at every corner, detect an alias on the replica's own edges, and
-acquire from a preset in about 50 clocks, so that every bench can start
-from that preset rather than from the tt lock point. Three reworks were
-built and none landed (Design failures, sections 2.3 and 2.7 to 2.11). The
-last recovers from vlock at vdd at tt and ff_cold, but acquires slowly at
-the ss corners, runs away at ff_hot, and adds 285 devices to every
-whole-circuit run, more than CI's budget can carry. The ring itself stops
-below about 5 uA at ff_hot (section 4.7), and at ss_cold the loop does not
-convert -0.48 V. The drawn vco_core passes its own sign-off, but its ring
-nodes carry about 65 fF of wiring and run 43 % slower than the schematic,
-so the whole-circuit rows still simulate the schematic.
-
-Every part of the specification is now built. The model reads its SNDR
-below 66 dB at every corner where it runs, from the tuning curve's bend at
-the lock point (Design failures, section 8.9), its DAC characterisation
-needs a tighter tolerance (section 8.8), and CI costs more than its budget
-of 180 CPU-minutes (section 6).
+The second design of the VCO path is built but not closed. The frequency
+lock cannot alias and recovers from every start, a latched replica
+included, but it settles the replica 6.5 to 15 % below 30.97 MHz at tt,
+ss_hot and ff_hot, for a cause not yet found beyond the integrator's
+offset (Design failures, section 10.16), and at ss_cold it holds the
+replica at 30 MHz with its integrator at the clamp. The resistor-coupled
+ring runs over a window of about 10:1 that moves 1.6 times between the ss
+and ff corners, so no corner reaches code 0.4, and with the shared divider
+in triode and the ring's rate going as about I^0.77 the tuning curve bends
+by 6.5 % of span at tt against 1.0 %. The model's characterisation (RV20),
+the corner rows on the second design and the CI budget are the next stage,
+and the redrawn core after it.

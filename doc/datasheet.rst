@@ -18,11 +18,13 @@ ring's rotation scrambles the units.
 The design rests on residue suppression. The ring's tuning-curve
 nonlinearity enters the loop after the first integrator and reaches the
 output divided by that integrator's gain at the signal frequency,
-a/(2 pi f T). With the loop coefficient a = 0.941 (vco_curve, tt, Cfb
-2.25 pF) this is 39.6 dB at 101 kHz. The tuning curve bends by 0.548 % of
-span over codes 0.9 to 3.1 with the range lock forced to a 31 MHz replica
-(vco_curve, tt), and by 1.26 % with the lock running at its own point
-(model characterisation, tt), against a budget of 0.5 %.
+a/(2 pi f T), about 37 dB at 101 kHz for a = 0.735 (model, tt, CI's run of
+4c839c4). The second design of the VCO path makes the V-to-I itself linear
+to 0.013 % of its tail at tt (each side's source follows its gate through a
+local loop), but the whole tuning curve now bends by about 6.5 % of span
+at tt, from the resistor-coupled ring's rate (about I^0.77) and the shared
+divider's ring-side devices in triode, against a budget of 1.0 % over
+codes 0.5 to 3.5 (Design failures, section 10.22).
 
 The DC transfer is set by current balance at the virtual grounds and is a
 resistor ratio:
@@ -31,9 +33,10 @@ resistor ratio:
 
 with Rin = 8 kohm, Rs the 100 ohm source and Vref = 0.5 V, so one code is
 0.316 V and full scale (+-0.5 V differential about 0.9 V) spans codes 0.42
-to 3.58. A range lock holds the ring below half the clock rate by a
-replica path, and span_ref sets the V-to-I span with a switched-capacitor
-resistor, so that a is a capacitor ratio.
+to 3.58. A frequency-locked range lock holds a replica path at fclk x
+15/31 = 30.97 MHz, and the main divider copies its ratio, so the ring
+stays below half the clock rate; span_ref sets the V-to-I span with a
+switched-capacitor resistor, so that a is a capacitor ratio.
 
 Every figure below names its view: schematic (transistors with estimated
 wire loads), extracted (the drawn vco_core), or model (the real-number
@@ -409,11 +412,15 @@ iteration and point counts do not.
 11. Open items
 --------------
 
-The range lock is the principal open item: it sits outside its window at
-every corner and runs away at ff_hot, which leaves startup unmeasured and
-dc_transfer, ring_ceiling, testmode_kvco, sndr and agreement unmet there.
-The model's SNDR is below 66 dB at every corner measured, from the tuning
-curve's bend, and the characterisation's DAC deck needs a tighter
-tolerance. The drawn core's wiring keeps
-the whole circuit on the schematic core. signoff/pending lists every open
-row with its best figure.
+The second design of the VCO path (frequency lock, linear V-to-I, shared
+divider, resistor-coupled ring) is built and converts at every corner on the
+schematic (dc_transfer within 2.97 mV, ring_ceiling at most 30.0 MHz,
+agreement within 4.64 mV, CI's run of 4c839c4). Its lock settles the
+replica below its window at every corner but ff_cold, its ring does not run
+down to code 0.4 at any corner, and its tuning curve bends by about 6.5 %
+of span, so the model's SNDR is 42.5 to 59.2 dB. Start-up is unmeasured at
+ss_cold and the test-mode error misses at ff_cold and ff_hot. Figures in
+sections 4 to 10 that name no run of 4c839c4 are of the first design. The
+drawn core is the first design's and fails LVS against the second. CI costs
+about 436 CPU-minutes against 180. signoff/pending lists every open row
+with its best figure.

@@ -523,7 +523,10 @@ the merged cells.
      - lock, helper run on the merged cells: replica 28.9 MHz (tt), 30.0 at
        its clamp (ss_cold), 26.2 (ss_hot), 30.6 to 30.9 (ff_cold), 27.4
        (ff_hot); one comparator edge a replica cycle at every corner; no
-       runaway at any corner.
+       runaway at any corner. CI's run of 4c839c4: dc_transfer within
+       2.97 mV, ring_ceiling 26.4 to 30.0 MHz and agreement within 4.64 mV
+       at all five corners, ff_hot included; lock_acquire and lock_ripple
+       not measured (the replica never enters its window).
    * - RV18
      - The curve's bend, three quarters of it from the V-to-I pair, holds
        the model at 56 dB.
@@ -549,11 +552,12 @@ the merged cells.
        corner: the running window is about 10:1 and moves 1.6 times between
        ss and ff. The resistor coupling stays, since the latch ring stopped
        below code 3.3 at ff_hot.
-     - ring_range, helper run on the 80 uA V-to-I: lowest steady code 2.13
-       (tt), 0.73 (ss_cold), 0.78 (ss_hot), 3.89 (ff_cold), 1.01 (ff_hot)
-       against 0.4; the ring alone from an ideal feed runs tt 4.1 to 47,
+     - ring_range, CI's run of 4c839c4: lowest steady code 2.19 (tt), 1.34
+       (ss_cold), 0.74 (ss_hot), 3.88 (ff_cold), 2.26 (ff_hot) against 0.4;
+       the replica at the whole tail runs at every corner but ff_cold, where
+       it latches. The ring alone from an ideal feed runs tt 4.1 to 47,
        ss_cold 3.5 to 32.5, ss_hot 3.2 to 40.5, ff_cold 6.0 to 54.8, ff_hot
-       5.7 to 61.5 MHz.
+       5.7 to 61.5 MHz (helper run).
    * - RV21
      - The drawn core is too large and slow.
      - serious
@@ -572,8 +576,10 @@ the merged cells.
        tools/prelock.tcl) until vlock moves less than 2 mV over 31 clocks,
        and starts from that state; no lock point is typed in. The start-up
        row is read on the bias and span_ref currents alone.
-     - startup, integrated, tt: 1.41 us (met). Lock pre-run, integrated,
-       tt: settled in 3 us. Ripple read by hand from the lock bench: 0.40
+     - startup, CI's run of 4c839c4: 1.41 (tt), 1.17 (ss_hot), 1.40
+       (ff_cold), 0.54 us (ff_hot); at ss_cold the bias current is still
+       moving at the end of the record. Lock pre-run: settled in 3 to 4 us,
+       7 us at ss_cold. Ripple read by hand from the lock bench: 0.40
        to 3.0 % (ff_cold), 0.76 to 1.27 % (ff_hot) against 0.5 %; the rows
        are not measured, because the lock never enters its window.
    * - RV25
@@ -592,13 +598,14 @@ the merged cells.
      - Built: one level shift and one ring-side gate string serve both
        dividers; R2 (benches/r2.sp) finds each sample's replica at 31 MHz by
        a bounded secant search and tables each block's share.
-     - r2, 30 samples at tt (helper run): main ring 30.52 to 31.18 MHz
-       (limit 32), ratio sigma 0.55 %: tails 0.85 %, V-to-I follower bias
-       0.30 %, divider 0.55 %, rings 0.21 %; 26 to 37 CPU-s a sample.
+     - r2, 30 samples at tt, CI's run of 4c839c4: main ring 30.52 to
+       31.18 MHz (limit 32), row ceiling_mismatch met; ratio sigma 0.55 %:
+       tails 0.85 %, V-to-I follower bias 0.30 %, divider 0.55 %, rings
+       0.21 % (helper run); 24 to 35 CPU-s a sample.
    * - RV27
      - Strong inversion over codes 0.4 to 3.9 does not fit 1.0 V at ss_cold.
      - serious
-     - Open: R gm at code 3.9 is 24.9 (ss_cold) and 10.2 (ff_hot), far
-       outside the small-signal window; code 0.4 is not reached; the ring
-       node at code 3.9 at ss_cold is 1.089 V.
-     - ring_range, helper run (figures as in RV19).
+     - Open: R gm of a stage at the top of the range is 24.4 (ss_cold) and
+       10.0 (ff_hot), far outside the small-signal window; code 0.4 is not
+       reached; the ring node at code 3.82 at ss_cold is 1.084 V.
+     - ring_range, CI's run of 4c839c4.

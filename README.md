@@ -93,81 +93,70 @@ level (case R1).
 ## 2. Results
 
 The transistor rows come from the schematic with estimated wire loads: the
-drawn vco_core is signed off alone (section 5) but is not yet simulated in
-the whole circuit. The model rows come from the real-number model with the
-block parameters that the model bench and the dc bench characterise at the
-same corner. Every figure was read from `make test` on a clean clone of
-commit 7d6f66d (CI's own run, `signoff run signoff/adc.toml`, which ended
-with SIGNOFF OPEN), and `signoff sim signoff/adc.toml BENCH --corner C`
-repeats any of them. The table gives each row at each corner.
+drawn vco_core is of the first design and is not simulated in the whole
+circuit (section 5). The model rows come from the real-number model with
+the block parameters that the model bench and the dc bench characterise at
+the same corner. Every figure was read from `bash .ci/run` on a clean clone
+of commit 4c839c4 with an empty HOME (CI's run of 4c839c4 below), and
+`signoff sim signoff/adc.toml BENCH --corner C` repeats any of them. That
+run ended with SIGNOFF FAIL on adc.toml, because its pending list did not
+yet hold startup and testmode_kvco and still held ceiling_mismatch, which
+was met; the list was corrected after it, with no change to the design.
+The table gives each row at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 1.74 / 1.74 | | | | | dc, schematic | met |
-| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 1.74 / 1.74 | 0.54 / 2.97 | 2.20 / 0.92 | 1.29 / 0.83 | 13.5 / 391.9 | dc, schematic | missed at ff_hot; schematic only |
-| dc_mismatch (mV, worst of 30) | at most 10 | 6.90 (sample 17) | | | | | offset, schematic | met |
-| noise (uVrms, .noise estimate) | at most 50 | 41.1 | 41.4 | 48.3 | 36.1 | 41.3 | noise, schematic | met |
-| power (mW, -0.25 / +0.25 V) | at most 2.8 | 1.45 / 1.46 | | | | | dc, schematic | met |
-| pm_integrator (deg) | at least 55 | 72.7 | 63.6 | 74.1 | 69.4 | 64.1 | stability, schematic | met |
-| pm_common_mode (deg) | at least 45 | 72.4 | 79.2 | 75.6 | 68.9 | 68.2 | stability, schematic | met |
-| pm_bias (deg) | at least 45 | 55.1 | 48.7 | 60.2 | 51.5 | 63.4 | stability, schematic | met |
-| startup (us) | at most 2 | not measured | not measured | not measured | not measured | not measured | startup, schematic | missed |
-| ring_ceiling (MHz, main at full steering) | at most 32 | 30.3 | 21.8 | 28.7 | 30.0 | 73.9 | ring, schematic | missed at ff_hot |
-| testmode_kvco (%) | at most 3 | 0.17 | 1.19 | 0.08 | 0.13 | 107.3 | testmode, schematic | missed at ff_hot; schematic only |
-| sndr (dB, -3 dBFS, 101.6 kHz) | at least 66 | 56.4 | 44.0 | 54.5 | 45.4 | not measured | model | missed |
-| sndr_stretch (dB) | at least 70, stretch | 56.4 | | | | | model | missed, gates nothing |
-| agreement (mV, -0.25 / +0.25 V) | at most 5 | 3.88 / 1.67 | 2.51 / 0.38 | 4.94 / 0.76 | 1.75 / 0.46 | not measured | dc, model against schematic | missed at ff_hot |
-| model_replica (MHz, project's row) | 30.4 to 31.8 | 30.24 | 26.42 | 29.31 | 29.97 | not measured | model | missed |
-| model_a (project's row) | 0.8 to 1.05 | 0.900 | 0.837 | 0.714 | 1.027 | not measured | model | missed at ss_hot and ff_hot |
-| logic_bench (failures) | 0 | 0 | | | | | logic, RTL around the model | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | | | reset, RTL | met |
-| route_violations | 0 | 0 | | | | | flow, routed | met |
-| setup slack, slow / fast (ns) | at least 0 | 3.52 / 8.60 | | | | | flow, routed | met |
-| hold slack, slow / fast (ns) | at least 0 | 0.583 / 0.139 | | | | | flow, routed | met |
+| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 1.15 / 1.76 | | | | | dc, schematic | met |
+| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 1.15 / 1.76 | 2.06 / 2.97 | 1.82 / 2.52 | 0.31 / 0.46 | 2.58 / 1.45 | dc, schematic | met on the schematic |
+| dc_mismatch (mV, worst of 30) | at most 10 | 6.90 | | | | | offset, schematic | met |
+| noise (uVrms, .noise estimate) | at most 50 | 41.1 | 41.5 | 48.4 | 36.2 | 41.4 | noise, schematic | met |
+| power (mW, -0.25 / +0.25 V) | at most 2.8 | 2.10 / 2.13 | | | | | dc, schematic | met |
+| pm_integrator (deg) | at least 55 | 68.1 | 59.1 | 69.6 | 64.7 | 59.7 | stability, schematic | met |
+| pm_common_mode (deg) | at least 45 | 72.4 | 79.1 | 75.6 | 68.8 | 68.3 | stability, schematic | met |
+| pm_bias (deg) | at least 45 | 58.4 | 50.9 | 62.6 | 54.9 | 63.4 | stability, schematic | met |
+| startup (us) | at most 2 | 1.41 | not measured | 1.17 | 1.40 | 0.54 | startup, schematic | missed at ss_cold |
+| ring_ceiling (MHz, main at full steering) | at most 32 | 28.96 | 29.90 | 26.42 | 30.01 | 26.84 | ring, schematic | met |
+| testmode_kvco (%) | at most 3 | 0.45 | 0.12 | 0.18 | 99.9 | 4.99 | testmode, schematic | missed at ff_cold and ff_hot |
+| sndr (dB, -3 dBFS, 101.6 kHz) | at least 66 | 47.8 | 59.2 | 42.5 | 50.5 | 48.0 | model | missed |
+| sndr_stretch (dB) | at least 70, stretch | 47.8 | | | | | model | missed, gates nothing |
+| agreement (mV, -0.25 / +0.25 V) | at most 5 | 0.91 / 1.60 | 1.14 / 0.23 | 4.41 / 0.84 | 0.00 / 0.23 | 4.64 / 0.84 | dc, model against schematic | met |
+| model_replica (MHz, project's row) | 30.4 to 31.8 | 28.87 | 29.79 | 26.38 | 30.28 | 27.37 | model | missed |
+| model_a (project's row) | 0.8 to 1.05 | 0.735 | 0.945 | 0.740 | 0.820 | 0.594 | model | missed at tt, ss_hot and ff_hot |
+| lock_acquire (us, project's row) | at most 6 | not measured | not measured | not measured | not measured | not measured | lock, schematic | missed |
+| lock_ripple (%, project's row) | at most 0.5 | not measured | not measured | not measured | not measured | not measured | lock, schematic | missed |
+| ring_lowest_code (project's row) | at most 0.4 | 2.19 | 1.34 | 0.74 | 3.88 | 2.26 | ring_range, schematic | missed |
+| ceiling_mismatch (MHz, 30 samples, project's row) | at most 32 | 30.52 to 31.18 | | | | | r2, schematic | met |
+| curve_deviation (%, project's row) | at most 1.0 | not measured | not measured | not measured | not measured | not measured | vco_curve, schematic | missed |
+| logic_bench, logic_reset, route_violations, slack | | as in CI's run of 7d6f66d | | | | | logic, reset, flow | met |
 
-The misses at ff_hot share one cause: the dc, ring, testmode and model
-benches start the stage-1 range lock from the tt lock point, which aliases
-there, and the lock runs away. The model bench's characterisation then
-finds the ring stopped below code 0.9 and stops, so the model rows and
-agreement have no value at ff_hot. The start-up bench reads each quantity
-once a clock and checks the replica's window at the end of the record, and
-the stage-1 lock, which climbs from zero at its small step, leaves the
-replica outside its window at every corner, so no corner is measured.
-Three reworked locks that answer both did not land (Design failures,
-sections 2.3 and 2.7 to 2.11), and signoff/pending carries both.
+The second design of the VCO path brings dc_transfer, ring_ceiling and
+agreement inside their limits at every corner on the schematic, where the
+stage-1 lock ran away at ff_hot. Every whole-circuit bench (dc, ring,
+testmode and the characterisation's curve deck) first runs the replica
+path and lock alone at the corner from the top of the lock's range
+(benches/prelock.sp, tools/prelock.tcl) until vlock moves less than 2 mV
+over 31 clocks, which took 3 to 4 us and 7 us at ss_cold, and starts the whole circuit from
+that state, so no lock point is typed into a bench. The lock settles the
+replica at 29.18 (tt), 30.13 (ss_cold), 26.72 (ss_hot), 30.05 (ff_cold)
+and 27.26 MHz (ff_hot) in that pre-run, below its window at every corner
+but ff_cold (Design failures, section 10.16), which is why the lock's rows,
+model_replica and model_a miss. The start-up row is read on the bias and
+span_ref currents alone; at ss_cold the bias current is still moving at
+the end of the record. The test-mode error at ff_cold and ff_hot is not
+traced yet.
 
-The model's SNDR is below 66 dB at every corner where it runs. At tt the
-corner's own parameters give 56.4 dB against 71.4 dB with the design's
-nominal values. The characterisation reads the DAC's fall edge 44 ps
-after its rise, which its deck's loose tolerances cause (a tighter run of
-the same deck reads 2 ps or less), and without it the model reads 58.6 dB;
-a straight tuning curve as well gives 66.9 dB (Design failures, sections
-8.8 and 8.9). The tuning curve's bend with the lock running at its own
-point (1.26 to 2.25 % INL) is the cause, and the tuning-curve INL budget
-carries it.
+The model's SNDR falls to 42.5 to 59.2 dB, because the second design's
+tuning curve bends more than the first's: the resistor-coupled ring's rate
+goes as about I^0.77 and the shared divider's ring-side devices are in
+triode (Design failures, section 10.22). The V-to-I alone is linear to
+0.013 % of its tail at tt. R2 holds the main ring at 30.52 to 31.18 MHz in
+30 fixed-seed samples with the replica found at 31 MHz in each, the ratio's
+sigma 0.55 % (tails 0.85 %, V-to-I follower bias 0.30 %, divider 0.55 %,
+rings 0.21 %, r2 run on the block's branch).
 
-The model (model/adc_model.sv, Icarus at 32 steps a clock) takes every
-parameter from block runs at the same corner: tools/characterise.tcl runs
-three decks through the corner's header and the listed cells (the tuning
-curve at 17 levels with bias, span_ref, the range lock and the replica
-running, each DAC unit's currents and charge-equivalent edges, and the
-integrator's Rin, Cfb, virtual-ground capacitance, OTA gain, bandwidth,
-offset and .noise density) and writes a parameter file that the model
-reads. The model bench then runs a -3 dBFS tone, and the dc bench runs the
-model at its own input for agreement. The datasheet (section 5) gives the
-characterisation at each corner.
-
-Three planted faults run in CI, each a patch applied to a copy. With the
-DAC's outputs wired to the wrong virtual grounds (dac_polarity) the whole
-circuit reads 304.9 and 382.8 mV off (function_tt). With the DAC unit
-source typed 11.8 um wide against the 10.8 um of the nbias device that it
-copies (unit_width), every unit carries about 9 % more than Iu, which the
-characterisation carries into the model, and dc_mismatch reads 18.3 to
-25.6 mV. The model's own rows (sndr, agreement) cannot catch a fault while
-they miss without one. The logic fault is described in section 4.
-
-Block figures from the review runs (Design review, sections 3 to 5) are
-given in the next table, each from the schematic.
+Block figures from the review runs of the first design are in the next
+table; they are of the schematic, and the rows named there were not rerun
+on the second design unless the table above gives them.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -300,44 +289,39 @@ transient deck prints its own CPU time (cpu_seconds) with its Newton
 iterations and time points, and each command bench prints the CPU time of
 itself and its simulators, also when it fails. After `signoff run` the
 Makefile prints the table of every run with `tools/cost.tcl`, and .ci/run
-ends with the shell's `times`. The figures below are read from CI's own log
-of `make test` on a clean clone of commit 7d6f66d, on this machine kind
-with 8 cores and one ngspice thread a run. The table gives the CPU-minutes
-of each run at each corner; dc and model include the characterisation of
-the blocks at the corner (about 1.2 to 2.5 CPU-minutes a run).
+ends with the shell's `times`. The figures below are read from the run
+folders of CI's run of 4c839c4 (`bash .ci/run` on a clean clone, 8 cores,
+one ngspice thread a run). dc, ring and testmode include the lock pre-run
+(about 3 CPU-minutes, 7 us of replica path at ss_cold), and dc and model
+the characterisation of the blocks at the corner. The table gives the
+CPU-minutes of each run at each corner.
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|---|
-| dc, -0.25 V | 0.5 us pre-roll and 161 clocks (3.0 us), then the characterisation and the model | 10.35 | 10.71 | 9.12 | 14.96 | 9.41 | 54.5 |
-| dc, +0.25 V | as above | 10.14 | 11.19 | 9.47 | 15.61 | 8.98 | 55.4 |
-| testmode | 9.75 us | 12.12 | 13.32 | 11.83 | 23.73 | 12.63 | 73.6 |
-| startup | 1 us ramp and 3.3 us | 4.20 | 4.77 | 3.65 | 6.15 | 4.00 | 22.8 |
-| model | characterisation (1.25 us of curve), 9216 model clocks | 2.30 | 2.05 | 2.05 | 3.59 | 2.18 | 12.2 |
-| ring | 2 us | 2.23 | 2.15 | 2.02 | 3.35 | 1.65 | 11.4 |
-| planted fault dac_polarity, dc at tt | two runs | 7.65 / 7.70 | | | | | 15.4 |
-| flow (stock OpenROAD flow, no corners) | | 3.76 | | | | | 3.8 |
-| logic, reset, planted fault shift_order | Icarus | 0.16, 0.01, 0.15 | | | | | 0.3 |
-| core_phase, extracted vco_core (core.toml) | 64 samples | 0.72 | 0.65 | 0.70 | 0.73 | 0.70 | 3.5 |
-| planted layout fault, core_phase | as above | 0.83 | 0.72 | 0.80 | 0.83 | 0.83 | 4.0 |
-| offset (30 samples, and the unit_width fault), noise, stability, DRC, LVS, extraction | operating point, AC, layout checks | untimed | | | | | |
+| dc, -0.25 V | lock pre-run, 0.5 us pre-roll and 161 clocks, then the characterisation and the model | 13.13 | 19.25 | 13.24 | 16.90 | 11.44 | 74.0 |
+| dc, +0.25 V | as above | 13.68 | 19.86 | 13.56 | 18.03 | 11.62 | 76.8 |
+| testmode | lock pre-run, 9.75 us | 16.12 | 20.20 | 15.07 | 19.22 | 13.92 | 84.5 |
+| ring | lock pre-run, 1.4 us | 5.56 | 10.63 | 6.18 | 5.42 | 4.50 | 32.3 |
+| model | lock pre-run, characterisation, 9216 model clocks | 6.77 | 11.16 | 6.96 | 6.96 | 5.08 | 36.9 |
+| lock | three replica paths and locks, 4.5 us | 6.93 | 8.25 | 5.98 | 9.05 | 7.63 | 37.9 |
+| vco_curve | replica search, 17 levels | 6.92 | 7.45 | 6.27 | 10.62 | 7.27 | 38.5 |
+| ring_range | replica search, levels from rest, whole tail | 3.58 | 4.12 | 4.38 | 3.43 | 3.37 | 18.9 |
+| startup | 1 us ramp and 3.3 us | 3.02 | 3.67 | 2.83 | 3.60 | 3.13 | 16.2 |
+| r2, 30 samples at tt | replica search, both paths at full steering | 0.40 to 0.58 a sample | | | | | 15.0 |
+| flow (stock OpenROAD flow, no corners) | | 4.36 | | | | | 4.4 |
+| logic, reset | Icarus | 0.11, 0.01 | | | | | 0.1 |
+| planted faults (dac_polarity: dc twice at tt; unit_width: offset; shift_order: logic) | | not tabled | | | | | |
+| offset (30 samples), noise, stability, DRC, LVS | operating point, AC, layout checks | untimed | | | | | |
 
-The timed runs add up to 256.9 CPU-minutes, and the whole of CI took 261.0
-CPU-minutes (user and system time from `times`) and 56 minutes of wall
-time on 8 cores, against a budget of 180, so the budget is missed by 81
-CPU-minutes. Nine runs exceed the 12-minute limit of one run: testmode at
-every corner but ss_hot (23.7 at ff_cold) and dc at ff_cold (15.0 and
-15.6). On a 2-core machine CI would not finish inside its 120 minutes.
-The same simulations, with the same iteration and point counts, cost 232
-CPU-minutes in CI's run of the commit before (0806d6b, which stopped at the
-cost table on a failed model run that printed no CPU time), and the
-stage-2 part of them cost 175.2 CPU-minutes in CI's run of 8ea6bf7, so the
-CPU time of one run moves by up to 40 % with the load on the host (Design
-failures, section 6.11); the iteration and point counts do not. Stage 3
-added about 50 CPU-minutes at this load: the characterisation in each of
-the ten dc runs and the two dc runs of the dac_polarity fault, the model
-bench at five corners, and the flow. The ff_cold runs cost most because
-the kit's dfxtp_1 and the DAC's switching double the Newton iterations
-there (Design failures, section 6.8). signoff/pending carries the budget.
+The timed runs of the specification check add up to about 436
+CPU-minutes, and the specification check took 61 minutes of wall time on
+8 cores, against a budget of 180 CPU-minutes for the whole of CI. Thirteen
+runs exceed the 12-minute limit of one run: dc at every corner but ff_hot,
+and testmode at every corner. The lock pre-run adds about 3 CPU-minutes to
+each of the 20 whole-circuit runs, and the second design's own benches
+(lock, vco_curve, ring_range, r2) add about 110. The first design's CI took
+261 CPU-minutes in CI's run of 7d6f66d. Cutting this is the next stage's
+work (design review RV23 and RV28); signoff/pending carries the budget.
 
 ## 7. Open items
 

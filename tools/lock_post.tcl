@@ -20,7 +20,7 @@ namespace eval lock {
 # next. A crossing counts only after the phase has been below -hysteresis,
 # so small wiggles of a stopped ring or near an edge add no cycle. The
 # stretch after the last crossing counts as a cycle too, so a replica that
-# stops reads as slow rather than as its last rate. The lead stretch before
+# stops reads as slow rather than as its last rate. The stretch ahead of
 # the first crossing counts for the entry but not as a rate.
 proc lock::rising_crossings {times values} {
     variable hysteresis

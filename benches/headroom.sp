@@ -174,8 +174,13 @@ foreach reading mid top
     let vtoi_min_sat_mv = min(vtoi_min_sat_mv, margin_mv)
   end
 
-  foreach device xmrm xmrr xmdm xmdr
+  foreach device xmrm xmrr xmdm xmdr xpom xpor
     let margin_mv = 1000*(abs(@m.xdiv.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdiv.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    echo "sat_divider_{$reading}_{$device}_mv = $&margin_mv"
+    let divider_min_sat_mv = min(divider_min_sat_mv, margin_mv)
+  end
+  foreach device xnmm xnmr
+    let margin_mv = 1000*(@m.xdiv.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdiv.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     echo "sat_divider_{$reading}_{$device}_mv = $&margin_mv"
     let divider_min_sat_mv = min(divider_min_sat_mv, margin_mv)
   end
@@ -202,11 +207,11 @@ print vtoi_min_sat_mv divider_min_sat_mv
 
 * ---------------------------------------------------------------- ring current range
 * The replica path over vlock from vss to vdd: the whole tail and the share
-* of it that the divider can put into the ring.
+* of it that the divider can put into the ring, its 5/4 fold included.
 alter vtm = 0
-save all @m.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xvrep.xpb.msky130_fd_pr__pfet_01v8_lvt[id]
+save all @m.xdiv.xpor.msky130_fd_pr__pfet_01v8_lvt[id] @m.xvrep.xpb.msky130_fd_pr__pfet_01v8_lvt[id]
 dc vlk 0 $&vdd_cs 0.02
-let iring_ua  = 1e6*abs(@m.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id])
+let iring_ua  = 1e6*abs(@m.xdiv.xpor.msky130_fd_pr__pfet_01v8_lvt[id])
 let irep_ua   = 1e6*abs(@m.xvrep.xpb.msky130_fd_pr__pfet_01v8_lvt[id])
 let beta      = iring_ua/irep_ua
 let beta_min  = vecmin(beta)

@@ -113,8 +113,8 @@ set num_threads=1
 save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 v(xvco.vmain) v(xvco.vrep)
 + v(vr) v(nbias) v(ncas) v(pbias) v(vocm) v(xbias.pg) v(xbias.cs)
 + v(xspan.vx) v(srep) v(ptail) v(xspan.og)
-+ @m.xvco.xdiv.xmrm.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xvco.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xvco.xdiv.xpom.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xvco.xdiv.xpor.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xgm.xpp0.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xgm.xnp0.msky130_fd_pr__nfet_01v8_lvt[gm]
 
 * Crossings are read at +-40 mV of each differential phase, so a ring resting
@@ -191,8 +191,8 @@ while search < 4
   save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 v(xvco.vmain) v(xvco.vrep)
   + v(vr) v(nbias) v(ncas) v(pbias) v(vocm) v(xbias.pg) v(xbias.cs)
   + v(xspan.vx) v(srep) v(ptail) v(xspan.og)
-  + @m.xvco.xdiv.xmrm.msky130_fd_pr__pfet_01v8_lvt[id]
-  + @m.xvco.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @m.xvco.xdiv.xpom.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @m.xvco.xdiv.xpor.msky130_fd_pr__pfet_01v8_lvt[id]
   + @m.xgm.xpp0.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xgm.xnp0.msky130_fd_pr__nfet_01v8_lvt[gm]
 
   * A ring that stops above a vlock where it ran has latched, so it reads
@@ -300,7 +300,7 @@ while level le nlevel
       alter vinp = $&vp
       alter vinn = $&vn
       tran 0.5n 60n 0 1n
-      let feed = @m.xvco.xdiv.xmrm.msky130_fd_pr__pfet_01v8_lvt[id]
+      let feed = @m.xvco.xdiv.xpom.msky130_fd_pr__pfet_01v8_lvt[id]
       let late = time ge 40n
       let i_try = 1e6*abs(mean(feed*late)/mean(late))
       destroy
@@ -373,20 +373,23 @@ while level le nlevel
   end
 
   * cycles and the gap after the last rising crossing of phase 0
+  * Cycles are the window's length at its rate, because phase 0's own
+  * crossings count 2 where the window holds 3.2 cycles at 4.6 MHz. Each half
+  * still needs crossings of its own to give a rate.
   if level lt nlevel
     let y = dm0
     let ring = v(xvco.vmain)
-    let feed = @m.xvco.xdiv.xmrm.msky130_fd_pr__pfet_01v8_lvt[id]
+    let feed = @m.xvco.xdiv.xpom.msky130_fd_pr__pfet_01v8_lvt[id]
   else
     let y = dr0
     let ring = v(xvco.vrep)
-    let feed = @m.xvco.xdiv.xmrr.msky130_fd_pr__pfet_01v8_lvt[id]
+    let feed = @m.xvco.xdiv.xpor.msky130_fd_pr__pfet_01v8_lvt[id]
   end
   let y0 = y[0,np-2]
   let y1 = y[1,np-1]
   let w = (t0 ge ta) and (t0 lt tb) and (y0 le $&hyst_cs) and (y1 gt $&hyst_cs)
   let tx = t0 + (t1 - t0)*(y0 - $&hyst_cs)/(y0 - y1 + (y0 eq y1))
-  let cycles = mean(w)*length(w) - 1
+  let cycles = (tb - ta)*0.5*(rate[0] + rate[1])*1e6*(rate[0] gt 0)*(rate[1] gt 0)
   let last = vecmax(tx*w)
   let gap = (tb - last)*0.5*(rate[0] + rate[1])*1e6
   let inside = (time ge ta) and (time le tb)

@@ -123,8 +123,8 @@ save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 v(xvco.vmain) v(xvco.vrep)
 
 * ================================================================ replica at 31 MHz
 * A safeguarded secant on ln(f) finds the vlock that puts the replica within
-* 0.5 MHz of 31.0 MHz in four runs at most, read over the last 0.13 us of
-* a 0.25 us run.
+* 0.5 MHz of 31.0 MHz in four runs at most, read over the last 0.1 us of
+* a 0.2 us run.
 let vtry   = 0.85
 let vlow   = 0.2
 let vhigh  = $&vdd_cs
@@ -133,9 +133,12 @@ let fprev  = 0
 let search = 0
 let fnow   = 0
 let vnext  = 0
+* lowest vlock at which the replica ran
+let vran   = $&vdd_cs
+let vran   = 2*vran
 while search < 4
   alter vlk = $&vtry
-  tran 0.5n 0.25u 0 0.5n
+  tran 0.5n 0.2u 0 0.5n
   let np = length(time)
   let t0 = time[0,np-2]
   let t1 = time[1,np-1]
@@ -144,7 +147,7 @@ while search < 4
   foreach node dr0 dr1 dr2 dr3
     let y0 = v($node)[0,np-2]
     let y1 = v($node)[1,np-1]
-    let inside = t0 ge 0.12u
+    let inside = t0 ge 0.1u
     foreach sense 1 -1
       let edge = $sense*$&hyst_cs
       let w = inside and ($sense*(y0 - edge) le 0) and ($sense*(y1 - edge) gt 0)
@@ -160,6 +163,7 @@ while search < 4
   let fnow = cyc/(span + (span eq 0))/1e6
   * crossings bunched by a ring that stops read far above any ring rate
   let fnow = fnow*(fnow lt 80)
+  let held = mean(abs(v(dr0))*(time ge 0.1u))/mean(time ge 0.1u)
 
   * carry the slow nodes into the next run
   let carry = v(vr)[np-1]
@@ -185,7 +189,7 @@ while search < 4
   let carry = v(xspan.og)[np-1]
   alterparam ic_og    = $&carry
   let tail_v = v(ptail)[np-1]
-  echo "search $&search: vlock $&vtry V, replica $&fnow MHz, ptail $&tail_v V"
+  echo "search $&search: vlock $&vtry V, replica $&fnow MHz, phase 0 held $&held V, ptail $&tail_v V"
   destroy
   reset
   save dm0 dm1 dm2 dm3 dr0 dr1 dr2 dr3 v(xvco.vmain) v(xvco.vrep)
@@ -195,9 +199,13 @@ while search < 4
   + @m.xvco.xdiv.xpor.msky130_fd_pr__pfet_01v8_lvt[id]
   + @m.xgm.xpp0.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xgm.xnp0.msky130_fd_pr__nfet_01v8_lvt[gm]
 
-  * A ring that stops above a vlock where it ran has latched, so it reads
-  * as too fast.
-  let latched = (fnow eq 0) and (fprev gt 0) and (vtry gt vprev)
+  * A ring that stops above any vlock where it ran, or stops with its phases
+  * held apart rather than at the trip point, has latched, so it reads as too
+  * fast.
+  let latched = (fnow eq 0) and ((vtry gt vran) or (held gt 0.2))
+  if (fnow gt 0) and (vtry lt vran)
+    let vran = vtry
+  end
   if (fnow lt $&target_cs) and (latched eq 0)
     let vlow = vtry
   else
@@ -211,7 +219,7 @@ while search < 4
       let vnext = vtry + (ln($&target_cs) - ln(fnow))*(vtry - vprev)/(ln(fnow) - ln(fprev))
     end
     if search eq 0
-      let vnext = vtry + 0.1*(1 - 2*(fnow gt $&target_cs))
+      let vnext = vtry + 0.1*(1 - 2*((fnow gt $&target_cs) or latched))
     end
     if abs(vnext - vtry) gt 0.25
       let vnext = vtry + 0.25*(vnext - vtry)/abs(vnext - vtry)
@@ -234,12 +242,14 @@ print vlock_v
 * the corner, so each lower level is placed at its share of the current at
 * full steering by a false-position search on short runs that read only
 * the feed. A ring fed 2 uA takes about 0.5 us to charge its nodes, so the
-* lowest levels are the longest.
+* lowest levels are the longest. Full steering is read at vd = 0.5 V (gates
+* at 0.30 and 0.80 V, the ends of the V-to-I's range), because a gate near
+* vss pulls the on side's source below the divider's and starves the ring.
 let nlevel = 5
 let vd_list  = vector(nlevel)
 let end_list = vector(nlevel)
 let share    = vector(nlevel)
-let vd_list[0]  = 1.0
+let vd_list[0]  = 0.5
 let vd_list[1]  = 0.0
 let vd_list[2]  = -0.15
 let share[3]    = 0.12
@@ -275,6 +285,7 @@ let gstage     = 0
 let rcouple    = 0
 let gcopy      = 0
 let level      = 0
+let tmax       = 1n
 while level le nlevel
   * place a lower level at its share of the top current
   if (level ge 3) and (level lt nlevel)
@@ -333,11 +344,14 @@ while level le nlevel
   else
     * replica given the whole tail
     let vd = 0
-    let tend = 0.4u
+    let tend = 0.3u
     alter vlk = $&vdd_cs
     set phases = ( dr0 dr1 dr2 dr3 )
   end
-  tran 0.5n $&tend 0 1n
+  * slow levels take a 2 ns ceiling on the step, which still puts 50 points
+  * on a cycle at 10 MHz
+  let tmax = 1n + 1n*(level ge 2)*(level lt nlevel)
+  tran 0.5n $&tend 0 $&tmax
 
   let np = length(time)
   let t0 = time[0,np-2]

@@ -133,6 +133,8 @@ let fprev  = 0
 let search = 0
 let fnow   = 0
 let vnext  = 0
+let held   = 0
+let latched = 0
 * lowest vlock at which the replica ran
 let vran   = $&vdd_cs
 let vran   = 2*vran

@@ -422,5 +422,5 @@ of span, so the model's SNDR is 42.5 to 59.2 dB. Start-up is unmeasured at
 ss_cold and the test-mode error misses at ff_cold and ff_hot. Figures in
 sections 4 to 10 that name no run of 4c839c4 are of the first design. The
 drawn core is the first design's and fails LVS against the second. CI costs
-about 436 CPU-minutes against 180. signoff/pending lists every open row
+461.4 CPU-minutes against 180. signoff/pending lists every open row
 with its best figure.

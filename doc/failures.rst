@@ -714,3 +714,15 @@ and the fix. Figures name the bench and corner that showed them.
    about 0.30, so the replica could not be brought down to 31 MHz (headroom
    and ring_range, five corners, branch 2c-ringdiv). Not merged; the
    design keeps the unfolded shared divider.
+
+10.24 Bias not settled at ss_cold in the start-up record
+   On the second design the start-up bench read the bias current at ss_cold
+   still moving at the end of the record (last sample 0.496 against a
+   final-window mean of 0.444), so the row has no value there (startup,
+   ss_cold, CI's run of 4c839c4); the other corners settle in 0.54 to
+   1.41 us. Open, not traced.
+
+10.25 Test-mode error at ff_cold and ff_hot
+   The test-mode VCO gain misses the direct measurement by 99.9 % at ff_cold
+   and 4.99 % at ff_hot, while tt, ss_cold and ss_hot read 0.12 to 0.45 %
+   (testmode, CI's run of 4c839c4). Open, not traced.

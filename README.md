@@ -313,15 +313,19 @@ CPU-minutes of each run at each corner.
 | planted faults (dac_polarity: dc twice at tt; unit_width: offset; shift_order: logic) | | not tabled | | | | | |
 | offset (30 samples), noise, stability, DRC, LVS | operating point, AC, layout checks | untimed | | | | | |
 
-The timed runs of the specification check add up to about 436
-CPU-minutes, and the specification check took 61 minutes of wall time on
-8 cores, against a budget of 180 CPU-minutes for the whole of CI. Thirteen
-runs exceed the 12-minute limit of one run: dc at every corner but ff_hot,
-and testmode at every corner. The lock pre-run adds about 3 CPU-minutes to
-each of the 20 whole-circuit runs, and the second design's own benches
-(lock, vco_curve, ring_range, r2) add about 110. The first design's CI took
-261 CPU-minutes in CI's run of 7d6f66d. Cutting this is the next stage's
-work (design review RV23 and RV28); signoff/pending carries the budget.
+The 86 timed runs add up to 457.7 CPU-minutes (tools/cost.tcl in CI's
+log), and the whole of CI took 461.4 CPU-minutes (user and system time
+from `times`) and 73 minutes of wall time on 8 cores (4379 s, the
+specification check 61 minutes of it), against a budget of 180. Thirteen
+runs exceed the 12-minute limit of one run: dc at every corner but ff_hot
+(19.9 at ss_cold) and testmode at every corner (20.2 at ss_cold). The
+planted faults' runs (dac_polarity's two dc runs at tt among them) are not
+timed by the table. The lock pre-run adds about 3 CPU-minutes to each of
+the 20 whole-circuit runs, and the second design's own benches (lock,
+vco_curve, ring_range, r2) add about 110. The first design's CI took 261
+CPU-minutes in CI's run of 7d6f66d. On a 2-core machine CI would not
+finish inside its 120 minutes. Cutting this is the next stage's work
+(design review RV23 and RV28); signoff/pending carries the budget.
 
 ## 7. Open items
 

@@ -27,9 +27,7 @@ if {[catch {
     set netlist [measure::environment SIGNOFF_NETLIST]
 
     # ---------------------------------------------------------------- lock alone
-    set settled [prelock::settle $root [file join $dir prelock] $header $netlist]
-    puts [format "prelock_replica_mhz = %.4f" [dict get $settled replica_mhz]]
-    puts [format "prelock_us = %.2f" [dict get $settled simulated_us]]
+    set settled [prelock::start $root $dir $header $netlist]
 
     # ---------------------------------------------------------------- transistors
     set overrides [list vin [setting vin ""] overload [setting overload 0] exit [setting exit 0] \

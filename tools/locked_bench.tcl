@@ -31,10 +31,7 @@ measure::timed_run locked_bench {
     set netlist [measure::environment SIGNOFF_NETLIST]
 
     # ---------------------------------------------------------------- lock alone
-    set settled [prelock::settle $root [file join $dir prelock] $header $netlist]
-    puts [format "prelock_replica_mhz = %.4f" [dict get $settled replica_mhz]]
-    puts [format "prelock_vlock = %.4f" [dict get $settled vlock]]
-    puts [format "prelock_us = %.2f" [dict get $settled simulated_us]]
+    set settled [prelock::start $root $dir $header $netlist]
 
     # ---------------------------------------------------------------- whole circuit
     set text [deck::compose [file join $root benches $bench.sp] $header $netlist {}]

@@ -220,3 +220,13 @@ proc prelock::settle {root dir header netlist} {
     error [format "the replica did not settle in %.1f us: %.2f MHz, vlock %.4f V moving %.2f mV over 31 clocks" \
         $total $rate [lindex $lock end] $drift]
 }
+
+# Settles the lock for a whole-circuit bench in dir/prelock and prints
+# where it settled. Returns the settled state as prelock::settle does.
+proc prelock::start {root dir header netlist} {
+    set settled [settle $root [file join $dir prelock] $header $netlist]
+    puts [format "prelock_replica_mhz = %.4f" [dict get $settled replica_mhz]]
+    puts [format "prelock_vlock = %.4f" [dict get $settled vlock]]
+    puts [format "prelock_us = %.2f" [dict get $settled simulated_us]]
+    return $settled
+}

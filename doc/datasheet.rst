@@ -24,7 +24,11 @@ to 0.013 % of its tail at tt (each side's source follows its gate through a
 local loop), but the whole tuning curve now bends by about 6.5 % of span
 at tt, from the resistor-coupled ring's rate (about I^0.77) and the shared
 divider's ring-side devices in triode, against a budget of 1.0 % over
-codes 0.5 to 3.5 (Design failures, section 10.22).
+codes 0.5 to 3.5 (Design failures, section 10.22). The integrator keeps
+the bend out of the codes only where the main ring runs steadily, above its
+lowest steady code (2.19 at tt, ring_range, CI's run of 4c839c4). Below
+that code the ring stops for part of each clock, and the integrator's
+output swings far beyond the V-to-I's span.
 
 The DC transfer is set by current balance at the virtual grounds and is a
 resistor ratio:
@@ -33,7 +37,13 @@ resistor ratio:
 
 with Rin = 8 kohm, Rs the 100 ohm source and Vref = 0.5 V, so one code is
 0.316 V and full scale (+-0.5 V differential about 0.9 V) spans codes 0.42
-to 3.58. A frequency-locked range lock holds a replica path at fclk x
+to 3.58. On the second design of the VCO path full scale is not converted
+accurately: -0.5 V reads code 1.534 at tt (352 mV off) and 3.349 at ff_hot
+(927 mV off), because it needs code 0.42, far below the main ring's lowest
+steady code, so the ring stops for part of each clock and the integrator
+saturates (dc at vin = -0.5 V, signoff sim at tt and ff_hot). At ss_cold
+the first design missed full scale as well, and the second was not run
+there. A frequency-locked range lock holds a replica path at fclk x
 15/31 = 30.97 MHz, and the main divider copies its ratio, so the ring
 stays below half the clock rate; span_ref sets the V-to-I span with a
 switched-capacitor resistor, so that a is a capacitor ratio.
@@ -84,12 +94,21 @@ ff_cold   ff      1.9 V  -40 C  low
 ff_hot    ff      1.9 V  125 C  low
 ========= ======= ====== ====== =================
 
+The codes are valid only once the frequency lock has acquired after
+power-up. That time is not measured yet: the lock's own row (lock_acquire,
+at most 6 us) has no value at any corner, and no bench yet reads when the
+codes become valid. The bias and span_ref currents settle within the
+start-up row's 2 us (section 4), which says nothing of the lock.
+
 4. Performance
 --------------
 
 The table gives each row of the specification with its limit, its minimum,
 typical (tt) and maximum over the corners, and its view. A row marked open
-is listed in signoff/pending with its reason.
+is listed in signoff/pending with its reason. The figures are of the first
+design of the VCO path (CI's run of 7d6f66d); the README's results table
+gives the second design's from CI's run of 4c839c4, among them a power of
+2.10 mW at -0.25 V and 2.13 mW at +0.25 V at tt.
 
 .. list-table::
    :header-rows: 1
@@ -326,10 +345,12 @@ within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal at tt
 7. Power
 --------
 
-Power from vdd while converting at tt, 1.8 V and 27 C is 1.45 mW at
--0.25 V and 1.46 mW at +0.25 V (dc). The DAC's 78 uA comes
-from the input source through Rin. The table splits it by block from the
-review benches, each run once at tt with ``signoff sim``.
+Power from vdd while converting at tt, 1.8 V and 27 C is 2.10 mW at
+-0.25 V and 2.13 mW at +0.25 V on the second design of the VCO path (dc,
+CI's run of 4c839c4). The DAC's 78 uA comes from the input source through
+Rin. The table splits the first design's 1.46 mW by block from the review
+benches, each run once at tt with ``signoff sim``; it was not rerun on the
+second design.
 
 =================================================== ======= ====================
 Block                                               mW      Run
@@ -414,8 +435,12 @@ iteration and point counts do not.
 
 The second design of the VCO path (frequency lock, linear V-to-I, shared
 divider, resistor-coupled ring) is built and converts at every corner on the
-schematic (dc_transfer within 2.97 mV, ring_ceiling at most 30.0 MHz,
-agreement within 4.64 mV, CI's run of 4c839c4). Its lock settles the
+schematic from the benches' pre-settled start (dc_transfer within 2.97 mV,
+ring_ceiling at most 30.0 MHz, agreement within 4.64 mV, CI's run of
+4c839c4). From power-up it does not convert at ss_hot, where the loop
+latches with the main ring stopped because a stopped ring reads as code 4,
+nor at ss_cold, where neither ring starts; from vss the lock does not start
+the replica at ss_cold. Full scale is not converted accurately (section 1). Its lock settles the
 replica below its window at every corner but ff_cold, its ring does not run
 down to code 0.4 at any corner, and its tuning curve bends by about 6.5 %
 of span, so the model's SNDR is 42.5 to 59.2 dB. Start-up is unmeasured at

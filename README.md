@@ -13,8 +13,12 @@ the signal frequency, a/(2 pi f T), which is 39 dB at 101 kHz and 30 dB at
 303 kHz for a = 0.9. The tuning curve measured on the schematic bends by
 0.548 % of span over codes 0.9 to 3.1 with the replica forced to 31 MHz
 (vco_curve, tt) and by 1.26 % with the range lock running at its own point
-(model characterisation, tt), and the integrator is what keeps that bend
-out of the codes. The datasheet is doc/datasheet.rst.
+(model characterisation, tt), both of the first design of the VCO path. The
+integrator keeps that bend out of the codes only where the main ring runs
+steadily, above its lowest steady code (2.19 at tt, ring_range, CI's run of
+4c839c4). Below that code the ring stops for part of each clock, and the
+integrator's output swings far beyond the V-to-I's span. The datasheet is
+doc/datasheet.rst.
 
 Only `signoff`'s verdict signs the design off: the last line of
 `signoff run` must read SIGNOFF PASS. The design ends with SIGNOFF OPEN
@@ -107,7 +111,7 @@ The table gives each row at each corner.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_tt (mV, -0.25 / +0.25 V) | at most 10 | 1.15 / 1.76 | | | | | dc, schematic | met |
-| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 1.15 / 1.76 | 2.06 / 2.97 | 1.82 / 2.52 | 0.31 / 0.46 | 2.58 / 1.45 | dc, schematic | met on the schematic |
+| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 1.15 / 1.76 | 2.06 / 2.97 | 1.82 / 2.52 | 0.31 / 0.46 | 2.58 / 1.45 | dc, schematic | met on the schematic from the pre-settled start; from power-up not converting at ss_cold and ss_hot |
 | dc_mismatch (mV, worst of 30) | at most 10 | 6.90 | | | | | offset, schematic | met |
 | noise (uVrms, .noise estimate) | at most 50 | 41.1 | 41.5 | 48.4 | 36.2 | 41.4 | noise, schematic | met |
 | power (mW, -0.25 / +0.25 V) | at most 2.8 | 2.10 / 2.13 | | | | | dc, schematic | met |
@@ -129,9 +133,13 @@ The table gives each row at each corner.
 | curve_deviation (%, project's row) | at most 1.0 | not measured | not measured | not measured | not measured | not measured | vco_curve, schematic | missed |
 | logic_bench, logic_reset, route_violations, slack | | as in CI's run of 7d6f66d | | | | | logic, reset, flow | met |
 
-The second design of the VCO path brings dc_transfer, ring_ceiling and
-agreement inside their limits at every corner on the schematic, where the
-stage-1 lock ran away at ff_hot. Every whole-circuit bench (dc, ring,
+From the benches' pre-settled start, the second design of the VCO path
+brings dc_transfer, ring_ceiling and agreement inside their limits at every
+corner on the schematic, where the stage-1 lock ran away at ff_hot. From
+power-up it does not convert at two corners. At ss_hot the loop latches
+with the main ring stopped, because a stopped ring reads as code 4, and at
+ss_cold neither ring starts. From vss the lock does not start the replica
+at ss_cold. Every whole-circuit bench (dc, ring,
 testmode and the characterisation's curve deck) first runs the replica
 path and lock alone at the corner from the top of the lock's range
 (benches/prelock.sp, tools/prelock.tcl) until vlock moves less than 2 mV
@@ -172,7 +180,8 @@ on the second design unless the table above gives them.
 | DAC off-side leakage | at most 2.4e-4 % (ss_hot) | dac_unit, five corners |
 | clk to DAC current | 1.35 ns at tt, 1.64 ns at ss_hot | dac_charge |
 | saff clock-to-q | 633 ps rise, 526 ps fall at tt (1024 and 873 at ss_cold) | saff |
-| Full scale at ss_cold | -0.48 V reads code 2.213 against 0.483 (547 mV, integrator at its rail); +0.48 V misses by 14.7 mV | dc, ss_cold, vin = -0.48 and +0.48 V (`make review-dr9`) |
+| Full scale, second design | -0.5 V reads code 1.534 against 0.418 (352 mV) at tt and 3.349 (927 mV) at ff_hot; +0.5 V misses by 1.6 mV at tt and 48.0 mV at ff_hot. -0.5 V needs a code far below the main ring's lowest steady code, so the ring stops for part of each clock and the integrator saturates | dc, tt and ff_hot, vin = -0.5 and +0.5 V, from the pre-settled start (`signoff sim signoff/adc.toml dc --corner tt --at vin=-0.5,0.5`) |
+| Full scale at ss_cold, first design | -0.48 V reads code 2.213 against 0.483 (547 mV, integrator at its rail); +0.48 V misses by 14.7 mV; not rerun on the second design | dc, ss_cold, vin = -0.48 and +0.48 V (`make review-dr9`) |
 | Recovery from a 0.6 V overload | within 1.00 mV (-0.25 V) and 0.62 mV (+0.25 V), 0.5 us plus 32 clocks after the step | dc with overload = 1, ss_cold |
 | Recovery from test mode | codes within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal, 64 clocks after tm_sel falls from a 1.1 V differential rail | dc with exit = 1 (`make testmode-exit`), tt |
 
@@ -334,8 +343,10 @@ best figure, and every part of the specification not built yet. CI prints
 it after `signoff run`.
 
 The second design of the VCO path is built but not closed. The frequency
-lock cannot alias and recovers from every start, a latched replica
-included, but it settles the replica 6.5 to 15 % below 30.97 MHz at tt,
+lock cannot alias and recovers from the lock bench's starts (vlock at vss
+and at vdd with the replica's stages out of step, and a latched replica),
+but from vss with the replica at rest it does not start the replica at
+ss_cold, so the converter does not convert from power-up there. It settles the replica 6.5 to 15 % below 30.97 MHz at tt,
 ss_hot and ff_hot, for a cause not yet found beyond the integrator's
 offset (Design failures, section 10.16), and at ss_cold it holds the
 replica at 30 MHz with its integrator at the clamp. The resistor-coupled

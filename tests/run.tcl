@@ -95,7 +95,7 @@ proc case_folder {name} {
 }
 
 # Runs a post script as signoff does and returns its exit status, its figures
-# as a dictionary and its standard error.
+# as a dictionary and in printed order (listing), and its standard error.
 proc run_post {script folder {vdd 1.8}} {
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_VDD) $vdd
@@ -109,15 +109,17 @@ proc run_post {script folder {vdd 1.8}} {
     }
 
     set figures [dict create]
+    set listing {}
     foreach line [split $output "\n"] {
         if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
             dict set figures $name $value
+            lappend listing $name $value
         }
     }
     set channel [open $errors r]
     set message [string trim [read $channel]]
     close $channel
-    return [dict create status $status figures $figures stderr $message]
+    return [dict create status $status figures $figures listing $listing stderr $message]
 }
 
 proc figure {result name} {

@@ -4,10 +4,6 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set skip_clocks   32
-set window_clocks 128
-set least_clocks  160
-
 measure::run dc_post {
     set settings [measure::read_values [measure::signoff_file dc.txt] \
         {vin vdd t0 period vref rin rs rref}]
@@ -21,17 +17,10 @@ measure::run dc_post {
     # ---------------------------------------------------------------- codes
     set wave [measure::read_wave [measure::signoff_file codes.txt]]
     measure::require_width $wave 5
-    set clocks [measure::clocks_in_record $wave $t0 $period]
-    if {$clocks < $least_clocks} {
-        error "codes.txt: $clocks clocks recorded, $least_clocks needed"
-    }
-    set codes [measure::codes $wave $t0 $period $vdd $skip_clocks $window_clocks]
+    set window [measure::window_error $wave $t0 $period $vdd $vin $vref $rin $rs $rref]
 
     # ---------------------------------------------------------------- error
-    set k_mean [measure::triangular_mean $codes]
-    set error  [measure::input_error $k_mean $vin $vref $rin $rs $rref]
-
-    measure::report code_mean       $k_mean
-    measure::report error_signed_mv [dict get $error error_mv]
-    measure::report error_mv        [expr {abs([dict get $error error_mv])}]
+    measure::report code_mean       [dict get $window code_mean]
+    measure::report error_signed_mv [dict get $window error_mv]
+    measure::report error_mv        [expr {abs([dict get $window error_mv])}]
 }

@@ -355,6 +355,21 @@ proc measure::input_error {k_mean vin vref rin rs rref} {
     return [dict create k_ideal $k_ideal error_mv [expr {1000.0 * ($k_mean - $k_ideal) * $scale}]]
 }
 
+# ---------------------------------------------------------------- transfer window
+# A window opens at t0, skips 32 clocks and averages the next 128 with
+# triangular weights; the record must hold all 160. error_mv is signed.
+proc measure::window_error {wave t0 period vdd vin vref rin rs rref} {
+    set skip  32
+    set count 128
+    set clocks [clocks_in_record $wave $t0 $period]
+    if {$clocks < $skip + $count} {
+        error "[file tail [dict get $wave path]]: $clocks clocks recorded, [expr {$skip + $count}] needed"
+    }
+    set k_mean [triangular_mean [codes $wave $t0 $period $vdd $skip $count]]
+    set error  [input_error $k_mean $vin $vref $rin $rs $rref]
+    return [dict create code_mean $k_mean error_mv [dict get $error error_mv]]
+}
+
 # ---------------------------------------------------------------- settling
 # Settle time is the moment after which the value stays inside the band of
 # tolerance times its final value up to the end of the record, interpolated

@@ -47,7 +47,7 @@ xlock  vdd 0 clk_buf nbias pbias rp rn mp mn vlock range_lock
 * ---------------------------------------------------------------- start
 * The bias and span nodes start near their settled values, and the lock
 * from the top of its range, the start from which the lock bench shows it
-* settling at every corner (from vss the ring at ss_cold does not start).
+* settling at every corner.
 * The replica ring starts with its stages in step, the main ring at rest.
 * A continued run replaces all of these with the state the last run ended in.
 .ic v(vr)=0.498 v(nbias)=0.933 v(ncas)=1.23 v(pbias)=0.261 v(vocm)=0.550

@@ -14,7 +14,7 @@ xc3    cd     cd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=1     nf=
 xc4    co     co     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=1     nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ diode load
 xc7    cd     co     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=6     L=1     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ cross load, three times the diode, trips at half the tail
 xc8    co     cd     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=6     L=1     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ cross load
-xc5    cs     co     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt, co reaches only 0.45 V at ff_hot
+xc5    cs     co     vss    vss  sky130_fd_pr__nfet_01v8_lvt W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ lvt, co reaches only 0.45 V at ff_hot, and cs must clear the inverter at ss_cold
 xc6    cs     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ load, Iu
 xcinv  cs     vss vss vdd vdd cmp           sky130_fd_sc_hd__inv_1
 
@@ -166,6 +166,9 @@ xcf2   vlock  vss    sky130_fd_pr__cap_mim_m3_1 W=11 L=11  $ 0.25 pF, a quarter 
 * cycle of the slowest running replica. With vf above every corner's lock
 * point as well, a little below the clamp, vi is tied to vg and the
 * integrator is discharged until vf has fallen out of that range.
+* The level reaches the gate through about 0.6 us of RC, because a ring at
+* rest at ss_cold starts quickly only with vlock near the clamp, some 0.1 V
+* above where vf first crosses the level.
 xs1    vtl    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8    W=1     L=8     nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ Iu/16 ramp
 xs2    vtl    cmp    vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=0.15  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ empties vtl while cmp is high
 xctl   vtl    vss    sky130_fd_pr__cap_mim_m3_1 W=12 L=12  $ 0.3 pF, trips near 250 ns
@@ -177,7 +180,9 @@ xthb   vth    vss vss vdd vdd thb           sky130_fd_sc_hd__inv_1
 xrun   tlb    thb    vss vss vdd vdd running sky130_fd_sc_hd__and2_1
 xh1    up     vstall vf     vf    sky130_fd_pr__pfet_01v8_lvt W=0.42  L=1     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ conducts about 0.07 V below the clamp
 xh2    up     nbias  vss    vss  sky130_fd_pr__nfet_01v8    W=0.42  L=8     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak pull-down, about 1 uA
-xhb    up     vss vss vdd vdd hib           sky130_fd_sc_hd__inv_1
+xrh    up     upd    vss  sky130_fd_pr__res_high_po W=0.35 L=350  $ 320 kohm
+xch    upd    vss    sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, level delayed by about 0.6 us
+xhb    upd    vss vss vdd vdd hib           sky130_fd_sc_hd__inv_1
 xsn    running hib   vss vss vdd vdd stall  sky130_fd_sc_hd__nor2_1
 xsd    vi     stall  vg     vss  sky130_fd_pr__nfet_01v8    W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ discharges Cint
 

@@ -7,6 +7,7 @@ saff bench: clock-to-q, hold through reset, offset
 
 .param period = 15.625n
 .param vcm    = 0.30
+.csparam vdd_cs = {vdd}
 
 * ---------------------------------------------------------------- supplies and clock
 vdd   vdd   0   {vdd}
@@ -14,14 +15,21 @@ vclk  clk0  0   PULSE(0 {vdd} 0.5n 100p 100p 7.7n 15.625n)
 rclk  clk0  clk 50
 
 * ---------------------------------------------------------------- differential input
-* Eight clocks of +-30 mV toggling in the low phase time clock-to-q, then a
-* 16 mV ramp over 64 clocks finds the trip point.
+* The pair is unequal on purpose, so a first run ramps the input over
+* +-0.3 V at 2 mV a clock and finds the trip roughly (it reads up to 7 mV
+* low at that rate). The second run moves every level below by that rough
+* trip: eight clocks of +-30 mV toggling in the low phase time clock-to-q,
+* then a 32 mV ramp over 128 clocks finds the trip.
 vcm   cm    0   {vcm}
+vcr   cr    0   PWL(0 -0.3 16.1n -0.3 4703.6n 0.3)
 vd    d     0   PWL(0 -30m 12.7n -30m 12.8n 30m 28.3n 30m 28.4n -30m 43.9n -30m 44.0n 30m
 +               59.6n 30m 59.7n -30m 75.2n -30m 75.3n 30m 90.8n 30m 90.9n -30m
-+               106.5n -30m 106.6n 30m 122.1n 30m 122.2n -30m 130n -30m 131n -8m 1131n 8m)
-ep    ip0   cm  d   0   0.5
-en    in0   cm  d   0   -0.5
++               106.5n -30m 106.6n 30m 122.1n 30m 122.2n -30m 130n -30m 131n -16m 2131n 16m)
+vmode mode  0   1
+vsh   sh    0   0
+bds   ds    0   V = v(mode)*v(cr) + (1 - v(mode))*(v(d) + v(sh))
+ep    ip0   cm  ds  0   0.5
+en    in0   cm  ds  0   -0.5
 rinp  ip0   inp 100
 rinn  in0   inn 100
 
@@ -38,8 +46,20 @@ xxb   qb sqb 0 0 vdd vdd xqb sky130_fd_sc_hd__xor2_1
 
 .control
 set num_threads=1
-save vdd clk q qb d inp inn xdut.sa xdut.sb
-tran 10p 1140n
+
+* ---------------------------------------------------------------- rough trip
+save q ds
+tran 20p 4704n
+let vhalf = $&vdd_cs/2
+meas tran trough WHEN v(q)=$&vhalf RISE=1
+let tbefore = trough - 1n
+meas tran vrough FIND v(ds) AT=$&tbefore
+alter vmode = 0
+alter vsh = $&vrough
+destroy
+
+save vdd clk q qb ds inp inn xdut.sa xdut.sb
+tran 10p 2140n
 
 * ---------------------------------------------------------------- clock to q
 meas tran vsup AVG v(vdd) FROM=1n TO=2n
@@ -53,7 +73,7 @@ echo "saff_clk_q_fall_ps = $&saff_clk_q_fall_ps"
 
 * ---------------------------------------------------------------- trip point
 meas tran ttrip WHEN v(q)=$&vhalf RISE=1 FROM=135n
-meas tran vtrip FIND v(d) AT=$&ttrip
+meas tran vtrip FIND v(ds) AT=$&ttrip
 let saff_offset_mv = vtrip*1e3
 echo "saff_offset_mv = $&saff_offset_mv"
 
@@ -64,7 +84,7 @@ echo "saff_offset_mv = $&saff_offset_mv"
 let both = (v(q) + v(qb) - abs(v(q) - v(qb)))/2
 meas tran both_max MAX both FROM=2n
 let qfrom = ttrip + 125n
-meas tran q_low MIN v(q) FROM=$&qfrom TO=1140n
+meas tran q_low MIN v(q) FROM=$&qfrom TO=2140n
 echo "saff_both_high_v = $&both_max"
 echo "saff_q_held_min_v = $&q_low"
 .endc

@@ -12,14 +12,12 @@ xcn   clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29
 * Evaluates while clk is high. Side a regenerates low when inp - inn is above
 * the trip, so the high-going output sb sets the latch.
 *
-* xia is 30 % wider than xib on purpose. The trip then sits at inp - inn =
-* +0.18 to +0.22 V with both inputs near 0.12 V, where a stopped ring rests,
-* so a ring at rest reads q = 0 at every clock and decodes as code 0. The
-* margin covers the pair's mismatch (sigma near 30 mV) and the scatter of
-* the decision on the ring's high-impedance nodes, and stays well inside the
-* running ring's swing.
+* xia is 20 % wider than xib on purpose. The trip then sits at inp - inn =
+* +0.13 to +0.16 V with both inputs near 0.12 V, where a stopped ring rests,
+* so a ring at rest reads a steady q = 0 and decodes as code 0. At 30 % the
+* codes at -0.25 V moved by about 8 mV at ss_hot and ff_hot.
 xtl   tail  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8     W=4   L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58   $ tail, fast rise at evaluation
-xia   xa    inp   tail  tail  sky130_fd_pr__pfet_01v8_lvt W=1.3 L=0.35 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18   $ designed offset, see above
+xia   xa    inp   tail  tail  sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.35 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ designed offset, see above
 xib   xb    inn   tail  tail  sky130_fd_pr__pfet_01v8_lvt W=1   L=0.35 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ small, limits kickback into the ring
 xpa   sa    sb    xa    vdd   sky130_fd_pr__pfet_01v8     W=1   L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ regeneration, minimum length
 xpb   sb    sa    xb    vdd   sky130_fd_pr__pfet_01v8     W=1   L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ regeneration, minimum length

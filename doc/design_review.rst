@@ -609,3 +609,31 @@ the merged cells.
        10.0 (ff_hot), far outside the small-signal window; code 0.4 is not
        reached; the ring node at code 3.82 at ss_cold is 1.084 V.
      - ring_range, CI's run of 4c839c4.
+
+
+7. Start from power-up
+----------------------
+
+No bench started the converter from power-up before the powerup bench was
+added, and two faults stood behind that. The table gives each with its fix
+and the runs that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - PU1
+     - ss_cold: the stall detector emptied the lock before a ring at rest grew, so neither ring started.
+     - blocking
+     - Stall level delayed 0.6 us by RC; comparator output device 4 um.
+     - powerup, five corners
+   * - PU2
+     - A stopped main ring read as a high code and held the loop at its low rail.
+     - blocking
+     - Sampler input pair 20 % unequal, trip near +0.15 V.
+     - starved, five corners and 30 samples at tt and ss_hot

@@ -516,7 +516,7 @@ proc saff_block {block samplers margin} {
             {xrxa n    {w 0.42 l 0.15} {d xa g clkb s vss b vss}}
             {xna  n    {w 0.5 l 0.15}  {d sa g sb s vss b vss}}
             {xpa  p    {w 1 l 0.15}    {d sa g sb s xa b vdd}}
-            {xia  plvt {w 1.3 l 0.35}  {d xa g inp s tail b tail}}
+            {xia  plvt {w 1.2 l 0.35}  {d xa g inp s tail b tail}}
             {xib  plvt {w 1 l 0.35}    {d xb g inn s tail b tail}}
             {xpb  p    {w 1 l 0.15}    {d sb g sa s xb b vdd}}
             {xnb  n    {w 0.5 l 0.15}  {d sb g sa s vss b vss}}

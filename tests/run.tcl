@@ -79,6 +79,24 @@ proc write_wave {path names rows} {
     return [write_file $path $text]
 }
 
+# Four DAC bits a clock from t0, rotating as the ring scrambles the units,
+# with the code of each clock in codes; two rows a clock.
+proc write_codes {path names t0 period codes {low 0.0} {high 1.8}} {
+    set rows [list {0 0 0 0 0}]
+    set i 0
+    foreach code $codes {
+        set levels {}
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend levels [expr {(($bit - $i) % 4 + 4) % 4 < $code ? $high : $low}]
+        }
+        foreach fraction {0.05 0.95} {
+            lappend rows [list [expr {$t0 + ($i + $fraction) * $period}] {*}$levels]
+        }
+        incr i
+    }
+    return [write_wave $path $names $rows]
+}
+
 proc write_values {path values} {
     set text ""
     dict for {name value} $values {

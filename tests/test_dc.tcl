@@ -30,19 +30,8 @@ proc dc_codes {changes {clocks 200}} {
 proc dc_case {name codes vin {extra {}} {low 0.0} {high 1.8}} {
     set folder [case_folder dc_$name]
     set vdd    1.8
-    set rows   [list {0 0 0 0 0}]
-    set i 0
-    foreach code $codes {
-        set levels {}
-        for {set bit 0} {$bit < 4} {incr bit} {
-            lappend levels [expr {(($bit - $i) % 4 + 4) % 4 < $code ? $high : $low}]
-        }
-        foreach fraction {0.05 0.95} {
-            lappend rows [list [expr {$::dc_t0 + ($i + $fraction) * $::dc_period}] {*}$levels]
-        }
-        incr i
-    }
-    write_wave [file join $folder codes.txt] {time v(d0) v(d1) v(d2) v(d3)} $rows
+    write_codes [file join $folder codes.txt] {time v(d0) v(d1) v(d2) v(d3)} $::dc_t0 $::dc_period \
+        $codes $low $high
     write_values [file join $folder dc.txt] [dict merge [dict create \
         vin $vin vdd $vdd t0 $::dc_t0 period $::dc_period \
         vref 0.5 rin 100e3 rs 5e3 rref 320e3] $extra]

@@ -39,19 +39,8 @@ proc powerup_pattern {even odd} {
 # Bits rotate from clock to clock as in the dc fixture.
 proc powerup_case {name codes {extra {}}} {
     set folder [case_folder powerup_$name]
-    set rows [list {0 0 0 0 0}]
-    set i 0
-    foreach code $codes {
-        set levels {}
-        for {set bit 0} {$bit < 4} {incr bit} {
-            lappend levels [expr {(($bit - $i) % 4 + 4) % 4 < $code ? 1.8 : 0.0}]
-        }
-        foreach fraction {0.05 0.95} {
-            lappend rows [list [expr {$::powerup_first + ($i + $fraction) * $::powerup_period}] {*}$levels]
-        }
-        incr i
-    }
-    write_wave [file join $folder codes.txt] {time v(d0) v(d1) v(d2) v(d3)} $rows
+    write_codes [file join $folder codes.txt] {time v(d0) v(d1) v(d2) v(d3)} $::powerup_first \
+        $::powerup_period $codes
     write_values [file join $folder powerup.txt] [dict merge [dict create \
         vdd 1.8 period $::powerup_period vref 0.5 rin 100e3 rs 5e3 rref 320e3 \
         first_vin -0.15 first_t0 $::powerup_first \

@@ -21,19 +21,8 @@ proc starved_codes {changes {clocks 90}} {
 
 proc starved_case {name codes {extra {}}} {
     set folder [case_folder starved_$name]
-    set rows   [list {0 0 0 0 0}]
-    set i 0
-    foreach code $codes {
-        set levels {}
-        for {set bit 0} {$bit < 4} {incr bit} {
-            lappend levels [expr {(($bit - $i) % 4 + 4) % 4 < $code ? 1.7 : 0.0}]
-        }
-        foreach fraction {0.05 0.95} {
-            lappend rows [list [expr {$::starved_t0 + ($i + $fraction) * $::starved_period}] {*}$levels]
-        }
-        incr i
-    }
-    write_wave [file join $folder codes.txt] {time v(code0) v(code1) v(code2) v(code3)} $rows
+    write_codes [file join $folder codes.txt] {time v(code0) v(code1) v(code2) v(code3)} \
+        $::starved_t0 $::starved_period $codes 0.0 1.7
     write_values [file join $folder starved.txt] [dict merge [dict create \
         vdd 1.7 t0 $::starved_t0 period $::starved_period \
         vd -0.5 vref 0.5 rin 8000 rs 100 rref 25600] $extra]

@@ -5,14 +5,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::run dc_post {
-    set settings [measure::read_values [measure::signoff_file dc.txt] \
-        {vin vdd t0 period vref rin rs rref}]
+    set settings [measure::code_settings dc.txt {vin t0 vref rin rs rref}]
     dict with settings {}
-    foreach name {vdd period} {
-        if {[set $name] <= 0} {
-            error "dc.txt: $name must be positive, found [set $name]"
-        }
-    }
 
     # ---------------------------------------------------------------- codes
     set wave [measure::read_wave [measure::signoff_file codes.txt]]

@@ -355,17 +355,33 @@ proc measure::input_error {k_mean vin vref rin rs rref} {
     return [dict create k_ideal $k_ideal error_mv [expr {1000.0 * ($k_mean - $k_ideal) * $scale}]]
 }
 
-# ---------------------------------------------------------------- transfer window
-# A window opens at t0, skips 32 clocks and averages the next 128 with
-# triangular weights; the record must hold all 160. error_mv is signed.
-proc measure::window_error {wave t0 period vdd vin vref rin rs rref} {
-    set skip  32
-    set count 128
+# ---------------------------------------------------------------- code windows
+# Settings of a bench that writes codes: the named values, with vdd and
+# period positive.
+proc measure::code_settings {name required} {
+    set settings [read_values [signoff_file $name] [concat vdd period $required]]
+    foreach quantity {vdd period} {
+        if {[dict get $settings $quantity] <= 0} {
+            error "$name: $quantity must be positive, found [dict get $settings $quantity]"
+        }
+    }
+    return $settings
+}
+
+# Triangular-weighted mean of count codes after skip clocks from t0; the
+# record must hold them all.
+proc measure::window_mean {wave t0 period vdd skip count} {
     set clocks [clocks_in_record $wave $t0 $period]
     if {$clocks < $skip + $count} {
         error "[file tail [dict get $wave path]]: $clocks clocks recorded, [expr {$skip + $count}] needed"
     }
-    set k_mean [triangular_mean [codes $wave $t0 $period $vdd $skip $count]]
+    return [triangular_mean [codes $wave $t0 $period $vdd $skip $count]]
+}
+
+# A transfer window skips 32 clocks and averages the next 128. error_mv is
+# signed.
+proc measure::window_error {wave t0 period vdd vin vref rin rs rref} {
+    set k_mean [window_mean $wave $t0 $period $vdd 32 128]
     set error  [input_error $k_mean $vin $vref $rin $rs $rref]
     return [dict create code_mean $k_mean error_mv [dict get $error error_mv]]
 }

@@ -5,14 +5,9 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::run powerup_post {
-    set settings [measure::read_values [measure::signoff_file powerup.txt] \
-        {vdd period vref rin rs rref first_vin first_t0 second_vin second_t0}]
+    set settings [measure::code_settings powerup.txt \
+        {vref rin rs rref first_vin first_t0 second_vin second_t0}]
     dict with settings {}
-    foreach name {vdd period} {
-        if {[set $name] <= 0} {
-            error "powerup.txt: $name must be positive, found [set $name]"
-        }
-    }
 
     # The first window must end before the input steps, or its mean would
     # take in codes of the second input.

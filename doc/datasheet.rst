@@ -94,11 +94,14 @@ ff_cold   ff      1.9 V  -40 C  low
 ff_hot    ff      1.9 V  125 C  low
 ========= ======= ====== ====== =================
 
-The codes are valid only once the frequency lock has acquired after
-power-up. That time is not measured yet: the lock's own row (lock_acquire,
-at most 6 us) has no value at any corner, and no bench yet reads when the
-codes become valid. The bias and span_ref currents settle within the
-start-up row's 2 us (section 4), which says nothing of the lock.
+The codes are valid only once the bias has settled and the frequency lock
+has acquired after power-up. The powerup bench reads them within 10 mV of
+the ideal from 4 us after a 100 ns supply ramp at every corner (section
+11), but the earliest time at which they become valid is not measured, and
+the lock's own row (lock_acquire, at most 6 us) has no value at most
+corners. At ss_cold the bias brings the V-to-I tail up only about 3.6 us
+after the ramp, and the lock settles about 9.8 us after it (replica path
+and lock alone from the ramp, scratch run).
 
 4. Performance
 --------------
@@ -437,10 +440,11 @@ The second design of the VCO path (frequency lock, linear V-to-I, shared
 divider, resistor-coupled ring) is built and converts at every corner on the
 schematic from the benches' pre-settled start (dc_transfer within 2.97 mV,
 ring_ceiling at most 30.0 MHz, agreement within 4.64 mV, CI's run of
-4c839c4). From power-up it does not convert at ss_hot, where the loop
-latches with the main ring stopped because a stopped ring reads as code 4,
-nor at ss_cold, where neither ring starts; from vss the lock does not start
-the replica at ss_cold. Full scale is not converted accurately (section 1). Its lock settles the
+4c839c4). It also converts from power-up at every corner (powerup): a
+stopped main ring reads code 0, because each sampler's input pair is 20 %
+unequal, and the lock's stall detector waits about 0.6 us, so a ring at
+rest at ss_cold has time to start. Full scale is not converted accurately
+(section 1). Its lock settles the
 replica below its window at every corner but ff_cold, its ring does not run
 down to code 0.4 at any corner, and its tuning curve bends by about 6.5 %
 of span, so the model's SNDR is 42.5 to 59.2 dB. Start-up is unmeasured at

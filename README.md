@@ -75,7 +75,7 @@ The table below lists the blocks and their ports.
 | vtoi | Degenerated pair whose sources follow their gates through local loops, tail of four units, Rdeg in res_high_po, test gates under tm_sel | vdd vss inp inn ta tb tm_sel ptail iout |
 | divider | Main and replica lvt steering pairs with one shared level shift and gate string, ratio beta set by vlock | iin_main iin_rep iring_main iring_rep idump vlock vdd vss |
 | ring | Four pseudo-differential lvt stages, halves coupled by feed-forward res_high_po resistors, explicit node capacitors | vring vss p0..p3 n0..n3 |
-| saff | PMOS StrongARM with a NOR SR latch | vdd vss clk inp inn q qb |
+| saff | PMOS StrongARM with a NOR SR latch, input pair 20 % unequal so that equal inputs read low | vdd vss clk inp inn q qb |
 | vco_core | Main and replica paths (vtoi, ring, four saff each) and the shared divider | vdd vss clk inp inn ta tb tm_sel ptail vlock s0..s3 rp rn mp mn |
 | range_lock | Comparator on the replica's phase 0 and a matching dummy on the main ring's, switched-capacitor charge balance (C2/C1 = 15/31), integrator, RC filter, stall detector | vdd vss clk nbias pbias rp rn mp mn vlock |
 | phase_decode | Four dfxtp_1 holding the previous sample, four xor2_1 | vdd vss clk s0..s3 code0..code3 |
@@ -133,13 +133,16 @@ The table gives each row at each corner.
 | curve_deviation (%, project's row) | at most 1.0 | not measured | not measured | not measured | not measured | not measured | vco_curve, schematic | missed |
 | logic_bench, logic_reset, route_violations, slack | | as in CI's run of 7d6f66d | | | | | logic, reset, flow | met |
 
-From the benches' pre-settled start, the second design of the VCO path
-brings dc_transfer, ring_ceiling and agreement inside their limits at every
-corner on the schematic, where the stage-1 lock ran away at ff_hot. From
-power-up it does not convert at two corners. At ss_hot the loop latches
-with the main ring stopped, because a stopped ring reads as code 4, and at
-ss_cold neither ring starts. From vss the lock does not start the replica
-at ss_cold. Every whole-circuit bench (dc, ring,
+The converter starts from power-up at every corner. The powerup bench
+ramps the supply from 0 V in 100 ns with no initial condition on any node
+and reads the codes 4 us later at -0.25 V and then at +0.25 V, each as the
+triangular-weighted mean of 128 clocks after 32 skipped (powerup_error). A
+stopped main ring reads code 0, because each sampler's input pair is 20 %
+unequal and trips near +0.15 V (starved_margin, starved_mismatch), so a
+loop at its low rail drives the ring harder rather than holding it starved.
+The lock's stall detector waits about 0.6 us before it empties the
+integrator, so a ring at rest at ss_cold has time to start. Every other
+whole-circuit bench (dc, ring,
 testmode and the characterisation's curve deck) first runs the replica
 path and lock alone at the corner from the top of the lock's range
 (benches/prelock.sp, tools/prelock.tcl) until vlock moves less than 2 mV
@@ -344,9 +347,8 @@ it after `signoff run`.
 
 The second design of the VCO path is built but not closed. The frequency
 lock cannot alias and recovers from the lock bench's starts (vlock at vss
-and at vdd with the replica's stages out of step, and a latched replica),
-but from vss with the replica at rest it does not start the replica at
-ss_cold, so the converter does not convert from power-up there. It settles the replica 6.5 to 15 % below 30.97 MHz at tt,
+and at vdd, and a latched replica) and from power-up with the replica at
+rest. It settles the replica 6.5 to 15 % below 30.97 MHz at tt,
 ss_hot and ff_hot, for a cause not yet found beyond the integrator's
 offset (Design failures, section 10.16), and at ss_cold it holds the
 replica at 30 MHz with its integrator at the clamp. The resistor-coupled

@@ -786,3 +786,17 @@ and the fix. Figures name the bench and corner that showed them.
    moves from 30.07 to 29.3 MHz, so the earlier figure came from the
    half-switched output (lock pre-run, ss_cold, scratch run).
 
+
+11.5 Agreement at ff_hot and -0.25 V over 5 mV
+   At ff_hot, -0.25 V needs code 1.21, far below the main ring's lowest
+   steady code (2.26, ring_range), and there the transistors' mean code
+   moves by several mV with small changes elsewhere while the model's stays
+   at 1.2034 to 1.2036. It read 2.58 mV off the ideal with agreement
+   4.64 mV before the power-up repairs (CI's run of 4c839c4), 5.93 and
+   7.99 mV with the lock's changes and the even sampler pair, 5.32 and
+   7.30 mV with a 10 % unequal pair, 4.48 and 6.54 mV with the 20 % pair
+   that was kept, and 8.66 and 10.6 mV with a 30 % pair (dc, ff_hot,
+   signoff sim). The transistors read 0.015 to 0.034 codes above the model
+   in every one of these runs, so the margin of 0.36 mV before the repairs
+   was thin. Open: why the transistors read above the model there is not
+   traced.

@@ -18,15 +18,15 @@ ring's rotation scrambles the units.
 The design rests on residue suppression. The ring's tuning-curve
 nonlinearity enters the loop after the first integrator and reaches the
 output divided by that integrator's gain at the signal frequency,
-a/(2 pi f T), about 37 dB at 101 kHz for a = 0.735 (model, tt, CI's run of
-4c839c4). The second design of the VCO path makes the V-to-I itself linear
+a/(2 pi f T), about 37 dB at 101 kHz for a = 0.721 (model, tt, CI's run of
+4c20ff8). The second design of the VCO path makes the V-to-I itself linear
 to 0.013 % of its tail at tt (each side's source follows its gate through a
 local loop), but the whole tuning curve now bends by about 6.5 % of span
 at tt, from the resistor-coupled ring's rate (about I^0.77) and the shared
 divider's ring-side devices in triode, against a budget of 1.0 % over
 codes 0.5 to 3.5 (Design failures, section 10.22). The integrator keeps
 the bend out of the codes only where the main ring runs steadily, above its
-lowest steady code (2.19 at tt, ring_range, CI's run of 4c839c4). Below
+lowest steady code (2.19 at tt, ring_range, CI's run of 4c20ff8). Below
 that code the ring stops for part of each clock, and the integrator's
 output swings far beyond the V-to-I's span.
 
@@ -110,8 +110,8 @@ The table gives each row of the specification with its limit, its minimum,
 typical (tt) and maximum over the corners, and its view. A row marked open
 is listed in signoff/pending with its reason. The figures are of the first
 design of the VCO path (CI's run of 7d6f66d); the README's results table
-gives the second design's from CI's run of 4c839c4, among them a power of
-2.10 mW at -0.25 V and 2.13 mW at +0.25 V at tt.
+gives the second design's from CI's run of 4c20ff8, among them a power of
+2.11 mW at -0.25 V and 2.14 mW at +0.25 V at tt.
 
 .. list-table::
    :header-rows: 1
@@ -348,9 +348,9 @@ within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal at tt
 7. Power
 --------
 
-Power from vdd while converting at tt, 1.8 V and 27 C is 2.10 mW at
--0.25 V and 2.13 mW at +0.25 V on the second design of the VCO path (dc,
-CI's run of 4c839c4). The DAC's 78 uA comes from the input source through
+Power from vdd while converting at tt, 1.8 V and 27 C is 2.11 mW at
+-0.25 V and 2.14 mW at +0.25 V on the second design of the VCO path (dc,
+CI's run of 4c20ff8). The DAC's 78 uA comes from the input source through
 Rin. The table splits the first design's 1.46 mW by block from the review
 benches, each run once at tt with ``signoff sim``; it was not rerun on the
 second design.
@@ -438,18 +438,18 @@ iteration and point counts do not.
 
 The second design of the VCO path (frequency lock, linear V-to-I, shared
 divider, resistor-coupled ring) is built and converts at every corner on the
-schematic from the benches' pre-settled start (dc_transfer within 2.97 mV,
-ring_ceiling at most 30.0 MHz, agreement within 4.64 mV, CI's run of
-4c839c4). It also converts from power-up at every corner (powerup): a
-stopped main ring reads code 0, because each sampler's input pair is 20 %
-unequal, and the lock's stall detector waits about 0.6 us, so a ring at
-rest at ss_cold has time to start. Full scale is not converted accurately
-(section 1). Its lock settles the
-replica below its window at every corner but ff_cold, its ring does not run
-down to code 0.4 at any corner, and its tuning curve bends by about 6.5 %
-of span, so the model's SNDR is 42.5 to 59.2 dB. Start-up is unmeasured at
-ss_cold and the test-mode error misses at ff_cold and ff_hot. Figures in
-sections 4 to 10 that name no run of 4c839c4 are of the first design. The
-drawn core is the first design's and fails LVS against the second. CI costs
-461.4 CPU-minutes against 180. signoff/pending lists every open row
-with its best figure.
+schematic, both from the benches' pre-settled start (dc_transfer within
+4.48 mV, ring_ceiling at most 30.06 MHz) and from power-up (powerup_error
+within 7.00 mV), CI's run of 4c20ff8. A stopped main ring reads code 0,
+because each sampler's input pair is 20 % unequal, and the lock's stall
+detector waits about 0.6 us, so a ring at rest at ss_cold has time to
+start. Agreement misses at ff_hot and -0.25 V (6.54 mV against 5). Full
+scale is not converted accurately (section 1). Its lock settles the
+replica below its window at every corner, its ring does not run down to
+code 0.4 at any corner, and its tuning curve bends by about 6.5 % of span,
+so the model's SNDR is 42.3 to 58.7 dB. Start-up is unmeasured at ss_cold
+and the test-mode error misses at ff_cold. Figures in sections 4 to 10
+that name no run of 4c839c4 or 4c20ff8 are of the first design. The drawn
+core is the first design's and fails LVS against the second. CI costs
+289.6 CPU-minutes against 180. signoff/pending lists every open row with
+its best figure.

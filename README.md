@@ -16,7 +16,7 @@ the signal frequency, a/(2 pi f T), which is 39 dB at 101 kHz and 30 dB at
 (model characterisation, tt), both of the first design of the VCO path. The
 integrator keeps that bend out of the codes only where the main ring runs
 steadily, above its lowest steady code (2.19 at tt, ring_range, CI's run of
-4c839c4). Below that code the ring stops for part of each clock, and the
+4c20ff8). Below that code the ring stops for part of each clock, and the
 integrator's output swings far beyond the V-to-I's span. The datasheet is
 doc/datasheet.rst.
 
@@ -101,37 +101,45 @@ drawn vco_core is of the first design and is not simulated in the whole
 circuit (section 5). The model rows come from the real-number model with
 the block parameters that the model bench and the dc bench characterise at
 the same corner. Every figure was read from `bash .ci/run` on a clean clone
-of commit 4c839c4 with an empty HOME (CI's run of 4c839c4 below), and
-`signoff sim signoff/adc.toml BENCH --corner C` repeats any of them. That
-run ended with SIGNOFF FAIL on adc.toml, because its pending list did not
-yet hold startup and testmode_kvco and still held ceiling_mismatch, which
-was met; the list was corrected after it, with no change to the design.
-The table gives each row at each corner.
+of commit 4c20ff8 with an empty HOME (CI's run of 4c20ff8 below), which
+ended with SIGNOFF OPEN on both configurations, and
+`signoff sim signoff/adc.toml BENCH --corner C` repeats any of them. The
+table gives each row at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 1.15 / 1.76 | | | | | dc, schematic | met |
-| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 1.15 / 1.76 | 2.06 / 2.97 | 1.82 / 2.52 | 0.31 / 0.46 | 2.58 / 1.45 | dc, schematic | met on the schematic from the pre-settled start; from power-up not converting at ss_cold and ss_hot |
+| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 0.16 / 1.45 | | | | | dc, schematic | met |
+| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 0.16 / 1.45 | 1.15 / 3.28 | 4.34 / 2.74 | 0.16 / 0.46 | 4.48 / 1.98 | dc, schematic | met on the schematic |
+| powerup_error (mV, -0.25 / +0.25 V, project's row) | at most 10 | 2.12 / 2.36 | 3.11 / 7.00 | 5.32 / 5.18 | 1.82 / 1.45 | 3.95 / 4.72 | powerup, schematic | met |
 | dc_mismatch (mV, worst of 30) | at most 10 | 6.90 | | | | | offset, schematic | met |
 | noise (uVrms, .noise estimate) | at most 50 | 41.1 | 41.5 | 48.4 | 36.2 | 41.4 | noise, schematic | met |
-| power (mW, -0.25 / +0.25 V) | at most 2.8 | 2.10 / 2.13 | | | | | dc, schematic | met |
+| power (mW, -0.25 / +0.25 V) | at most 2.8 | 2.11 / 2.14 | | | | | dc, schematic | met |
 | pm_integrator (deg) | at least 55 | 68.1 | 59.1 | 69.6 | 64.7 | 59.7 | stability, schematic | met |
 | pm_common_mode (deg) | at least 45 | 72.4 | 79.1 | 75.6 | 68.8 | 68.3 | stability, schematic | met |
 | pm_bias (deg) | at least 45 | 58.4 | 50.9 | 62.6 | 54.9 | 63.4 | stability, schematic | met |
-| startup (us) | at most 2 | 1.41 | not measured | 1.17 | 1.40 | 0.54 | startup, schematic | missed at ss_cold |
-| ring_ceiling (MHz, main at full steering) | at most 32 | 28.96 | 29.90 | 26.42 | 30.01 | 26.84 | ring, schematic | met |
-| testmode_kvco (%) | at most 3 | 0.45 | 0.12 | 0.18 | 99.9 | 4.99 | testmode, schematic | missed at ff_cold and ff_hot |
-| sndr (dB, -3 dBFS, 101.6 kHz) | at least 66 | 47.8 | 59.2 | 42.5 | 50.5 | 48.0 | model | missed |
-| sndr_stretch (dB) | at least 70, stretch | 47.8 | | | | | model | missed, gates nothing |
-| agreement (mV, -0.25 / +0.25 V) | at most 5 | 0.91 / 1.60 | 1.14 / 0.23 | 4.41 / 0.84 | 0.00 / 0.23 | 4.64 / 0.84 | dc, model against schematic | met |
-| model_replica (MHz, project's row) | 30.4 to 31.8 | 28.87 | 29.79 | 26.38 | 30.28 | 27.37 | model | missed |
-| model_a (project's row) | 0.8 to 1.05 | 0.735 | 0.945 | 0.740 | 0.820 | 0.594 | model | missed at tt, ss_hot and ff_hot |
+| startup (us) | at most 2 | 1.40 | no value | 1.17 | 1.42 | 0.53 | startup, schematic | missed at ss_cold |
+| ring_ceiling (MHz, main at full steering) | at most 32 | 28.87 | 29.13 | 26.24 | 30.06 | 26.81 | ring, schematic | met |
+| testmode_kvco (%) | at most 3 | 0.05 | 0.01 | 0.02 | 100 | 1.44 | testmode, schematic | missed at ff_cold |
+| sndr (dB, -3 dBFS, 101.6 kHz) | at least 66 | 48.1 | 58.7 | 42.3 | 50.1 | 48.9 | model | missed |
+| sndr_stretch (dB) | at least 70, stretch | 48.1 | | | | | model | missed, gates nothing |
+| agreement (mV, -0.25 / +0.25 V) | at most 5 | 1.90 / 1.37 | 1.98 / 0.84 | 1.67 / 1.29 | 0.08 / 0.23 | 6.54 / 1.37 | dc, model against schematic | missed at ff_hot |
+| model_replica (MHz, project's row) | 30.4 to 31.8 | 28.87 | 29.07 | 26.16 | 30.08 | 27.01 | model | missed |
+| model_a (project's row) | 0.8 to 1.05 | 0.721 | 0.908 | 0.751 | 0.819 | 0.579 | model | missed at tt, ss_hot and ff_hot |
 | lock_acquire (us, project's row) | at most 6 | not measured | not measured | not measured | not measured | not measured | lock, schematic | missed |
 | lock_ripple (%, project's row) | at most 0.5 | not measured | not measured | not measured | not measured | not measured | lock, schematic | missed |
-| ring_lowest_code (project's row) | at most 0.4 | 2.19 | 1.34 | 0.74 | 3.88 | 2.26 | ring_range, schematic | missed |
+| ring_lowest_code (project's row) | at most 0.4 | 2.19 | 1.34 | 0.75 | 3.91 | 2.26 | ring_range, schematic | missed |
 | ceiling_mismatch (MHz, 30 samples, project's row) | at most 32 | 30.52 to 31.18 | | | | | r2, schematic | met |
 | curve_deviation (%, project's row) | at most 1.0 | not measured | not measured | not measured | not measured | not measured | vco_curve, schematic | missed |
-| logic_bench, logic_reset, route_violations, slack | | as in CI's run of 7d6f66d | | | | | logic, reset, flow | met |
+| starved_margin (codes, project's row) | at least 0 | 0.420 | 0.420 | 0.420 | 0.420 | 0.420 | starved, schematic | met |
+| starved_mismatch (codes, 30 samples, project's row) | at least 0 | 0.223 to 0.420 | | 0.420 in every sample | | | starved, schematic | met |
+| logic_bench, logic_reset, route_violations | 0 | 0, 0, 0 | | | | | logic, reset, flow | met |
+| setup and hold slack, slow and fast (ns) | at least 0 | 3.52 and 0.583 (slow), 8.60 and 0.139 (fast) | | | | | flow | met |
+
+At ss_cold the startup bench reads no value, because the bias current is
+still moving at the end of its record (last sample 0.495 against a
+final-window mean of 0.382). The lock's rows read no value at any corner,
+because the replica started from vss never enters 30.4 to 31.8 MHz to stay
+in the lock bench's 4.5 us record.
 
 The converter starts from power-up at every corner. The powerup bench
 ramps the supply from 0 V in 100 ns with no initial condition on any node
@@ -146,17 +154,16 @@ whole-circuit bench (dc, ring,
 testmode and the characterisation's curve deck) first runs the replica
 path and lock alone at the corner from the top of the lock's range
 (benches/prelock.sp, tools/prelock.tcl) until vlock moves less than 2 mV
-over 31 clocks, which took 3 to 4 us and 7 us at ss_cold, and starts the whole circuit from
-that state, so no lock point is typed into a bench. The lock settles the
-replica at 29.18 (tt), 30.13 (ss_cold), 26.72 (ss_hot), 30.05 (ff_cold)
-and 27.26 MHz (ff_hot) in that pre-run, below its window at every corner
-but ff_cold (Design failures, section 10.16), which is why the lock's rows,
-model_replica and model_a miss. The start-up row is read on the bias and
-span_ref currents alone; at ss_cold the bias current is still moving at
-the end of the record. The test-mode error at ff_cold and ff_hot is not
-traced yet.
+over 31 clocks, which took 3 to 4 us and 6 us at ss_cold, and starts the
+whole circuit from that state, so no lock point is typed into a bench. The
+lock settles the replica at 28.97 (tt), 29.30 (ss_cold), 26.49 (ss_hot),
+30.15 (ff_cold) and 27.12 MHz (ff_hot) in that pre-run, below its window
+at every corner (Design failures, section 10.16), which is why
+the lock's rows, model_replica and model_a miss. The start-up row is read
+on the bias and span_ref currents alone. The test-mode error at ff_cold is
+not traced yet.
 
-The model's SNDR falls to 42.5 to 59.2 dB, because the second design's
+The model's SNDR falls to 42.3 to 58.7 dB, because the second design's
 tuning curve bends more than the first's: the resistor-coupled ring's rate
 goes as about I^0.77 and the shared divider's ring-side devices are in
 triode (Design failures, section 10.22). The V-to-I alone is linear to
@@ -183,6 +190,7 @@ on the second design unless the table above gives them.
 | DAC off-side leakage | at most 2.4e-4 % (ss_hot) | dac_unit, five corners |
 | clk to DAC current | 1.35 ns at tt, 1.64 ns at ss_hot | dac_charge |
 | saff clock-to-q | 633 ps rise, 526 ps fall at tt (1024 and 873 at ss_cold) | saff |
+| Recovery from a -0.75 V overload, second design | within 1.45 mV (ss_hot) and 3.80 mV (ff_hot) of the ideal at -0.25 V, 0.5 us plus 32 clocks after a 1 us step to -0.75 V, which lies beyond the codes' range | dc with overload = 1 and vover = -0.75 V from the pre-settled start, a scratch run of the composed deck at commit 4c20ff8's cells |
 | Full scale, second design | -0.5 V reads code 1.534 against 0.418 (352 mV) at tt and 3.349 (927 mV) at ff_hot; +0.5 V misses by 1.6 mV at tt and 48.0 mV at ff_hot. -0.5 V needs a code far below the main ring's lowest steady code, so the ring stops for part of each clock and the integrator saturates | dc, tt and ff_hot, vin = -0.5 and +0.5 V, from the pre-settled start (`signoff sim signoff/adc.toml dc --corner tt --at vin=-0.5,0.5`) |
 | Full scale at ss_cold, first design | -0.48 V reads code 2.213 against 0.483 (547 mV, integrator at its rail); +0.48 V misses by 14.7 mV; not rerun on the second design | dc, ss_cold, vin = -0.48 and +0.48 V (`make review-dr9`) |
 | Recovery from a 0.6 V overload | within 1.00 mV (-0.25 V) and 0.62 mV (+0.25 V), 0.5 us plus 32 clocks after the step | dc with overload = 1, ss_cold |
@@ -302,42 +310,45 @@ iterations and time points, and each command bench prints the CPU time of
 itself and its simulators, also when it fails. After `signoff run` the
 Makefile prints the table of every run with `tools/cost.tcl`, and .ci/run
 ends with the shell's `times`. The figures below are read from the run
-folders of CI's run of 4c839c4 (`bash .ci/run` on a clean clone, 8 cores,
+folders of CI's run of 4c20ff8 (`bash .ci/run` on a clean clone, 8 cores,
 one ngspice thread a run). dc, ring and testmode include the lock pre-run
-(about 3 CPU-minutes, 7 us of replica path at ss_cold), and dc and model
-the characterisation of the blocks at the corner. The table gives the
-CPU-minutes of each run at each corner.
+(3 to 6 us of replica path), and dc and model the characterisation of the
+blocks at the corner. The table gives the CPU-minutes of each run at each
+corner.
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|---|
-| dc, -0.25 V | lock pre-run, 0.5 us pre-roll and 161 clocks, then the characterisation and the model | 13.13 | 19.25 | 13.24 | 16.90 | 11.44 | 74.0 |
-| dc, +0.25 V | as above | 13.68 | 19.86 | 13.56 | 18.03 | 11.62 | 76.8 |
-| testmode | lock pre-run, 9.75 us | 16.12 | 20.20 | 15.07 | 19.22 | 13.92 | 84.5 |
-| ring | lock pre-run, 1.4 us | 5.56 | 10.63 | 6.18 | 5.42 | 4.50 | 32.3 |
-| model | lock pre-run, characterisation, 9216 model clocks | 6.77 | 11.16 | 6.96 | 6.96 | 5.08 | 36.9 |
-| lock | three replica paths and locks, 4.5 us | 6.93 | 8.25 | 5.98 | 9.05 | 7.63 | 37.9 |
-| vco_curve | replica search, 17 levels | 6.92 | 7.45 | 6.27 | 10.62 | 7.27 | 38.5 |
-| ring_range | replica search, levels from rest, whole tail | 3.58 | 4.12 | 4.38 | 3.43 | 3.37 | 18.9 |
-| startup | 1 us ramp and 3.3 us | 3.02 | 3.67 | 2.83 | 3.60 | 3.13 | 16.2 |
-| r2, 30 samples at tt | replica search, both paths at full steering | 0.40 to 0.58 a sample | | | | | 15.0 |
-| flow (stock OpenROAD flow, no corners) | | 4.36 | | | | | 4.4 |
-| logic, reset | Icarus | 0.11, 0.01 | | | | | 0.1 |
-| planted faults (dac_polarity: dc twice at tt; unit_width: offset; shift_order: logic) | | not tabled | | | | | |
-| offset (30 samples), noise, stability, DRC, LVS | operating point, AC, layout checks | untimed | | | | | |
+| dc, -0.25 V | lock pre-run, 0.5 us pre-roll and 161 clocks, then the characterisation and the model | 6.12 | 7.44 | 5.36 | 6.78 | 5.70 | 31.4 |
+| dc, +0.25 V | as above | 6.06 | 7.79 | 5.57 | 7.39 | 5.88 | 32.7 |
+| powerup | 100 ns ramp, 4 us, 320 clocks | 8.65 | 8.83 | 7.50 | 10.33 | 8.08 | 43.4 |
+| testmode | lock pre-run, 9.75 us | 7.76 | 8.18 | 6.67 | 8.49 | 7.37 | 38.5 |
+| ring | lock pre-run, 1.4 us | 2.59 | 3.69 | 2.41 | 2.38 | 2.44 | 13.5 |
+| model | lock pre-run, characterisation, 9216 model clocks | 2.92 | 3.90 | 2.68 | 3.61 | 3.52 | 16.6 |
+| lock | three replica paths and locks, 4.5 us | 3.67 | 3.58 | 2.85 | 4.00 | 3.80 | 17.9 |
+| vco_curve | replica search, 17 levels | 3.02 | 3.40 | 2.63 | 5.13 | 3.15 | 17.3 |
+| ring_range | replica search, levels from rest, whole tail | 1.47 | 1.82 | 2.25 | 1.75 | 2.07 | 9.4 |
+| startup | 1 us ramp and 3.3 us | 1.47 | 1.05 | 1.27 | 1.70 | 1.58 | 7.1 |
+| starved | 80 clocks with the main ring stopped | 0.90 | 0.90 | 0.70 | 0.92 | 0.75 | 4.2 |
+| starved, 30 samples at tt and at ss_hot | as above | 0.48 to 0.80 a sample | | 0.38 to 0.63 a sample | | | 32.6 |
+| r2, 30 samples at tt | replica search, both paths at full steering | 0.15 to 0.32 a sample | | | | | 7.1 |
+| flow (stock OpenROAD flow, no corners) | | 2.78 | | | | | 2.8 |
+| logic, reset | Icarus | 0.12, 0.01 | | | | | 0.1 |
+| planted faults (dac_polarity: dc twice at tt; shift_order: logic) | | 5.12 and 5.54; 0.10 | | | | | 10.8 |
+| offset (30 samples), noise, stability, unit_width's offset runs, DRC, LVS | operating point, AC, layout checks | untimed | | | | | |
 
-The 86 timed runs add up to 457.7 CPU-minutes (tools/cost.tcl in CI's
-log), and the whole of CI took 461.4 CPU-minutes (user and system time
-from `times`) and 73 minutes of wall time on 8 cores (4379 s, the
-specification check 61 minutes of it), against a budget of 180. Thirteen
-runs exceed the 12-minute limit of one run: dc at every corner but ff_hot
-(19.9 at ss_cold) and testmode at every corner (20.2 at ss_cold). The
-planted faults' runs (dac_polarity's two dc runs at tt among them) are not
-timed by the table. The lock pre-run adds about 3 CPU-minutes to each of
-the 20 whole-circuit runs, and the second design's own benches (lock,
-vco_curve, ring_range, r2) add about 110. The first design's CI took 261
-CPU-minutes in CI's run of 7d6f66d. On a 2-core machine CI would not
-finish inside its 120 minutes. Cutting this is the next stage's work
-(design review RV23 and RV28); signoff/pending carries the budget.
+The 156 timed runs add up to 285.5 CPU-minutes (tools/cost.tcl in CI's
+log), and the whole of CI took 289.6 CPU-minutes (user and system time
+from `times`) and 42.4 minutes of wall time on 8 cores (the specification
+check 36 minutes of it), against a budget of 180. No run exceeds the
+12-minute limit of one run; the longest is powerup at ff_cold, 10.33. The
+same benches cost about twice as much in CI's run of 4c839c4 (dc 11.4 to
+19.9 a run), because CPU time moves with the host's load (Design failures,
+section 6.11). The powerup and starved benches added here cost 80.2
+CPU-minutes, and the lock pre-run adds about 2 to 3 to each of the 20
+whole-circuit runs. On a 2-core machine CI would take about 145 minutes of
+wall time and would not finish inside its 120. Cutting this is the next
+stage's work (design review RV23 and RV28); signoff/pending carries the
+budget.
 
 ## 7. Open items
 
@@ -348,10 +359,11 @@ it after `signoff run`.
 The second design of the VCO path is built but not closed. The frequency
 lock cannot alias and recovers from the lock bench's starts (vlock at vss
 and at vdd, and a latched replica) and from power-up with the replica at
-rest. It settles the replica 6.5 to 15 % below 30.97 MHz at tt,
-ss_hot and ff_hot, for a cause not yet found beyond the integrator's
-offset (Design failures, section 10.16), and at ss_cold it holds the
-replica at 30 MHz with its integrator at the clamp. The resistor-coupled
+rest. It settles the replica 2.6 to 14.5 % below 30.97 MHz at every
+corner, for a cause not yet found beyond the integrator's offset (Design
+failures, section 10.16). The agreement at ff_hot and -0.25 V is 6.54 mV
+against 5, where the transistors read above the model far below the main
+ring's lowest steady code (Design failures, section 11.5). The resistor-coupled
 ring runs over a window of about 10:1 that moves 1.6 times between the ss
 and ff corners, so no corner reaches code 0.4, and with the shared divider
 in triode and the ring's rate going as about I^0.77 the tuning curve bends

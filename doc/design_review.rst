@@ -631,9 +631,9 @@ and the runs that cover it.
      - ss_cold: the stall detector emptied the lock before a ring at rest grew, so neither ring started.
      - blocking
      - Stall level delayed 0.6 us by RC; comparator output device 4 um.
-     - powerup, five corners
+     - powerup, five corners: within 7.00 mV (CI's run of 4c20ff8)
    * - PU2
      - A stopped main ring read as a high code and held the loop at its low rail.
      - blocking
      - Sampler input pair 20 % unequal, trip near +0.15 V.
-     - starved, five corners and 30 samples at tt and ss_hot
+     - starved, five corners, 30 samples at tt and ss_hot: margin at least 0.22 code

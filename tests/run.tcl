@@ -140,6 +140,20 @@ proc run_post {script folder {vdd 1.8}} {
     return [dict create status $status figures $figures listing $listing stderr $message]
 }
 
+# A code record that is garbled, cut short, empty or missing must be refused.
+proc check_broken_codes {name script folder} {
+    foreach {label source pattern} {
+        non_numeric non_numeric.txt "*codes.txt line 3*not a number"
+        truncated   truncated.txt   "*codes.txt: truncated*"
+        empty       empty.txt       "*codes.txt: file is empty"
+    } {
+        file copy -force [file join $::cases $source] [file join $folder codes.txt]
+        check_refusal ${name}_$label [list run_post $script $folder] "${name}_post: $pattern"
+    }
+    file delete [file join $folder codes.txt]
+    check_refusal ${name}_missing [list run_post $script $folder] "${name}_post: *codes.txt: file is missing"
+}
+
 proc figure {result name} {
     if {[dict get $result status] != 0} {
         error "exit [dict get $result status]: [dict get $result stderr]"

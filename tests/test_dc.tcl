@@ -84,17 +84,7 @@ check_near  dc_full_record  {figure [run_post dc_post.tcl $ended_full] code_mean
 # ---------------------------------------------------------------- broken inputs
 set broken [dc_case broken [dc_codes {}] 0]
 
-foreach {label source pattern} {
-    non_numeric non_numeric.txt "*codes.txt line 3*not a number"
-    truncated   truncated.txt   "*codes.txt: truncated*"
-    empty       empty.txt       "*codes.txt: file is empty"
-} {
-    file copy -force [file join $cases $source] [file join $broken codes.txt]
-    check_refusal dc_$label {run_post dc_post.tcl $broken} "dc_post: $pattern"
-}
-
-file delete [file join $broken codes.txt]
-check_refusal dc_missing {run_post dc_post.tcl $broken} "dc_post: *codes.txt: file is missing"
+check_broken_codes dc dc_post.tcl $broken
 
 file copy -force [file join $cases values_missing.txt] [file join $broken dc.txt]
 check_refusal dc_no_rref {run_post dc_post.tcl $broken} "dc_post: *dc.txt: no value for rref"

@@ -65,17 +65,7 @@ check_near starved_full_record {figure [run_post starved_post.tcl [starved_case 
 # ---------------------------------------------------------------- broken inputs
 set broken [starved_case broken [starved_codes {}]]
 
-foreach {label source pattern} {
-    non_numeric non_numeric.txt "*codes.txt line 3*not a number"
-    truncated   truncated.txt   "*codes.txt: truncated*"
-    empty       empty.txt       "*codes.txt: file is empty"
-} {
-    file copy -force [file join $cases $source] [file join $broken codes.txt]
-    check_refusal starved_$label {run_post starved_post.tcl $broken} "starved_post: $pattern"
-}
-
-file delete [file join $broken codes.txt]
-check_refusal starved_missing {run_post starved_post.tcl $broken} "starved_post: *codes.txt: file is missing"
+check_broken_codes starved starved_post.tcl $broken
 
 set settings [starved_case settings [starved_codes {}]]
 file copy -force [file join $cases starved_no_vd.txt] [file join $settings starved.txt]

@@ -27,8 +27,10 @@ divider's ring-side devices in triode, against a budget of 1.0 % over
 codes 0.5 to 3.5 (Design failures, section 10.22). The integrator keeps
 the bend out of the codes only where the main ring runs steadily, above its
 lowest steady code (2.19 at tt, ring_range, CI's run of 4c20ff8). Below
-that code the ring stops for part of each clock, and the integrator's
-output swings far beyond the V-to-I's span.
+that code, and at -0.25 V at every corner, the loop runs in a cycle of 10
+to 15 clocks in which the ring slows or stops and the integrator's output
+swings far beyond the V-to-I's span, cutting the main current off at tt
+and ff_hot (section 11).
 
 The DC transfer is set by current balance at the virtual grounds and is a
 resistor ratio:
@@ -443,11 +445,17 @@ schematic, both from the benches' pre-settled start (dc_transfer within
 within 7.00 mV), CI's run of 4c20ff8. A stopped main ring reads code 0,
 because each sampler's input pair is 20 % unequal, and the lock's stall
 detector waits about 0.6 us, so a ring at rest at ss_cold has time to
-start. Agreement misses at ff_hot and -0.25 V (6.54 mV against 5). Full
-scale is not converted accurately (section 1). Its lock settles the
-replica below its window at every corner, its ring does not run down to
-code 0.4 at any corner, and its tuning curve bends by about 6.5 % of span,
-so the model's SNDR is 42.3 to 58.7 dB. Start-up is unmeasured at ss_cold
+start. At -0.25 V the loop runs at every corner in a cycle of 10 to 15
+clocks, which the model does not have and which at tt and ff_hot passes
+through the V-to-I's cut-off, so agreement misses at ff_hot (6.54 mV
+against 5) and six mismatch samples at ss_cold read up to 25.2 mV there.
+Full scale is not converted accurately (section 1). The lock settles the
+replica below its window at every corner, the main ring does not run down
+to code 0.4 at any corner, and the tuning curve bends by about 6.5 % of
+span, so the model's SNDR is 42.3 to 58.7 dB. At the crossed corners of
+the design review the main ring does not run at ss, -40 C, 1.7 V with low
+passives, and the integrator's phase margin is 54.7 deg at ff, -40 C,
+1.9 V with high passives. Start-up is unmeasured at ss_cold
 and the test-mode error misses at ff_cold. Figures in sections 4 to 10
 that name no run of 4c839c4 or 4c20ff8 are of the first design. The drawn
 core is the first design's and fails LVS against the second. CI costs

@@ -447,44 +447,49 @@ ss at -40 C and 1.9 V with high passives (ss_cold_hv), ff at 125 C and at
 -40 C at 1.7 V with low passives (ff_hot_lv, ff_cold_lv), ss transistors
 with low passives at both temperatures (ss_cold_lowrc, ss_hot_lowrc), and
 ff transistors with high passives at both temperatures (ff_cold_highrc,
-ff_hot_highrc). The table gives the least figure over the seven crossings
-and where it fell.
+ff_hot_highrc). The runs were made on the second design of the VCO path,
+with the cells of CI's run of 4c20ff8. The table gives the least or worst
+figure over the seven crossings and where it fell.
 
 ======================================= ================== ==================
 Figure (bench)                          Least or worst     Crossing
 ======================================= ================== ==================
 Bias VDS - VDSAT (headroom)             -71 mV (XM9)       ss_hot_lowrc
-OTA VDS - VDSAT (headroom)              65 mV              ff_hot_lv
-V-to-I VDS - VDSAT (headroom)           177 mV             ff_hot_lv
-DAC source VDS - VDSAT (headroom)       32 mV              ss_hot_lowrc
+OTA VDS - VDSAT (headroom)              65 mV (XMC2)       ff_hot_lv
+V-to-I VDS - VDSAT (headroom)           -14 mV (tail)      ss_cold_lowrc
+DAC source margin (dac_unit)            57.6 mV            ss_hot_lowrc
 OTA DC gain (ota_loop)                  57.9 dB            ff_hot_highrc
 OTA unity-gain bandwidth (ota_loop)     245.7 MHz          ff_hot_lv
-pm_integrator (stability)               55.9 deg           ff_cold_highrc
+pm_integrator (stability)               54.7 deg           ff_cold_highrc
 pm_common_mode (stability)              63.6 deg           ss_hot_lowrc
-pm_bias (stability)                     48.3 deg           ss_cold_hv
+pm_bias (stability)                     51.3 deg           ss_cold_lowrc
 Input noise (noise, .noise estimate)    49.3 uVrms         ff_hot_highrc
 DAC off-side leakage (dac_unit)         2.4e-4 %           ff_hot_lv
-Span error (span)                       -1.68 %            ff_hot_lv
-saff clock-to-q, rise (saff)            1024 ps            ss_cold_lowrc
+Span error (span)                       -18.8 %            ss_cold_lowrc
+saff clock-to-q, rise (saff)            999 ps             ss_cold_lowrc
 saff q held through reset (saff)        1.60 V             ff_hot_lv
-Main ring ceiling (ring)                64 to 67 MHz       ff_hot_lv, ff_cold_lv
+Main ring at full steering (ring)       22.4 to 29.8 MHz   six crossings
+Lowest steady code (ring_range)         0.72 to 3.87       six crossings
 ======================================= ================== ==================
 
-Every row that the block benches carry holds at the crossings,
-pm_integrator and noise with little margin. Three budgets do not: the ncas copy XM9 of
-the bias block leaves saturation at ss_hot_lowrc (the ncas line then sits
-lower and the DAC source keeps 32 mV), the OTA's DC gain falls to 57.9 dB
-at ff_hot_highrc against 60 dB, and its loaded bandwidth to 245.7 MHz at
-ff_hot_lv against 250 MHz (249.7 MHz at the locked ff_hot corner). All
-three are in the pending list. The ring bench, which starts the stage-1
-lock from the tt lock point, sees the lock run away at four crossings
-(main ring 64.0 MHz at ff_hot_lv, 67.1 at ff_cold_lv, 62.0 at ss_hot_lowrc,
-and a stopped ring at ff_hot_highrc) as it does at the locked ff_hot; at
-ss_cold_hv, ss_cold_lowrc and ff_cold_highrc the main ring stays at 20.5 to
-25.3 MHz with the replica below its window (21.3 to 29.4 MHz). This is the
-same fault as ring_ceiling at ff_hot and waits on the reworked lock. The saff bench first read q falling after
-the trip at ss_hot and ss_hot_lowrc, which was its own window, not the
-latch (Design failures, section 6.7).
+The worst crossing is ss_cold_lowrc. There the span servo raises the
+V-to-I tail to 93.6 uA, its four units leave saturation by 14 mV, the
+span is 18.8 % low, and the main ring does not run at full
+steering, in the ring bench (no phase crossing in its record, after the
+replica's pre-run settled at 29.93 MHz) and in ring_range. At the six
+other crossings the main ring runs at full steering within 0.13 % of the
+replica, at 22.4 (ff_hot_highrc) to 29.8 MHz (ff_cold_lv), below half the
+clock rate. The integrator's phase margin is 54.7 deg at ff_cold_highrc
+against 55. The saff bench stopped at ff_cold_highrc (time step too small
+at 0.66 us), so its figures there are missing. As at the locked corners,
+the lock bench's replica never enters 30.4 to 31.8 MHz to stay at any
+crossing, and the ring's lowest steady code is far above 0.4. The bias
+block's ncas copy XM9 leaves saturation at ss_hot_lowrc, the OTA's DC
+gain falls to 57.9 dB at ff_hot_highrc against 60 dB and its loaded
+bandwidth to 245.7 MHz at ff_hot_lv against 250 MHz, as on the first
+design. The divider's ring-side devices work in triode at every crossing
+(-144 to -260 mV), as the second design's shared divider does (Design
+failures, section 10.22). Every one of these is in the pending list.
 
 6. Review of stages 2 and 3
 ---------------------------

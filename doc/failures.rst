@@ -788,15 +788,77 @@ and the fix. Figures name the bench and corner that showed them.
 
 
 11.5 Agreement at ff_hot and -0.25 V over 5 mV
-   At ff_hot, -0.25 V needs code 1.21, far below the main ring's lowest
-   steady code (2.26, ring_range), and there the transistors' mean code
-   moves by several mV with small changes elsewhere while the model's stays
-   at 1.2034 to 1.2036. It read 2.58 mV off the ideal with agreement
-   4.64 mV before the power-up repairs (CI's run of 4c839c4), 5.93 and
-   7.99 mV with the lock's changes and the even sampler pair, 5.32 and
-   7.30 mV with a 10 % unequal pair, 4.48 and 6.54 mV with the 20 % pair
-   that was kept, and 8.66 and 10.6 mV with a 30 % pair (dc, ff_hot,
-   signoff sim). The transistors read 0.015 to 0.034 codes above the model
-   in every one of these runs, so the margin of 0.36 mV before the repairs
-   was thin. Open: why the transistors read above the model there is not
-   traced.
+   At -0.25 V the loop does not settle into busy codes about 1.21 at any
+   corner. It runs in a cycle of about 10 to 15 clocks, with runs of code 0
+   and bursts of codes 3 and 4, while at +0.25 V the codes stay at 2 to 4,
+   mostly 3 (code records read clock by clock from dc runs with signoff
+   sim: -0.25 V at all five corners on the present cells, +0.25 V at
+   ss_cold on the present cells and at all five corners with repair (4)
+   below). The mean of that cycle moves by several mV with small changes
+   elsewhere. At ff_hot it reads code 1.224, 4.48 mV off the ideal, against
+   the model's 1.2034, so the agreement is 6.54 mV (the same as CI's run of
+   4c20ff8). Earlier runs at this point read 4.64 mV before the
+   power-up repairs (CI's run of 4c839c4), 5.93 and 7.99 mV with the lock's
+   changes and the even sampler pair, 7.30 mV with a 10 % unequal pair and
+   10.6 mV with a 30 % pair, so the margin of 0.36 mV that was met came from
+   the same cycle.
+   Code 1.21 leaves the main path about a tenth of its tail, and the loop's
+   step of about 0.22 V a clock for each code of error (2 Iu T / Cfb) takes
+   vo past the V-to-I's cut-off. There the iout side's Rdeg current reverses
+   by more than xib feeds, its sense device starves, zb runs to vdd and the
+   main current falls below 1 uA. When vo comes back the current returns
+   only about two clocks later, near vo = 0, and the ring restarts with a
+   burst of high codes. At ff_hot vo swings from -1.21 to +0.43 V, into the
+   OTA's rail, and the virtual grounds read -4.18 mV on average over the
+   window. At tt vo swings from -1.12 to +0.55 V, zb reaches 1.80 V, the
+   ring stops with vring at 0.58 V, and the virtual grounds read -0.39 mV
+   (reruns of the composed dc decks at ff_hot and tt with the V-to-I's and
+   the ring's nodes saved).
+   The model has none of this. Its curve is read over +-0.5 V and held at
+   its ends, and its loop stays in codes 0 to 2. Neither a curve extended
+   to +-1.1 V with the ring stopped below -0.6 V nor a lag of 5 to 40 ns on
+   the model's control moved its mean out of 1.2034 to 1.2039 (model alone,
+   on the ff_hot parameters of the run above), because its OTA is linear up
+   to its rail.
+   Four repairs of the V-to-I were run, and none was kept. The first three
+   were reruns of the composed deck at ff_hot and -0.25 V from the lock
+   pre-run state of the present cells.
+   (1) A PMOS clamp on za and zb (W = 1 um, L = 0.5 um, gate at nb) held
+   zb at 1.55 V, but yb still fell to 0.07 V and the current still
+   returned two clocks late. The cycle stayed (vo -1.11 to +0.43 V) and
+   the error read 1.61 mV.
+   (2) The source-node feeds xia and xib at W = 8 um instead of 4 gave
+   1.67 mV, with the cycle in place (vo -1.18 to +0.33 V).
+   (3) A keep-alive source of about 1.6 uA from ptail into iout quieted the
+   loop for most of the window (0.89 mV), but bursts of the cycle remained
+   (vo down to -1.01 V). On the starved bench at ff_hot it read code 0 at
+   nominal, but 1 of 30 samples read 0.420, above the code of -0.5 V
+   (starved, ff_hot, 30 samples, signoff sim on a scratch copy). The
+   present cells were not run with samples at ff_hot.
+   (4) A native follower (nfet_03v3_nvt, W = 4 um, L = 0.6 um) from vdd to
+   sb with its gate on zb kept the iout side's loop closed past cut-off.
+   At ff_hot the loop then stayed in codes 0 to 2 (vo -0.75 to -0.01 V),
+   and -0.25 V read 1.07 mV with agreement 0.91 mV. The cycle remained at
+   the four other corners, and ff_cold at -0.25 V moved from 0.16 to
+   7.14 mV with agreement 7.45 mV (dc, five corners at +-0.25 V, signoff
+   sim on a scratch copy).
+   Open: with repair (4) the cycle stayed at tt, ss_cold, ss_hot and
+   ff_cold, for a cause not traced further. The main ring from rest starts
+   only above code 2.19 (tt), 1.34 (ss_cold), 0.75 (ss_hot), 3.91 (ff_cold)
+   and 2.26 (ff_hot) (ring_range, CI's run of 4c20ff8), so at four corners
+   a ring that stops at -0.25 V restarts only at a higher code.
+
+11.6 Conversion at -0.25 V under mismatch at ss_cold
+   The cycle of section 11.5 also runs under mismatch (dc, samples 1, 2
+   and 6 read clock by clock), and its mean moves further. In six
+   fixed-seed samples at ss_cold both rings started from power-up and the
+   converter read codes 1.215 to 1.284 at -0.25 V and 2.812 to 2.836 at
+   +0.25 V, with errors of 1.67 to 23.3 mV and 7.76 to 14.5 mV (powerup,
+   ss_cold, 6 samples, signoff sim). From the pre-settled start the same
+   samples read 1.13 to 25.2 mV at -0.25 V and 0.77 to 4.95 mV at +0.25 V
+   where the lock pre-run settled, and in samples 3 and 4 it did not
+   settle within its 7 us (30.33 MHz with vlock moving 2.15 mV over 31
+   clocks, and 31.81 MHz with 8.68 mV) (dc, ss_cold, 6 samples, signoff
+   sim). No row of the specification holds +-0.25 V under mismatch, whose
+   row is held at mid-code (dc_mismatch, 6.90 mV). Open, with section
+   11.5.

@@ -16,9 +16,10 @@ the signal frequency, a/(2 pi f T), which is 39 dB at 101 kHz and 30 dB at
 (model characterisation, tt), both of the first design of the VCO path. The
 integrator keeps that bend out of the codes only where the main ring runs
 steadily, above its lowest steady code (2.19 at tt, ring_range, CI's run of
-4c20ff8). Below that code the ring stops for part of each clock, and the
-integrator's output swings far beyond the V-to-I's span. The datasheet is
-doc/datasheet.rst.
+4c20ff8). Below that code, and at -0.25 V at every corner, the loop runs in
+a cycle of 10 to 15 clocks in which the ring slows or stops and the
+integrator's output swings far beyond the V-to-I's span, cutting the main
+current off at tt and ff_hot. The datasheet is doc/datasheet.rst.
 
 Only `signoff`'s verdict signs the design off: the last line of
 `signoff run` must read SIGNOFF PASS. The design ends with SIGNOFF OPEN
@@ -361,10 +362,15 @@ lock cannot alias and recovers from the lock bench's starts (vlock at vss
 and at vdd, and a latched replica) and from power-up with the replica at
 rest. It settles the replica 2.6 to 14.5 % below 30.97 MHz at every
 corner, for a cause not yet found beyond the integrator's offset (Design
-failures, section 10.16). The agreement at ff_hot and -0.25 V is 6.54 mV
-against 5, where the transistors read above the model far below the main
-ring's lowest steady code (Design failures, section 11.5). The resistor-coupled
-ring runs over a window of about 10:1 that moves 1.6 times between the ss
+failures, section 10.16). At -0.25 V the loop does not settle into busy
+codes at any corner but runs in a cycle of 10 to 15 clocks, which the
+model does not have and which at tt and ff_hot passes through the V-to-I's
+cut-off. The cycle's mean sets the agreement, 6.54 mV against 5 at ff_hot,
+and under mismatch at ss_cold it reads up to 25.2 mV at -0.25 V (Design
+failures, sections 11.5 and 11.6). At the crossed corners of the design
+review (its section 5) the main ring does not run at ss, -40 C, 1.7 V
+with low passives, and the integrator's phase margin is 54.7 deg at ff,
+-40 C, 1.9 V with high passives. The resistor-coupled ring runs over a window of about 10:1 that moves 1.6 times between the ss
 and ff corners, so no corner reaches code 0.4, and with the shared divider
 in triode and the ring's rate going as about I^0.77 the tuning curve bends
 by 6.5 % of span at tt against 1.0 %. The model's characterisation (RV20),

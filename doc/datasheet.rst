@@ -415,25 +415,33 @@ the whole-circuit rows still simulate the schematic core.
 
 CI runs every row's bench at every corner, the planted faults and the
 controller's flow. The table sums the CPU time of each bench over its runs
-from CI's own log (commit 7d6f66d, 8 cores); the README gives every run.
+from CI's own log (commit 17d73d3, 8 cores); the README gives every run.
 
 ======================================== ============ ================
 Bench                                    CPU-minutes  Longest run
 ======================================== ============ ================
-dc, ten runs with characterisation       109.9        15.6 (ff_cold)
-testmode, five runs                      73.6         23.7 (ff_cold)
-startup, five runs                       22.8         6.2 (ff_cold)
-planted faults                           19.5         7.7 (dac_polarity)
-model, five runs                         12.2         3.6 (ff_cold)
-ring, five runs                          11.4         3.4 (ff_cold)
-flow, logic, reset                       3.9          3.8 (flow)
-vco_core sign-off                        3.5          0.7
-All of CI (times)                        261.0
+dc, ten runs with characterisation       77.8         9.38 (ss_cold)
+powerup, five runs                       51.9         11.82 (ff_cold)
+testmode, five runs                      47.3         10.79 (ss_cold)
+starved, five runs and 60 samples        46.0         1.03 (ff_cold)
+lock, five runs                          21.8         5.23 (ff_cold)
+vco_curve, five runs                     21.2         6.07 (ff_cold)
+model, five runs                         20.0         4.96 (ss_cold)
+ring, five runs                          16.7         4.43 (ss_cold)
+planted faults                           10.5         5.22 (dac_polarity)
+ring_range, five runs                    10.4         2.47 (ss_hot)
+r2, 30 samples                           8.4          0.37
+startup, five runs                       8.2          1.80 (ff_cold)
+flow, logic, reset                       3.2          3.08 (flow)
+stability, five runs                     0.2          0.05
+All of CI (times)                        347.8
 ======================================== ============ ================
 
-The budget is 180 CPU-minutes in all and 12 a run, so CI is over both; the
-CPU time of one run moves by up to 40 % with the host's load, while its
-iteration and point counts do not.
+The budget is 180 CPU-minutes in all and 12 a run. CI is over the first,
+and its longest run is within 0.2 of the second. The CPU time of one run
+moves by up to 40 % with the host's load, while its iteration and point
+counts do not: the same decks took 285.5 CPU-minutes for their timed runs
+in CI's run of 4c20ff8 and 343.8 in that of 17d73d3.
 
 11. Open items
 --------------
@@ -455,9 +463,9 @@ to code 0.4 at any corner, and the tuning curve bends by about 6.5 % of
 span, so the model's SNDR is 42.3 to 58.7 dB. At the crossed corners of
 the design review the main ring does not run at ss, -40 C, 1.7 V with low
 passives, and the integrator's phase margin is 54.7 deg at ff, -40 C,
-1.9 V with high passives. Start-up is unmeasured at ss_cold
-and the test-mode error misses at ff_cold. Figures in sections 4 to 10
+1.9 V with high passives. Start-up is unmeasured at ss_cold and the
+test-mode error misses at ff_cold. Figures in sections 4 to 10
 that name no run of 4c839c4 or 4c20ff8 are of the first design. The drawn
 core is the first design's and fails LVS against the second. CI costs
-289.6 CPU-minutes against 180. signoff/pending lists every open row with
-its best figure.
+347.8 CPU-minutes against 180 (CI's run of 17d73d3). signoff/pending lists
+every open row with its best figure.

@@ -103,7 +103,8 @@ circuit (section 5). The model rows come from the real-number model with
 the block parameters that the model bench and the dc bench characterise at
 the same corner. Every figure was read from `bash .ci/run` on a clean clone
 of commit 4c20ff8 with an empty HOME (CI's run of 4c20ff8 below), which
-ended with SIGNOFF OPEN on both configurations, and
+ended with SIGNOFF OPEN on both configurations. CI's run of 17d73d3, with
+the same cells and benches, printed the same figure for every row below.
 `signoff sim signoff/adc.toml BENCH --corner C` repeats any of them. The
 table gives each row at each corner.
 
@@ -311,7 +312,7 @@ iterations and time points, and each command bench prints the CPU time of
 itself and its simulators, also when it fails. After `signoff run` the
 Makefile prints the table of every run with `tools/cost.tcl`, and .ci/run
 ends with the shell's `times`. The figures below are read from the run
-folders of CI's run of 4c20ff8 (`bash .ci/run` on a clean clone, 8 cores,
+folders of CI's run of 17d73d3 (`bash .ci/run` on a clean clone, 8 cores,
 one ngspice thread a run). dc, ring and testmode include the lock pre-run
 (3 to 6 us of replica path), and dc and model the characterisation of the
 blocks at the corner. The table gives the CPU-minutes of each run at each
@@ -319,34 +320,37 @@ corner.
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|---|
-| dc, -0.25 V | lock pre-run, 0.5 us pre-roll and 161 clocks, then the characterisation and the model | 6.12 | 7.44 | 5.36 | 6.78 | 5.70 | 31.4 |
-| dc, +0.25 V | as above | 6.06 | 7.79 | 5.57 | 7.39 | 5.88 | 32.7 |
-| powerup | 100 ns ramp, 4 us, 320 clocks | 8.65 | 8.83 | 7.50 | 10.33 | 8.08 | 43.4 |
-| testmode | lock pre-run, 9.75 us | 7.76 | 8.18 | 6.67 | 8.49 | 7.37 | 38.5 |
-| ring | lock pre-run, 1.4 us | 2.59 | 3.69 | 2.41 | 2.38 | 2.44 | 13.5 |
-| model | lock pre-run, characterisation, 9216 model clocks | 2.92 | 3.90 | 2.68 | 3.61 | 3.52 | 16.6 |
-| lock | three replica paths and locks, 4.5 us | 3.67 | 3.58 | 2.85 | 4.00 | 3.80 | 17.9 |
-| vco_curve | replica search, 17 levels | 3.02 | 3.40 | 2.63 | 5.13 | 3.15 | 17.3 |
-| ring_range | replica search, levels from rest, whole tail | 1.47 | 1.82 | 2.25 | 1.75 | 2.07 | 9.4 |
-| startup | 1 us ramp and 3.3 us | 1.47 | 1.05 | 1.27 | 1.70 | 1.58 | 7.1 |
-| starved | 80 clocks with the main ring stopped | 0.90 | 0.90 | 0.70 | 0.92 | 0.75 | 4.2 |
-| starved, 30 samples at tt and at ss_hot | as above | 0.48 to 0.80 a sample | | 0.38 to 0.63 a sample | | | 32.6 |
-| r2, 30 samples at tt | replica search, both paths at full steering | 0.15 to 0.32 a sample | | | | | 7.1 |
-| flow (stock OpenROAD flow, no corners) | | 2.78 | | | | | 2.8 |
+| dc, -0.25 V | lock pre-run, 0.5 us pre-roll and 161 clocks, then the characterisation and the model | 7.19 | 8.94 | 6.37 | 8.65 | 7.31 | 38.5 |
+| dc, +0.25 V | as above | 7.44 | 9.38 | 6.32 | 9.06 | 7.14 | 39.3 |
+| powerup | 100 ns ramp, 4 us, 320 clocks | 10.38 | 10.03 | 9.43 | 11.82 | 10.28 | 51.9 |
+| testmode | lock pre-run, 9.75 us | 9.13 | 10.79 | 7.88 | 10.63 | 8.88 | 47.3 |
+| ring | lock pre-run, 1.4 us | 3.24 | 4.43 | 3.08 | 2.90 | 3.03 | 16.7 |
+| model | lock pre-run, characterisation, 9216 model clocks | 3.69 | 4.96 | 3.24 | 4.25 | 3.88 | 20.0 |
+| lock | three replica paths and locks, 4.5 us | 4.27 | 4.35 | 3.67 | 5.23 | 4.33 | 21.8 |
+| vco_curve | replica search, 17 levels | 3.62 | 4.10 | 3.35 | 6.07 | 4.05 | 21.2 |
+| ring_range | replica search, levels from rest, whole tail | 2.22 | 2.15 | 2.47 | 1.57 | 2.00 | 10.4 |
+| startup | 1 us ramp and 3.3 us | 1.68 | 1.48 | 1.50 | 1.80 | 1.78 | 8.2 |
+| starved | 80 clocks with the main ring stopped | 0.73 | 0.87 | 0.77 | 1.03 | 0.83 | 4.2 |
+| starved, 30 samples at tt and at ss_hot | as above | 0.62 to 0.85 a sample | | 0.53 to 0.75 a sample | | | 41.8 |
+| r2, 30 samples at tt | replica search, both paths at full steering | 0.20 to 0.37 a sample | | | | | 8.4 |
+| stability | AC | 0.05 | 0.05 | 0.05 | 0.05 | 0.03 | 0.2 |
+| flow (stock OpenROAD flow, no corners) | | 3.08 | | | | | 3.1 |
 | logic, reset | Icarus | 0.12, 0.01 | | | | | 0.1 |
-| planted faults (dac_polarity: dc twice at tt; shift_order: logic) | | 5.12 and 5.54; 0.10 | | | | | 10.8 |
-| offset (30 samples), noise, stability, unit_width's offset runs, DRC, LVS | operating point, AC, layout checks | untimed | | | | | |
+| planted faults (dac_polarity: dc twice at tt; shift_order: logic) | | 5.22 and 5.16; 0.09 | | | | | 10.5 |
+| offset (30 samples), noise, unit_width's offset runs, DRC, LVS | operating point, AC, layout checks | untimed | | | | | |
 
-The 156 timed runs add up to 285.5 CPU-minutes (tools/cost.tcl in CI's
-log), and the whole of CI took 289.6 CPU-minutes (user and system time
-from `times`) and 42.4 minutes of wall time on 8 cores (the specification
-check 36 minutes of it), against a budget of 180. No run exceeds the
-12-minute limit of one run; the longest is powerup at ff_cold, 10.33. The
-same benches cost about twice as much in CI's run of 4c839c4 (dc 11.4 to
-19.9 a run), because CPU time moves with the host's load (Design failures,
-section 6.11). The powerup and starved benches added here cost 80.2
-CPU-minutes, and the lock pre-run adds about 2 to 3 to each of the 20
-whole-circuit runs. On a 2-core machine CI would take about 145 minutes of
+The 156 timed runs add up to 343.8 CPU-minutes (tools/cost.tcl in CI's
+log), and the whole of CI took 347.8 CPU-minutes (user and system time
+from `times`) and 48.8 minutes of wall time on 8 cores (the specification
+check 42.6 minutes of it), against a budget of 180. No run exceeds the
+12-minute limit of one run, but the longest, powerup at ff_cold, takes
+11.82 and is within 0.2 of it. The same runs cost about a fifth less in
+CI's run of 4c20ff8 (285.5 for the timed runs, powerup at ff_cold 10.33)
+and about twice as much in CI's run of 4c839c4 (dc 11.4 to 19.9 a run),
+although the decks did not change, because CPU time moves with the host's
+load (Design failures, section 6.11). The powerup and starved benches cost
+97.9 CPU-minutes, and the lock pre-run adds about 2 to 3 to each of the 20
+whole-circuit runs. On a 2-core machine CI would take about 174 minutes of
 wall time and would not finish inside its 120. Cutting this is the next
 stage's work (design review RV23 and RV28); signoff/pending carries the
 budget.

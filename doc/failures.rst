@@ -842,11 +842,15 @@ and the fix. Figures name the bench and corner that showed them.
    the four other corners, and ff_cold at -0.25 V moved from 0.16 to
    7.14 mV with agreement 7.45 mV (dc, five corners at +-0.25 V, signoff
    sim on a scratch copy).
-   Open: with repair (4) the cycle stayed at tt, ss_cold, ss_hot and
-   ff_cold, for a cause not traced further. The main ring from rest starts
-   only above code 2.19 (tt), 1.34 (ss_cold), 0.75 (ss_hot), 3.91 (ff_cold)
-   and 2.26 (ff_hot) (ring_range, CI's run of 4c20ff8), so at four corners
-   a ring that stops at -0.25 V restarts only at a higher code.
+   At tt zb still reached 1.80 V with the follower in place, because with
+   its source near 1.45 V its threshold keeps it off below vdd, so there
+   the catch never acted (rerun of the composed dc deck at tt, -0.25 V,
+   with the follower). The other three corners were not probed. The main
+   ring from rest starts only above code 2.19 (tt), 1.34 (ss_cold), 0.75
+   (ss_hot), 3.91 (ff_cold) and 2.26 (ff_hot) (ring_range, CI's run of
+   4c20ff8), so at four corners a ring that stops at -0.25 V restarts only
+   at a higher code. Open: a catch that holds the iout side's loop closed
+   at every corner, and a ring that keeps running at a tenth of its tail.
 
 11.6 Conversion at -0.25 V under mismatch at ss_cold
    The cycle of section 11.5 also runs under mismatch (dc, samples 1, 2

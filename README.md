@@ -137,8 +137,8 @@ table gives each row at each corner.
 | logic_bench, logic_reset, route_violations | 0 | 0, 0, 0 | | | | | logic, reset, flow | met |
 | setup and hold slack, slow and fast (ns) | at least 0 | 3.52 and 0.583 (slow), 8.60 and 0.139 (fast) | | | | | flow | met |
 
-At ss_cold the startup bench reads no value, because the bias current is
-still moving at the end of its record (last sample 0.495 against a
+Start-up misses at ss_cold: the bias current is still moving at the end
+of the record (last sample 0.495 against a
 final-window mean of 0.382). The lock's rows read no value at any corner,
 because the replica started from vss never enters 30.4 to 31.8 MHz to stay
 in the lock bench's 4.5 us record.

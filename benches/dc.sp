@@ -15,6 +15,11 @@ Whole-circuit DC transfer and test-mode exit
 .param overload = 0
 .param vover    = 0.6
 .param tover    = {1u*overload}
+.param before   = 0
+.param vbefore  = -0.25
+.param tbefore  = {1u*before*overload}
+.param windows  = 1
+.param wstep    = 8
 .param exit     = 0
 .param gap      = 0
 .param tgapat   = 0.2u
@@ -22,7 +27,8 @@ Whole-circuit DC transfer and test-mode exit
 .param vcm      = 0.9
 .param vrefv    = 0.5
 .param period   = 15.625n
-.param tpre     = {0.5u + 1u*overload + 2u*gap}
+.param tpre     = {0.5u + tbefore + tover + 2u*gap}
+.param nrec     = {160 + wstep*(windows - 1)}
 .csparam vin_cs    = {vin}
 .csparam vdd_cs    = {vdd}
 .csparam vref_cs   = {vrefv}
@@ -30,7 +36,9 @@ Whole-circuit DC transfer and test-mode exit
 .csparam t0_cs     = {tpre + 0.5n + 32*period*exit}
 .csparam period_cs = {period}
 .csparam tstart_cs = {tpre + 0.5n + 32*period*exit + 32*period}
-.csparam tend_cs   = {tpre + 0.5n + 32*period*exit + 160*period}
+.csparam tend_cs   = {tpre + 0.5n + 32*period*exit + nrec*period}
+.csparam windows_cs = {windows}
+.csparam wstep_cs   = {wstep}
 
 * ---------------------------------------------------------------- supplies and reference
 vdd    vdd    0      {vdd}
@@ -40,10 +48,16 @@ rrefs  vrefs  vref   1k
 * ---------------------------------------------------------------- input, 100 ohm a side
 * With overload = 1 the input starts at vover, steps to vin after 1 us with
 * a 1 ns edge, and the pre-roll grows by the same 1 us, so the codes are
-* read from 0.5 us plus 32 clocks after the step.
-vinp   vinps  0      pwl(0 {vcm + (tover > 0 ? vover : vin)/2} {max(tover, 1p)} {vcm + (tover > 0 ? vover : vin)/2} {max(tover, 1p) + 1n} {vcm + vin/2})
+* read from 0.5 us plus 32 clocks after the step. With before = 1 as well,
+* the converter first converts vbefore for 1 us, so the overload stops a
+* running main ring.
+.param vlead = {before*overload > 0 ? vbefore : (tover > 0 ? vover : vin)}
+.param vmid  = {tover > 0 ? vover : vin}
+vinp   vinps  0      pwl(0 {vcm + vlead/2} {tbefore + 1p} {vcm + vlead/2} {tbefore + 1n} {vcm + vmid/2}
++                        {tbefore + tover + 2n} {vcm + vmid/2} {tbefore + tover + 3n} {vcm + vin/2})
 rinp   vinps  vinp   100
-vinn   vinns  0      pwl(0 {vcm - (tover > 0 ? vover : vin)/2} {max(tover, 1p)} {vcm - (tover > 0 ? vover : vin)/2} {max(tover, 1p) + 1n} {vcm - vin/2})
+vinn   vinns  0      pwl(0 {vcm - vlead/2} {tbefore + 1p} {vcm - vlead/2} {tbefore + 1n} {vcm - vmid/2}
++                        {tbefore + tover + 2n} {vcm - vmid/2} {tbefore + tover + 3n} {vcm - vin/2})
 rinn   vinns  vinn   100
 
 * ---------------------------------------------------------------- clock, 50 ohm and 100 ps edges
@@ -107,6 +121,8 @@ echo "vref $&vref_cs" >> dc.txt
 echo "rin 8000" >> dc.txt
 echo "rs 100" >> dc.txt
 echo "rref 25600" >> dc.txt
+echo "windows $&windows_cs" >> dc.txt
+echo "window_step $&wstep_cs" >> dc.txt
 
 * CPU time of this ngspice process, which rusage does not give in this build
 let cpu_seconds = `ps --no-headers -o times -p $$`

@@ -34,7 +34,7 @@ proc dc_case {name codes vin {extra {}} {low 0.0} {high 1.8}} {
         $codes $low $high
     write_values [file join $folder dc.txt] [dict merge [dict create \
         vin $vin vdd $vdd t0 $::dc_t0 period $::dc_period \
-        vref 0.5 rin 100e3 rs 5e3 rref 320e3] $extra]
+        vref 0.5 rin 100e3 rs 5e3 rref 320e3 windows 1 window_step 8] $extra]
     return $folder
 }
 
@@ -80,6 +80,60 @@ set ended_short [dc_case short [lrange [dc_codes {}] 0 158] 0]
 set ended_full  [dc_case full  [lrange [dc_codes {}] 0 159] 0]
 check_refusal dc_short_record {run_post dc_post.tcl $ended_short} "dc_post: codes.txt: 159 clocks recorded, 160 needed"
 check_near  dc_full_record  {figure [run_post dc_post.tcl $ended_full] code_mean} 2.0 1e-9
+
+# ---------------------------------------------------------------- every window
+# Two windows 64 clocks apart: clocks 32..159 and 96..223. Half a window of
+# code 3 after the first reads 2.5 in the second, 164.0625 mV high at 0 V;
+# half a window of code 1 before the second reads 1.5 in the first, as much
+# low. The worst is taken in either order, with its sign.
+proc window_codes {low high} {
+    set codes {}
+    for {set i 0} {$i < 240} {incr i} {
+        if {$i < 32} {
+            lappend codes 0
+        } elseif {$i < 96} {
+            lappend codes $low
+        } elseif {$i < 160} {
+            lappend codes 2
+        } elseif {$i < 224} {
+            lappend codes $high
+        } else {
+            lappend codes 4
+        }
+    }
+    return $codes
+}
+set later   [run_post dc_post.tcl [dc_case later   [window_codes 2 3] 0 {windows 2 window_step 64}]]
+set earlier [run_post dc_post.tcl [dc_case earlier [window_codes 1 2] 0 {windows 2 window_step 64}]]
+
+check_near  dc_later_first    {figure $later error_mv}                0.0       1e-6
+check_near  dc_later_worst    {figure $later worst_window_mv}         164.0625  1e-4
+check_near  dc_later_signed   {figure $later worst_window_signed_mv}  164.0625  1e-4
+check_near  dc_later_low      {figure $later window_low_mv}           0.0       1e-6
+check_near  dc_later_high     {figure $later window_high_mv}          164.0625  1e-4
+check_equal dc_later_count    {figure $later windows}                 2
+check_near  dc_earlier_first  {figure $earlier error_mv}              164.0625  1e-4
+check_near  dc_earlier_worst  {figure $earlier worst_window_mv}       164.0625  1e-4
+check_near  dc_earlier_signed {figure $earlier worst_window_signed_mv} -164.0625 1e-4
+check_near  dc_earlier_high   {figure $earlier window_high_mv}        0.0       1e-6
+
+set one_window [run_post dc_post.tcl [dc_case one_window [window_codes 2 3] 0]]
+check_near dc_one_window_worst {figure $one_window worst_window_mv} 0.0 1e-6
+
+set windows_short [dc_case windows_short [lrange [window_codes 2 3] 0 222] 0 {windows 2 window_step 64}]
+check_refusal dc_windows_short {run_post dc_post.tcl $windows_short} "dc_post: codes.txt: 223 clocks recorded, 224 needed"
+foreach {label value pattern} {
+    zero    {windows 0 window_step 8}   "dc_post: windows and window_step must be whole*"
+    partial {windows 2 window_step 2.5} "dc_post: windows and window_step must be whole*"
+    garbled {windows two window_step 8} "dc_post: *windows*"
+} {
+    set folder [dc_case windows_$label [window_codes 2 3] 0 $value]
+    check_refusal dc_windows_$label [list run_post dc_post.tcl $folder] $pattern
+}
+set no_windows [dc_case no_windows [window_codes 2 3] 0]
+write_values [file join $no_windows dc.txt] [dict create vin 0 vdd 1.8 t0 $dc_t0 period $dc_period \
+    vref 0.5 rin 100e3 rs 5e3 rref 320e3 window_step 8]
+check_refusal dc_no_windows {run_post dc_post.tcl $no_windows} "dc_post: *dc.txt: no value for windows"
 
 # ---------------------------------------------------------------- broken inputs
 set broken [dc_case broken [dc_codes {}] 0]

@@ -20,6 +20,18 @@ proc setting {name default} {
     return $default
 }
 
+# With --recover the converter first converts -0.25 V for 1 us, then takes
+# -0.75 V, beyond full scale, for 1 us, and the codes are read at vin from
+# 0.5 us plus 32 clocks after the overload. With --windows the record holds
+# 41 windows that open 8 clocks apart, 7.5 us from the pre-roll on. Neither
+# runs the model.
+set recover [expr {$argv eq "--recover"}]
+set windows [expr {$argv eq "--windows"}]
+if {!$recover && !$windows && [llength $argv] > 0} {
+    puts stderr "dc_bench: unknown arguments: $argv"
+    exit 1
+}
+
 if {[catch {
     set dir [measure::environment SIGNOFF_DIR]
 
@@ -31,7 +43,17 @@ if {[catch {
 
     # ---------------------------------------------------------------- transistors
     set overrides [list vin [setting vin ""] overload [setting overload 0] exit [setting exit 0] \
-        gap [setting gap 0]]
+        gap [setting gap 0] before [setting before 0] vover [setting vover 0.6]]
+    if {$recover} {
+        dict set overrides overload 1
+        dict set overrides before   1
+        dict set overrides vbefore  -0.25
+        dict set overrides vover    -0.75
+        dict set overrides windows  1
+    }
+    if {$windows} {
+        dict set overrides windows 41
+    }
     set text [deck::compose [file join $root benches dc.sp] $header $netlist $overrides]
     set text [prelock::insert $text [prelock::ic_lines [dict get $settled state] xdut.]]
     set channel [open [file join $dir dc_run.sp] w]
@@ -55,6 +77,11 @@ if {[catch {
     }
     puts $output
     set circuit [deck::values $output]
+
+    if {$recover || $windows} {
+        puts [format "cpu_seconds = %.1f" [measure::cpu_seconds]]
+        exit 0
+    }
 
     # ---------------------------------------------------------------- model
     # The model runs from block runs at this corner and at the same input,

@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::run dc_post {
-    set settings [measure::code_settings dc.txt {vin t0 vref rin rs rref}]
+    set settings [measure::code_settings dc.txt {vin t0 vref rin rs rref windows window_step}]
     dict with settings {}
 
     # ---------------------------------------------------------------- codes
@@ -13,8 +13,20 @@ measure::run dc_post {
     measure::require_width $wave 5
     set window [measure::window_error $wave $t0 $period $vdd $vin $vref $rin $rs $rref]
 
-    # ---------------------------------------------------------------- error
+    # A reading may open at any clock once the input has settled, so the
+    # windows that open window_step clocks apart are each held to the same
+    # limit as the first.
+    set all [measure::window_errors $wave $t0 $period $vdd $vin $vref $rin $rs $rref $windows $window_step]
+
+    # ---------------------------------------------------------------- first window
     measure::report code_mean       [dict get $window code_mean]
     measure::report error_signed_mv [dict get $window error_mv]
     measure::report error_mv        [expr {abs([dict get $window error_mv])}]
+
+    # ---------------------------------------------------------------- every window
+    measure::report windows                [llength [dict get $all errors]]
+    measure::report window_low_mv          [tcl::mathfunc::min {*}[dict get $all errors]]
+    measure::report window_high_mv         [tcl::mathfunc::max {*}[dict get $all errors]]
+    measure::report worst_window_signed_mv [dict get $all worst_signed_mv]
+    measure::report worst_window_mv        [dict get $all worst_mv]
 }

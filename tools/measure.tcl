@@ -386,6 +386,35 @@ proc measure::window_error {wave t0 period vdd vin vref rin rs rref} {
     return [dict create code_mean $k_mean error_mv [dict get $error error_mv]]
 }
 
+# Windows that open step clocks apart, the first after the 32 settling
+# clocks: the signed error of each, in order, and the largest magnitude.
+proc measure::window_errors {wave t0 period vdd vin vref rin rs rref count step} {
+    if {$count < 1 || $step < 1 || $count != int($count) || $step != int($step)} {
+        error "windows and window_step must be whole and at least 1, found $count and $step"
+    }
+    set count [expr {int($count)}]
+    set step  [expr {int($step)}]
+    set last  [expr {32 + ($count - 1) * $step + 128}]
+    set clocks [clocks_in_record $wave $t0 $period]
+    if {$clocks < $last} {
+        error "[file tail [dict get $wave path]]: $clocks clocks recorded, $last needed"
+    }
+    set codes  [codes $wave $t0 $period $vdd 0 $last]
+    set errors {}
+    set worst  -1.0
+    for {set k 0} {$k < $count} {incr k} {
+        set first  [expr {32 + $k * $step}]
+        set k_mean [triangular_mean [lrange $codes $first [expr {$first + 127}]]]
+        set error  [dict get [input_error $k_mean $vin $vref $rin $rs $rref] error_mv]
+        lappend errors $error
+        if {abs($error) > $worst} {
+            set worst  [expr {abs($error)}]
+            set signed $error
+        }
+    }
+    return [dict create errors $errors worst_mv $worst worst_signed_mv $signed]
+}
+
 # ---------------------------------------------------------------- settling
 # Settle time is the moment after which the value stays inside the band of
 # tolerance times its final value up to the end of the record, interpolated

@@ -9,7 +9,11 @@ The ADC digitises the current-sense amplifier's output of a multiphase buck
 PMIC. It is a second-order continuous-time delta-sigma modulator on sky130A
 with a 64 MHz clock and a 1 MHz band (oversampling ratio 32). An active-RC
 integrator drives a PMOS V-to-I converter, which feeds a four-stage
-pseudo-differential ring oscillator. Four sense-amplifier flip-flops sample
+pseudo-differential ring oscillator whose halves are coupled by resistors,
+with a weak cross-coupled inverter pair in each stage so that the common
+mode has no latched state up to 80 uA at ss_hot and 120 uA at the other
+corners, above the main ring's 44 to 60 uA at full steering (Design
+failures, section 11.7). Four sense-amplifier flip-flops sample
 the ring's phases, kit flip-flops hold the previous sample, and four XOR
 cells give the code (0 to 4). Each XOR output drives one unit of an NMOS
 current-steering DAC back into the integrator's virtual grounds, so the

@@ -866,3 +866,77 @@ and the fix. Figures name the bench and corner that showed them.
    sim). No row of the specification holds +-0.25 V under mismatch, whose
    row is held at mid-code (dc_mismatch, 6.90 mV). Open, with section
    11.5.
+
+11.7 Main ring latched after an overload at ss_hot
+   After -0.75 V for 1 us the converter at ss_hot read code 0 in every
+   clock at +0.25 V (882.8 mV off), while tt, ss_cold, ff_cold and ff_hot
+   recovered (recover, signoff sim). A shortened rerun of the composed
+   recover deck at ss_hot (0.4 us at -0.25 V, 0.5 us at -0.75 V, then
+   +0.25 V) with the ring's nodes saved showed the cause: as the integrator
+   crossed to full steering the main ring left its weak running state and
+   settled with both halves of each stage equal, stages 0 and 2 at 0.052 V
+   and stages 1 and 3 at 0.814 V, vring 0.943 V. That is the common mode's
+   latched state, which R gm far above 2 leaves stable. The ring alone,
+   started in it from an ideal feed, stayed latched from 30 uA at ss_hot and
+   from 50 uA at tt, ss_cold, ff_cold and ff_hot, up to 120 uA, while from
+   rest it ran at 30 uA everywhere. The main ring draws 44 to 60 uA at full
+   steering, so a ring that stops and is then driven hard can stay there at
+   every corner; at ss_hot the loop's fast swing took it there. No bench
+   had asked, because the old overload run started from the pre-settled
+   state, the starved bench holds the V-to-I at -0.6 V, and ring_range
+   starts every level from rest (section 10.12).
+   Latch breakers tried on the ring alone, started latched at 30 to 120 uA
+   and from rest at 2 to 120 uA, at five corners:
+   (1) Cross-coupled inverter pairs on each stage, W/L 0.42/2: the latch
+   broke at 30 uA at ss_hot but held from 50 uA at four corners and from
+   80 uA at ff_cold.
+   (2) The same at 0.42/1: it held from 50 uA at ss_hot and from 80 uA at
+   the other corners.
+   (3) At 0.7/1: it held from 80 uA at ss_hot and ff_hot and at 120 uA at
+   tt.
+   (4) Stacked NMOS and PMOS pairs that pull a node only while both halves
+   agree, W/L 2/1: it held from 80 uA at ss_hot and at 120 uA at tt,
+   ff_cold and ff_hot, and elsewhere the ring ran from the latched start
+   with a reduced swing.
+   (5) At 1/1, a quarter of the stage's drive: the latch does not hold at or
+   below 80 uA at ss_hot and 120 uA at the other corners. Kept.
+   The pairs lower the rate at a given current by 15 to 19 % and at 2 uA
+   hold a ring at rest with its halves apart at tt, ss_cold and ss_hot.
+   The shortened deck then restarted at ss_hot (22.9 MHz), and the recover
+   bench read 0.53 to 5.55 mV at +-0.25 V at all five corners (recover,
+   signoff sim). The replica now runs at the whole tail at every corner,
+   where before it latched at ff_cold (ring_range). The lock pre-run settles
+   the replica lower: 28.81 (tt), 27.51 (ss_cold), 25.35 (ss_hot), 30.01
+   (ff_cold) and 26.44 MHz (ff_hot), against 28.97, 29.30, 26.49, 30.15 and
+   27.12 MHz.
+
+11.8 The mean at -0.25 V wanders from window to window
+   The cycle of section 11.5 makes a window's mean depend on where the
+   window falls in it. In the windows bench's 7.5 us record from the
+   pre-settled start, the 41 windows that open 8 clocks apart read -0.25 V
+   at worst 8.13 mV (tt), 4.19 (ss_cold), 6.84 (ff_cold) and 6.99 mV
+   (ff_hot) off before the pairs of section 11.7 (windows, signoff sim;
+   ss_hot not run), and the single dc window moved with the record's
+   length alone (tt: 2.43 mV in a 15-window record against 0.16 mV in CI's
+   run of 4c20ff8). The windows beyond 10 mV that were reported at ff_cold
+   came from a 16 us record started from power-up, which no run of at most
+   12 CPU-minutes holds, so the row did not fail on the project's bench.
+   With the pairs of section 11.7 the worst windows read 1.53 to 4.56 mV
+   and agreement 0.08 to 3.04 mV at -0.25 V (windows and dc, signoff sim),
+   but the codes, read clock by clock, still run the cycle at every corner
+   (tt: codes 0 to 4 in 178, 120, 55, 70 and 25 clocks of 448).
+   Two more attempts, on scratch copies with the pairs:
+   (1) A keep-alive of about 1.2 uA from ptail into each ring's supply:
+   the cycle stayed (tt: 166, 137, 54, 66 and 25 clocks) and the worst
+   windows read 1.76 to 7.37 mV.
+   (2) The divider's ring-side gate string at 0.40 V instead of 0.21 V: the
+   lowest code from rest moved to 1.86 (tt), 1.08 (ss_cold), 2.12
+   (ss_hot), 1.49 (ff_cold) and 0.74 (ff_hot), from 2.08, 1.94, 1.26,
+   2.21 and 2.42, and vlock settled at 1.67 to 1.68 V at ss_cold and
+   ss_hot, near the top of its range (ring_range); the loop was not run.
+   Cause as far as it was read: below about 8 uA the ring alone draws its
+   current at a higher vring than above it (0.786 V at 2 uA, 0.679 V at
+   8 uA at tt), and the divider's ring-side device is in triode, so a ring
+   whose current falls there loses its share and stops, and from rest it
+   restarts only well above the code it stopped at. The model has neither
+   the triode feed nor the ring's stop. Open.

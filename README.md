@@ -75,7 +75,7 @@ The table below lists the blocks and their ports.
 | span_ref | Switched-capacitor resistor carrying Iu, servo onto one tail unit and four Rdeg | vdd vss clk pbias ptail rtop rsense |
 | vtoi | Degenerated pair whose sources follow their gates through local loops, tail of four units, Rdeg in res_high_po, test gates under tm_sel | vdd vss inp inn ta tb tm_sel ptail iout |
 | divider | Main and replica lvt steering pairs with one shared level shift and gate string, ratio beta set by vlock | iin_main iin_rep iring_main iring_rep idump vlock vdd vss |
-| ring | Four pseudo-differential lvt stages, halves coupled by feed-forward res_high_po resistors, explicit node capacitors | vring vss p0..p3 n0..n3 |
+| ring | Four pseudo-differential lvt stages, halves coupled by feed-forward res_high_po resistors, explicit node capacitors, a weak cross-coupled inverter pair a stage against the common-mode latch | vring vss p0..p3 n0..n3 |
 | saff | PMOS StrongARM with a NOR SR latch, input pair 20 % unequal so that equal inputs read low | vdd vss clk inp inn q qb |
 | vco_core | Main and replica paths (vtoi, ring, four saff each) and the shared divider | vdd vss clk inp inn ta tb tm_sel ptail vlock s0..s3 rp rn mp mn |
 | range_lock | Comparator on the replica's phase 0 and a matching dummy on the main ring's, switched-capacitor charge balance (C2/C1 = 15/31), integrator, RC filter, stall detector | vdd vss clk nbias pbias rp rn mp mn vlock |

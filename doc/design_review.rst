@@ -491,6 +491,17 @@ design. The divider's ring-side devices work in triode at every crossing
 (-144 to -260 mV), as the second design's shared divider does (Design
 failures, section 10.22). Every one of these is in the pending list.
 
+The ring bench was run again at the seven crossings with the ring's
+cross-coupled pairs (Design failures, section 11.7; ``signoff sim
+review/crossed.toml ring`` on a scratch copy that also had Cfb at
+3.14 pF, which was not kept). The main ring
+now runs at full steering at ss_cold_lowrc, at 29.84 MHz within 0.011 %
+of the replica, and at 25.6 to 29.6 MHz at four other crossings. At
+ss_cold_hv and ff_hot_highrc the bench's lock pre-run did not settle
+within its 7 us (28.87 MHz with vlock moving 2.04 mV over 31 clocks, and
+21.07 MHz with 3.11 mV), where the ring ran before, so the ring was not
+read there. The other block benches were not rerun.
+
 6. Review of stages 2 and 3
 ---------------------------
 
@@ -642,3 +653,13 @@ and the runs that cover it.
      - blocking
      - Sampler input pair 20 % unequal, trip near +0.15 V.
      - starved, five corners, 30 samples at tt and ss_hot: margin at least 0.22 code
+   * - PU3
+     - ss_hot: after -0.75 V the main ring held the ring's common-mode latch at full steering and read code 0.
+     - blocking
+     - Weak cross-coupled inverter pair in each ring stage.
+     - overload_recovery (recover), five corners
+   * - PU4
+     - -0.25 V: the loop's stop-and-burst cycle moves each window's mean.
+     - major
+     - Open (Design failures, section 11.8).
+     - dc_windows (windows), five corners

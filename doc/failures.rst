@@ -909,6 +909,18 @@ and the fix. Figures name the bench and corner that showed them.
    the replica lower: 28.81 (tt), 27.51 (ss_cold), 25.35 (ss_hot), 30.01
    (ff_cold) and 26.44 MHz (ff_hot), against 28.97, 29.30, 26.49, 30.15 and
    27.12 MHz.
+   The pairs cut Kv at ff_cold by 5.5 % (25.47 against 26.94 MHz/V), so
+   the model's a falls there from 0.819 to 0.774, below 0.8; pairs of 0.7/1
+   gave 0.787 (model, signoff sim). Cfb at 3.14 pF instead of 3.39 pF at tt
+   (w = l = 39.5 um) gave a = 0.816 (tt), 0.970 (ss_cold), 0.688 (ss_hot),
+   0.834 (ff_cold) and 0.604 (ff_hot), but its larger step per clock moved
+   the cycle of section 11.8 so that -0.25 V read 10.49 mV at ff_hot both
+   in the powerup bench (3.66 mV with the pairs alone) and in the worst
+   window (4.56 mV) (powerup and windows, signoff sim on a scratch copy).
+   Not kept: Cfb stays at 3.39 pF, and a misses at ff_cold. The pairs'
+   hold at 2 uA bends the bottom of the tuning curve, and the model's SNDR
+   falls to 36.2 dB at ss_hot and 52.7 dB at ss_cold, from 42.3 and
+   58.7 dB (model).
 
 11.8 The mean at -0.25 V wanders from window to window
    The cycle of section 11.5 makes a window's mean depend on where the

@@ -22,19 +22,19 @@ ring's rotation scrambles the units.
 The design rests on residue suppression. The ring's tuning-curve
 nonlinearity enters the loop after the first integrator and reaches the
 output divided by that integrator's gain at the signal frequency,
-a/(2 pi f T), about 37 dB at 101 kHz for a = 0.721 (model, tt, CI's run of
-4c20ff8). The second design of the VCO path makes the V-to-I itself linear
+a/(2 pi f T), about 38 dB at 101 kHz for a = 0.758 (model, tt, CI's run of
+ba12c5d). The second design of the VCO path makes the V-to-I itself linear
 to 0.013 % of its tail at tt (each side's source follows its gate through a
 local loop), but the whole tuning curve now bends by about 6.5 % of span
 at tt, from the resistor-coupled ring's rate (about I^0.77) and the shared
 divider's ring-side devices in triode, against a budget of 1.0 % over
 codes 0.5 to 3.5 (Design failures, section 10.22). The integrator keeps
 the bend out of the codes only where the main ring runs steadily, above its
-lowest steady code (2.19 at tt, ring_range, CI's run of 4c20ff8). Below
+lowest steady code (2.08 at tt, ring_range, CI's run of ba12c5d). Below
 that code, and at -0.25 V at every corner, the loop runs in a cycle of 10
 to 15 clocks in which the ring slows or stops and the integrator's output
-swings far beyond the V-to-I's span, cutting the main current off at tt
-and ff_hot (section 11).
+swings far beyond the V-to-I's span; on the ring without its pairs this
+cut the main current off at tt and ff_hot (section 11).
 
 The DC transfer is set by current balance at the virtual grounds and is a
 resistor ratio:
@@ -113,8 +113,8 @@ The table gives each row of the specification with its limit, its minimum,
 typical (tt) and maximum over the corners, and its view. A row marked open
 is listed in signoff/pending with its reason. The figures are of the first
 design of the VCO path (CI's run of 7d6f66d); the README's results table
-gives the second design's from CI's run of 4c20ff8, among them a power of
-2.11 mW at -0.25 V and 2.14 mW at +0.25 V at tt.
+gives the second design's from CI's run of ba12c5d, among them a power of
+2.12 mW at -0.25 V and 2.14 mW at +0.25 V at tt.
 
 .. list-table::
    :header-rows: 1
@@ -351,9 +351,9 @@ within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal at tt
 7. Power
 --------
 
-Power from vdd while converting at tt, 1.8 V and 27 C is 2.11 mW at
+Power from vdd while converting at tt, 1.8 V and 27 C is 2.12 mW at
 -0.25 V and 2.14 mW at +0.25 V on the second design of the VCO path (dc,
-CI's run of 4c20ff8). The DAC's 78 uA comes from the input source through
+CI's run of ba12c5d). The DAC's 78 uA comes from the input source through
 Rin. The table splits the first design's 1.46 mW by block from the review
 benches, each run once at tt with ``signoff sim``; it was not rerun on the
 second design.
@@ -416,58 +416,66 @@ the whole-circuit rows still simulate the schematic core.
 
 CI runs every row's bench at every corner, the planted faults and the
 controller's flow. The table sums the CPU time of each bench over its runs
-from CI's own log (commit 17d73d3, 8 cores); the README gives every run.
+from CI's own log (commit ba12c5d, 8 cores); the README gives every run.
 
 ======================================== ============ ================
 Bench                                    CPU-minutes  Longest run
 ======================================== ============ ================
-dc, ten runs with characterisation       77.8         9.38 (ss_cold)
-powerup, five runs                       51.9         11.82 (ff_cold)
-testmode, five runs                      47.3         10.79 (ss_cold)
-starved, five runs and 60 samples        46.0         1.03 (ff_cold)
-lock, five runs                          21.8         5.23 (ff_cold)
-vco_curve, five runs                     21.2         6.07 (ff_cold)
-model, five runs                         20.0         4.96 (ss_cold)
-ring, five runs                          16.7         4.43 (ss_cold)
-planted faults                           10.5         5.22 (dac_polarity)
-ring_range, five runs                    10.4         2.47 (ss_hot)
-r2, 30 samples                           8.4          0.37
-startup, five runs                       8.2          1.80 (ff_cold)
-flow, logic, reset                       3.2          3.08 (flow)
-stability, five runs                     0.2          0.05
-All of CI (times)                        347.8
+windows, ten runs                        84.0         10.55 (ff_cold)
+recover, ten runs                        55.0         6.24 (ss_cold)
+dc, ten runs with characterisation       46.3         5.70 (ff_cold)
+powerup, five runs                       34.8         8.02 (ff_cold)
+starved, five runs and 60 samples        30.1         0.67
+testmode, five runs                      27.8         7.80 (ff_cold)
+lock, five runs                          15.9         3.65 (ff_cold)
+vco_curve, five runs                     13.0         4.05 (ff_cold)
+model, five runs                         11.9         3.24 (ff_cold)
+ring, five runs                          9.4          2.03 (tt)
+planted faults                           8.8          4.42 (dac_polarity)
+ring_range, five runs                    7.8          2.18 (ff_cold)
+r2, 30 samples                           6.3          0.28
+startup, five runs                       4.1          0.97 (ff_cold)
+flow, logic, reset                       2.0          1.91 (flow)
+stability, five runs                     0.1          0.03
+All of CI (times)                        360.7
 ======================================== ============ ================
 
-The budget is 180 CPU-minutes in all and 12 a run. CI is over the first,
-and its longest run is within 0.2 of the second. The CPU time of one run
-moves by up to 40 % with the host's load, while its iteration and point
-counts do not: the same decks took 285.5 CPU-minutes for their timed runs
-in CI's run of 4c20ff8 and 343.8 in that of 17d73d3.
+The budget is 180 CPU-minutes in all and 12 a run. CI is over the first;
+its longest run takes 10.55. The CPU time of one run moves by up to 40 %
+with the host's load, while its iteration and point counts do not; the
+dc, powerup and testmode runs took 1.5 to 2.2 times as long in CI's run
+of 17d73d3, on the ring without its pairs.
 
 11. Open items
 --------------
 
 The second design of the VCO path (frequency lock, linear V-to-I, shared
-divider, resistor-coupled ring) is built and converts at every corner on the
-schematic, both from the benches' pre-settled start (dc_transfer within
-4.48 mV, ring_ceiling at most 30.06 MHz) and from power-up (powerup_error
-within 7.00 mV), CI's run of 4c20ff8. A stopped main ring reads code 0,
-because each sampler's input pair is 20 % unequal, and the lock's stall
-detector waits about 0.6 us, so a ring at rest at ss_cold has time to
-start. At -0.25 V the loop runs at every corner in a cycle of 10 to 15
-clocks, which the model does not have and which at tt and ff_hot passes
-through the V-to-I's cut-off, so agreement misses at ff_hot (6.54 mV
-against 5) and six mismatch samples at ss_cold read up to 25.2 mV there.
-Full scale is not converted accurately (section 1). The lock settles the
-replica below its window at every corner, the main ring does not run down
-to code 0.4 at any corner, and the tuning curve bends by about 6.5 % of
-span, so the model's SNDR is 42.3 to 58.7 dB. At the crossed corners of
-the design review the main ring does not run at ss, -40 C, 1.7 V with low
-passives, and the integrator's phase margin is 54.7 deg at ff, -40 C,
-1.9 V with high passives. Start-up misses at ss_cold: the bias current is
-still moving at the end of the record. The test-mode error misses at
-ff_cold. Figures in sections 4 to 10
-that name no run of 4c839c4 or 4c20ff8 are of the first design. The drawn
-core is the first design's and fails LVS against the second. CI costs
-347.8 CPU-minutes against 180 (CI's run of 17d73d3). signoff/pending lists
-every open row with its best figure.
+divider, resistor-coupled ring with a weak cross-coupled inverter pair in
+each stage) is built and converts at every corner on the schematic, from
+the benches' pre-settled start (dc_transfer within 3.13 mV, ring_ceiling
+at most 30.19 MHz), from power-up (powerup_error within 7.46 mV) and after
+1 us at -0.75 V (overload_recovery within 5.55 mV), CI's run of ba12c5d.
+The ring's pairs are a departure from a ring coupled by resistors alone:
+without them a main ring stopped by an overload and then driven to full
+steering stayed in the common mode's latched state at ss_hot (Design
+failures, section 11.7). A stopped main ring reads code 0, because each
+sampler's input pair is 20 % unequal, and the lock's stall detector waits
+about 0.6 us, so a ring at rest at ss_cold has time to start. At -0.25 V
+the loop runs at every corner in a cycle of 10 to 15 clocks, which the
+model does not have; each 128-clock window's mean moves with its phase,
+by up to 4.56 mV over 41 windows (dc_windows), and on the ring without its
+pairs six mismatch samples at ss_cold read up to 25.2 mV there. Full scale
+is not converted accurately (section 1). The lock settles the replica
+below its window at every corner, the main ring does not run down to code
+0.4 at any corner, the tuning curve bends by about 6.5 % of span, and the
+ring's pairs hold it at rest at 2 uA at three corners, so the model's
+SNDR is 36.2 to 52.7 dB and its loop coefficient misses at four corners.
+At the crossed corners of the design review the ring bench's lock
+pre-run did not settle at ss, -40 C, 1.9 V and at ff, 125 C, 1.9 V with
+high passives, and the integrator's phase margin is 54.7 deg at ff,
+-40 C, 1.9 V with high passives. Start-up misses at ss_cold: the bias
+current is still moving at the end of the record. Figures in sections 4
+to 10 that name no run of 4c839c4, 4c20ff8 or ba12c5d are of the first
+design. The drawn core is the first design's and fails LVS against the
+second. CI costs 360.7 CPU-minutes against 180 (CI's run of ba12c5d).
+signoff/pending lists every open row with its best figure.

@@ -647,19 +647,19 @@ and the runs that cover it.
      - ss_cold: the stall detector emptied the lock before a ring at rest grew, so neither ring started.
      - blocking
      - Stall level delayed 0.6 us by RC; comparator output device 4 um.
-     - powerup, five corners: within 7.00 mV (CI's run of 4c20ff8)
+     - powerup, five corners: within 7.46 mV (CI's run of ba12c5d)
    * - PU2
      - A stopped main ring read as a high code and held the loop at its low rail.
      - blocking
      - Sampler input pair 20 % unequal, trip near +0.15 V.
-     - starved, five corners, 30 samples at tt and ss_hot: margin at least 0.22 code
+     - starved, five corners, 30 samples at tt and ss_hot: margin at least 0.125 code (CI's run of ba12c5d)
    * - PU3
      - ss_hot: after -0.75 V the main ring held the ring's common-mode latch at full steering and read code 0.
      - blocking
      - Weak cross-coupled inverter pair in each ring stage.
-     - overload_recovery (recover), five corners
+     - overload_recovery (recover), five corners: within 5.55 mV (CI's run of ba12c5d)
    * - PU4
      - -0.25 V: the loop's stop-and-burst cycle moves each window's mean.
      - major
      - Open (Design failures, section 11.8).
-     - dc_windows (windows), five corners
+     - dc_windows (windows), five corners: worst window 4.56 mV, cycle still there (CI's run of ba12c5d)

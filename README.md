@@ -15,11 +15,11 @@ the signal frequency, a/(2 pi f T), which is 39 dB at 101 kHz and 30 dB at
 (vco_curve, tt) and by 1.26 % with the range lock running at its own point
 (model characterisation, tt), both of the first design of the VCO path. The
 integrator keeps that bend out of the codes only where the main ring runs
-steadily, above its lowest steady code (2.19 at tt, ring_range, CI's run of
-4c20ff8). Below that code, and at -0.25 V at every corner, the loop runs in
+steadily, above its lowest steady code (2.08 at tt, ring_range, CI's run of
+ba12c5d). Below that code, and at -0.25 V at every corner, the loop runs in
 a cycle of 10 to 15 clocks in which the ring slows or stops and the
-integrator's output swings far beyond the V-to-I's span, cutting the main
-current off at tt and ff_hot. The datasheet is doc/datasheet.rst.
+integrator's output swings far beyond the V-to-I's span. The datasheet is
+doc/datasheet.rst.
 
 Only `signoff`'s verdict signs the design off: the last line of
 `signoff run` must read SIGNOFF PASS. The design ends with SIGNOFF OPEN
@@ -102,44 +102,45 @@ drawn vco_core is of the first design and is not simulated in the whole
 circuit (section 5). The model rows come from the real-number model with
 the block parameters that the model bench and the dc bench characterise at
 the same corner. Every figure was read from `bash .ci/run` on a clean clone
-of commit 4c20ff8 with an empty HOME (CI's run of 4c20ff8 below), which
-ended with SIGNOFF OPEN on both configurations. CI's run of 17d73d3, with
-the same cells and benches, printed the same figure for every row below.
-`signoff sim signoff/adc.toml BENCH --corner C` repeats any of them. The
+of commit ba12c5d with an empty HOME (CI's run of ba12c5d below), which
+ended with SIGNOFF OPEN on both configurations: 24 of the 32 items of
+adc.toml's specification passed, and all 8 that failed are in the pending
+list. `signoff sim signoff/adc.toml BENCH --corner C` repeats any of them. The
 table gives each row at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 0.16 / 1.45 | | | | | dc, schematic | met |
-| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 0.16 / 1.45 | 1.15 / 3.28 | 4.34 / 2.74 | 0.16 / 0.46 | 4.48 / 1.98 | dc, schematic | met on the schematic |
-| powerup_error (mV, -0.25 / +0.25 V, project's row) | at most 10 | 2.12 / 2.36 | 3.11 / 7.00 | 5.32 / 5.18 | 1.82 / 1.45 | 3.95 / 4.72 | powerup, schematic | met |
+| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 0.91 / 1.68 | | | | | dc, schematic | met |
+| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 0.91 / 1.68 | 2.52 / 3.13 | 2.67 / 2.97 | 0.84 / 0.77 | 0.91 / 1.76 | dc, schematic | met on the schematic |
+| dc_windows (mV, worst of 41 windows, -0.25 / +0.25 V, project's row) | at most 10 | 2.97 / 1.91 | 3.51 / 3.58 | 4.40 / 3.35 | 1.53 / 1.22 | 4.56 / 2.29 | windows, schematic | met |
+| overload_recovery (mV, -0.25 / +0.25 V, project's row) | at most 10 | 0.98 / 1.45 | 1.60 / 3.51 | 1.67 / 2.29 | 0.53 / 1.00 | 5.55 / 1.91 | recover, schematic | met |
+| powerup_error (mV, -0.25 / +0.25 V, project's row) | at most 10 | 3.11 / 2.21 | 3.58 / 7.46 | 0.69 / 5.71 | 1.82 / 1.83 | 3.34 / 3.66 | powerup, schematic | met |
 | dc_mismatch (mV, worst of 30) | at most 10 | 6.90 | | | | | offset, schematic | met |
 | noise (uVrms, .noise estimate) | at most 50 | 41.1 | 41.5 | 48.4 | 36.2 | 41.4 | noise, schematic | met |
-| power (mW, -0.25 / +0.25 V) | at most 2.8 | 2.11 / 2.14 | | | | | dc, schematic | met |
+| power (mW, -0.25 / +0.25 V) | at most 2.8 | 2.12 / 2.14 | | | | | dc, schematic | met |
 | pm_integrator (deg) | at least 55 | 68.1 | 59.1 | 69.6 | 64.7 | 59.7 | stability, schematic | met |
 | pm_common_mode (deg) | at least 45 | 72.4 | 79.1 | 75.6 | 68.8 | 68.3 | stability, schematic | met |
 | pm_bias (deg) | at least 45 | 58.4 | 50.9 | 62.6 | 54.9 | 63.4 | stability, schematic | met |
-| startup (us) | at most 2 | 1.40 | no value | 1.17 | 1.42 | 0.53 | startup, schematic | missed at ss_cold |
-| ring_ceiling (MHz, main at full steering) | at most 32 | 28.87 | 29.13 | 26.24 | 30.06 | 26.81 | ring, schematic | met |
-| testmode_kvco (%) | at most 3 | 0.05 | 0.01 | 0.02 | 100 | 1.44 | testmode, schematic | missed at ff_cold |
-| sndr (dB, -3 dBFS, 101.6 kHz) | at least 66 | 48.1 | 58.7 | 42.3 | 50.1 | 48.9 | model | missed |
-| sndr_stretch (dB) | at least 70, stretch | 48.1 | | | | | model | missed, gates nothing |
-| agreement (mV, -0.25 / +0.25 V) | at most 5 | 1.90 / 1.37 | 1.98 / 0.84 | 1.67 / 1.29 | 0.08 / 0.23 | 6.54 / 1.37 | dc, model against schematic | missed at ff_hot |
-| model_replica (MHz, project's row) | 30.4 to 31.8 | 28.87 | 29.07 | 26.16 | 30.08 | 27.01 | model | missed |
-| model_a (project's row) | 0.8 to 1.05 | 0.721 | 0.908 | 0.751 | 0.819 | 0.579 | model | missed at tt, ss_hot and ff_hot |
+| startup (us) | at most 2 | 1.40 | no value | 1.17 | 1.53 | 0.53 | startup, schematic | missed at ss_cold |
+| ring_ceiling (MHz, main at full steering) | at most 32 | 28.68 | 27.43 | 25.00 | 30.19 | 26.32 | ring, schematic | met |
+| testmode_kvco (%) | at most 3 | 0.05 | 0.40 | 0.36 | 0.43 | 1.95 | testmode, schematic | met on the schematic |
+| sndr (dB, -3 dBFS, 101.6 kHz) | at least 66 | 49.1 | 52.7 | 36.2 | 48.6 | 47.1 | model | missed |
+| sndr_stretch (dB) | at least 70, stretch | 49.1 | | | | | model | missed, gates nothing |
+| agreement (mV, -0.25 / +0.25 V) | at most 5 | 3.04 / 1.60 | 0.46 / 0.61 | 0.08 / 1.22 | 0.76 / 0.53 | 2.81 / 1.22 | dc, model against schematic | met |
+| model_replica (MHz, project's row) | 30.4 to 31.8 | 28.61 | 27.39 | 24.94 | 30.03 | 26.13 | model | missed |
+| model_a (project's row) | 0.8 to 1.05 | 0.758 | 0.901 | 0.639 | 0.774 | 0.560 | model | missed at tt, ss_hot, ff_cold and ff_hot |
 | lock_acquire (us, project's row) | at most 6 | not measured | not measured | not measured | not measured | not measured | lock, schematic | missed |
 | lock_ripple (%, project's row) | at most 0.5 | not measured | not measured | not measured | not measured | not measured | lock, schematic | missed |
-| ring_lowest_code (project's row) | at most 0.4 | 2.19 | 1.34 | 0.75 | 3.91 | 2.26 | ring_range, schematic | missed |
-| ceiling_mismatch (MHz, 30 samples, project's row) | at most 32 | 30.52 to 31.18 | | | | | r2, schematic | met |
+| ring_lowest_code (project's row) | at most 0.4 | 2.08 | 1.94 | 1.26 | 2.21 | 2.42 | ring_range, schematic | missed |
+| ceiling_mismatch (MHz, 30 samples, project's row) | at most 32 | 30.64 to 31.32 | | | | | r2, schematic | met |
 | curve_deviation (%, project's row) | at most 1.0 | not measured | not measured | not measured | not measured | not measured | vco_curve, schematic | missed |
 | starved_margin (codes, project's row) | at least 0 | 0.420 | 0.420 | 0.420 | 0.420 | 0.420 | starved, schematic | met |
-| starved_mismatch (codes, 30 samples, project's row) | at least 0 | 0.223 to 0.420 | | 0.420 in every sample | | | starved, schematic | met |
+| starved_mismatch (codes, 30 samples, project's row) | at least 0 | 0.125 to 0.420 | | 0.420 in every sample | | | starved, schematic | met |
 | logic_bench, logic_reset, route_violations | 0 | 0, 0, 0 | | | | | logic, reset, flow | met |
 | setup and hold slack, slow and fast (ns) | at least 0 | 3.52 and 0.583 (slow), 8.60 and 0.139 (fast) | | | | | flow | met |
 
 Start-up misses at ss_cold: the bias current is still moving at the end
-of the record (last sample 0.495 against a
-final-window mean of 0.382). The lock's rows read no value at any corner,
+of the record (last sample 0.496 against a final-window mean of 0.361). The lock's rows read no value at any corner,
 because the replica started from vss never enters 30.4 to 31.8 MHz to stay
 in the lock bench's 4.5 us record.
 
@@ -156,23 +157,38 @@ whole-circuit bench (dc, ring,
 testmode and the characterisation's curve deck) first runs the replica
 path and lock alone at the corner from the top of the lock's range
 (benches/prelock.sp, tools/prelock.tcl) until vlock moves less than 2 mV
-over 31 clocks, which took 3 to 4 us and 6 us at ss_cold, and starts the
-whole circuit from that state, so no lock point is typed into a bench. The
-lock settles the replica at 28.97 (tt), 29.30 (ss_cold), 26.49 (ss_hot),
-30.15 (ff_cold) and 27.12 MHz (ff_hot) in that pre-run, below its window
-at every corner (Design failures, section 10.16), which is why
-the lock's rows, model_replica and model_a miss. The start-up row is read
-on the bias and span_ref currents alone. The test-mode error at ff_cold is
-not traced yet.
+over 31 clocks, which took 4 to 5 us, and starts the whole circuit from
+that state, so no lock point is typed into a bench. The lock settles the
+replica at 28.81 (tt), 27.51 (ss_cold), 25.35 (ss_hot), 30.01 (ff_cold)
+and 26.44 MHz (ff_hot) in that pre-run, below its window at every corner
+(Design failures, section 10.16), which is why the lock's rows,
+model_replica and model_a miss; at ff_cold model_a also lost 5.5 % of Kv
+to the ring's cross-coupled pairs (0.774, from 0.819). The start-up row
+is read on the bias and span_ref currents alone. The test-mode error at
+ff_cold, 100 % before the ring had its pairs, reads 0.43 %; the earlier
+miss was not traced.
 
-The model's SNDR falls to 42.3 to 58.7 dB, because the second design's
+After an input beyond full scale the converter converts again at every
+corner (overload_recovery). Before the ring had its cross-coupled pairs, a
+main ring stopped by -0.75 V and then driven to full steering stayed in the
+common mode's latched state at ss_hot and read code 0 (882.8 mV off at
++0.25 V; Design failures, section 11.7). At -0.25 V the loop still runs a
+stop-and-burst cycle of 10 to 15 clocks at every corner (codes 0 to 4 in
+178, 120, 55, 70 and 25 of 448 clocks at tt), which the model does not
+have; the worst of 41 windows reads 4.56 mV (dc_windows), but the cycle is
+open (Design failures, sections 11.5 and 11.8).
+
+The model's SNDR falls to 36.2 to 52.7 dB, because the second design's
 tuning curve bends more than the first's: the resistor-coupled ring's rate
-goes as about I^0.77 and the shared divider's ring-side devices are in
-triode (Design failures, section 10.22). The V-to-I alone is linear to
-0.013 % of its tail at tt. R2 holds the main ring at 30.52 to 31.18 MHz in
-30 fixed-seed samples with the replica found at 31 MHz in each, the ratio's
-sigma 0.55 % (tails 0.85 %, V-to-I follower bias 0.30 %, divider 0.55 %,
-rings 0.21 %, r2 run on the block's branch).
+goes as about I^0.77, the shared divider's ring-side devices are in triode
+(Design failures, section 10.22), and the ring's cross-coupled pairs hold
+it at rest at 2 uA at tt, ss_cold and ss_hot, which bends the curve's
+bottom (section 11.7; INL 10.9 % at ss_hot). The V-to-I alone is linear to
+0.013 % of its tail at tt. R2 holds the main ring at 30.64 to 31.32 MHz in
+30 fixed-seed samples with the replica found at 31 MHz in each; on the
+ring without its pairs the ratio's sigma was 0.55 % (tails 0.85 %, V-to-I
+follower bias 0.30 %, divider 0.55 %, rings 0.21 %, r2 run on the block's
+branch).
 
 Block figures from the review runs of the first design are in the next
 table; they are of the schematic, and the rows named there were not rerun
@@ -192,7 +208,7 @@ on the second design unless the table above gives them.
 | DAC off-side leakage | at most 2.4e-4 % (ss_hot) | dac_unit, five corners |
 | clk to DAC current | 1.35 ns at tt, 1.64 ns at ss_hot | dac_charge |
 | saff clock-to-q | 633 ps rise, 526 ps fall at tt (1024 and 873 at ss_cold) | saff |
-| Recovery from a -0.75 V overload, second design | within 1.45 mV (ss_hot) and 3.80 mV (ff_hot) of the ideal at -0.25 V, 0.5 us plus 32 clocks after a 1 us step to -0.75 V, which lies beyond the codes' range | dc with overload = 1 and vover = -0.75 V from the pre-settled start, a scratch run of the composed deck at commit 4c20ff8's cells |
+| Recovery from a -0.75 V overload, second design | within 5.55 mV (ff_hot, -0.25 V) of the ideal at every corner, 0.5 us plus 32 clocks after 1 us at -0.75 V, which lies beyond the codes' range, itself after 1 us of conversion at -0.25 V; with 4 mismatch samples at +0.25 V, within 7.46 mV (ss_hot) and 6.02 mV (tt) | overload_recovery above (recover, CI's run of ba12c5d); samples: `signoff sim signoff/adc.toml recover --corner ss_hot,tt --at vin=0.25 --samples 4` on the same cells |
 | Full scale, second design | -0.5 V reads code 1.534 against 0.418 (352 mV) at tt and 3.349 (927 mV) at ff_hot; +0.5 V misses by 1.6 mV at tt and 48.0 mV at ff_hot. -0.5 V needs a code far below the main ring's lowest steady code, so the ring stops for part of each clock and the integrator saturates | dc, tt and ff_hot, vin = -0.5 and +0.5 V, from the pre-settled start (`signoff sim signoff/adc.toml dc --corner tt --at vin=-0.5,0.5`) |
 | Full scale at ss_cold, first design | -0.48 V reads code 2.213 against 0.483 (547 mV, integrator at its rail); +0.48 V misses by 14.7 mV; not rerun on the second design | dc, ss_cold, vin = -0.48 and +0.48 V (`make review-dr9`) |
 | Recovery from a 0.6 V overload | within 1.00 mV (-0.25 V) and 0.62 mV (+0.25 V), 0.5 us plus 32 clocks after the step | dc with overload = 1, ss_cold |
@@ -312,48 +328,49 @@ iterations and time points, and each command bench prints the CPU time of
 itself and its simulators, also when it fails. After `signoff run` the
 Makefile prints the table of every run with `tools/cost.tcl`, and .ci/run
 ends with the shell's `times`. The figures below are read from the run
-folders of CI's run of 17d73d3 (`bash .ci/run` on a clean clone, 8 cores,
-one ngspice thread a run). dc, ring and testmode include the lock pre-run
-(3 to 6 us of replica path), and dc and model the characterisation of the
+folders of CI's run of ba12c5d (`bash .ci/run` on a clean clone, 8 cores,
+one ngspice thread a run). dc, windows, recover, ring and testmode include
+the lock pre-run (4 to 5 us of replica path), and dc and model the characterisation of the
 blocks at the corner. The table gives the CPU-minutes of each run at each
 corner.
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|---|
-| dc, -0.25 V | lock pre-run, 0.5 us pre-roll and 161 clocks, then the characterisation and the model | 7.19 | 8.94 | 6.37 | 8.65 | 7.31 | 38.5 |
-| dc, +0.25 V | as above | 7.44 | 9.38 | 6.32 | 9.06 | 7.14 | 39.3 |
-| powerup | 100 ns ramp, 4 us, 320 clocks | 10.38 | 10.03 | 9.43 | 11.82 | 10.28 | 51.9 |
-| testmode | lock pre-run, 9.75 us | 9.13 | 10.79 | 7.88 | 10.63 | 8.88 | 47.3 |
-| ring | lock pre-run, 1.4 us | 3.24 | 4.43 | 3.08 | 2.90 | 3.03 | 16.7 |
-| model | lock pre-run, characterisation, 9216 model clocks | 3.69 | 4.96 | 3.24 | 4.25 | 3.88 | 20.0 |
-| lock | three replica paths and locks, 4.5 us | 4.27 | 4.35 | 3.67 | 5.23 | 4.33 | 21.8 |
-| vco_curve | replica search, 17 levels | 3.62 | 4.10 | 3.35 | 6.07 | 4.05 | 21.2 |
-| ring_range | replica search, levels from rest, whole tail | 2.22 | 2.15 | 2.47 | 1.57 | 2.00 | 10.4 |
-| startup | 1 us ramp and 3.3 us | 1.68 | 1.48 | 1.50 | 1.80 | 1.78 | 8.2 |
-| starved | 80 clocks with the main ring stopped | 0.73 | 0.87 | 0.77 | 1.03 | 0.83 | 4.2 |
-| starved, 30 samples at tt and at ss_hot | as above | 0.62 to 0.85 a sample | | 0.53 to 0.75 a sample | | | 41.8 |
-| r2, 30 samples at tt | replica search, both paths at full steering | 0.20 to 0.37 a sample | | | | | 8.4 |
-| stability | AC | 0.05 | 0.05 | 0.05 | 0.05 | 0.03 | 0.2 |
-| flow (stock OpenROAD flow, no corners) | | 3.08 | | | | | 3.1 |
-| logic, reset | Icarus | 0.12, 0.01 | | | | | 0.1 |
-| planted faults (dac_polarity: dc twice at tt; shift_order: logic) | | 5.22 and 5.16; 0.09 | | | | | 10.5 |
+| dc, -0.25 V | lock pre-run, 0.5 us pre-roll and 161 clocks, then the characterisation and the model | 4.86 | 4.58 | 4.02 | 5.44 | 3.94 | 22.8 |
+| dc, +0.25 V | as above | 5.03 | 4.60 | 4.25 | 5.70 | 3.92 | 23.5 |
+| windows, -0.25 V | lock pre-run, 0.5 us pre-roll and 7.5 us | 7.46 | 8.47 | 7.44 | 9.89 | 7.75 | 41.0 |
+| windows, +0.25 V | as above | 8.12 | 9.48 | 6.99 | 10.55 | 7.88 | 43.0 |
+| recover, -0.25 V | lock pre-run, 1 us at -0.25 V, 1 us at -0.75 V, 0.5 us and 161 clocks | 5.96 | 6.24 | 4.98 | 5.81 | 4.52 | 27.5 |
+| recover, +0.25 V | as above | 5.81 | 5.87 | 4.93 | 6.17 | 4.66 | 27.4 |
+| powerup | 100 ns ramp, 4 us, 320 clocks | 6.75 | 7.08 | 6.32 | 8.02 | 6.63 | 34.8 |
+| testmode | lock pre-run, 9.75 us | 5.13 | 4.96 | 4.84 | 7.80 | 5.11 | 27.8 |
+| ring | lock pre-run, 1.4 us | 2.03 | 1.63 | 1.96 | 1.99 | 1.75 | 9.4 |
+| model | lock pre-run, characterisation, 9216 model clocks | 2.32 | 1.90 | 2.07 | 3.24 | 2.36 | 11.9 |
+| lock | three replica paths and locks, 4.5 us | 3.15 | 3.43 | 2.73 | 3.65 | 2.95 | 15.9 |
+| vco_curve | replica search, 17 levels | 2.22 | 2.27 | 2.05 | 4.05 | 2.43 | 13.0 |
+| ring_range | replica search, levels from rest, whole tail | 1.42 | 0.95 | 1.58 | 2.18 | 1.63 | 7.8 |
+| startup | 1 us ramp and 3.3 us | 0.83 | 0.73 | 0.75 | 0.97 | 0.82 | 4.1 |
+| starved | 80 clocks with the main ring stopped | 0.52 | 0.45 | 0.37 | 0.50 | 0.43 | 2.3 |
+| starved, 30 samples at tt and at ss_hot | as above | 0.38 to 0.67 a sample | | 0.38 to 0.52 a sample | | | 27.8 |
+| r2, 30 samples at tt | replica search, both paths at full steering | 0.18 to 0.28 a sample | | | | | 6.3 |
+| stability | AC | 0.02 | 0.03 | 0.02 | 0.03 | 0.02 | 0.1 |
+| flow (stock OpenROAD flow, no corners) | | 1.91 | | | | | 1.9 |
+| logic, reset | Icarus | 0.07, 0.00 | | | | | 0.1 |
+| planted faults (dac_polarity: dc twice at tt; shift_order: logic) | | 4.42 and 4.27; 0.06 | | | | | 8.8 |
 | offset (30 samples), noise, unit_width's offset runs, DRC, LVS | operating point, AC, layout checks | untimed | | | | | |
 
-The 156 timed runs add up to 343.8 CPU-minutes (tools/cost.tcl in CI's
-log), and the whole of CI took 347.8 CPU-minutes (user and system time
-from `times`) and 48.8 minutes of wall time on 8 cores (the specification
-check 42.6 minutes of it), against a budget of 180. No run exceeds the
-12-minute limit of one run, but the longest, powerup at ff_cold, takes
-11.82 and is within 0.2 of it. The same runs cost about a fifth less in
-CI's run of 4c20ff8 (285.5 for the timed runs, powerup at ff_cold 10.33)
-and about twice as much in CI's run of 4c839c4 (dc 11.4 to 19.9 a run),
-although the decks did not change, because CPU time moves with the host's
-load (Design failures, section 6.11). The powerup and starved benches cost
-97.9 CPU-minutes, and the lock pre-run adds about 2 to 3 to each of the 20
-whole-circuit runs. On a 2-core machine CI would take about 174 minutes of
-wall time and would not finish inside its 120. Cutting this is the next
-stage's work (design review RV23 and RV28); signoff/pending carries the
-budget.
+The 176 timed runs add up to 357.3 CPU-minutes (tools/cost.tcl in CI's
+log), and the whole of CI took 360.7 CPU-minutes (user and system time
+from `times`) and 49.3 minutes of wall time on 8 cores, against a budget
+of 180. No run exceeds the 12-minute limit of one run; the longest,
+windows at ff_cold and +0.25 V, takes 10.55. The windows and recover
+benches that this run added cost 139.0 CPU-minutes, more than a third of
+the whole. The same decks cost more in CI's run of 17d73d3 (dc 7.2 to 9.4
+a run, powerup at ff_cold 11.82), because CPU time moves with the host's
+load (Design failures, section 6.11). On a 2-core machine CI would take
+about 180 minutes of wall time and would not finish inside its 120.
+Cutting this is the next stage's work (design review RV23 and RV28);
+signoff/pending carries the budget.
 
 ## 7. Open items
 
@@ -364,19 +381,24 @@ it after `signoff run`.
 The second design of the VCO path is built but not closed. The frequency
 lock cannot alias and recovers from the lock bench's starts (vlock at vss
 and at vdd, and a latched replica) and from power-up with the replica at
-rest. It settles the replica 2.6 to 14.5 % below 30.97 MHz at every
+rest. It settles the replica 3.1 to 18.1 % below 30.97 MHz at every
 corner, for a cause not yet found beyond the integrator's offset (Design
-failures, section 10.16). At -0.25 V the loop does not settle into busy
-codes at any corner but runs in a cycle of 10 to 15 clocks, which the
-model does not have and which at tt and ff_hot passes through the V-to-I's
-cut-off. The cycle's mean sets the agreement, 6.54 mV against 5 at ff_hot,
-and under mismatch at ss_cold it reads up to 25.2 mV at -0.25 V (Design
-failures, sections 11.5 and 11.6). At the crossed corners of the design
-review (its section 5) the main ring does not run at ss, -40 C, 1.7 V
-with low passives, and the integrator's phase margin is 54.7 deg at ff,
--40 C, 1.9 V with high passives. The resistor-coupled ring runs over a window of about 10:1 that moves 1.6 times between the ss
-and ff corners, so no corner reaches code 0.4, and with the shared divider
-in triode and the ring's rate going as about I^0.77 the tuning curve bends
-by 6.5 % of span at tt against 1.0 %. The model's characterisation (RV20),
-the corner rows on the second design and the CI budget are the next stage,
-and the redrawn core after it.
+failures, section 10.16). The ring carries a weak cross-coupled inverter
+pair in each stage beside its coupling resistors, so that a main ring
+stopped by an overload starts again at full steering (section 11.7); the
+specification names a ring coupled by resistors, and pending lists the
+departure. At -0.25 V the loop does not settle into busy codes at any
+corner but runs in a cycle of 10 to 15 clocks, which the model does not
+have. It moves each window's mean by a few mV (worst of 41 windows
+4.56 mV), and under mismatch at ss_cold, on the ring without its pairs, it
+read up to 25.2 mV at -0.25 V (Design failures, sections 11.5, 11.6 and
+11.8). At the crossed corners of the design review (its section 5) the
+ring bench's lock pre-run did not settle at two crossings once the ring
+had its pairs, and the integrator's phase margin is 54.7 deg at ff,
+-40 C, 1.9 V with high passives. The resistor-coupled ring runs over a
+window of about 10:1 that moves 1.6 times between the ss and ff corners,
+so no corner reaches code 0.4, and with the shared divider in triode and
+the ring's rate going as about I^0.77 the tuning curve bends by 6.5 % of
+span at tt against 1.0 %. The model's characterisation (RV20), the corner
+rows on the second design and the CI budget are the next stage, and the
+redrawn core after it.

@@ -23,8 +23,8 @@ proc setting {name default} {
 # With --recover the converter first converts -0.25 V for 1 us, then takes
 # -0.75 V, beyond full scale, for 1 us, and the codes are read at vin from
 # 0.5 us plus 32 clocks after the overload. With --windows the record holds
-# 41 windows that open 8 clocks apart, 7.5 us from the pre-roll on. Neither
-# runs the model.
+# 480 clocks (7.5 us) after the 0.5 us pre-roll, so 41 windows that open 8
+# clocks apart. Neither runs the model.
 set recover [expr {$argv eq "--recover"}]
 set windows [expr {$argv eq "--windows"}]
 if {!$recover && !$windows && [llength $argv] > 0} {

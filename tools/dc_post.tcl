@@ -11,17 +11,16 @@ measure::run dc_post {
     # ---------------------------------------------------------------- codes
     set wave [measure::read_wave [measure::signoff_file codes.txt]]
     measure::require_width $wave 5
-    set window [measure::window_error $wave $t0 $period $vdd $vin $vref $rin $rs $rref]
-
     # A reading may open at any clock once the input has settled, so the
     # windows that open window_step clocks apart are each held to the same
-    # limit as the first.
-    set all [measure::window_errors $wave $t0 $period $vdd $vin $vref $rin $rs $rref $windows $window_step]
+    # limit as the first, which is the dc row's own window.
+    set all   [measure::window_errors $wave $t0 $period $vdd $vin $vref $rin $rs $rref $windows $window_step]
+    set first [lindex [dict get $all errors] 0]
 
     # ---------------------------------------------------------------- first window
-    measure::report code_mean       [dict get $window code_mean]
-    measure::report error_signed_mv [dict get $window error_mv]
-    measure::report error_mv        [expr {abs([dict get $window error_mv])}]
+    measure::report code_mean       [lindex [dict get $all means] 0]
+    measure::report error_signed_mv $first
+    measure::report error_mv        [expr {abs($first)}]
 
     # ---------------------------------------------------------------- every window
     measure::report windows                [llength [dict get $all errors]]

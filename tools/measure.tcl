@@ -387,7 +387,8 @@ proc measure::window_error {wave t0 period vdd vin vref rin rs rref} {
 }
 
 # Windows that open step clocks apart, the first after the 32 settling
-# clocks: the signed error of each, in order, and the largest magnitude.
+# clocks: the mean code and signed error of each, in order, and the error
+# of largest magnitude.
 proc measure::window_errors {wave t0 period vdd vin vref rin rs rref count step} {
     if {$count < 1 || $step < 1 || $count != int($count) || $step != int($step)} {
         error "windows and window_step must be whole and at least 1, found $count and $step"
@@ -400,19 +401,21 @@ proc measure::window_errors {wave t0 period vdd vin vref rin rs rref count step}
         error "[file tail [dict get $wave path]]: $clocks clocks recorded, $last needed"
     }
     set codes  [codes $wave $t0 $period $vdd 0 $last]
+    set means  {}
     set errors {}
     set worst  -1.0
     for {set k 0} {$k < $count} {incr k} {
         set first  [expr {32 + $k * $step}]
         set k_mean [triangular_mean [lrange $codes $first [expr {$first + 127}]]]
         set error  [dict get [input_error $k_mean $vin $vref $rin $rs $rref] error_mv]
+        lappend means  $k_mean
         lappend errors $error
         if {abs($error) > $worst} {
             set worst  [expr {abs($error)}]
             set signed $error
         }
     }
-    return [dict create errors $errors worst_mv $worst worst_signed_mv $signed]
+    return [dict create means $means errors $errors worst_mv $worst worst_signed_mv $signed]
 }
 
 # ---------------------------------------------------------------- settling

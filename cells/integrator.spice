@@ -26,8 +26,8 @@ XRN5  rn4   vgn   vss   sky130_fd_pr__res_high_po  w=4  l=18.47
 * Crossed so that outp rises with vinp. The far plates come out on fbp and
 * fbn, which the level above joins to outp and outn, so that the stability
 * bench can open the differential loop there.
-XCFP  vgp   fbn   sky130_fd_pr__cap_mim_m3_1  w=41.0   l=41.0    $ 3.4 pF, a near 0.92 at tt with the linear V-to-I's 0.4 V span
-XCFN  vgn   fbp   sky130_fd_pr__cap_mim_m3_1  w=41.0   l=41.0
+XCFP  vgp   fbn   sky130_fd_pr__cap_mim_m3_1  w=39.3   l=39.3    $ 3.12 pF, a of 0.8 to 0.9 at tt, ss_cold and ff_cold with the V-to-I that follows within 6 ns
+XCFN  vgn   fbp   sky130_fd_pr__cap_mim_m3_1  w=39.3   l=39.3
 
 * ---------------------------------------------------------------- amplifier
 XOTA  vdd   vss   vgp   vgn   outp  outn  vocm  pbias  ota

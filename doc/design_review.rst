@@ -549,9 +549,10 @@ the merged cells.
      - blocking
      - Built: each V-to-I side's source follows its gate through a local
        loop (sense device at a fixed Ib, inverting stage, pass device), tail
-       of four 20 uA units, Rdeg about 5 kohm a side, Ib 0.6 uA, about
-       3.2 uA fed into each source node; Cfb raised to 3.4 pF for the smaller
-       span. Open: the whole curve bends by 6.5 % of span at tt from the ring
+       of four 20 uA units, Rdeg about 5 kohm a side, Ib about 1 uA, about
+       4 uA fed into each source node, a follower that holds each loop's
+       inner node beyond cut-off (Design failures, section 11.9); Cfb
+       3.12 pF. Open: the whole curve bends by 6.5 % of span at tt from the ring
        and the divider (Design failures, section 10.22); the model's SNDR
        against the deviation is not rerun yet.
      - V-to-I alone (scratch dc sweep, 15 to 88 % of its range): +0.005 /

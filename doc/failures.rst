@@ -917,10 +917,13 @@ and the fix. Figures name the bench and corner that showed them.
    the cycle of section 11.8 so that -0.25 V read 10.49 mV at ff_hot both
    in the powerup bench (3.66 mV with the pairs alone) and in the worst
    window (4.56 mV) (powerup and windows, signoff sim on a scratch copy).
-   Not kept: Cfb stays at 3.39 pF, and a misses at ff_cold. The pairs'
-   hold at 2 uA bends the bottom of the tuning curve, and the model's SNDR
-   falls to 36.2 dB at ss_hot and 52.7 dB at ss_cold, from 42.3 and
-   58.7 dB (model).
+   Cfb at 3.23 pF gave a = 0.813 at ff_cold, but -0.25 V then read 15.05 mV
+   in the worst window at ff_hot (9.42 mV in powerup) (model, windows and
+   powerup, signoff sim on a scratch copy). Neither was kept then, and a
+   missed at ff_cold; section 11.9 gives the change that let Cfb fall. The
+   pairs' hold at 2 uA bends the bottom of the tuning curve, and the
+   model's SNDR fell to 36.2 dB at ss_hot and 52.7 dB at ss_cold, from
+   42.3 and 58.7 dB (model).
 
 11.8 The mean at -0.25 V wanders from window to window
    The cycle of section 11.5 makes a window's mean depend on where the
@@ -952,3 +955,62 @@ and the fix. Figures name the bench and corner that showed them.
    whose current falls there loses its share and stops, and from rest it
    restarts only well above the code it stopped at. The model has neither
    the triode feed nor the ring's stop. Open.
+
+11.9 V-to-I local loops slowed by the small Ib of section 10.19
+   The fix of sections 10.19 and 10.20 cut each side's Ib from about 3.5 uA
+   to 0.32 uA, and with it the sense device's current that charges the
+   32 fF Miller capacitor; no step run followed. Alone into 0.95 V the V-to-I
+   then took 20 to 29 ns to bring iout to 90 % of a 0.4 V input step and 30
+   to 52 ns to come back from cut-off (-0.7 V to -0.2 V), against a clock
+   period of 15.6 ns (scratch step deck, five corners). At -0.25 V the
+   integrator's output passes the static cut-off of -0.40 V every few clocks;
+   iout came back only near 0 V, the ring's current a clock later still, and
+   the integrator overshot into the cycle of sections 11.5 and 11.8 (rerun of
+   the composed dc deck at tt, -0.25 V, with the V-to-I's and the divider's
+   nodes saved).
+   Attempts on that deck, with codes 0 to 4 in 51, 37, 12, 21 and 7 of 128
+   clocks before:
+   (1) A follower holding yb about 0.1 V below its working level: 52, 34, 17,
+   22 and 3. iout still came back near 0 V, because zb then had to slew from
+   vdd through the Miller capacitor on the sense device's current.
+   (2) With a PMOS clamp on zb, gate at nb, as well: 49, 40, 14, 18 and 7;
+   the clamp did not act at tt.
+   (3) A catch that sources current into sb once yb falls: 53, 32, 17, 20
+   and 6.
+   (4) The follower of (1) with a clamp holding zb about 0.15 V above sb:
+   52, 32, 16, 22 and 6.
+   (5) Divider pairs of W = 40 um, L = 0.5 um alone: 48, 30, 29, 20 and 1.
+   Fix: Ib of about 1 uA with sense devices of W = 3 um (the same current
+   density, so the same Vsg and headroom), a 19 fF Miller capacitor, and
+   the follower of (1) on both sides. The step now takes 3.4 to 7.3 ns and
+   the return from cut-off 14 to 18 ns, with at most 9 % overshoot (same
+   step deck). Pass devices of W = 20 um with a 13 fF capacitor were as
+   fast (composed deck at tt: 41, 38, 32, 17 and 0) but sat up to 48 mV
+   into triode at code 3.5 (headroom, tt and ss_hot), so the pass devices
+   stay at W = 80 um. Under mismatch a starved main ring now reads above
+   the code of -0.5 V in 1 of 30 samples at ss_hot (sample 18, 0.168 over):
+   once its nodes sink to about 0.08 V, kickback from sampler 0 toggles the
+   sampler's decision each clock. The new devices make each sample a new
+   draw; with the cut-off followers left out, sample 18 at tt read 0.053
+   over instead, and with the first V-to-I 1 of 90 samples at ss_cold,
+   ss_hot and ff_hot read below the margin, at ff_hot (starved, signoff
+   sim). Open, in pending.
+   The characterisation reads the curve in three-clock levels, so it had
+   followed the slow V-to-I too: Kv now reads +7 % at tt and -15 % at
+   ss_cold, and with Cfb at 3.12 pF a = 0.882 (tt), 0.829 (ss_cold), 0.478
+   (ss_hot), 0.861 (ff_cold) and 0.598 (ff_hot) (model, signoff sim); with
+   pass devices of W = 20 um the ss_hot curve's ceiling, 24.77 MHz, lay
+   below code 3.1, inside the fit window, and the characterisation refused
+   it. Cfb is now 3.12 pF.
+   In the windows bench at -0.25 V the codes now stay busy about 1.2 at
+   ss_cold (61, 242, 138, 7 and 0 of 448 clocks) and ss_hot (33, 290, 122, 3
+   and 0) with pass devices of W = 20 um, as in the model at tt (84, 239,
+   169, 8 and 0 of 500); at ff_hot they are mostly busy (93, 201, 124, 26
+   and 4). At tt (145, 142, 85, 73 and 3) and ff_cold (172, 107, 83, 77 and
+   9) a shorter cycle of about 9 clocks remains, with up to three clocks of
+   code 0 in a row (windows, signoff sim on a scratch copy with the fix).
+   Three more changes on top of the fix with pass devices of W = 20 um did
+   not remove it at tt (dc, -0.25 V, signoff sim on scratch copies): the divider's ring-side gate at 0.3 V
+   (42, 39, 24, 22 and 1 of 128), divider pairs of W = 80 um, L = 1 um (46,
+   36, 18, 28 and 0), and both (46, 28, 34, 20 and 0). Open, with section
+   11.8.

@@ -38,7 +38,7 @@ from vgn when it is low, so the code k (0 to 4) obeys
 and the gain is a resistor ratio. The block diagram follows.
 
 ```
-          100R   Rin (8k)                Cfb (3.4 pF)
+          100R   Rin (8k)                Cfb (3.1 pF)
   vinp ---/\/\---/\/\---+ vgp    +--------||--------+
   vinn ---/\/\---/\/\---+ vgn    |                  |
                         +------ ota ----------------+--> vtoi --> divider --> ring --> 4 saff --> s[3:0]
@@ -69,11 +69,11 @@ The table below lists the blocks and their ports.
 |---|---|---|
 | bias | V/R loop (lvt OTA, pass device, Rref of 16 units), unit outputs, start-up trickle, ready detector | vdd vss vref nbias ncas pbias vocm ready vr vfb |
 | ota | Two-stage Miller OTA, lvt input pair of 150 um2 a device, resistive common-mode sensing | vdd vss inp inn outp outn vocm pbias |
-| integrator | ota, Rin of 5 units a side, Cfb 3.4 pF a side, Cfb plates brought out | vdd vss vinp vinn outp outn vgp vgn vocm pbias fbp fbn |
+| integrator | ota, Rin of 5 units a side, Cfb 3.1 pF a side, Cfb plates brought out | vdd vss vinp vinn outp outn vgp vgn vocm pbias fbp fbn |
 | dac_unit | Clocked driver latch, matched switch drivers, switch pair, lvt cascode, unit source of 117 um2 | vdd vss clk_d sel ioutp ioutn nbias ncas |
 | dac | Four separate dac_unit | vdd vss clk_d sel0..sel3 ioutp ioutn nbias ncas |
 | span_ref | Switched-capacitor resistor carrying Iu, servo onto one tail unit and four Rdeg | vdd vss clk pbias ptail rtop rsense |
-| vtoi | Degenerated pair whose sources follow their gates through local loops, tail of four units, Rdeg in res_high_po, test gates under tm_sel | vdd vss inp inn ta tb tm_sel ptail iout |
+| vtoi | Degenerated pair whose sources follow their gates through local loops that hold their inner nodes beyond cut-off, tail of four units, Rdeg in res_high_po, test gates under tm_sel | vdd vss inp inn ta tb tm_sel ptail iout |
 | divider | Main and replica lvt steering pairs with one shared level shift and gate string, ratio beta set by vlock | iin_main iin_rep iring_main iring_rep idump vlock vdd vss |
 | ring | Four pseudo-differential lvt stages, halves coupled by feed-forward res_high_po resistors, explicit node capacitors, a weak cross-coupled inverter pair a stage against the common-mode latch | vring vss p0..p3 n0..n3 |
 | saff | PMOS StrongARM with a NOR SR latch, input pair 20 % unequal so that equal inputs read low | vdd vss clk inp inn q qb |

@@ -22,19 +22,18 @@ ring's rotation scrambles the units.
 The design rests on residue suppression. The ring's tuning-curve
 nonlinearity enters the loop after the first integrator and reaches the
 output divided by that integrator's gain at the signal frequency,
-a/(2 pi f T), about 38 dB at 101 kHz for a = 0.758 (model, tt, CI's run of
-ba12c5d). The second design of the VCO path makes the V-to-I itself linear
+a/(2 pi f T), about 39 dB at 101 kHz for a = 0.882 (model, tt, CI's run of
+c02157a). The second design of the VCO path makes the V-to-I itself linear
 to 0.013 % of its tail at tt (each side's source follows its gate through a
-local loop), but the whole tuning curve now bends by about 6.5 % of span
-at tt, from the resistor-coupled ring's rate (about I^0.77) and the shared
-divider's ring-side devices in triode, against a budget of 1.0 % over
-codes 0.5 to 3.5 (Design failures, section 10.22). The integrator keeps
-the bend out of the codes only where the main ring runs steadily, above its
-lowest steady code (2.08 at tt, ring_range, CI's run of ba12c5d). Below
-that code, and at -0.25 V at every corner, the loop runs in a cycle of 10
-to 15 clocks in which the ring slows or stops and the integrator's output
-swings far beyond the V-to-I's span; on the ring without its pairs this
-cut the main current off at tt and ff_hot (section 11).
+local loop that follows a step within 3.4 to 7.3 ns), but the whole tuning
+curve now bends by about 6.5 % of span at tt, from the resistor-coupled
+ring's rate (about I^0.77) and the shared divider's ring-side devices in
+triode, against a budget of 1.0 % over codes 0.5 to 3.5 (Design failures,
+section 10.22). The integrator keeps the bend out of the codes only where
+the main ring runs steadily, above its lowest steady code (2.06 at tt,
+ring_range, CI's run of c02157a). Below that code, and at -0.25 V at tt
+and ff_cold, the loop runs a cycle of about 9 clocks in which the ring
+slows or stops (Design failures, sections 11.8 and 11.9).
 
 The DC transfer is set by current balance at the virtual grounds and is a
 resistor ratio:
@@ -47,19 +46,25 @@ to 3.58. On the second design of the VCO path full scale is not converted
 accurately: -0.5 V reads code 1.534 at tt (352 mV off) and 3.349 at ff_hot
 (927 mV off), because it needs code 0.42, far below the main ring's lowest
 steady code, so the ring stops for part of each clock and the integrator
-saturates (dc at vin = -0.5 V, signoff sim at tt and ff_hot). At ss_cold
-the first design missed full scale as well, and the second was not run
-there. A frequency-locked range lock holds a replica path at fclk x
-15/31 = 30.97 MHz, and the main divider copies its ratio, so the ring
-stays below half the clock rate; span_ref sets the V-to-I span with a
+saturates (dc at vin = -0.5 V, signoff sim at tt and ff_hot). +0.5 V is
+not reached at ss_cold, ss_hot and ff_hot either, because the main ring's
+ceiling (ring_ceiling 27.37, 25.01 and 26.27 MHz, CI's run of c02157a) is
+code 3.42, 3.13 and 3.28, so inputs above about +0.45, +0.36 and +0.41 V
+read as the ceiling there. At ss_cold the first design missed -0.48 V as
+well (design review DR9), and -0.5 V was not run there on the second.
+
+A frequency-locked range lock holds a replica path at fclk x 15/31 =
+30.97 MHz, and the main divider copies its ratio, so the ring stays below
+half the clock rate; span_ref sets the V-to-I span with a
 switched-capacitor resistor, so that a is a capacitor ratio.
 
 Every figure below names its view: schematic (transistors with estimated
 wire loads), extracted (the drawn vco_core), or model (the real-number
-model with the corner's own block parameters). Unless a table names
-another run, every figure comes from CI's run of commit 7d6f66d (``make
-test`` on a clean clone), and ``signoff sim signoff/adc.toml BENCH
---corner C`` repeats it.
+model with the corner's own block parameters). Figures of the second
+design of the VCO path name their run; a figure of the first design that
+names no run comes from CI's run of commit 7d6f66d (``make test`` on a
+clean clone). ``signoff sim signoff/adc.toml BENCH --corner C`` repeats
+any of them.
 
 2. Ports
 --------
@@ -100,21 +105,22 @@ ff_cold   ff      1.9 V  -40 C  low
 ff_hot    ff      1.9 V  125 C  low
 ========= ======= ====== ====== =================
 
-The powerup bench met 10 mV at every corner in its one window 4 us after
-the ramp, but at ss_cold codes read while the lock is still settling miss
-10 mV. The codes are valid only after the lock has settled, which takes
-about 9.8 us after the ramp at ss_cold and is not measured at the other
-corners.
+The powerup bench meets 10 mV at every corner in its window after the
+ramp (powerup_error within 7.46 mV, at ss_cold and +0.25 V, CI's run of
+c02157a). On the first design of the VCO path, codes read at ss_cold while
+the lock was still settling missed 10 mV, and the lock settled about
+9.8 us after the ramp there; that run was not repeated on the second
+design.
 
 4. Performance
 --------------
 
 The table gives each row of the specification with its limit, its minimum,
-typical (tt) and maximum over the corners, and its view. A row marked open
-is listed in signoff/pending with its reason. The figures are of the first
-design of the VCO path (CI's run of 7d6f66d); the README's results table
-gives the second design's from CI's run of ba12c5d, among them a power of
-2.12 mW at -0.25 V and 2.14 mW at +0.25 V at tt.
+typical (tt) and maximum over the corners, and its view; a row read at two
+inputs gives the worse of the two at each corner. A row marked open is
+listed in signoff/pending with its reason. The figures are of the second
+design of the VCO path, from CI's run of c02157a, and the README's results
+table gives every row at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -130,17 +136,17 @@ gives the second design's from CI's run of ba12c5d, among them a power of
    * - function_tt, mV at +-0.25 V
      - at most 10
      - 
-     - 1.74
+     - 1.68
      - 
      - schematic
      - met
    * - dc_transfer, mV at +-0.25 V
      - at most 10
-     - 0.54
-     - 1.74
-     - 391.9
+     - 1.00
+     - 1.68
+     - 3.28
      - schematic
-     - open
+     - met on the schematic; open extracted
    * - dc_mismatch, mV, worst of 30
      - at most 10
      - 
@@ -150,81 +156,81 @@ gives the second design's from CI's run of ba12c5d, among them a power of
      - met
    * - noise, uVrms, .noise estimate
      - at most 50
-     - 36.1
+     - 36.2
      - 41.1
-     - 48.3
+     - 48.4
      - schematic
      - met
    * - power, mW
      - at most 2.8
      - 
-     - 1.46
+     - 2.16
      - 
      - schematic
      - met
    * - pm_integrator, deg
      - at least 55
-     - 63.6
-     - 72.7
-     - 74.1
+     - 59.9
+     - 69.0
+     - 70.4
      - schematic
      - met
    * - pm_common_mode, deg
      - at least 45
-     - 68.2
+     - 68.3
      - 72.4
-     - 79.2
+     - 79.1
      - schematic
      - met
    * - pm_bias, deg
      - at least 45
-     - 48.7
-     - 55.1
+     - 51.0
+     - 58.3
      - 63.4
      - schematic
      - met
    * - startup, us
      - at most 2
-     - not measured
-     - not measured
-     - not measured
+     - 0.53
+     - 1.40
+     - no value (ss_cold)
      - schematic
      - open
    * - ring_ceiling, MHz
      - at most 32
-     - 21.8
-     - 30.3
-     - 73.9
+     - 25.01
+     - 28.68
+     - 29.94
      - schematic
-     - open
+     - met
    * - testmode_kvco, %
      - at most 3
-     - 0.08
-     - 0.17
-     - 107.3
+     - 0.13
+     - 0.48
+     - 0.48
      - schematic
-     - open
+     - met on the schematic; open extracted
    * - sndr, dB, -3 dBFS at 101.6 kHz
      - at least 66
-     - 44.0
-     - 56.4
-     - 56.4
+     - 35.6
+     - 48.2
+     - 60.9
      - model
      - open
    * - sndr_stretch, dB
      - at least 70
      - 
-     - 56.4
+     - 48.2
      - 
      - model
      - stretch, unmet
    * - agreement, mV at +-0.25 V
      - at most 5
-     - 0.38
-     - 3.88
-     - 4.94
+     - 0.76
+     - 1.60
+     - 1.83
      - model
-     - open
+     - met
    * - logic_bench, failures
      - 0
      - 
@@ -261,15 +267,14 @@ gives the second design's from CI's run of ba12c5d, among them a power of
      - routed
      - met
 
-The README's results table gives every row at every corner. The misses at
-ff_hot have one cause: the stage-1 range lock, started from the tt lock
-point, runs away there, so dc_transfer reads 391.9 mV at +0.25 V, the ring
-reaches 73.9 MHz, and the model's characterisation stops, which leaves
-sndr and agreement without a value there. The model's SNDR is 56.4, 44.0,
-54.5 and 45.4 dB at tt, ss_cold, ss_hot and ff_cold, and section 5 gives
-the causes. Agreement, the model's mean code against the transistors' at
-the same corner and input, is 0.38 to 4.94 mV where it is measured, the
-largest at ss_hot and -0.25 V.
+The model's SNDR is 48.2, 60.9, 35.6, 49.6 and 46.4 dB at tt, ss_cold,
+ss_hot, ff_cold and ff_hot, and section 5 gives the causes. Agreement, the
+model's mean code against the transistors' at the same corner and input,
+is within 1.83 mV at every corner, the largest at ss_hot and -0.25 V. The
+start-up row misses at ss_cold, where the bias current is still moving at
+the end of the record. dc_transfer and testmode_kvco ask for the extracted
+core, and the whole circuit still simulates the schematic core (section
+9).
 
 5. Model and characterisation
 -----------------------------
@@ -340,20 +345,21 @@ Step Controller                     Tester
 ==== ============================== ===============================
 
 The test-mode bench runs this sequence on the core with tm_ctrl in
-d_cosim; Kv from the counts is within 0.08 to 1.19 % of a direct frequency
-measurement at tt, ss_cold, ss_hot and ff_cold and 107.3 % off at ff_hot
-(testmode, schematic core). The logic bench runs the same
-sequence in Icarus around the model and checks it clock by clock (section
-8). When test_en falls, the loop converts again within 64 clocks: codes
-within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal at tt
-(``make testmode-exit``).
+d_cosim; Kv from the counts is within 0.13 to 0.48 % of a direct
+frequency measurement at every corner (testmode, schematic core, CI's run
+of c02157a). The logic bench runs the same sequence in Icarus around the
+model and checks it clock by clock (section 8). When test_en falls, the
+loop of the first design of the VCO path converted again within 64
+clocks: codes within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal
+at tt (``make testmode-exit``); that run was not repeated on the second
+design.
 
 7. Power
 --------
 
-Power from vdd while converting at tt, 1.8 V and 27 C is 2.12 mW at
--0.25 V and 2.14 mW at +0.25 V on the second design of the VCO path (dc,
-CI's run of ba12c5d). The DAC's 78 uA comes from the input source through
+Power from vdd while converting at tt, 1.8 V and 27 C is 2.13 mW at
+-0.25 V and 2.16 mW at +0.25 V on the second design of the VCO path (dc,
+CI's run of c02157a). The DAC's 78 uA comes from the input source through
 Rin. The table splits the first design's 1.46 mW by block from the review
 benches, each run once at tt with ``signoff sim``; it was not rerun on the
 second design.
@@ -452,30 +458,32 @@ of 17d73d3, on the ring without its pairs.
 The second design of the VCO path (frequency lock, linear V-to-I, shared
 divider, resistor-coupled ring with a weak cross-coupled inverter pair in
 each stage) is built and converts at every corner on the schematic, from
-the benches' pre-settled start (dc_transfer within 3.13 mV, ring_ceiling
-at most 30.19 MHz), from power-up (powerup_error within 7.46 mV) and after
-1 us at -0.75 V (overload_recovery within 5.55 mV), CI's run of ba12c5d.
+the benches' pre-settled start (dc_transfer within 3.28 mV, ring_ceiling
+at most 29.94 MHz), from power-up (powerup_error within 7.46 mV) and after
+1 us at -0.75 V (overload_recovery within 3.35 mV), CI's run of c02157a.
 The ring's pairs are a departure from a ring coupled by resistors alone:
 without them a main ring stopped by an overload and then driven to full
 steering stayed in the common mode's latched state at ss_hot (Design
 failures, section 11.7). A stopped main ring reads code 0, because each
 sampler's input pair is 20 % unequal, and the lock's stall detector waits
 about 0.6 us, so a ring at rest at ss_cold has time to start. At -0.25 V
-the loop runs at every corner in a cycle of 10 to 15 clocks, which the
-model does not have; each 128-clock window's mean moves with its phase,
-by up to 4.56 mV over 41 windows (dc_windows), and on the ring without its
-pairs six mismatch samples at ss_cold read up to 25.2 mV there. Full scale
-is not converted accurately (section 1). The lock settles the replica
-below its window at every corner, the main ring does not run down to code
-0.4 at any corner, the tuning curve bends by about 6.5 % of span, and the
-ring's pairs hold it at rest at 2 uA at three corners, so the model's
-SNDR is 36.2 to 52.7 dB and its loop coefficient misses at four corners.
-At the crossed corners of the design review the ring bench's lock
-pre-run did not settle at ss, -40 C, 1.9 V and at ff, 125 C, 1.9 V with
-high passives, and the integrator's phase margin is 54.7 deg at ff,
--40 C, 1.9 V with high passives. Start-up misses at ss_cold: the bias
-current is still moving at the end of the record. Figures in sections 4
-to 10 that name no run of 4c839c4, 4c20ff8 or ba12c5d are of the first
-design. The drawn core is the first design's and fails LVS against the
-second. CI costs 360.7 CPU-minutes against 180 (CI's run of ba12c5d).
+the codes stay busy at ss_cold and ss_hot and mostly at ff_hot, but at tt
+and ff_cold the loop runs a cycle of about 9 clocks, which the model does
+not have; each 128-clock window's mean moves with its phase, by up to
+3.43 mV over 41 windows (dc_windows). Under mismatch the starved main ring
+reads above the code of -0.5 V in 1 of 30 samples at ss_hot
+(starved_mismatch). Full scale is not converted accurately (section 1).
+The lock settles the replica below its window at every corner, the main
+ring does not run down to code 0.4 at any corner, the tuning curve bends
+by about 6.5 % of span, and the ring's pairs hold it at rest at 2 uA at
+three corners, so the model's SNDR is 35.6 to 60.9 dB and its loop
+coefficient misses at ss_hot and ff_hot. At the crossed corners of the
+design review the ring bench's lock pre-run did not settle at ss, -40 C,
+1.9 V and at ff, 125 C, 1.9 V with high passives, and the V-to-I tail is
+33 mV out of saturation at ss, -40 C, 1.7 V with low passives. Start-up
+misses at ss_cold: the bias current is still moving at the end of the
+record. Figures in sections 5 to 10 that name no run of the second design
+are of the first. The drawn core is the first design's and fails LVS
+against the second. CI costs 307.6 CPU-minutes against 180 (CI's run of
+c02157a).
 signoff/pending lists every open row with its best figure.

@@ -448,21 +448,25 @@ ss at -40 C and 1.9 V with high passives (ss_cold_hv), ff at 125 C and at
 with low passives at both temperatures (ss_cold_lowrc, ss_hot_lowrc), and
 ff transistors with high passives at both temperatures (ff_cold_highrc,
 ff_hot_highrc). The runs were made on the second design of the VCO path,
-with the cells of CI's run of 4c20ff8. The table gives the least or worst
-figure over the seven crossings and where it fell.
+with the cells of CI's run of 4c20ff8; headroom and stability were run
+again on the cells of c02157a (``signoff sim review/crossed.toml headroom``
+and ``stability`` at the seven crossings), after the V-to-I and Cfb change
+of Design failures section 11.9, and their rows give that run. The table
+gives the least or worst figure over the seven crossings and where it
+fell.
 
 ======================================= ================== ==================
 Figure (bench)                          Least or worst     Crossing
 ======================================= ================== ==================
 Bias VDS - VDSAT (headroom)             -71 mV (XM9)       ss_hot_lowrc
 OTA VDS - VDSAT (headroom)              65 mV (XMC2)       ff_hot_lv
-V-to-I VDS - VDSAT (headroom)           -14 mV (tail)      ss_cold_lowrc
+V-to-I VDS - VDSAT (headroom)           -33 mV (tail)      ss_cold_lowrc
 DAC source margin (dac_unit)            57.6 mV            ss_hot_lowrc
 OTA DC gain (ota_loop)                  57.9 dB            ff_hot_highrc
 OTA unity-gain bandwidth (ota_loop)     245.7 MHz          ff_hot_lv
-pm_integrator (stability)               54.7 deg           ff_cold_highrc
+pm_integrator (stability)               55.6 deg           ff_cold_highrc
 pm_common_mode (stability)              63.6 deg           ss_hot_lowrc
-pm_bias (stability)                     51.3 deg           ss_cold_lowrc
+pm_bias (stability)                     51.7 deg           ss_cold_lowrc
 Input noise (noise, .noise estimate)    49.3 uVrms         ff_hot_highrc
 DAC off-side leakage (dac_unit)         2.4e-4 %           ff_hot_lv
 Span error (span)                       -18.8 %            ss_cold_lowrc
@@ -473,14 +477,16 @@ Lowest steady code (ring_range)         0.72 to 3.87       six crossings
 ======================================= ================== ==================
 
 The worst crossing is ss_cold_lowrc. There the span servo raises the
-V-to-I tail to 93.6 uA, its four units leave saturation by 14 mV, the
+V-to-I tail to 93.6 uA, its four units leave saturation by 14 mV (33 mV
+with the V-to-I of section 11.9), the
 span is 18.8 % low, and the main ring does not run at full
 steering, in the ring bench (no phase crossing in its record, after the
 replica's pre-run settled at 29.93 MHz) and in ring_range. At the six
 other crossings the main ring runs at full steering within 0.13 % of the
 replica, at 22.4 (ff_hot_highrc) to 29.8 MHz (ff_cold_lv), below half the
-clock rate. The integrator's phase margin is 54.7 deg at ff_cold_highrc
-against 55. The saff bench stopped at ff_cold_highrc (time step too small
+clock rate. The integrator's phase margin was 54.7 deg at ff_cold_highrc
+against 55 with Cfb of 3.39 pF at tt, and is 55.6 deg with Cfb of
+3.12 pF. The saff bench stopped at ff_cold_highrc (time step too small
 at 0.66 us), so its figures there are missing. As at the locked corners,
 the lock bench's replica never enters 30.4 to 31.8 MHz to stay at any
 crossing, and the ring's lowest steady code is far above 0.4. The bias
@@ -488,7 +494,7 @@ block's ncas copy XM9 leaves saturation at ss_hot_lowrc, the OTA's DC
 gain falls to 57.9 dB at ff_hot_highrc against 60 dB and its loaded
 bandwidth to 245.7 MHz at ff_hot_lv against 250 MHz, as on the first
 design. The divider's ring-side devices work in triode at every crossing
-(-144 to -260 mV), as the second design's shared divider does (Design
+(-143 to -254 mV on the cells of c02157a), as the second design's shared divider does (Design
 failures, section 10.22). Every one of these is in the pending list.
 
 The ring bench was run again at the seven crossings with the ring's
@@ -662,5 +668,5 @@ and the runs that cover it.
    * - PU4
      - -0.25 V: the loop's stop-and-burst cycle moves each window's mean.
      - major
-     - Open (Design failures, section 11.8).
-     - dc_windows (windows), five corners: worst window 4.56 mV, cycle still there (CI's run of ba12c5d)
+     - V-to-I local loops follow within a clock (Ib about 1 uA, 19 fF Miller, cut-off follower); a shorter cycle remains at tt and ff_cold (Design failures, section 11.9).
+     - dc_windows (windows), five corners: worst window 3.43 mV (CI's run of c02157a)

@@ -902,6 +902,13 @@ and the fix. Figures name the bench and corner that showed them.
    below 80 uA at ss_hot and 120 uA at the other corners. Kept.
    The pairs lower the rate at a given current by 15 to 19 % and at 2 uA
    hold a ring at rest with its halves apart at tt, ss_cold and ss_hot.
+   They also lower the main ring's ceiling at full steering to 27.37,
+   25.01 and 26.27 MHz at ss_cold, ss_hot and ff_hot (ring_ceiling, CI's
+   run of c02157a), codes 3.42, 3.13 and 3.28, below the 3.58 of +0.5 V,
+   so inputs above about +0.45, +0.36 and +0.41 V read as the ceiling
+   there. The documents kept the +0.5 V figures read before the pairs
+   (48.0 mV at ff_hot) until they were set against the ceiling; they now
+   give the ceiling.
    The shortened deck then restarted at ss_hot (22.9 MHz), and the recover
    bench read 0.53 to 5.55 mV at +-0.25 V at all five corners (recover,
    signoff sim). The replica now runs at the whole tail at every corner,

@@ -15,10 +15,10 @@ the signal frequency, a/(2 pi f T), which is 39 dB at 101 kHz and 30 dB at
 (vco_curve, tt) and by 1.26 % with the range lock running at its own point
 (model characterisation, tt), both of the first design of the VCO path. The
 integrator keeps that bend out of the codes only where the main ring runs
-steadily, above its lowest steady code (2.08 at tt, ring_range, CI's run of
-ba12c5d). Below that code, and at -0.25 V at every corner, the loop runs in
-a cycle of 10 to 15 clocks in which the ring slows or stops and the
-integrator's output swings far beyond the V-to-I's span. The datasheet is
+steadily, above its lowest steady code (2.06 at tt, ring_range, CI's run of
+c02157a). Below that code, and at -0.25 V at tt and ff_cold, the loop runs
+a cycle of about 9 clocks in which the ring slows or stops (Design
+failures, section 11.9). The datasheet is
 doc/datasheet.rst.
 
 Only `signoff`'s verdict signs the design off: the last line of
@@ -102,40 +102,40 @@ drawn vco_core is of the first design and is not simulated in the whole
 circuit (section 5). The model rows come from the real-number model with
 the block parameters that the model bench and the dc bench characterise at
 the same corner. Every figure was read from `bash .ci/run` on a clean clone
-of commit ba12c5d with an empty HOME (CI's run of ba12c5d below), which
-ended with SIGNOFF OPEN on both configurations: 24 of the 32 items of
-adc.toml's specification passed, and all 8 that failed are in the pending
+of commit c02157a with an empty HOME (CI's run of c02157a below), which
+ended with SIGNOFF OPEN on both configurations: 23 of the 32 items of
+adc.toml's specification passed, and all 9 that failed are in the pending
 list. `signoff sim signoff/adc.toml BENCH --corner C` repeats any of them. The
 table gives each row at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 0.91 / 1.68 | | | | | dc, schematic | met |
-| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 0.91 / 1.68 | 2.52 / 3.13 | 2.67 / 2.97 | 0.84 / 0.77 | 0.91 / 1.76 | dc, schematic | met on the schematic |
-| dc_windows (mV, worst of 41 windows, -0.25 / +0.25 V, project's row) | at most 10 | 2.97 / 1.91 | 3.51 / 3.58 | 4.40 / 3.35 | 1.53 / 1.22 | 4.56 / 2.29 | windows, schematic | met |
-| overload_recovery (mV, -0.25 / +0.25 V, project's row) | at most 10 | 0.98 / 1.45 | 1.60 / 3.51 | 1.67 / 2.29 | 0.53 / 1.00 | 5.55 / 1.91 | recover, schematic | met |
-| powerup_error (mV, -0.25 / +0.25 V, project's row) | at most 10 | 3.11 / 2.21 | 3.58 / 7.46 | 0.69 / 5.71 | 1.82 / 1.83 | 3.34 / 3.66 | powerup, schematic | met |
+| function_tt (mV, -0.25 / +0.25 V) | at most 10 | 0.54 / 1.68 | | | | | dc, schematic | met |
+| dc_transfer (mV, -0.25 / +0.25 V) | at most 10, core extracted | 0.54 / 1.68 | 2.74 / 3.28 | 0.77 / 2.97 | 0.62 / 1.00 | 1.91 / 1.76 | dc, schematic | met on the schematic |
+| dc_windows (mV, worst of 41 windows, -0.25 / +0.25 V, project's row) | at most 10 | 1.91 / 1.83 | 3.12 / 3.43 | 1.53 / 2.97 | 1.22 / 1.38 | 1.91 / 2.14 | windows, schematic | met |
+| overload_recovery (mV, -0.25 / +0.25 V, project's row) | at most 10 | 0.92 / 1.45 | 2.14 / 3.35 | 1.07 / 3.12 | 0.62 / 1.00 | 0.92 / 1.83 | recover, schematic | met |
+| powerup_error (mV, -0.25 / +0.25 V, project's row) | at most 10 | 0.91 / 2.06 | 0.16 / 7.46 | 2.05 / 6.09 | 0.91 / 1.76 | 0.08 / 3.20 | powerup, schematic | met |
 | dc_mismatch (mV, worst of 30) | at most 10 | 6.90 | | | | | offset, schematic | met |
 | noise (uVrms, .noise estimate) | at most 50 | 41.1 | 41.5 | 48.4 | 36.2 | 41.4 | noise, schematic | met |
-| power (mW, -0.25 / +0.25 V) | at most 2.8 | 2.12 / 2.14 | | | | | dc, schematic | met |
-| pm_integrator (deg) | at least 55 | 68.1 | 59.1 | 69.6 | 64.7 | 59.7 | stability, schematic | met |
+| power (mW, -0.25 / +0.25 V) | at most 2.8 | 2.13 / 2.16 | | | | | dc, schematic | met |
+| pm_integrator (deg) | at least 55 | 69.0 | 59.9 | 70.4 | 65.6 | 60.5 | stability, schematic | met |
 | pm_common_mode (deg) | at least 45 | 72.4 | 79.1 | 75.6 | 68.8 | 68.3 | stability, schematic | met |
-| pm_bias (deg) | at least 45 | 58.4 | 50.9 | 62.6 | 54.9 | 63.4 | stability, schematic | met |
+| pm_bias (deg) | at least 45 | 58.3 | 51.0 | 62.6 | 54.8 | 63.4 | stability, schematic | met |
 | startup (us) | at most 2 | 1.40 | no value | 1.17 | 1.53 | 0.53 | startup, schematic | missed at ss_cold |
-| ring_ceiling (MHz, main at full steering) | at most 32 | 28.68 | 27.43 | 25.00 | 30.19 | 26.32 | ring, schematic | met |
-| testmode_kvco (%) | at most 3 | 0.05 | 0.40 | 0.36 | 0.43 | 1.95 | testmode, schematic | met on the schematic |
-| sndr (dB, -3 dBFS, 101.6 kHz) | at least 66 | 49.1 | 52.7 | 36.2 | 48.6 | 47.1 | model | missed |
-| sndr_stretch (dB) | at least 70, stretch | 49.1 | | | | | model | missed, gates nothing |
-| agreement (mV, -0.25 / +0.25 V) | at most 5 | 3.04 / 1.60 | 0.46 / 0.61 | 0.08 / 1.22 | 0.76 / 0.53 | 2.81 / 1.22 | dc, model against schematic | met |
-| model_replica (MHz, project's row) | 30.4 to 31.8 | 28.61 | 27.39 | 24.94 | 30.03 | 26.13 | model | missed |
-| model_a (project's row) | 0.8 to 1.05 | 0.758 | 0.901 | 0.639 | 0.774 | 0.560 | model | missed at tt, ss_hot, ff_cold and ff_hot |
+| ring_ceiling (MHz, main at full steering) | at most 32 | 28.68 | 27.37 | 25.01 | 29.94 | 26.27 | ring, schematic | met |
+| testmode_kvco (%) | at most 3 | 0.48 | 0.13 | 0.19 | 0.47 | 0.35 | testmode, schematic | met on the schematic |
+| sndr (dB, -3 dBFS, 101.6 kHz) | at least 66 | 48.2 | 60.9 | 35.6 | 49.6 | 46.4 | model | missed |
+| sndr_stretch (dB) | at least 70, stretch | 48.2 | | | | | model | missed, gates nothing |
+| agreement (mV, -0.25 / +0.25 V) | at most 5 | 1.52 / 1.60 | 0.30 / 0.91 | 1.83 / 1.22 | 0.38 / 0.76 | 0.15 / 1.14 | dc, model against schematic | met |
+| model_replica (MHz, project's row) | 30.4 to 31.8 | 28.73 | 27.32 | 24.94 | 30.32 | 26.45 | model | missed |
+| model_a (project's row) | 0.8 to 1.05 | 0.882 | 0.829 | 0.478 | 0.861 | 0.598 | model | missed at ss_hot and ff_hot |
 | lock_acquire (us, project's row) | at most 6 | not measured | not measured | not measured | not measured | not measured | lock, schematic | missed |
 | lock_ripple (%, project's row) | at most 0.5 | not measured | not measured | not measured | not measured | not measured | lock, schematic | missed |
-| ring_lowest_code (project's row) | at most 0.4 | 2.08 | 1.94 | 1.26 | 2.21 | 2.42 | ring_range, schematic | missed |
-| ceiling_mismatch (MHz, 30 samples, project's row) | at most 32 | 30.64 to 31.32 | | | | | r2, schematic | met |
+| ring_lowest_code (project's row) | at most 0.4 | 2.06 | 1.03 | 1.22 | 2.18 | 2.40 | ring_range, schematic | missed |
+| ceiling_mismatch (MHz, 30 samples, project's row) | at most 32 | 30.53 to 31.10 | | | | | r2, schematic | met |
 | curve_deviation (%, project's row) | at most 1.0 | not measured | not measured | not measured | not measured | not measured | vco_curve, schematic | missed |
 | starved_margin (codes, project's row) | at least 0 | 0.420 | 0.420 | 0.420 | 0.420 | 0.420 | starved, schematic | met |
-| starved_mismatch (codes, 30 samples, project's row) | at least 0 | 0.125 to 0.420 | | 0.420 in every sample | | | starved, schematic | met |
+| starved_mismatch (codes, 30 samples, project's row) | at least 0 | 0.342 to 0.420 | | -0.168 to 0.420, 1 of 30 below | | | starved, schematic | missed at ss_hot |
 | logic_bench, logic_reset, route_violations | 0 | 0, 0, 0 | | | | | logic, reset, flow | met |
 | setup and hold slack, slow and fast (ns) | at least 0 | 3.52 and 0.583 (slow), 8.60 and 0.139 (fast) | | | | | flow | met |
 
@@ -162,8 +162,8 @@ that state, so no lock point is typed into a bench. The lock settles the
 replica at 28.81 (tt), 27.51 (ss_cold), 25.35 (ss_hot), 30.01 (ff_cold)
 and 26.44 MHz (ff_hot) in that pre-run, below its window at every corner
 (Design failures, section 10.16), which is why the lock's rows,
-model_replica and model_a miss; at ff_cold model_a also lost 5.5 % of Kv
-to the ring's cross-coupled pairs (0.774, from 0.819). The start-up row
+model_replica and model_a (at ss_hot and ff_hot) miss; Cfb of 3.12 pF
+holds a at 0.83 to 0.88 at tt, ss_cold and ff_cold (section 11.9). The start-up row
 is read on the bias and span_ref currents alone. The test-mode error at
 ff_cold, 100 % before the ring had its pairs, reads 0.43 %; the earlier
 miss was not traced.
@@ -172,11 +172,16 @@ After an input beyond full scale the converter converts again at every
 corner (overload_recovery). Before the ring had its cross-coupled pairs, a
 main ring stopped by -0.75 V and then driven to full steering stayed in the
 common mode's latched state at ss_hot and read code 0 (882.8 mV off at
-+0.25 V; Design failures, section 11.7). At -0.25 V the loop still runs a
-stop-and-burst cycle of 10 to 15 clocks at every corner (codes 0 to 4 in
-178, 120, 55, 70 and 25 of 448 clocks at tt), which the model does not
-have; the worst of 41 windows reads 4.56 mV (dc_windows), but the cycle is
-open (Design failures, sections 11.5 and 11.8).
++0.25 V; Design failures, section 11.7). At -0.25 V the loop ran a
+stop-and-burst cycle of 10 to 15 clocks at every corner, mostly because the
+V-to-I's local loops took 20 to 29 ns to follow a step; with Ib of about
+1 uA, a 19 fF Miller capacitor and a follower that holds each loop's inner
+node beyond cut-off they take 3.4 to 7.3 ns (section 11.9). The codes then
+stay busy about 1.2 at ss_cold and ss_hot as in the model, but a shorter
+cycle of about 9 clocks remains at tt and ff_cold (145, 142, 85, 73 and 3
+of 448 clocks at tt, windows, signoff sim); the worst of 41 windows reads
+3.43 mV (dc_windows, CI's run of c02157a). The cycle is open (sections
+11.5, 11.8 and 11.9).
 
 The model's SNDR falls to 36.2 to 52.7 dB, because the second design's
 tuning curve bends more than the first's: the resistor-coupled ring's rate
@@ -208,8 +213,8 @@ on the second design unless the table above gives them.
 | DAC off-side leakage | at most 2.4e-4 % (ss_hot) | dac_unit, five corners |
 | clk to DAC current | 1.35 ns at tt, 1.64 ns at ss_hot | dac_charge |
 | saff clock-to-q | 633 ps rise, 526 ps fall at tt (1024 and 873 at ss_cold) | saff |
-| Recovery from a -0.75 V overload, second design | within 5.55 mV (ff_hot, -0.25 V) of the ideal at every corner, 0.5 us plus 32 clocks after 1 us at -0.75 V, which lies beyond the codes' range, itself after 1 us of conversion at -0.25 V; with 4 mismatch samples at +0.25 V, within 7.46 mV (ss_hot) and 6.02 mV (tt) | overload_recovery above (recover, CI's run of ba12c5d); samples: `signoff sim signoff/adc.toml recover --corner ss_hot,tt --at vin=0.25 --samples 4` on the same cells |
-| Full scale, second design | -0.5 V reads code 1.534 against 0.418 (352 mV) at tt and 3.349 (927 mV) at ff_hot; +0.5 V misses by 1.6 mV at tt and 48.0 mV at ff_hot. -0.5 V needs a code far below the main ring's lowest steady code, so the ring stops for part of each clock and the integrator saturates | dc, tt and ff_hot, vin = -0.5 and +0.5 V, from the pre-settled start (`signoff sim signoff/adc.toml dc --corner tt --at vin=-0.5,0.5`) |
+| Recovery from a -0.75 V overload, second design | within 3.35 mV (ss_cold, +0.25 V) of the ideal at every corner, 0.5 us plus 32 clocks after 1 us at -0.75 V, which lies beyond the codes' range, itself after 1 us of conversion at -0.25 V (overload_recovery above, CI's run of c02157a); with 4 mismatch samples at +0.25 V on the cells of ba12c5d, before the V-to-I change of Design failures section 11.9, within 7.46 mV (ss_hot) and 6.02 mV (tt); the samples were not rerun on the present V-to-I | recover; samples: `signoff sim signoff/adc.toml recover --corner ss_hot,tt --at vin=0.25 --samples 4` |
+| Full scale, second design | -0.5 V reads code 1.534 against 0.418 (352 mV) at tt and 3.349 (927 mV) at ff_hot; +0.5 V is not reached at ss_cold, ss_hot and ff_hot either, because the main ring's ceiling (ring_ceiling 27.37, 25.01 and 26.27 MHz, CI's run of c02157a) is code 3.42, 3.13 and 3.28, so inputs above about +0.45, +0.36 and +0.41 V read as the ceiling there. -0.5 V needs a code far below the main ring's lowest steady code, so the ring stops for part of each clock and the integrator saturates | dc, tt and ff_hot, vin = -0.5 V, from the pre-settled start (`signoff sim signoff/adc.toml dc --corner tt --at vin=-0.5`); ring for the ceiling |
 | Full scale at ss_cold, first design | -0.48 V reads code 2.213 against 0.483 (547 mV, integrator at its rail); +0.48 V misses by 14.7 mV; not rerun on the second design | dc, ss_cold, vin = -0.48 and +0.48 V (`make review-dr9`) |
 | Recovery from a 0.6 V overload | within 1.00 mV (-0.25 V) and 0.62 mV (+0.25 V), 0.5 us plus 32 clocks after the step | dc with overload = 1, ss_cold |
 | Recovery from test mode | codes within 2.73 mV (-0.25 V) and 1.53 mV (+0.25 V) of the ideal, 64 clocks after tm_sel falls from a 1.1 V differential rail | dc with exit = 1 (`make testmode-exit`), tt |
@@ -359,18 +364,16 @@ corner.
 | planted faults (dac_polarity: dc twice at tt; shift_order: logic) | | 4.42 and 4.27; 0.06 | | | | | 8.8 |
 | offset (30 samples), noise, unit_width's offset runs, DRC, LVS | operating point, AC, layout checks | untimed | | | | | |
 
-The 176 timed runs add up to 357.3 CPU-minutes (tools/cost.tcl in CI's
-log), and the whole of CI took 360.7 CPU-minutes (user and system time
-from `times`) and 49.3 minutes of wall time on 8 cores, against a budget
-of 180. No run exceeds the 12-minute limit of one run; the longest,
-windows at ff_cold and +0.25 V, takes 10.55. The windows and recover
-benches that this run added cost 139.0 CPU-minutes, more than a third of
-the whole. The same decks cost more in CI's run of 17d73d3 (dc 7.2 to 9.4
-a run, powerup at ff_cold 11.82), because CPU time moves with the host's
-load (Design failures, section 6.11). On a 2-core machine CI would take
-about 180 minutes of wall time and would not finish inside its 120.
-Cutting this is the next stage's work (design review RV23 and RV28);
-signoff/pending carries the budget.
+CI's run of c02157a, after the V-to-I change of Design failures section
+11.9, took 307.6 CPU-minutes (user and system time from `times`) and 42.0
+minutes of wall time on 8 cores; its 176 timed runs add up to 304.5
+(tools/cost.tcl in CI's log), and its longest run, windows at ff_cold and
++0.25 V, took 7.90. The table above is still of CI's run of ba12c5d, where
+the 176 timed runs added up to 357.3 and the longest took 10.55; it was not
+redrawn from the run of c02157a. Both are over the budget of 180, and on a
+2-core machine CI would not finish inside its 120 minutes. Cutting this is
+the next stage's work (design review RV23 and RV28); signoff/pending
+carries the budget.
 
 ## 7. Open items
 
@@ -387,15 +390,18 @@ failures, section 10.16). The ring carries a weak cross-coupled inverter
 pair in each stage beside its coupling resistors, so that a main ring
 stopped by an overload starts again at full steering (section 11.7); the
 specification names a ring coupled by resistors, and pending lists the
-departure. At -0.25 V the loop does not settle into busy codes at any
-corner but runs in a cycle of 10 to 15 clocks, which the model does not
-have. It moves each window's mean by a few mV (worst of 41 windows
-4.56 mV), and under mismatch at ss_cold, on the ring without its pairs, it
-read up to 25.2 mV at -0.25 V (Design failures, sections 11.5, 11.6 and
-11.8). At the crossed corners of the design review (its section 5) the
-ring bench's lock pre-run did not settle at two crossings once the ring
-had its pairs, and the integrator's phase margin is 54.7 deg at ff,
--40 C, 1.9 V with high passives. The resistor-coupled ring runs over a
+departure. At -0.25 V the codes stay busy at ss_cold and ss_hot and
+mostly at ff_hot, but at tt and ff_cold the loop runs a cycle of about 9
+clocks, which the model does not have. It moves each window's mean by a
+few mV (worst of 41 windows 3.43 mV, CI's run of c02157a), and under
+mismatch at ss_cold, on the ring without its pairs and with the first
+V-to-I, it read up to 25.2 mV at -0.25 V (Design failures, sections 11.5,
+11.6, 11.8 and 11.9). Under mismatch the starved main ring reads above the
+code of -0.5 V in 1 of 30 samples at ss_hot (starved_mismatch). At the
+crossed corners of the design review (its section 5) the ring bench's lock
+pre-run did not settle at two crossings once the ring had its pairs, and
+the V-to-I tail is 33 mV out of saturation at ss, -40 C, 1.7 V with low
+passives. The resistor-coupled ring runs over a
 window of about 10:1 that moves 1.6 times between the ss and ff corners,
 so no corner reaches code 0.4, and with the shared divider in triode and
 the ring's rate going as about I^0.77 the tuning curve bends by 6.5 % of

@@ -289,34 +289,40 @@ capacitance, OTA gain, loaded bandwidth and offset, and the input-referred
 noise density from .noise. The model then converts 9216 clocks of a
 -3 dBFS tone on the odd coherent bin nearest 101 kHz, and the SNDR is read
 from 8192 codes after 1024 settling clocks with a Hann window (bins 3 to
-128). The table gives the characterisation at each corner (model bench).
+128). The table gives the characterisation of the second design of the
+VCO path at each corner (model bench, CI's run of 0446da1).
 
-==================== ======== ======== ======== ======== =======================
+==================== ======== ======== ======== ======== ========
 Figure               tt       ss_cold  ss_hot   ff_cold  ff_hot
-==================== ======== ======== ======== ======== =======================
-Replica, MHz         30.24    26.42    29.31    29.97    runaway, 77
-a                    0.900    0.837    0.714    1.027    not measured
-Kv, MHz/V            26.71    30.93    28.60    22.42    not measured
-INL, % of span       1.26     2.25     2.24     1.73     not measured
-Iu, uA               19.41    17.49    16.13    23.34    not measured
-Cfb, pF              2.250    2.523    2.523    1.991    not measured
-OTA gain, dB         65.7     67.0     64.6     66.3     not measured
-OTA bandwidth, MHz   334.7    416.7    206.8    536.3    not measured
-SNDR, dB             56.4     44.0     54.5     45.4     not measured
-==================== ======== ======== ======== ======== =======================
+==================== ======== ======== ======== ======== ========
+Replica, MHz         28.73    27.32    24.94    30.32    26.45
+Ceiling, MHz         28.72    27.37    24.99    30.33    26.44
+a                    0.882    0.829    0.478    0.861    0.598
+Kv, MHz/V            36.19    42.31    26.44    26.03    19.76
+INL, % of span       5.20     0.79     8.86     3.89     5.27
+Iu, uA               19.41    17.49    16.13    23.34    21.37
+Cfb, pF              3.113    3.487    3.487    2.757    2.757
+OTA gain, dB         65.7     67.0     64.6     66.3     60.7
+OTA bandwidth, MHz   323.4    404.2    201.1    514.3    267.1
+SNDR, dB             48.2     60.9     35.6     49.6     46.4
+==================== ======== ======== ======== ======== ========
 
 With the design's nominal values (tests/cases/model_nominal.params) the
-model reads 71.4 dB. At tt, setting the DAC's fall edge equal to its rise
-gives 58.6 dB, and a straight tuning curve as well gives 66.9 dB, so the
-tuning curve's bend at the lock point sets the miss (Design failures,
-section 8.9). At tt the characterisation reads the DAC's fall edge 44 ps
-after its rise because its deck runs at loose tolerances; the same deck at
-reltol 1e-4 reads 2 ps or less (Design failures, section 8.8).
-The curve's readings scatter by 1.6 % because each level is read over
-three clocks to hold the cost (Design failures, section 8.6). The spectrum
-at tt and the tuning curves at the four corners that run follow; both
-pictures are drawn by ``make plots`` (tools/model_sndr.tcl and
-tools/curve_plot.tcl) from the model bench's parameter files of CI's run.
+model reads 71.4 dB (unit tests, CI's run of 0446da1). The lock settles the
+replica below its 30.4 to 31.8 MHz window at every corner, so Kv and a fall
+at ss_hot and ff_hot, and the tuning curve bends by 0.8 to 8.9 % of span
+(Design failures, sections 10.16, 10.22 and 11.7). On the first design, at
+tt, setting the DAC's fall edge equal to its rise gave 58.6 dB, and a
+straight tuning curve as well gave 66.9 dB, so the tuning curve's bend set
+the miss there too (section 8.9); this was not repeated on the second
+design. The characterisation reads the DAC's fall edge 44 ps after its
+rise because its deck runs at loose tolerances; the same deck at reltol
+1e-4 read 2 ps or less on the first design (section 8.8). The curve's
+readings scatter by 1.6 % because each level is read over three clocks to
+hold the cost (section 8.6). The spectrum at tt and the tuning curves at
+the five corners follow; both pictures are drawn by ``make plots``
+(tools/model_sndr.tcl and tools/curve_plot.tcl) from the model bench's
+parameter files of CI's run of 0446da1.
 
 .. image:: model_spectrum.png
 
@@ -422,35 +428,35 @@ the whole-circuit rows still simulate the schematic core.
 
 CI runs every row's bench at every corner, the planted faults and the
 controller's flow. The table sums the CPU time of each bench over its runs
-from CI's own log (commit ba12c5d, 8 cores); the README gives every run.
+from CI's own log (commit 0446da1, 8 cores); the README gives every run.
 
 ======================================== ============ ================
 Bench                                    CPU-minutes  Longest run
 ======================================== ============ ================
-windows, ten runs                        84.0         10.55 (ff_cold)
-recover, ten runs                        55.0         6.24 (ss_cold)
-dc, ten runs with characterisation       46.3         5.70 (ff_cold)
-powerup, five runs                       34.8         8.02 (ff_cold)
-starved, five runs and 60 samples        30.1         0.67
-testmode, five runs                      27.8         7.80 (ff_cold)
-lock, five runs                          15.9         3.65 (ff_cold)
-vco_curve, five runs                     13.0         4.05 (ff_cold)
-model, five runs                         11.9         3.24 (ff_cold)
-ring, five runs                          9.4          2.03 (tt)
-planted faults                           8.8          4.42 (dac_polarity)
-ring_range, five runs                    7.8          2.18 (ff_cold)
-r2, 30 samples                           6.3          0.28
-startup, five runs                       4.1          0.97 (ff_cold)
-flow, logic, reset                       2.0          1.91 (flow)
+windows, ten runs                        90.6         11.60 (ff_cold)
+recover, ten runs                        60.7         7.35 (tt)
+dc, ten runs with characterisation       52.2         6.33 (ff_cold)
+powerup, five runs                       30.8         7.43 (ff_cold)
+testmode, five runs                      30.1         8.77 (ff_cold)
+starved, five runs and 60 samples        29.3         0.55
+lock, five runs                          15.5         3.55 (ff_cold)
+vco_curve, five runs                     12.3         3.20 (ff_cold)
+model, five runs                         12.2         2.66 (ff_hot)
+ring, five runs                          10.5         2.31 (tt)
+ring_range, five runs                    8.3          2.17 (ff_cold)
+planted faults                           7.5          3.80 (dac_polarity)
+r2, 30 samples                           7.1          0.30
+startup, five runs                       5.1          1.22 (ff_cold)
+flow, logic, reset                       1.9          1.84 (flow)
 stability, five runs                     0.1          0.03
-All of CI (times)                        360.7
+All of CI (times)                        377.5
 ======================================== ============ ================
 
 The budget is 180 CPU-minutes in all and 12 a run. CI is over the first;
-its longest run takes 10.55. The CPU time of one run moves by up to 40 %
-with the host's load, while its iteration and point counts do not; the
-dc, powerup and testmode runs took 1.5 to 2.2 times as long in CI's run
-of 17d73d3, on the ring without its pairs.
+its longest run takes 11.60. The CPU time of one run moves with the host's
+load, while its iteration and point counts do not: the same decks and
+cells took 304.5 CPU-minutes in their timed runs, and 7.90 for the longest,
+in CI's run of c02157a.
 
 11. Open items
 --------------
@@ -484,6 +490,6 @@ design review the ring bench's lock pre-run did not settle at ss, -40 C,
 misses at ss_cold: the bias current is still moving at the end of the
 record. Figures in sections 5 to 10 that name no run of the second design
 are of the first. The drawn core is the first design's and fails LVS
-against the second. CI costs 307.6 CPU-minutes against 180 (CI's run of
-c02157a).
+against the second. CI costs 377.5 CPU-minutes against 180 (CI's run of
+0446da1).
 signoff/pending lists every open row with its best figure.

@@ -333,7 +333,7 @@ iterations and time points, and each command bench prints the CPU time of
 itself and its simulators, also when it fails. After `signoff run` the
 Makefile prints the table of every run with `tools/cost.tcl`, and .ci/run
 ends with the shell's `times`. The figures below are read from the run
-folders of CI's run of ba12c5d (`bash .ci/run` on a clean clone, 8 cores,
+folders of CI's run of 0446da1 (`bash .ci/run` on a clean clone, 8 cores,
 one ngspice thread a run). dc, windows, recover, ring and testmode include
 the lock pre-run (4 to 5 us of replica path), and dc and model the characterisation of the
 blocks at the corner. The table gives the CPU-minutes of each run at each
@@ -341,39 +341,40 @@ corner.
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|---|
-| dc, -0.25 V | lock pre-run, 0.5 us pre-roll and 161 clocks, then the characterisation and the model | 4.86 | 4.58 | 4.02 | 5.44 | 3.94 | 22.8 |
-| dc, +0.25 V | as above | 5.03 | 4.60 | 4.25 | 5.70 | 3.92 | 23.5 |
-| windows, -0.25 V | lock pre-run, 0.5 us pre-roll and 7.5 us | 7.46 | 8.47 | 7.44 | 9.89 | 7.75 | 41.0 |
-| windows, +0.25 V | as above | 8.12 | 9.48 | 6.99 | 10.55 | 7.88 | 43.0 |
-| recover, -0.25 V | lock pre-run, 1 us at -0.25 V, 1 us at -0.75 V, 0.5 us and 161 clocks | 5.96 | 6.24 | 4.98 | 5.81 | 4.52 | 27.5 |
-| recover, +0.25 V | as above | 5.81 | 5.87 | 4.93 | 6.17 | 4.66 | 27.4 |
-| powerup | 100 ns ramp, 4 us, 320 clocks | 6.75 | 7.08 | 6.32 | 8.02 | 6.63 | 34.8 |
-| testmode | lock pre-run, 9.75 us | 5.13 | 4.96 | 4.84 | 7.80 | 5.11 | 27.8 |
-| ring | lock pre-run, 1.4 us | 2.03 | 1.63 | 1.96 | 1.99 | 1.75 | 9.4 |
-| model | lock pre-run, characterisation, 9216 model clocks | 2.32 | 1.90 | 2.07 | 3.24 | 2.36 | 11.9 |
-| lock | three replica paths and locks, 4.5 us | 3.15 | 3.43 | 2.73 | 3.65 | 2.95 | 15.9 |
-| vco_curve | replica search, 17 levels | 2.22 | 2.27 | 2.05 | 4.05 | 2.43 | 13.0 |
-| ring_range | replica search, levels from rest, whole tail | 1.42 | 0.95 | 1.58 | 2.18 | 1.63 | 7.8 |
-| startup | 1 us ramp and 3.3 us | 0.83 | 0.73 | 0.75 | 0.97 | 0.82 | 4.1 |
-| starved | 80 clocks with the main ring stopped | 0.52 | 0.45 | 0.37 | 0.50 | 0.43 | 2.3 |
-| starved, 30 samples at tt and at ss_hot | as above | 0.38 to 0.67 a sample | | 0.38 to 0.52 a sample | | | 27.8 |
-| r2, 30 samples at tt | replica search, both paths at full steering | 0.18 to 0.28 a sample | | | | | 6.3 |
-| stability | AC | 0.02 | 0.03 | 0.02 | 0.03 | 0.02 | 0.1 |
-| flow (stock OpenROAD flow, no corners) | | 1.91 | | | | | 1.9 |
+| dc, -0.25 V | lock pre-run, 0.5 us pre-roll and 161 clocks, then the characterisation and the model | 5.46 | 5.24 | 4.78 | 6.04 | 4.34 | 25.9 |
+| dc, +0.25 V | as above | 5.68 | 5.28 | 4.51 | 6.33 | 4.49 | 26.3 |
+| windows, -0.25 V | lock pre-run, 0.5 us pre-roll and 7.5 us | 8.03 | 9.04 | 7.66 | 10.58 | 8.25 | 43.6 |
+| windows, +0.25 V | as above | 8.80 | 9.74 | 8.61 | 11.60 | 8.27 | 47.0 |
+| recover, -0.25 V | lock pre-run, 1 us at -0.25 V, 1 us at -0.75 V, 0.5 us and 161 clocks | 7.35 | 6.30 | 5.29 | 6.17 | 5.02 | 30.1 |
+| recover, +0.25 V | as above | 6.86 | 6.45 | 5.83 | 6.91 | 4.57 | 30.6 |
+| powerup | 100 ns ramp, 4 us, 320 clocks | 6.25 | 6.18 | 5.17 | 7.43 | 5.72 | 30.8 |
+| testmode | lock pre-run, 9.75 us | 5.91 | 5.11 | 5.13 | 8.77 | 5.17 | 30.1 |
+| ring | lock pre-run, 1.4 us | 2.31 | 1.59 | 2.17 | 2.20 | 2.26 | 10.5 |
+| model | lock pre-run, characterisation, 9216 model clocks | 2.50 | 1.79 | 2.61 | 2.63 | 2.66 | 12.2 |
+| lock | three replica paths and locks, 4.5 us | 3.37 | 2.78 | 2.48 | 3.55 | 3.35 | 15.5 |
+| vco_curve | replica search, 17 levels | 2.47 | 2.25 | 2.15 | 3.20 | 2.22 | 12.3 |
+| ring_range | replica search, levels from rest, whole tail | 1.67 | 1.60 | 1.47 | 2.17 | 1.35 | 8.3 |
+| startup | 1 us ramp and 3.3 us | 0.95 | 0.85 | 0.93 | 1.22 | 1.13 | 5.1 |
+| starved | 80 clocks with the main ring stopped | 0.43 | 0.40 | 0.37 | 0.50 | 0.43 | 2.1 |
+| starved, 30 samples at tt and at ss_hot | as above | 0.37 to 0.55 a sample | | 0.37 to 0.52 a sample | | | 27.2 |
+| r2, 30 samples at tt | replica search, both paths at full steering | 0.18 to 0.30 a sample | | | | | 7.1 |
+| stability | AC | 0.03 | 0.02 | 0.02 | 0.03 | 0.02 | 0.1 |
+| flow (stock OpenROAD flow, no corners) | | 1.84 | | | | | 1.8 |
 | logic, reset | Icarus | 0.07, 0.00 | | | | | 0.1 |
-| planted faults (dac_polarity: dc twice at tt; shift_order: logic) | | 4.42 and 4.27; 0.06 | | | | | 8.8 |
+| planted faults (dac_polarity: dc twice at tt; shift_order: logic) | | 3.68 and 3.80; 0.06 | | | | | 7.5 |
 | offset (30 samples), noise, unit_width's offset runs, DRC, LVS | operating point, AC, layout checks | untimed | | | | | |
 
-CI's run of c02157a, after the V-to-I change of Design failures section
-11.9, took 307.6 CPU-minutes (user and system time from `times`) and 42.0
-minutes of wall time on 8 cores; its 176 timed runs add up to 304.5
-(tools/cost.tcl in CI's log), and its longest run, windows at ff_cold and
-+0.25 V, took 7.90. The table above is still of CI's run of ba12c5d, where
-the 176 timed runs added up to 357.3 and the longest took 10.55; it was not
-redrawn from the run of c02157a. Both are over the budget of 180, and on a
-2-core machine CI would not finish inside its 120 minutes. Cutting this is
-the next stage's work (design review RV23 and RV28); signoff/pending
-carries the budget.
+The 176 timed runs add up to 374.1 CPU-minutes (tools/cost.tcl in CI's
+log), and the whole of CI took 377.5 CPU-minutes (user and system time
+from `times`) and 50.9 minutes of wall time on 8 cores, against a budget
+of 180. No run exceeds the 12-minute limit of one run, but the longest,
+windows at ff_cold and +0.25 V, takes 11.60, with 389,906 Newton
+iterations. CPU time moves with the host's load while the iteration and
+point counts do not: the same decks and cells took 304.5 CPU-minutes in
+all and 7.90 for that run in CI's run of c02157a (Design failures, section
+6.11). On a 2-core machine CI would take about 190 minutes of wall time
+and would not finish inside its 120. Cutting this is the next stage's work
+(design review RV23 and RV28); signoff/pending carries the budget.
 
 ## 7. Open items
 

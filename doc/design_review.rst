@@ -494,8 +494,9 @@ block's ncas copy XM9 leaves saturation at ss_hot_lowrc, the OTA's DC
 gain falls to 57.9 dB at ff_hot_highrc against 60 dB and its loaded
 bandwidth to 245.7 MHz at ff_hot_lv against 250 MHz, as on the first
 design. The divider's ring-side devices work in triode at every crossing
-(-143 to -254 mV on the cells of c02157a), as the second design's shared divider does (Design
-failures, section 10.22). Every one of these is in the pending list.
+(-143 to -254 mV on the cells of c02157a), as the second design's shared
+divider does (Design failures, section 10.22). Every one of these is in
+the pending list.
 
 The ring bench was run again at the seven crossings with the ring's
 cross-coupled pairs (Design failures, section 11.7; ``signoff sim

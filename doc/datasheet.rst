@@ -316,7 +316,8 @@ tt, setting the DAC's fall edge equal to its rise gave 58.6 dB, and a
 straight tuning curve as well gave 66.9 dB, so the tuning curve's bend set
 the miss there too (section 8.9); this was not repeated on the second
 design. The characterisation reads the DAC's fall edge 44 ps after its
-rise because its deck runs at loose tolerances; the same deck at reltol
+rise at tt (model.params of CI's run of 0446da1) because its deck runs at
+loose tolerances; the same deck at reltol
 1e-4 read 2 ps or less on the first design (section 8.8). The curve's
 readings scatter by 1.6 % because each level is read over three clocks to
 hold the cost (section 8.6). The spectrum at tt and the tuning curves at
